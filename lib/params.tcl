@@ -1,0 +1,310 @@
+# parameter checks, cell names, ports and common-centroid patterns of the
+# generators; pure tcl, so tclsh and magic share it
+
+namespace eval quasi_diff {
+    variable kit ihp-sg13g2
+    variable grid 0.005
+    variable wmin 0.15
+    variable lmin 0.13
+    variable ringmin 0.3
+    variable maxunits 400
+
+    variable defaults
+    array set defaults {
+        mirror {type n w {} l {} fingers 1 ratios {} dummies 1 kit ihp-sg13g2}
+        pair {type n w {} l {} fingers 2 pattern ABBA dummies 1 kit ihp-sg13g2}
+        guardring {type ptap box {} width {} kit ihp-sg13g2}
+    }
+}
+
+proc quasi_diff::fail {message} {
+    return -code error -errorcode {QUASI_DIFF PARAM} $message
+}
+
+# a length in um on the kit's 5 nm grid, returned in nm
+proc quasi_diff::nm {name value} {
+    variable grid
+    if {![string is double -strict $value]} {
+        fail "$name must be a number in um, got '$value'"
+    }
+    set steps [expr {$value / $grid}]
+    set whole [expr {round($steps)}]
+    if {abs($steps - $whole) > 1e-6} {
+        fail "$name $value um is off the kit's $grid um grid"
+    }
+    return [expr {$whole * 5}]
+}
+
+proc quasi_diff::count {name value least} {
+    if {![string is integer -strict $value]} {
+        fail "$name must be a whole number, got '$value'"
+    }
+    if {$value < $least} {
+        fail "$name must be at least $least, got $value"
+    }
+    return [expr {int($value)}]
+}
+
+# options given as -name value pairs, completed with the generator's defaults
+proc quasi_diff::options {generator arguments} {
+    variable defaults
+    if {![info exists defaults($generator)]} {
+        fail "unknown generator '$generator'"
+    }
+    if {[llength $arguments] % 2} {
+        fail "$generator: options come in -name value pairs, got '$arguments'"
+    }
+    set given [dict create {*}$defaults($generator)]
+    foreach {key value} $arguments {
+        set name [string trimleft $key -]
+        if {$key eq $name || ![dict exists $given $name]} {
+            fail "$generator: unknown option '$key'"
+        }
+        dict set given $name $value
+    }
+    dict for {name value} $given {
+        if {$value eq {}} {
+            fail "$generator: option -$name is missing"
+        }
+    }
+    return $given
+}
+
+proc quasi_diff::check_kit {given} {
+    variable kit
+    if {[dict get $given kit] ne $kit} {
+        fail "kit '[dict get $given kit]' is not supported, only $kit"
+    }
+}
+
+proc quasi_diff::check_mos {generator given} {
+    variable wmin
+    variable lmin
+    check_kit $given
+    set type [dict get $given type]
+    if {$type ni {n p}} {
+        fail "$generator: unknown device type '$type', expected n or p"
+    }
+    set w [nm w [dict get $given w]]
+    set l [nm l [dict get $given l]]
+    if {$w < [nm wmin $wmin]} {
+        fail "$generator: w [dict get $given w] um is below the kit's minimum of $wmin um"
+    }
+    if {$l < [nm lmin $lmin]} {
+        fail "$generator: l [dict get $given l] um is below the kit's minimum of $lmin um"
+    }
+    set fingers [count fingers [dict get $given fingers] 1]
+    set dummies [count dummies [dict get $given dummies] 1]
+    return [dict create type $type w $w l $l fingers $fingers dummies $dummies]
+}
+
+# checked parameters of a mirror: lengths in nm, unit counts of IN and each output
+proc quasi_diff::mirror_params {arguments} {
+    variable maxunits
+    set given [options mirror $arguments]
+    set checked [check_mos mirror $given]
+    set ratios [dict get $given ratios]
+    if {[catch {llength $ratios}] || [llength $ratios] < 1} {
+        fail "mirror: ratios must be a list of one or more whole numbers, got '$ratios'"
+    }
+    set ratios [lmap ratio $ratios {count ratio $ratio 1}]
+    set fingers [dict get $checked fingers]
+    set counts [list $fingers]
+    foreach ratio $ratios {
+        lappend counts [expr {$ratio * $fingers}]
+    }
+    check_counts mirror $counts
+    dict set checked ratios $ratios
+    dict set checked counts $counts
+    return $checked
+}
+
+proc quasi_diff::pair_params {arguments} {
+    set given [options pair $arguments]
+    set checked [check_mos pair $given]
+    set pattern [string toupper [dict get $given pattern]]
+    if {$pattern ni {ABBA ABAB}} {
+        fail "pair: unknown pattern '[dict get $given pattern]', expected ABBA or ABAB"
+    }
+    set fingers [dict get $checked fingers]
+    if {$fingers % 2} {
+        fail "pair: $fingers fingers per side do not fit the $pattern pattern, which needs an even number"
+    }
+    check_counts pair [list $fingers $fingers]
+    dict set checked pattern $pattern
+    dict set checked counts [list $fingers $fingers]
+    return $checked
+}
+
+proc quasi_diff::guardring_params {arguments} {
+    variable ringmin
+    set given [options guardring $arguments]
+    check_kit $given
+    set type [dict get $given type]
+    if {$type ni {ptap ntap}} {
+        fail "guardring: unknown type '$type', expected ptap or ntap"
+    }
+    set box [dict get $given box]
+    if {[catch {llength $box} size] || $size != 4} {
+        fail "guardring: box must be four numbers x0 y0 x1 y1 in um, got '$box'"
+    }
+    lassign [lmap value $box {nm box $value}] x0 y0 x1 y1
+    if {$x1 <= $x0 || $y1 <= $y0} {
+        fail "guardring: box '$box' is empty"
+    }
+    set width [nm width [dict get $given width]]
+    if {$width < [nm ringmin $ringmin]} {
+        fail "guardring: width [dict get $given width] um is below the ring's minimum of $ringmin um"
+    }
+    return [dict create type $type box [list $x0 $y0 $x1 $y1] width $width]
+}
+
+# a pattern holds every device's units symmetrically about the row centre, so
+# at most one device may have an odd count, and it takes the centre
+proc quasi_diff::check_counts {generator counts} {
+    variable maxunits
+    set odd [llength [lsearch -all -exact [lmap count $counts {expr {$count % 2}}] 1]]
+    if {$odd > 1} {
+        fail "$generator: unit counts {$counts} do not fit a common-centroid row, at most one may be odd"
+    }
+    set total [tcl::mathop::+ {*}$counts]
+    if {$total > $maxunits} {
+        fail "$generator: $total units exceed the generator's limit of $maxunits"
+    }
+}
+
+proc quasi_diff::params {generator arguments} {
+    switch -- $generator {
+        mirror {return [mirror_params $arguments]}
+        pair {return [pair_params $arguments]}
+        guardring {return [guardring_params $arguments]}
+        default {fail "unknown generator '$generator'"}
+    }
+}
+
+# a length in nm written as um with p for the point and m for a minus sign
+proc quasi_diff::token {nanometres} {
+    set sign [expr {$nanometres < 0 ? "m" : ""}]
+    set size [expr {abs($nanometres)}]
+    set whole [expr {$size / 1000}]
+    set fraction [string trimright [format %03d [expr {$size % 1000}]] 0]
+    if {$fraction eq ""} {
+        return $sign$whole
+    }
+    return ${sign}${whole}p$fraction
+}
+
+proc quasi_diff::cellname {generator arguments} {
+    set checked [params $generator $arguments]
+    dict with checked {}
+    switch -- $generator {
+        mirror {
+            return "qd_mirror_${type}_w[token $w]_l[token $l]_f${fingers}_r[join $ratios x]_d${dummies}"
+        }
+        pair {
+            return "qd_pair_${type}_w[token $w]_l[token $l]_f${fingers}_[string tolower $pattern]_d${dummies}"
+        }
+        guardring {
+            lassign $box x0 y0 x1 y1
+            return "qd_ring_${type}_[token $x0]_[token $y0]_[token $x1]_[token $y1]_w[token $width]"
+        }
+    }
+}
+
+proc quasi_diff::ports {generator arguments} {
+    set checked [params $generator $arguments]
+    switch -- $generator {
+        mirror {
+            set ports IN
+            for {set index 1} {$index <= [llength [dict get $checked ratios]]} {incr index} {
+                lappend ports OUT$index
+            }
+            return [concat $ports RAIL BULK]
+        }
+        pair {return {INP INN DP DN TAIL BULK}}
+        guardring {return RING}
+    }
+}
+
+# one row of device indices; device i appears counts(i) times and every
+# device's mean position is the row centre
+proc quasi_diff::centroid_row {counts} {
+    set half {}
+    set centre {}
+    set left {}
+    set index 0
+    foreach count $counts {
+        if {$count % 2} {
+            set centre $index
+        }
+        lappend left [expr {$count / 2}]
+        incr index
+    }
+    set total [tcl::mathop::+ {*}$left]
+
+    # spread each device over the half row: the next unit goes to the device
+    # that is furthest behind its even share, lowest index first on a tie
+    set placed [lrepeat [llength $counts] 0]
+    for {set slot 0} {$slot < $total} {incr slot} {
+        set best -1
+        set lag 0
+        for {set index 0} {$index < [llength $counts]} {incr index} {
+            set want [lindex $left $index]
+            set have [lindex $placed $index]
+            if {$have >= $want} {
+                continue
+            }
+            set behind [expr {double($slot + 1) * $want / $total - $have}]
+            if {$best < 0 || $behind > $lag + 1e-9} {
+                set best $index
+                set lag $behind
+            }
+        }
+        lappend half $best
+        lset placed $best [expr {[lindex $placed $best] + 1}]
+    }
+    return [concat $half $centre [lreverse $half]]
+}
+
+# rows of the pair, A is 0 and B is 1; rows are listed from the bottom
+proc quasi_diff::pair_rows {pattern fingers} {
+    switch -- $pattern {
+        ABBA {
+            return [list [concat {*}[lrepeat [expr {$fingers / 2}] {0 1 1 0}]]]
+        }
+        ABAB {
+            set bottom [concat {*}[lrepeat [expr {$fingers / 2}] {0 1}]]
+            set top [concat {*}[lrepeat [expr {$fingers / 2}] {1 0}]]
+            return [list $bottom $top]
+        }
+    }
+    fail "pair: unknown pattern '$pattern'"
+}
+
+# mean position of each device over rows of indices, as {x y} in slots
+proc quasi_diff::centroids {rows} {
+    set sums [dict create]
+    set y 0
+    foreach row $rows {
+        set x 0
+        foreach device $row {
+            dict lappend sums $device [list $x $y]
+            incr x
+        }
+        incr y
+    }
+    set result [dict create]
+    foreach device [lsort -integer [dict keys $sums]] {
+        set points [dict get $sums $device]
+        set sx 0.0
+        set sy 0.0
+        foreach point $points {
+            lassign $point px py
+            set sx [expr {$sx + $px}]
+            set sy [expr {$sy + $py}]
+        }
+        dict set result $device [list [expr {$sx / [llength $points]}] [expr {$sy / [llength $points]}]]
+    }
+    return $result
+}
+

@@ -1,0 +1,42 @@
+# size cases of the primitive generators, one dict each: name, generator,
+# arity (the xschem symbol and schematic), generator options, and the bench
+# current in amperes (mirror input current, pair tail current)
+
+set cases {
+    {name mirror2_n_min generator mirror arity mirror2_n
+        options {-type n -w 0.15 -l 0.13 -fingers 2 -ratios {1 2} -dummies 1} current 1e-6}
+    {name mirror2_n_bias generator mirror arity mirror2_n
+        options {-type n -w 2 -l 10 -fingers 2 -ratios {1 2} -dummies 1} current 1e-6}
+    {name mirror2_n_large generator mirror arity mirror2_n
+        options {-type n -w 5 -l 20 -fingers 4 -ratios {1 2} -dummies 1} current 10e-6}
+    {name mirror2_p_min generator mirror arity mirror2_p
+        options {-type p -w 0.15 -l 0.13 -fingers 2 -ratios {1 2} -dummies 1} current 1e-6}
+    {name mirror2_p_load generator mirror arity mirror2_p
+        options {-type p -w 4 -l 3 -fingers 4 -ratios {1 2} -dummies 1} current 5.5e-6}
+    {name mirror2_p_large generator mirror arity mirror2_p
+        options {-type p -w 10 -l 10 -fingers 4 -ratios {1 2} -dummies 1} current 20e-6}
+    {name mirror5_n_min generator mirror arity mirror5_n
+        options {-type n -w 0.15 -l 0.13 -fingers 2 -ratios {1 2 4 8 8} -dummies 1} current 0.2e-6}
+    {name mirror5_n_trim generator mirror arity mirror5_n
+        options {-type n -w 1 -l 10 -fingers 2 -ratios {1 2 4 8 8} -dummies 1} current 0.1e-6}
+    {name mirror5_n_large generator mirror arity mirror5_n
+        options {-type n -w 4 -l 20 -fingers 2 -ratios {1 2 4 8 8} -dummies 1} current 1e-6}
+    {name pair_n_min generator pair arity pair_n
+        options {-type n -w 0.15 -l 0.13 -fingers 2 -pattern ABBA -dummies 1} current 1e-6}
+    {name pair_n_amp generator pair arity pair_n
+        options {-type n -w 2 -l 10 -fingers 2 -pattern ABAB -dummies 1} current 11e-6}
+    {name pair_n_amp_abba generator pair arity pair_n
+        options {-type n -w 2 -l 10 -fingers 2 -pattern ABBA -dummies 1} current 11e-6}
+    {name pair_n_large generator pair arity pair_n
+        options {-type n -w 5 -l 20 -fingers 4 -pattern ABAB -dummies 1} current 40e-6}
+    {name ring_ptap_min generator guardring arity ring_ptap
+        options {-type ptap -box {0 0 1 1} -width 0.3}}
+    {name ring_ptap_amp generator guardring arity ring_ptap
+        options {-type ptap -box {0 0 60 40} -width 0.5}}
+    {name ring_ptap_large generator guardring arity ring_ptap
+        options {-type ptap -box {0 0 200 120} -width 1}}
+    {name ring_ntap_min generator guardring arity ring_ntap
+        options {-type ntap -box {0 0 1 1} -width 0.3}}
+    {name ring_ntap_amp generator guardring arity ring_ntap
+        options {-type ntap -box {0 0 60 40} -width 0.5}}
+}
