@@ -9,7 +9,10 @@ namespace eval quasi_diff {
 
     # spacing and widths in internal units
     variable unit_gap 100
-    variable row_gap 140
+    variable row_gap 180
+    variable landing 60
+    variable reach 70
+    variable endcap 10
     variable strap_width 40
     variable bus_width 60
     variable bus_pitch 130
@@ -137,19 +140,17 @@ proc quasi_diff::model {type} {
 
 # one kit device of a single finger, drawn once and read back: its outline
 # and terminals in its own coordinates
-proc quasi_diff::probe {type w l role} {
+proc quasi_diff::probe {type w l} {
     variable probes
     variable scratch
-    set key $type/$w/$l/$role
+    set key $type/$w/$l
     if {[info exists probes($key)]} {
         return $probes($key)
     }
-    set via [expr {$role eq "active" ? 100 : 0}]
     set here [magic::cellname list self]
     load qd_probe -silent
     box 0 0 0 0
-    magic::gencell sg13g2::[model $type] qd_probe_device w [um [internal $w]] l [um [internal $l]] \
-        nf 1 topc 1 botc 0 viasrc $via viadrn $via viagate $via
+    magic::gencell sg13g2::[model $type] qd_probe_device {*}[device_parameters $w $l]
     set def [instance list celldef qd_probe_device]
     select cell qd_probe_device
     delete
@@ -181,10 +182,17 @@ proc quasi_diff::probe {type w l role} {
     return $result
 }
 
+# the kit draws the gate contact on top and no vias; the wiring adds vias
+# away from the device, because the kit's own via pads break metal spacing
+# at the smallest sizes
+proc quasi_diff::device_parameters {w l} {
+    return [list w [um [internal $w]] l [um [internal $l]] nf 1 topc 1 botc 0 \
+        viasrc 0 viadrn 0 viagate 0]
+}
+
 # place a device with its outline's lower left at x y, upside down when
 # flipped; magic puts the cell's bounds at the box and flips in place
-proc quasi_diff::place {probe name type w l role x y flip} {
-    set via [expr {$role eq "active" ? 100 : 0}]
+proc quasi_diff::place {probe name type w l x y flip} {
     lassign [dict get $probe outline] ox0 oy0 ox1 oy1
     lassign [dict get $probe bounds] cx0 cy0 cx1 cy1
     set bx [expr {$x - ($ox0 - $cx0)}]
@@ -194,8 +202,7 @@ proc quasi_diff::place {probe name type w l role x y flip} {
         set by [expr {$y - ($oy0 - $cy0)}]
     }
     box ${bx}i ${by}i ${bx}i ${by}i
-    magic::gencell sg13g2::[model $type] $name w [um [internal $w]] l [um [internal $l]] \
-        nf 1 topc 1 botc 0 viasrc $via viadrn $via viagate $via
+    magic::gencell sg13g2::[model $type] $name {*}[device_parameters $w $l]
     select cell $name
     lassign [box values] sx0 sy0 sx1 sy1
     if {$sx0 != $bx || $sy0 != $by} {
@@ -314,26 +321,16 @@ proc quasi_diff::draw_array {cell type w l dummies rows ports} {
     variable ring_margin
     variable band_overlap
     variable well_margin
+    variable endcap
 
-    set active [probe $type $w $l active]
-    set inert [probe $type $w $l dummy]
-    lassign [dict get $active outline] ax0 ay0 ax1 ay1
-    lassign [dict get $inert outline] dx0 dy0 dx1 dy1
-    set width [expr {max($ax1 - $ax0, $dx1 - $dx0)}]
-    set height [expr {max($ay1 - $ay0, $dy1 - $dy0)}]
+    set device [probe $type $w $l]
+    lassign [dict get $device outline] ox0 oy0 ox1 oy1
+    set width [expr {$ox1 - $ox0}]
+    set height [expr {$oy1 - $oy0}]
     set pitch [expr {$width + $unit_gap}]
 
-    # rows with end dummies, and a dummy row below and above
-    set columns [expr {[llength [lindex $rows 0]] + 2 * $dummies}]
-    set padded {}
-    foreach row $rows {
-        if {[llength $row] + 2 * $dummies != $columns} {
-            fail "rows of unequal length"
-        }
-        set ends [lrepeat $dummies dummy]
-        lappend padded [concat $ends $row $ends]
-    }
-    set all [concat [list [lrepeat $columns dummy]] $padded [list [lrepeat $columns dummy]]]
+    set all [array_rows $rows $dummies]
+    set columns [llength [lindex $all 0]]
     set facing [list up up]
     if {[llength $rows] == 2} {
         lappend facing down down
@@ -366,7 +363,12 @@ proc quasi_diff::draw_array {cell type w l dummies rows ports} {
     set above [lsort -unique $above]
 
     # vertical placement of the rows
-    set left [expr {[llength [lsort -unique [concat $below $middle $above]]] * $side_pitch + $ring_margin}]
+    set shared 0
+    foreach net [lsort -unique [concat $below $middle $above]] {
+        set groups [expr {($net in $below) + ($net in $middle) + ($net in $above)}]
+        incr shared [expr {$groups > 1}]
+    }
+    set left [expr {$shared * $side_pitch + $ring_margin}]
     set channel [expr {[llength $middle] * $bus_pitch + 2 * $row_gap}]
     set y 0
     set origins {}
@@ -388,10 +390,8 @@ proc quasi_diff::draw_array {cell type w l dummies rows ports} {
         set spare [expr {$index == 0 || $index == $last}]
         set x $left
         foreach unit $row {
-            set role [expr {$unit eq "dummy" ? "dummy" : "active"}]
-            set probe [expr {$role eq "active" ? $active : $inert}]
-            place $probe [instance_name] $type $w $l $role $x $y $flip
-            lappend units [list $unit $probe $x $y $flip $spare]
+            place $device [instance_name] $type $w $l $x $y $flip
+            lappend units [list $unit $device $x $y $flip $spare]
             set x [expr {$x + $pitch}]
         }
     }
@@ -448,10 +448,11 @@ proc quasi_diff::draw_array {cell type w l dummies rows ports} {
         }
         lassign $unit gate drain source
         foreach terminal {G D S} net [list $gate $drain $source] {
-            lassign [at $probe $x $y $flip [dict get $probe $terminal]] tx ty
+            lassign [land $probe $x $y $flip $terminal] tx ty
             set level [nearest [dict get $buses $net] $ty $terminal $flip]
-            paint_box metal2 [expr {$tx - $wide}] [expr {min($ty, $level) - $cut}] \
-                [expr {$tx + $wide}] [expr {max($ty, $level) + $cut}]
+            set reach [expr {$cut + $endcap}]
+            paint_box metal2 [expr {$tx - $wide}] [expr {min($ty, $level) - $reach}] \
+                [expr {$tx + $wide}] [expr {max($ty, $level) + $reach}]
             paint_box via2 [expr {$tx - $cut}] [expr {$level - $cut}] [expr {$tx + $cut}] [expr {$level + $cut}]
         }
     }
@@ -462,9 +463,9 @@ proc quasi_diff::draw_array {cell type w l dummies rows ports} {
         if {[llength $levels] < 2} {
             continue
         }
-        set low [tcl::mathfunc::min {*}$levels]
-        set high [tcl::mathfunc::max {*}$levels]
-        paint_box metal2 [expr {$x - $wide}] [expr {$low - $cut}] [expr {$x + $wide}] [expr {$high + $cut}]
+        set low [expr {[tcl::mathfunc::min {*}$levels] - $cut - $endcap}]
+        set high [expr {[tcl::mathfunc::max {*}$levels] + $cut + $endcap}]
+        paint_box metal2 [expr {$x - $wide}] $low [expr {$x + $wide}] $high
         foreach level $levels {
             paint_box via2 [expr {$x - $cut}] [expr {$level - $cut}] [expr {$x + $cut}] [expr {$level + $cut}]
         }
@@ -499,6 +500,29 @@ proc quasi_diff::draw_array {cell type w l dummies rows ports} {
     lassign $outer ox0 oy0 ox1 oy1
     label_port BULK $ports metal1 $ox0 $oy0 [expr {$ox0 + $ringwidth}] [expr {$oy0 + $ringwidth}]
     return $cell
+}
+
+# metal1 from a terminal to a via1 landing just outside the device: gates
+# beyond the gate contact, drains and sources on the other side; returns
+# the landing's centre
+proc quasi_diff::land {probe x y flip terminal} {
+    variable landing
+    variable reach
+    lassign [rect_in $probe $x $y $flip [dict get $probe ${terminal}m1]] m0 m1 m2 m3
+    lassign [rect_in $probe $x $y $flip [dict get $probe outline]] o0 o1 o2 o3
+    set cx [expr {($m0 + $m2) / 2}]
+    set half [expr {$landing / 2}]
+    set upward [expr {($terminal eq "G") != $flip}]
+    if {$upward} {
+        set cy [expr {$o3 + $reach}]
+        paint_box metal1 [expr {$cx - $half}] [expr {$m3 - $half}] [expr {$cx + $half}] [expr {$cy + $half}]
+    } else {
+        set cy [expr {$o1 - $reach}]
+        paint_box metal1 [expr {$cx - $half}] [expr {$cy - $half}] [expr {$cx + $half}] [expr {$m1 + $half}]
+    }
+    set cut 20
+    paint_box via1 [expr {$cx - $cut}] [expr {$cy - $cut}] [expr {$cx + $cut}] [expr {$cy + $cut}]
+    return [list $cx $cy]
 }
 
 # the bus of a net nearest to a terminal on its own side: gates reach

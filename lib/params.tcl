@@ -281,6 +281,25 @@ proc quasi_diff::pair_rows {pattern fingers} {
     fail "pair: unknown pattern '$pattern'"
 }
 
+# the active rows with dummies at both ends, between a dummy row below and
+# one above
+proc quasi_diff::array_rows {rows dummies} {
+    if {[llength $rows] == 0} {
+        fail "an array needs at least one row"
+    }
+    set columns [expr {[llength [lindex $rows 0]] + 2 * $dummies}]
+    set ends [lrepeat $dummies dummy]
+    set padded {}
+    foreach row $rows {
+        if {[llength $row] + 2 * $dummies != $columns} {
+            fail "rows of unequal length"
+        }
+        lappend padded [concat $ends $row $ends]
+    }
+    set spare [lrepeat $columns dummy]
+    return [concat [list $spare] $padded [list $spare]]
+}
+
 # mean position of each device over rows of indices, as {x y} in slots
 proc quasi_diff::centroids {rows} {
     set sums [dict create]

@@ -1,0 +1,226 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root lib params.tcl]
+
+proc rejects {generator arguments} {
+    if {![catch {quasi_diff::params $generator $arguments} message]} {
+        return "accepted"
+    }
+    return $message
+}
+
+proc centres {rows} {
+    lsort -unique [dict values [quasi_diff::centroids $rows]]
+}
+
+proc mirror_row {fingers ratios} {
+    set checked [quasi_diff::params mirror [list -type n -w 1 -l 1 -fingers $fingers -ratios $ratios]]
+    quasi_diff::centroid_row [dict get $checked counts]
+}
+
+# common-centroid patterns
+
+test centroid-mirror {every device of a supported mirror shares the row centre} -body {
+    set spread {}
+    foreach {fingers ratios} {2 {1 2} 2 {1 2 4 8 8} 1 {2} 2 {1} 1 {2 4} 3 {2} 4 {1 2} 2 {8 4 2 1 1}} {
+        lappend spread [llength [centres [list [mirror_row $fingers $ratios]]]]
+    }
+    set spread
+} -result {1 1 1 1 1 1 1 1}
+
+test centroid-counts {each device holds exactly its units} -body {
+    set row [mirror_row 2 {1 2 4 8 8}]
+    lmap device {0 1 2 3 4 5} {llength [lsearch -all $row $device]}
+} -result {2 2 4 8 16 16}
+
+test centroid-odd-centre {a single odd device takes the middle slot} -body {
+    set row [mirror_row 1 {2 4}]
+    list [llength $row] [lindex $row [expr {[llength $row] / 2}]]
+} -result {7 0}
+
+test centroid-unequal-orders {unequal ratios in both orders are placed with one centre} -body {
+    list [centres [list [mirror_row 2 {1 3}]]] [centres [list [mirror_row 2 {3 1}]]]
+} -result {{{4.5 0.0}} {{4.5 0.0}}}
+
+test centroid-unequal-mirrored {swapping two outputs swaps their slots} -body {
+    set forward [mirror_row 2 {1 3}]
+    set backward [mirror_row 2 {3 1}]
+    set swapped [lmap device $backward {expr {$device == 1 ? 2 : ($device == 2 ? 1 : $device)}}]
+    expr {$forward eq $swapped}
+} -result 1
+
+test centroid-odd-refused {two odd unit counts are refused in both orders} -body {
+    list [rejects mirror {-type n -w 1 -l 1 -fingers 1 -ratios {1 2}}] \
+        [rejects mirror {-type n -w 1 -l 1 -fingers 1 -ratios {2 1}}]
+} -result [list \
+    "mirror: unit counts {1 1 2} do not fit a common-centroid row, at most one may be odd" \
+    "mirror: unit counts {1 2 1} do not fit a common-centroid row, at most one may be odd"]
+
+test centroid-pair {both pair patterns put A and B on one centre} -body {
+    set spread {}
+    foreach pattern {ABBA ABAB} {
+        foreach fingers {2 4 6} {
+            set rows [quasi_diff::pair_rows $pattern $fingers]
+            lappend spread [llength [centres $rows]]
+        }
+    }
+    set spread
+} -result {1 1 1 1 1 1}
+
+test centroid-pair-rows {ABAB puts each device in both rows} -body {
+    quasi_diff::pair_rows ABAB 4
+} -result {{0 1 0 1} {1 0 1 0}}
+
+test pair-odd-fingers {an odd finger count does not fit either pattern} -body {
+    list [rejects pair {-type n -w 1 -l 1 -fingers 3 -pattern ABBA}] \
+        [rejects pair {-type n -w 1 -l 1 -fingers 2 -pattern ABBA}]
+} -result {{pair: 3 fingers per side do not fit the ABBA pattern, which needs an even number} accepted}
+
+test dummies-row-ends {dummies stand at both ends of every active row and fill the outer rows} -body {
+    set all [quasi_diff::array_rows [list {a b b a} {b a a b}] 2]
+    list [llength $all] \
+        [lmap row $all {list [lrange $row 0 1] [lrange $row end-1 end]}] \
+        [lsort -unique [concat [lindex $all 0] [lindex $all end]]] \
+        [lrange [lindex $all 1] 2 end-2]
+} -result {4 {{{dummy dummy} {dummy dummy}} {{dummy dummy} {dummy dummy}} {{dummy dummy} {dummy dummy}} {{dummy dummy} {dummy dummy}}} dummy {a b b a}}
+
+test dummies-unequal-rows {rows of unequal length are refused} -body {
+    rejects_rows [list {a b} {a b a}]
+} -setup {
+    proc rejects_rows {rows} {
+        catch {quasi_diff::array_rows $rows 1} message
+        return $message
+    }
+} -result {rows of unequal length}
+
+# cell names
+
+test name-equal {equal parameters written differently give one name} -body {
+    list [quasi_diff::cellname mirror {-type n -w 0.15 -l 0.13 -fingers 2 -ratios {1 2}}] \
+        [quasi_diff::cellname mirror {-ratios {1 2} -l 0.130 -w 1.5e-1 -fingers 02 -type n -dummies 1}]
+} -result {qd_mirror_n_w0p15_l0p13_f2_r1x2_d1 qd_mirror_n_w0p15_l0p13_f2_r1x2_d1}
+
+test name-distinct {different parameters never share a name} -body {
+    set seen [dict create]
+    set clashes {}
+    foreach type {n p} {
+        foreach w {0.15 1.5 15 1.05 10.5} {
+            foreach l {0.13 1.3 13} {
+                foreach ratios {{1 12} {11 2} {1 1 2} {11 12} {1 2}} {
+                    foreach fingers {2 12} {
+                        set options [list -type $type -w $w -l $l -fingers $fingers -ratios $ratios]
+                        set name [quasi_diff::cellname mirror $options]
+                        if {[dict exists $seen $name]} {
+                            lappend clashes $name
+                        }
+                        dict set seen $name $options
+                    }
+                }
+            }
+        }
+    }
+    foreach pattern {ABBA ABAB} {
+        foreach fingers {2 4} {
+            set name [quasi_diff::cellname pair [list -w 2 -l 10 -fingers $fingers -pattern $pattern]]
+            if {[dict exists $seen $name]} {
+                lappend clashes $name
+            }
+            dict set seen $name pair
+        }
+    }
+    foreach box {{0 0 1 10} {0 0 11 0.5} {-1 0 1 1} {1 0 2 1.5} {0 0 1 1}} {
+        foreach width {0.3 3} {
+            set name [quasi_diff::cellname guardring [list -box $box -width $width]]
+            if {[dict exists $seen $name]} {
+                lappend clashes $name
+            }
+            dict set seen $name ring
+        }
+    }
+    list [dict size $seen] $clashes
+} -result {314 {}}
+
+test name-token {lengths are written in um with p for the point and m for minus} -body {
+    lmap value {0 5 150 1000 10500 -1000 -150} {quasi_diff::token $value}
+} -result {0 0p005 0p15 1 10p5 m1 m0p15}
+
+# parameter limits
+
+test limit-width {a width one grid step under the kit's minimum fails, the minimum passes} -body {
+    list [rejects mirror {-w 0.145 -l 1 -fingers 2 -ratios 1}] [rejects mirror {-w 0.15 -l 1 -fingers 2 -ratios 1}]
+} -result {{mirror: w 0.145 um is below the kit's minimum of 0.15 um} accepted}
+
+test limit-length {a length one grid step under the kit's minimum fails, the minimum passes} -body {
+    list [rejects pair {-w 1 -l 0.125 -fingers 2}] [rejects pair {-w 1 -l 0.13 -fingers 2}]
+} -result {{pair: l 0.125 um is below the kit's minimum of 0.13 um} accepted}
+
+test limit-ring {a ring one grid step narrower than its minimum fails, the minimum passes} -body {
+    list [rejects guardring {-box {0 0 1 1} -width 0.295}] [rejects guardring {-box {0 0 1 1} -width 0.3}]
+} -result {{guardring: width 0.295 um is below the ring's minimum of 0.3 um} accepted}
+
+test limit-fingers {a finger count below one fails, one passes} -body {
+    list [rejects mirror {-w 1 -l 1 -fingers 0 -ratios 2}] [rejects mirror {-w 1 -l 1 -fingers 1 -ratios 2}]
+} -result {{fingers must be at least 1, got 0} accepted}
+
+test limit-dummies {a dummy count below one fails, one passes} -body {
+    list [rejects pair {-w 1 -l 1 -dummies 0}] [rejects pair {-w 1 -l 1 -dummies 1}]
+} -result {{dummies must be at least 1, got 0} accepted}
+
+test limit-units {the generator's unit limit passes and one more fails} -body {
+    list [rejects mirror {-w 1 -l 1 -fingers 2 -ratios 199}] [rejects mirror {-w 1 -l 1 -fingers 1 -ratios {200 200}}]
+} -result {accepted {mirror: 401 units exceed the generator's limit of 400}}
+
+test limit-kit {a kit other than ihp-sg13g2 stops every generator} -body {
+    list [rejects mirror {-w 1 -l 1 -ratios 1 -kit nokit}] [rejects pair {-w 1 -l 1 -kit nokit}] \
+        [rejects guardring {-box {0 0 1 1} -width 1 -kit nokit}]
+} -result [lrepeat 3 {kit 'nokit' is not supported, only ihp-sg13g2}]
+
+test garbled-type {an unknown device or ring type fails} -body {
+    list [rejects mirror {-type x -w 1 -l 1 -ratios 1}] [rejects guardring {-type nwell -box {0 0 1 1} -width 1}]
+} -result {{mirror: unknown device type 'x', expected n or p} {guardring: unknown type 'nwell', expected ptap or ntap}}
+
+test garbled-pattern {an unknown pair pattern fails} -body {
+    rejects pair {-w 1 -l 1 -pattern AABB}
+} -result {pair: unknown pattern 'AABB', expected ABBA or ABAB}
+
+test missing-option {a missing width or ratio list fails} -body {
+    list [rejects mirror {-l 1 -ratios 1}] [rejects mirror {-w 1 -l 1}] [rejects guardring {-width 1}]
+} -result {{mirror: option -w is missing} {mirror: option -ratios is missing} {guardring: option -box is missing}}
+
+test garbled-values {garbled values fail} -body {
+    list [rejects mirror {-w abc -l 1 -ratios 1}] [rejects mirror {-w 1 -l 1 -ratios {1 x}}] \
+        [rejects mirror {-w 0.1501 -l 1 -ratios 1}] [rejects pair {-w 1 -l 1 -fingers 2.5}] \
+        [rejects guardring {-box {0 0 1} -width 1}] [rejects guardring {-box {1 1 0 0} -width 1}]
+} -result [list \
+    "w must be a number in um, got 'abc'" \
+    "ratio must be a whole number, got 'x'" \
+    "w 0.1501 um is off the kit's 0.005 um grid" \
+    "fingers must be a whole number, got '2.5'" \
+    "guardring: box must be four numbers x0 y0 x1 y1 in um, got '0 0 1'" \
+    "guardring: box '1 1 0 0' is empty"]
+
+test garbled-options {unknown options, a lone option and an unknown generator fail} -body {
+    list [rejects mirror {-w 1 -l 1 -ratios 1 -size 3}] [rejects mirror {-w 1 -l 1 -ratios}] \
+        [rejects cascode {-w 1}] [rejects mirror {w 1 -l 1 -ratios 1}]
+} -result [list \
+    "mirror: unknown option '-size'" \
+    "mirror: options come in -name value pairs, got '-w 1 -l 1 -ratios'" \
+    "unknown generator 'cascode'" \
+    "mirror: unknown option 'w'"]
+
+# size cases
+
+test cases-signoff {the sign-off configuration lists exactly one cell for each size case} -body {
+    source [file join $::root tests cases primitives.tcl]
+    set wanted [lsort [lmap case $cases {quasi_diff::cellname [dict get $case generator] [dict get $case options]}]]
+    set channel [open [file join $::root signoff primitives.toml]]
+    set text [read $channel]
+    close $channel
+    regexp {cells = \[([^\]]*)\]} $text -> listed
+    set listed [lsort [regexp -all -inline {qd_\w+} $listed]]
+    list [llength $wanted] [llength [lsort -unique $wanted]] [expr {$wanted eq $listed}]
+} -result {18 18 1}
+
+cleanupTests
