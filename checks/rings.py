@@ -1,0 +1,194 @@
+#!/usr/bin/env python3
+
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as kdb
+
+# longest stretch of loop allowed without a Cont, in um
+CONTACT_GAP_UM = 2.0
+
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
+METAL1 = (8, 0)
+PSD = (14, 0)
+NWELL = (31, 0)
+
+RING_PREFIX = "qd_ring_"
+
+
+@dataclass
+class Loop:
+    kind: str
+    box: kdb.DBox
+    devices: int = 0
+
+    def describe(self):
+        return (f"{self.kind} loop {self.box.width():g} x {self.box.height():g} um"
+                f" at ({self.box.left:g}, {self.box.bottom:g})")
+
+
+@dataclass
+class Result:
+    name: str
+    loops: list = field(default_factory=list)
+    devices: int = 0
+    enclosed: int = 0
+    problems: list = field(default_factory=list)
+
+    @property
+    def ok(self):
+        return not self.problems
+
+    def line(self):
+        if self.ok:
+            return f"ring ok {self.name}: {len(self.loops)} loops, {self.enclosed} devices enclosed"
+        return f"ring FAIL {self.name}: {', '.join(self.problems)}"
+
+
+def check_file(path):
+    path = Path(path)
+    result = Result(name=str(path))
+    if not path.is_file():
+        result.problems.append("no such file")
+        return result
+
+    layout = kdb.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        result.problems.append(f"cannot read ({str(error).splitlines()[0]})")
+        return result
+
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        result.problems.append(f"{len(tops)} top cells, expected one")
+        return result
+
+    result.name = tops[0].name
+    check_cell(layout, tops[0], result)
+    return result
+
+
+def check_cell(layout, top, result):
+    dbu = layout.dbu
+
+    def flat(layer):
+        index = layout.find_layer(*layer)
+        if index is None:
+            return kdb.Region()
+        region = kdb.Region(top.begin_shapes_rec(index))
+        region.merge()
+        return region
+
+    def near(region):
+        center = next(region.each()).bbox().center()
+        return f"({center.x * dbu:g}, {center.y * dbu:g})"
+
+    activ = flat(ACTIV)
+    gate_poly = flat(GATPOLY)
+    contacts = flat(CONT)
+    metal1 = flat(METAL1)
+    psd = flat(PSD)
+    nwell = flat(NWELL)
+
+    # tap diffusion by type
+    gates = (activ & gate_poly).merged()
+    diffusion = activ - gate_poly
+    taps = {
+        "ptap": (diffusion & psd) - nwell,
+        "ntap": (diffusion & nwell) - psd,
+    }
+    result.devices = gates.count()
+
+    # contacts are grown by a diamond rather than a square, so a stretch
+    # that turns a corner of the loop is measured along both legs
+    half = int(round(CONTACT_GAP_UM / 2 / dbu))
+    diamond = kdb.Polygon([kdb.Point(-half, 0), kdb.Point(0, -half),
+                           kdb.Point(half, 0), kdb.Point(0, half)])
+
+    holes = kdb.Region()
+    loops = []
+    for kind, tap in taps.items():
+        for polygon in tap.each():
+            if polygon.holes() == 0:
+                continue
+            body = kdb.Region(polygon)
+            hull = kdb.Region(kdb.Polygon(list(polygon.each_point_hull())))
+            inside = hull - body
+            loop = Loop(kind, polygon.bbox().to_dtype(dbu),
+                        gates.inside(inside).count())
+            loops.append(loop)
+            holes += inside
+
+            # metal1 over the whole loop
+            bare = body - metal1
+            if not bare.is_empty():
+                result.problems.append(
+                    f"{loop.describe()}: no Metal1 near {near(bare)}")
+
+            # contacts along the whole loop, where a piece that no grown
+            # contact reaches and that runs from one edge of the loop to
+            # another is a stretch without Cont
+            reach = contacts.inside(body).minkowski_sum(diamond)
+            stranded = body - reach
+            edges = [body - hull.sized(-1)]
+            for index in range(polygon.holes()):
+                hole = kdb.Region(kdb.Polygon(list(polygon.each_point_hole(index))))
+                edges.append(hole.sized(1) & body)
+
+            # such a piece can run round the whole of a wide loop, so the
+            # gap is located where it crosses the centre line
+            width = 2 * body.area() / body.perimeter()
+            centre = body.sized(-int(width / 2) + 1)
+            for piece in stranded.each():
+                piece = kdb.Region(piece)
+                touched = sum(1 for edge in edges if not (piece & edge).is_empty())
+                if touched > 1:
+                    crossing = piece & centre
+                    where = near(piece if crossing.is_empty() else crossing)
+                    result.problems.append(
+                        f"{loop.describe()}: no Cont for over {CONTACT_GAP_UM:g} um"
+                        f" near {where}")
+                    break
+
+    loops.sort(key=lambda loop: (loop.box.left, loop.box.bottom, loop.kind))
+    result.loops = loops
+    holes.merge()
+    result.enclosed = gates.inside(holes).count()
+
+    # enclosure and cell type
+    if result.name.startswith(RING_PREFIX):
+        if len(loops) != 1:
+            result.problems.append(f"{len(loops)} tap loops in a ring cell, expected one")
+        if result.devices:
+            result.problems.append(f"{result.devices} devices in a ring cell")
+        return
+
+    if not loops:
+        result.problems.append("no closed tap loop")
+    if not result.devices:
+        result.problems.append("no device")
+    outside = gates.not_inside(holes)
+    if not outside.is_empty():
+        result.problems.append(
+            f"{outside.count()} devices outside every loop, one near {near(outside)}")
+
+
+def main(arguments):
+    if not arguments:
+        print("usage: rings.py GDS [GDS ...]", file=sys.stderr)
+        return 2
+
+    failed = False
+    for argument in arguments:
+        result = check_file(argument)
+        print(result.line(), flush=True)
+        failed = failed or not result.ok
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
