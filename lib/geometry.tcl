@@ -13,6 +13,7 @@ namespace eval quasi_diff {
     variable landing 60
     variable reach 70
     variable endcap 10
+    variable gate_shift 60
     variable strap_width 40
     variable bus_width 60
     variable bus_pitch 130
@@ -504,21 +505,30 @@ proc quasi_diff::draw_array {cell type w l dummies rows ports} {
 
 # metal1 from a terminal to a via1 landing just outside the device: gates
 # beyond the gate contact, drains and sources on the other side; returns
-# the landing's centre
+# the landing's centre. gate landings sit off the gate's centre line, left
+# in a row facing up and right in one facing down, so the gate straps of
+# two rows that face each other never share a column
 proc quasi_diff::land {probe x y flip terminal} {
     variable landing
     variable reach
+    variable gate_shift
     lassign [rect_in $probe $x $y $flip [dict get $probe ${terminal}m1]] m0 m1 m2 m3
     lassign [rect_in $probe $x $y $flip [dict get $probe outline]] o0 o1 o2 o3
-    set cx [expr {($m0 + $m2) / 2}]
+    set mx [expr {($m0 + $m2) / 2}]
+    set cx $mx
+    if {$terminal eq "G"} {
+        set cx [expr {$flip ? $mx + $gate_shift : $mx - $gate_shift}]
+    }
     set half [expr {$landing / 2}]
+    set x0 [expr {min($mx, $cx) - $half}]
+    set x1 [expr {max($mx, $cx) + $half}]
     set upward [expr {($terminal eq "G") != $flip}]
     if {$upward} {
         set cy [expr {$o3 + $reach}]
-        paint_box metal1 [expr {$cx - $half}] [expr {$m3 - $half}] [expr {$cx + $half}] [expr {$cy + $half}]
+        paint_box metal1 $x0 [expr {$m3 - $half}] $x1 [expr {$cy + $half}]
     } else {
         set cy [expr {$o1 - $reach}]
-        paint_box metal1 [expr {$cx - $half}] [expr {$cy - $half}] [expr {$cx + $half}] [expr {$m1 + $half}]
+        paint_box metal1 $x0 [expr {$cy - $half}] $x1 [expr {$m1 + $half}]
     }
     set cut 20
     paint_box via1 [expr {$cx - $cut}] [expr {$cy - $cut}] [expr {$cx + $cut}] [expr {$cy + $cut}]

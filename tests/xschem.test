@@ -1,0 +1,259 @@
+package require Tcl 8.6
+package require tcltest 2.5
+namespace import ::tcltest::*
+configure {*}$argv
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root xschem netlist.tcl]
+
+set tmp [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}]
+set scratch [file join $tmp quasi-diff-xschem-[pid]]
+file mkdir $scratch
+
+set mirror {name mirror generator mirror arity mirror2_n
+    options {-type n -w 2 -l 10 -fingers 2 -ratios {1 2} -dummies 1}}
+set trim {name trim generator mirror arity mirror5_n
+    options {-type n -w 0.15 -l 0.13 -fingers 2 -ratios {1 2 4 8 8} -dummies 1}}
+set pair {name pair generator pair arity pair_n
+    options {-type n -w 2 -l 10 -fingers 2 -pattern ABAB -dummies 1}}
+set ring {name ring generator guardring arity ring_ptap
+    options {-type ptap -box {0 0 1 1} -width 0.3}}
+
+proc with {case key value} {
+    dict set case $key $value
+    return $case
+}
+
+proc with_option {case name value} {
+    set options [dict get $case options]
+    dict set options $name $value
+    dict set case options $options
+    return $case
+}
+
+proc write {name text} {
+    set path [file join $::scratch $name]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+# a case's netlist as its .subckt words and its devices, each a dict
+proc netlist {case} {
+    set build [file join $::scratch [dict get $case name]]
+    set file [dict get [quasi_diff::netlist::build [list $case] -build $build] [dict get $case name]]
+    set channel [open $file r]
+    set lines [split [read $channel] \n]
+    close $channel
+    set subckt {}
+    set devices {}
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        if {[lindex $words 0] eq ".subckt"} {
+            set subckt $words
+        } elseif {[string match X* [lindex $words 0]]} {
+            set device [dict create d [lindex $words 1] g [lindex $words 2] \
+                s [lindex $words 3] b [lindex $words 4] model [lindex $words 5]]
+            foreach word [lrange $words 6 end] {
+                lassign [split $word =] key value
+                dict set device $key $value
+            }
+            lappend devices $device
+        }
+    }
+    return [list $subckt $devices]
+}
+
+# total width in nm on each drain net
+proc widths {devices} {
+    set totals [dict create]
+    foreach device $devices {
+        set nanometres [expr {round([string trimright [dict get $device w] u] * 1000)}]
+        dict incr totals [dict get $device d] $nanometres
+    }
+    return $totals
+}
+
+proc terminals {devices keys} {
+    lsort -unique [lmap device $devices {
+        lmap key $keys {dict get $device $key}
+    }]
+}
+
+# netlists of size cases
+
+test xschem-1.1 {mirror cell name and port order} -body {
+    lindex [netlist $mirror] 0
+} -result {.subckt qd_mirror_n_w2_l10_f2_r1x2_d1 IN OUT1 OUT2 RAIL BULK}
+
+test xschem-1.2 {mirror units of NF*W = 4 um, OUT2 twice OUT1} -body {
+    set devices [lindex [netlist $mirror] 1]
+    list [widths $devices] [terminals $devices {g s b model l ng m}]
+} -result {{IN 4000 OUT1 4000 OUT2 8000} {{IN RAIL BULK sg13_lv_nmos 10u 2 1}}}
+
+test xschem-1.3 {trim mirror outputs of 1 2 4 8 8 units of 0.3 um} -body {
+    widths [lindex [netlist $trim] 1]
+} -result {IN 300 OUT1 300 OUT2 600 OUT3 1200 OUT4 2400 OUT5 2400}
+
+test xschem-1.4 {pair cell name and port order} -body {
+    lindex [netlist $pair] 0
+} -result {.subckt qd_pair_n_w2_l10_f2_abab_d1 INP INN DP DN TAIL BULK}
+
+test xschem-1.5 {pair devices of 4 um, A on INP and DP, B on INN and DN} -body {
+    terminals [lindex [netlist $pair] 1] {d g s b model w l ng}
+} -result {{DN INN TAIL BULK sg13_lv_nmos 4u 10u 2} {DP INP TAIL BULK sg13_lv_nmos 4u 10u 2}}
+
+test xschem-1.6 {guard ring is a .subckt of RING without devices} -body {
+    netlist $ring
+} -result {{.subckt qd_ring_ptap_0_0_1_1_w0p3 RING} {}}
+
+test xschem-1.7 {dummies, when counted, have every terminal on BULK} -setup {
+    rename quasi_diff::netlist::dummy_units saved_dummy_units
+    proc quasi_diff::netlist::dummy_units {generator checked} {return 2}
+} -body {
+    set devices [lindex [netlist [with $pair name dummies]] 1]
+    list [llength $devices] [terminals [lrange $devices 2 end] {d g s b}]
+} -cleanup {
+    rename quasi_diff::netlist::dummy_units {}
+    rename saved_dummy_units quasi_diff::netlist::dummy_units
+} -result {4 {{BULK BULK BULK BULK}}}
+
+test xschem-1.8 {sizes are written in um without rounding} -body {
+    lmap nanometres {130 150 300 4000 20000 12345} {quasi_diff::netlist::micron $nanometres}
+} -result {0.13u 0.15u 0.3u 4u 20u 12.345u}
+
+# refused cases
+
+test xschem-2.1 {a ratio list that the arity does not draw is refused} -body {
+    quasi_diff::netlist::job [with_option $mirror -ratios {1 3}] [file join $root xschem] $scratch
+} -returnCodes error -match glob -result {*ratios {1 3} do not match arity mirror2_n*}
+
+test xschem-2.2 {a two-output ratio list on the five-output arity is refused} -body {
+    quasi_diff::netlist::job [with_option $trim -ratios {1 2}] [file join $root xschem] $scratch
+} -returnCodes error -match glob -result {*ratios {1 2} do not match arity mirror5_n*}
+
+test xschem-2.3 {a device type that the arity does not draw is refused} -body {
+    quasi_diff::netlist::job [with $mirror arity mirror2_p] [file join $root xschem] $scratch
+} -returnCodes error -match glob -result {*type n does not match arity mirror2_p*}
+
+test xschem-2.4 {a generator that the arity does not draw is refused} -body {
+    quasi_diff::netlist::job [with $pair arity mirror2_n] [file join $root xschem] $scratch
+} -returnCodes error -match glob -result {*generator 'pair' does not match arity mirror2_n*}
+
+test xschem-2.5 {an unknown arity is refused} -body {
+    quasi_diff::netlist::job [with $mirror arity mirror3_n] [file join $root xschem] $scratch
+} -returnCodes error -match glob -result {*unknown arity 'mirror3_n'*}
+
+test xschem-2.6 {a case without options is refused} -body {
+    quasi_diff::netlist::job [dict remove $mirror options] [file join $root xschem] $scratch
+} -returnCodes error -match glob -result {*has no options}
+
+test xschem-2.7 {a case that is not a dict is refused} -body {
+    quasi_diff::netlist::job {name mirror generator} [file join $root xschem] $scratch
+} -returnCodes error -match glob -result {a case must be a dict*}
+
+test xschem-2.8 {options that the generator rejects are refused} -body {
+    quasi_diff::netlist::job [with_option $mirror -w wide] [file join $root xschem] $scratch
+} -returnCodes error -match glob -result {case mirror: w must be a number*}
+
+test xschem-2.9 {a missing schematic fails} -body {
+    file mkdir [file join $scratch empty]
+    quasi_diff::netlist::job $mirror [file join $scratch empty] $scratch
+} -returnCodes error -match glob -result {*mirror2_n.sch is missing}
+
+test xschem-2.10 {one refused case stops every case before xschem starts} -body {
+    set build [file join $scratch refused]
+    set failed [catch {
+        quasi_diff::netlist::build [list $pair [with_option $mirror -ratios {2 1}]] -build $build
+    } message]
+    list $failed [file exists [file join $build netlist]] [string match {*ratios {2 1}*} $message]
+} -result {1 0 1}
+
+test xschem-2.11 {a case file that does not parse exits non-zero} -body {
+    set file [write garbled.tcl "set cases \{\{name x generator mirror\}\n"]
+    set failed [catch {
+        exec [info nameofexecutable] [file join $root xschem netlist.tcl] \
+            -cases $file -build [file join $scratch garbled] 2>@1
+    } output options]
+    list $failed [lindex [dict get $options -errorcode] 0] [string match {netlist: *} $output]
+} -result {1 CHILDSTATUS 1}
+
+test xschem-2.12 {a case file with a case lacking an arity exits non-zero} -body {
+    set file [write noarity.tcl {set cases {{name x generator mirror options {-type n -w 1 -l 1}}}}]
+    set failed [catch {
+        exec [info nameofexecutable] [file join $root xschem netlist.tcl] \
+            -cases $file -build [file join $scratch noarity] 2>@1
+    } output options]
+    list $failed [lindex [dict get $options -errorcode] 0] [string match {*has no arity*} $output]
+} -result {1 CHILDSTATUS 1}
+
+# netlist check
+
+proc check {text} {
+    set job [quasi_diff::netlist::job $::pair [file join $::root xschem] $::scratch]
+    dict set job netlist [write check.spice $text]
+    quasi_diff::netlist::check $job
+}
+
+set devices "XM1 DP INP TAIL BULK sg13_lv_nmos w=4u l=10u ng=2 m=1
+XM2 DN INN TAIL BULK sg13_lv_nmos w=4u l=10u ng=2 m=1
+"
+
+test xschem-3.1 {a netlist of the expected cell passes the check} -body {
+    check ".subckt qd_pair_n_w2_l10_f2_abab_d1 INP INN DP DN TAIL BULK\n$devices.ends\n"
+} -result {}
+
+test xschem-3.2 {ports out of order fail} -body {
+    check ".subckt qd_pair_n_w2_l10_f2_abab_d1 INN INP DP DN TAIL BULK\n$devices.ends\n"
+} -returnCodes error -match glob -result {*expected '.subckt qd_pair_n_w2_l10_f2_abab_d1 INP INN DP DN TAIL BULK'}
+
+test xschem-3.3 {a netlist without .subckt line fails} -body {
+    check "$devices.end\n"
+} -returnCodes error -match glob -result {*before the .subckt line}
+
+test xschem-3.4 {a parameter expression fails} -body {
+    check ".subckt qd_pair_n_w2_l10_f2_abab_d1 INP INN DP DN TAIL BULK
+XM1 DP INP TAIL BULK sg13_lv_nmos w='NF*W*1u' l=10u ng=2 m=1
+XM2 DN INN TAIL BULK sg13_lv_nmos w=4u l=10u ng=2 m=1
+.ends
+"
+} -returnCodes error -match glob -result {*is not a sg13_lv_nmos device of w=4u l=10u ng=2 m=1}
+
+test xschem-3.5 {an ideal element fails} -body {
+    check ".subckt qd_pair_n_w2_l10_f2_abab_d1 INP INN DP DN TAIL BULK\n${devices}R1 DP DN 1k\n.ends\n"
+} -returnCodes error -match glob -result {*'R1 DP DN 1k' is not a sg13_lv_nmos device*}
+
+test xschem-3.6 {swapped gates fail} -body {
+    check ".subckt qd_pair_n_w2_l10_f2_abab_d1 INP INN DP DN TAIL BULK
+XM1 DP INN TAIL BULK sg13_lv_nmos w=4u l=10u ng=2 m=1
+XM2 DN INP TAIL BULK sg13_lv_nmos w=4u l=10u ng=2 m=1
+.ends
+"
+} -returnCodes error -match glob -result {*devices (D G S B)*}
+
+test xschem-3.7 {a missing .ends fails} -body {
+    check ".subckt qd_pair_n_w2_l10_f2_abab_d1 INP INN DP DN TAIL BULK\n$devices"
+} -returnCodes error -match glob -result {*no .ends line}
+
+test xschem-3.8 {a missing netlist fails} -body {
+    set job [quasi_diff::netlist::job $pair [file join $root xschem] $scratch]
+    dict set job netlist [file join $scratch absent.spice]
+    quasi_diff::netlist::check $job
+} -returnCodes error -match glob -result {*xschem wrote no netlist*}
+
+# xschem's HOME
+
+test xschem-4.1 {HOME without .xschem is moved under the build folder} -setup {
+    set saved [expr {[info exists env(HOME)] ? $env(HOME) : ""}]
+    file mkdir [file join $scratch bare]
+    set env(HOME) [file join $scratch bare]
+} -body {
+    set home [quasi_diff::netlist::home [file join $scratch homes]]
+    list [expr {$home eq $env(HOME)}] [file tail $home] [file isdirectory [file join $home .xschem]]
+} -cleanup {
+    set env(HOME) $saved
+} -result {1 home 1}
+
+file delete -force $scratch
+cleanupTests

@@ -1,0 +1,50 @@
+# run by xschem through --script, with quasi_diff_job set by netlist.tcl
+
+proc quasi_diff_netlist_case {job} {
+    set source [dict get $job source]
+    if {![file isfile $source]} {
+        error "schematic $source is missing"
+    }
+    xschem load $source
+
+    # kit devices
+    set symbol [dict get $job symbol]
+    for {set index 0} {$index < [xschem get instances]} {incr index} {
+        if {![regexp {/sg13_lv_[np]mos\.sym$} [xschem getprop instance $index cell::name]]} {
+            continue
+        }
+        set name [xschem getprop instance $index name]
+        foreach key {w l ng} {
+            xschem setprop instance $name $key [dict get $job $key] fast
+        }
+    }
+
+    # dummies, in a row above the drawing with every terminal on BULK
+    for {set index 1} {$index <= [dict get $job dummies]} {incr index} {
+        set x [expr {160 * ($index - 1)}]
+        set y -400
+        set properties "name=MD$index l=[dict get $job l] w=[dict get $job w] ng=[dict get $job ng] m=1"
+        append properties " model=[file rootname [file tail $symbol]] spiceprefix=X"
+        xschem instance $symbol $x $y 0 0 $properties
+        set pin 0
+        foreach {dx dy} {20 -30 -20 0 20 30 20 0} {
+            set flip [expr {$dx > 0}]
+            xschem instance lab_pin.sym [expr {$x + $dx}] [expr {$y + $dy}] 0 $flip \
+                "name=lMD${index}_[incr pin] sig_type=std_logic lab=BULK"
+        }
+    }
+
+    xschem saveas [dict get $job schematic] schematic
+
+    # the top level becomes a .subckt whose pins follow the symbol next to it
+    set ::top_is_subckt 1
+    xschem set netlist_name [file tail [dict get $job netlist]]
+    xschem netlist
+}
+
+# xschem exits 0 after an error in a script, so the error is turned into a
+# non-zero exit here
+if {[catch {quasi_diff_netlist_case $quasi_diff_job} message]} {
+    puts stderr "netlist_case.tcl: $message"
+    exit 1
+}

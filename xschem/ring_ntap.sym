@@ -1,0 +1,18 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -60 -40 60 -40 {}
+L 4 60 -40 60 40 {}
+L 4 60 40 -60 40 {}
+L 4 -60 40 -60 -40 {}
+L 4 -80 0 -60 0 {}
+T {RING} -55 -6 0 0 0.2 0.2 {}
+B 5 -82.5 -2.5 -77.5 2.5 {name=RING dir=inout}
+T {@symname} -60 -85 0 0 0.2 0.2 {}
+T {@name} 60 -85 0 1 0.2 0.2 {}
