@@ -10,7 +10,7 @@ file mkdir [file join $root build gds] [file join $root build log]
 proc start {name} {
     global root rc running
     set log [file join $root build log layout_$name.log]
-    set command "QD_CASE=$name magic -dnull -noconsole -rcfile $rc [file join $root layout case.tcl] > $log 2>&1 < /dev/null"
+    set command "QD_CASE=$name timeout 600 magic -dnull -noconsole -rcfile $rc [file join $root layout case.tcl] > $log 2>&1 < /dev/null"
     set channel [open |[list sh -c $command] r]
     fconfigure $channel -blocking 0
     fileevent $channel readable [list finish $channel $name]

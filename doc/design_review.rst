@@ -1,0 +1,237 @@
+Design review
+=============
+
+quasi-diff reads each RX line of a touch panel with a single-ended charge
+amplifier whose positive input is taken from a neighbouring RX line, so the
+common-electrode noise arrives at both inputs as common mode. The plan of the
+library and of the ``rx_channel`` slice was reviewed before design work started
+(the document "Design review of the architecture", findings R1 to R11). Every
+finding changed the architecture, and each is listed below with the test or run
+that is meant to catch it again.
+
+The figures in the failing cases are those of the review's hand models,
+behavioural chains of single-pole amplifiers on the lumped reference panel and
+operating-point runs of single sg13_lv devices. None of them comes from a run of
+this project.
+
+Status
+------
+
+The status column uses three words:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Status
+     - Meaning
+   * - exists
+     - The test or run is in the repository and is executed by ``make test``.
+   * - being built
+     - Its inputs exist and the run is being put together now.
+   * - not built
+     - The test or run does not exist yet. Its finding is open, and the
+       missing row, cell, bench or fault stands in ``signoff/pending``.
+
+At this point only the LVS of the primitive size cases is being built. The
+slice, its amplifier, the reference panel, the noise, touch, stab and offset
+benches, the trim search and the planted faults do not exist yet, so no finding
+that depends on them is tested.
+
+Findings of the design review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 7 27 20 14
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R1
+     - The TX edge is common mode to the chain and reaches a valid channel
+       through up to thirteen stages, and a touch shifts its arrival. With
+       three touches in one run at T = 2.5 us, channel 14 was 10 % from
+       settled while channel 8 was suppressed by only 7.8 dB. With one touch
+       and no cancellation the error was still about 2 % at 5 to 7 tau.
+     - high
+     - Cancellation capacitor CC from RX to the new TXB input, equal to the
+       panel's CM (0.6 pF). The touch bench places one touch in each segment.
+     - touch bench, rows ``settling`` and ``touch_match``
+     - not built (needs ``rx_channel``, the panel and the touch bench)
+   * - R2
+     - In reset each RX line followed the one before it. A step 200 ns before
+       the reset switch opened left channel 8 at -90 mV, which CF then
+       multiplies by about nine. An RMS taken over the integration phase only
+       read 27 dB where the whole-period figure was 6.4 dB.
+     - high
+     - While RST is high every positive input is on VREF, so each line resets
+       in one follower time constant. Landing times are spread over the whole
+       period with one exactly at the reset opening, and the worst one is
+       gated.
+     - noise bench, rows ``suppression`` and ``suppression_rms``
+     - not built (needs ``rx_channel``, the panel and the noise bench)
+   * - R3
+     - At T = 10 tau the RMS over integration read 7.4 dB for channel 8, while
+       a step at the start of integration left it only 1.7 dB below
+       channel 1.
+     - medium
+     - The binding row takes the worst landing time and the RMS figure is a
+       stretch row. Because the window between settling and suppression is
+       about 1.6 to 1 in T over tau, tau must stay within about +/-20 % over
+       the corners.
+     - noise bench at the three corners; tau at each corner in the
+       pre-layout study
+     - not built (needs ``rx_amp``, the noise bench and the study)
+   * - R4
+     - With the trim unit a fixed fraction of the tail, gm/Id of the pair was
+       24.4 at ss_cold and 16.9 per volt at ff_hot. An LSB of 0.6 mV at
+       ff_hot shrank to 0.42 mV at ss_cold, a range of +2.9 to -3.3 mV against
+       a median worst sample of 3.57 mV at sigma 1.5 mV.
+     - high
+     - Untrimmed sigma of at most 0.75 mV (about 40 um2 of gate for each pair
+       device and 45 um2 for each mirror device), or a trim unit that tracks
+       gm1 through a replica. The search stays inside codes 0 to 15 and
+       reports an end code.
+     - offset bench, 40 samples at the three corners, row
+       ``offset_trimmed``; unit test of the search at both ends of the range
+     - The 40 um2 pair size case (``pair_n_amp``, W = 2 um, L = 10 um, two
+       fingers per side) exists as a size case only. The offset bench, the
+       trim search and its unit test are not built.
+   * - R5
+     - NMOS gm/gds at ff_hot was 23 to 39 at L = 2 um, so an amplifier of
+       devices a few microns long gave 62 dB at ff_hot and 61.4 dB at the ss,
+       85 degC crossing.
+     - high
+     - NMOS pair with a PMOS mirror load and a PMOS common-source output. NMOS
+       gain devices of about 10 um or longer with at least 0.45 V across them
+       (VREF about 0.6 V), and a cross-coupled PMOS load as the fallback.
+       Gain is checked on the schematic before layout. The ``amp_area``
+       stretch row is expected to be missed.
+     - ac bench, row ``dc_gain``; schematic gain at ff_hot and at the ss,
+       85 degC crossing
+     - not built (needs ``rx_amp`` and the ac bench)
+   * - R6
+     - With CF of at least 2.9 pF and 2 pF more on OUT, a 6 uA tail gave a
+       first-stage gm of 49 uS and at best 45 degrees of phase margin at a
+       unity-gain frequency of 5 MHz.
+     - high
+     - Tail current of 11 uA and second stage of 23 uA, which gave about
+       70 degrees in the same model. The current budget sums to 38.5 uA
+       against the 42 uA limit.
+     - ac and dc benches, rows ``ugf``, ``phase_margin`` and ``iq``
+     - not built (needs ``rx_amp`` and the ac and dc benches)
+   * - R7
+     - In reset the path from VREF to RX[14] was fourteen slices in cascade.
+       A slice at the planned 2 dB limit gave 28 dB of peaking and 349 %
+       overshoot at RX[14].
+     - medium
+     - Reset puts every positive input on VREF, so no chain forms in reset.
+       The peaking limit of one slice is 1 dB in both phases.
+     - stab bench, rows ``reset_peaking`` and ``integrate_peaking``; noise
+       bench for steps carried from one cycle to the next
+     - not built (needs ``rx_channel`` and the stab and noise benches)
+   * - R8
+     - With RST open, RX saw only capacitors and off switches, so leakage set
+       the operating point. A stand-in amplifier railed at ss_cold for VREF
+       of 0.45 to 0.75 V, and the peaking then read near 0 dB.
+     - medium
+     - 1 GOhm from OUT to RX sets the operating point (a pole near 53 Hz).
+       The bench prints OUT - VREF and stops with an error above 20 mV.
+     - stab bench
+     - not built (needs ``rx_channel`` and the stab bench)
+   * - R9
+     - An over-compensated amplifier with 83 to 97 degrees of phase margin
+       kept 60.7 to 69.3 degrees with half the Miller capacitor, so the
+       ``miller_half`` fault would not fail its gate.
+     - medium
+     - Nulling resistor of about 1/gm2 and a phase margin of 60 to 75 degrees
+       at the worst corner. The patch is tried on the schematic before
+       layout, and a fault that the design masks stays a listed miss.
+     - planted fault ``miller_half``, gate ``spec:phase_margin``
+     - not built (needs ``rx_amp``, the ac bench and the patch)
+   * - R10
+     - The mirror's ratio list and the capacitor array's weight list change
+       the pin count, so one xschem symbol could not serve both the bias
+       mirror and the five-output trim mirror, and one subcircuit name would
+       carry two pin lists.
+     - medium
+     - One symbol for each arity in use, with scalar parameters only. Ratios
+       and weights come from repeated unit instances, and the subcircuit
+       carries the parameter-encoded name of the Magic cell.
+     - LVS of every size case of ``tests/cases/primitives.tcl`` in
+       ``signoff run signoff/primitives.toml``
+     - being built (the size cases exist, the layouts, netlists and the
+       sign-off configuration are being written; no capacitor array case
+       exists yet)
+   * - R11
+     - The planned CI items summed to 34 minutes before the faults, and the
+       faults that re-run rows on a rebuilt copy added about 33 minutes, 67
+       in all on two cores.
+     - medium
+     - Noise and touch are separate benches and each fault has its own line
+       in the time table. Measured times replace the estimates once the
+       slice is extracted. The remedy for an overrun is now the rule of
+       case S4 below.
+     - the CI run's own timing, recorded in ``doc/``
+     - not built (``make test`` prints the wall time of each sign-off run,
+       but no timing table exists and nothing has been measured)
+
+Second review of the plan
+-------------------------
+
+A second review of the plan raised four cases that the findings above do not
+cover. The design does not exist yet, so none of them has been run. Each has a
+rule that the future bench or document must follow, and a row in
+``signoff/pending`` until that bench exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 33 12 20
+
+   * - Case
+     - Failing case
+     - Rule
+     - Status
+     - Pending row
+   * - S1
+     - Trimming CF also moves tau. With cap_cmim 10 % high, the CF code that
+       restores the charge gain lowers beta by about 9 % and raises tau as
+       much, so T/tau falls from 4.96 to 4.5 and settling reaches 1.1 %. The
+       noise and touch benches never ask for the trimmed code.
+     - The noise and touch benches run at the CFT code that the calibration
+       finds at each corner, and print the charge-gain error left after
+       trimming, so the trim range is checked too.
+     - not built yet
+     - ``quasi_diff:case:cf_trim_tau``
+   * - S2
+     - A touch leaves a false signal in the channels after it. For a chain of
+       single-pole stages it is (x^n/n!) e^-x of the touch signal with the
+       opposite sign, where x = T/tau. For n = 4 and x = 5 that is 17.5 %, and
+       no bench reports it.
+     - The touch runs print the signal at T of every untouched valid
+       channel. The datasheet gives these coefficients at each corner
+       together with the correction that the host applies.
+     - not built yet
+     - ``quasi_diff:case:touch_crosstalk``
+   * - S3
+     - IBIAS has no tolerance, although tau depends on it and its window
+       leaves about +/-3 % for IBIAS.
+     - The operating range and the datasheet state the IBIAS tolerance. The
+       touch bench runs at its low end and the noise bench at its high end,
+       at the corners where tau is slowest and fastest.
+     - not built yet
+     - ``quasi_diff:case:ibias_tolerance``
+   * - S4
+     - The estimates already sum to 57 minutes, so the time rule applies, and
+       its remedy (fewer panel sections, fewer landing times) changes the
+       specified panel. A binding row could then pass in CI and miss on the
+       specified panel.
+     - Every binding run keeps eight panel sections and at least eight
+       landing times. Time is saved in the planted-fault runs instead, each
+       of which stops at the first corner where its gate fails.
+     - not built yet
+     - ``quasi_diff:case:ci_time_panel``
