@@ -17,7 +17,7 @@ this project.
 Status
 ------
 
-The status column uses three words:
+The status column uses two words:
 
 .. list-table::
    :header-rows: 1
@@ -27,16 +27,14 @@ The status column uses three words:
      - Meaning
    * - exists
      - The test or run is in the repository and is executed by ``make test``.
-   * - being built
-     - Its inputs exist and the run is being put together now.
    * - not built
      - The test or run does not exist yet. Its finding is open, and the
        missing row, cell, bench or fault stands in ``signoff/pending``.
 
-At this point only the LVS of the primitive size cases is being built. The
-slice, its amplifier, the reference panel, the noise, touch, stab and offset
-benches, the trim search and the planted faults do not exist yet, so no finding
-that depends on them is tested.
+At this point only the LVS of the primitive size cases exists. The slice, its
+amplifier, the reference panel, the noise, touch, stab and offset benches, the
+trim search and the planted faults do not exist yet, so no finding that depends
+on them is tested.
 
 Findings of the design review
 -----------------------------
@@ -164,9 +162,11 @@ Findings of the design review
        carries the parameter-encoded name of the Magic cell.
      - LVS of every size case of ``tests/cases/primitives.tcl`` in
        ``signoff run signoff/primitives.toml``
-     - being built (the size cases exist, the layouts, netlists and the
-       sign-off configuration are being written; no capacitor array case
-       exists yet)
+     - exists for the mirror and pair cases, which match in
+       ``signoff run signoff/primitives.toml``. The guard-ring cases hold
+       no device, which the sign-off's LVS refuses, so they stand in
+       ``signoff/pending`` and ``checks/rings.py`` runs on them instead.
+       No capacitor array case exists yet.
    * - R11
      - The planned CI items summed to 34 minutes before the faults, and the
        faults that re-run rows on a rebuilt copy added about 33 minutes, 67
