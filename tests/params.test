@@ -221,6 +221,6 @@ test cases-signoff {the sign-off configuration lists exactly one cell for each s
     regexp {cells = \[([^\]]*)\]} $text -> listed
     set listed [lsort [regexp -all -inline {qd_\w+} $listed]]
     list [llength $wanted] [llength [lsort -unique $wanted]] [expr {$wanted eq $listed}]
-} -result {18 18 1}
+} -result {19 19 1}
 
 cleanupTests

@@ -39,4 +39,6 @@ set cases {
         options {-type ntap -box {0 0 1 1} -width 0.3}}
     {name ring_ntap_amp generator guardring arity ring_ntap
         options {-type ntap -box {0 0 60 40} -width 0.5}}
+    {name ring_ntap_large generator guardring arity ring_ntap
+        options {-type ntap -box {0 0 200 120} -width 1}}
 }
