@@ -25,50 +25,37 @@ layout: build/gds/.built
 
 netlist: build/netlist/.built
 
-# one magic run for each size case, two at a time; a run that fails or never
-# prints its cell fails the build
-build/gds/.built: layout/primitives.tcl $(LAYOUT) $(LIBRARY) $(CASES)
-	@rm -rf build/gds
-	mkdir -p build/gds build/log
-	echo "layout: tclsh layout/primitives.tcl (logs in build/log/layout*.log)"
-	if ! timeout 1200 tclsh layout/primitives.tcl 2 </dev/null >build/log/layout.log 2>&1; then
-	    tail -n 60 build/log/layout.log
-	    echo "layout: layout/primitives.tcl failed"
+# runs a build script, then counts its files against the size cases, because
+# a tool that stops early can still exit 0
+define build_step
+	rm -rf $(2)
+	mkdir -p $(2) build/log
+	echo "$(1): $(3) (log in build/log/$(1).log)"
+	if ! timeout 1200 $(3) </dev/null >build/log/$(1).log 2>&1; then
+	    tail -n 60 build/log/$(1).log
+	    echo "$(1): $(3) failed"
 	    exit 1
 	fi
-
 	cases=$$(echo 'source $(CASES); puts [llength $$cases]' | tclsh)
-	built=$$(find build/gds -maxdepth 1 -name '*.gds' | wc -l)
+	built=$$(find $(2) -maxdepth 1 -name '*.$(4)' | wc -l)
 	if (( built < cases )); then
-	    tail -n 60 build/log/layout.log
-	    echo "layout: $$built GDS files for $$cases size cases"
+	    tail -n 60 build/log/$(1).log
+	    echo "$(1): $$built files for $$cases size cases"
 	    exit 1
 	fi
-	echo "layout: $$built GDS files in build/gds"
-	touch $@
+	echo "$(1): $$built files in $(2)"
+	touch $(2)/.built
+endef
+
+# one magic run for each size case, two at a time
+build/gds/.built: layout/primitives.tcl $(LAYOUT) $(LIBRARY) $(CASES)
+	@$(call build_step,layout,build/gds,tclsh layout/primitives.tcl 2,gds)
 
 # xschem exits 1 without a netlist when HOME has no .xschem folder
 build/netlist/.built: xschem/netlist.tcl $(SCHEMATICS) $(LIBRARY) $(CASES)
 	@: "$${HOME:?HOME must name a writable folder for xschem}"
 	mkdir -p "$$HOME/.xschem"
-	rm -rf build/netlist
-	mkdir -p build/netlist build/log
-	echo "netlist: tclsh xschem/netlist.tcl (log in build/log/netlist.log)"
-	if ! timeout 1200 tclsh xschem/netlist.tcl </dev/null >build/log/netlist.log 2>&1; then
-	    tail -n 60 build/log/netlist.log
-	    echo "netlist: xschem/netlist.tcl failed"
-	    exit 1
-	fi
-
-	cases=$$(echo 'source $(CASES); puts [llength $$cases]' | tclsh)
-	built=$$(find build/netlist -maxdepth 1 -name '*.spice' | wc -l)
-	if (( built < cases )); then
-	    tail -n 60 build/log/netlist.log
-	    echo "netlist: $$built netlists for $$cases size cases"
-	    exit 1
-	fi
-	echo "netlist: $$built netlists in build/netlist"
-	touch $@
+	$(call build_step,netlist,build/netlist,tclsh xschem/netlist.tcl,spice)
 
 # every step runs after a failure too, so that one CI run shows all of them
 # a run is finished only when its last line starts SIGNOFF PASS or SIGNOFF OPEN

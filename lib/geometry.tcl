@@ -20,7 +20,6 @@ namespace eval quasi_diff {
     variable via_size 40
     variable side_pitch 110
     variable ring_margin 100
-    variable band_overlap 20
     variable well_margin 80
 }
 
@@ -320,7 +319,6 @@ proc quasi_diff::draw_array {cell type w l dummies rows ports} {
     variable via_size
     variable side_pitch
     variable ring_margin
-    variable band_overlap
     variable well_margin
     variable endcap
 
