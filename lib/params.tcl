@@ -182,8 +182,9 @@ proc quasi_diff::params {generator arguments} {
     }
 }
 
-# a length in nm written as um with p for the point and m for a minus sign
-proc quasi_diff::token {nanometres} {
+# a length in nm written as um with p for the point (or the given mark) and
+# m for a minus sign
+proc quasi_diff::token {nanometres {point p}} {
     set sign [expr {$nanometres < 0 ? "m" : ""}]
     set size [expr {abs($nanometres)}]
     set whole [expr {$size / 1000}]
@@ -191,7 +192,7 @@ proc quasi_diff::token {nanometres} {
     if {$fraction eq ""} {
         return $sign$whole
     }
-    return ${sign}${whole}p$fraction
+    return ${sign}${whole}${point}$fraction
 }
 
 proc quasi_diff::cellname {generator arguments} {

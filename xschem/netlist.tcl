@@ -36,12 +36,7 @@ proc quasi_diff::netlist::dummy_units {generator checked} {
 }
 
 proc quasi_diff::netlist::micron {nanometres} {
-    set whole [expr {$nanometres / 1000}]
-    set fraction [string trimright [format %03d [expr {$nanometres % 1000}]] 0]
-    if {$fraction eq ""} {
-        return ${whole}u
-    }
-    return ${whole}.${fraction}u
+    return [quasi_diff::token $nanometres .]u
 }
 
 # terminals D G S B of every device the netlist must hold, sorted
