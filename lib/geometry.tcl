@@ -150,7 +150,7 @@ proc quasi_diff::probe {type w l} {
     set here [magic::cellname list self]
     load qd_probe -silent
     box 0 0 0 0
-    magic::gencell sg13g2::[model $type] qd_probe_device {*}[device_parameters $w $l]
+    magic::gencell sg13g2::[model $type] qd_probe_device {*}[device_parameters $w $l 1]
     set def [instance list celldef qd_probe_device]
     select cell qd_probe_device
     delete
@@ -184,10 +184,11 @@ proc quasi_diff::probe {type w l} {
 
 # the kit draws the gate contact on top and no vias; the wiring adds vias
 # away from the device, because the kit's own via pads break metal spacing
-# at the smallest sizes
-proc quasi_diff::device_parameters {w l} {
+# at the smallest sizes. Only the probe keeps the kit's D, S and G labels:
+# in a placed device they would become extra pins of the flattened cell.
+proc quasi_diff::device_parameters {w l {labels 0}} {
     return [list w [um [internal $w]] l [um [internal $l]] nf 1 topc 1 botc 0 \
-        viasrc 0 viadrn 0 viagate 0]
+        viasrc 0 viadrn 0 viagate 0 doports $labels]
 }
 
 # place a device with its outline's lower left at x y, upside down when
