@@ -19,6 +19,13 @@ NWELL = (31, 0)
 RING_PREFIX = "qd_ring_"
 
 
+def merged(region):
+    # the default merge joins shapes that meet only at a corner point, so a
+    # ring with one corner square missing would still read as a closed loop.
+    # minimum coherence keeps such shapes apart
+    return region.merged(True, 0)
+
+
 @dataclass
 class Loop:
     kind: str
@@ -79,9 +86,7 @@ def check_cell(layout, top, result):
         index = layout.find_layer(*layer)
         if index is None:
             return kdb.Region()
-        region = kdb.Region(top.begin_shapes_rec(index))
-        region.merge()
-        return region
+        return merged(kdb.Region(top.begin_shapes_rec(index)))
 
     def near(region):
         center = next(region.each()).bbox().center()
@@ -95,11 +100,11 @@ def check_cell(layout, top, result):
     nwell = flat(NWELL)
 
     # tap diffusion by type
-    gates = (activ & gate_poly).merged()
+    gates = merged(activ & gate_poly)
     diffusion = activ - gate_poly
     taps = {
-        "ptap": (diffusion & psd) - nwell,
-        "ntap": (diffusion & nwell) - psd,
+        "ptap": merged((diffusion & psd) - nwell),
+        "ntap": merged((diffusion & nwell) - psd),
     }
     result.devices = gates.count()
 
@@ -156,7 +161,7 @@ def check_cell(layout, top, result):
 
     loops.sort(key=lambda loop: (loop.box.left, loop.box.bottom, loop.kind))
     result.loops = loops
-    holes.merge()
+    holes = merged(holes)
     result.enclosed = gates.inside(holes).count()
 
     # enclosure and cell type

@@ -87,6 +87,18 @@ class Drawing:
                 column_start = bottom + corner_gap
             self.contact_column(right, column_start, column_end)
 
+    def cut(self, x0, y0, x1, y1):
+        square = kdb.DBox(x0, y0, x1, y1).to_itype(self.layout.dbu)
+        for layer in (rings.ACTIV, rings.METAL1, rings.PSD):
+            shapes = self.cell.shapes(self.layout.layer(*layer))
+            kept = kdb.Region(shapes) - kdb.Region(square)
+            shapes.clear()
+            shapes.insert(kept)
+        contacts = self.cell.shapes(self.layout.layer(*rings.CONT))
+        for shape in list(contacts.each()):
+            if shape.bbox().overlaps(square):
+                contacts.erase(shape)
+
     def device(self, x, y, well=False):
         self.box(rings.ACTIV, x, y, x + 1.0, y + 0.5)
         self.box(rings.GATPOLY, x + 0.43, y - 0.18, x + 0.56, y + 0.68)
@@ -142,6 +154,54 @@ def test_pair_with_segment_left_out_fails(tmp_path):
     result = check(drawing, tmp_path)
     assert not result.ok
     assert "no closed tap loop" in result.line()
+
+
+def corner(name, x0=0, y0=0, x1=10, y1=6, width=0.5):
+    left = x0 - width if "left" in name else x1
+    bottom = y0 - width if "bottom" in name else y1
+    return left, bottom, left + width, bottom + width
+
+
+CORNERS = ["bottom_left", "bottom_right", "top_left", "top_right"]
+
+
+@pytest.mark.parametrize("name", CORNERS)
+def test_ring_with_corner_left_out_fails(tmp_path, name):
+    drawing = Drawing("qd_ring_ptap_test")
+    drawing.ring(0, 0, 10, 6)
+    drawing.cut(*corner(name))
+    result = check(drawing, tmp_path)
+    assert not result.ok
+    assert "0 tap loops" in result.line()
+
+
+@pytest.mark.parametrize("name", CORNERS)
+def test_pair_with_corner_left_out_fails(tmp_path, name):
+    drawing = Drawing("qd_pair_test")
+    drawing.ring(0, 0, 10, 6)
+    drawing.device(4, 2)
+    drawing.cut(*corner(name))
+    result = check(drawing, tmp_path)
+    assert not result.ok
+    assert "no closed tap loop" in result.line()
+
+
+# what is left of the corner is a strip one grid step wide that meets the
+# next side along an edge one grid step long, so the loop closes through a
+# 5 nm neck
+@pytest.mark.parametrize("short", ["x", "y"])
+def test_corner_cut_short_by_one_grid_step_passes(tmp_path, short):
+    drawing = Drawing("qd_ring_ptap_test")
+    drawing.ring(0, 0, 10, 6)
+    x0, y0, x1, y1 = corner("bottom_left")
+    if short == "x":
+        x1 -= GRID
+    else:
+        y1 -= GRID
+    drawing.cut(x0, y0, x1, y1)
+    result = check(drawing, tmp_path)
+    assert result.line() == "ring ok qd_ring_ptap_test: 1 loops, 0 devices enclosed"
+    assert (round(result.loops[0].box.width(), 3), round(result.loops[0].box.height(), 3)) == (11.0, 7.0)
 
 
 def test_metal1_short_by_one_grid_step_fails(tmp_path):
