@@ -54,6 +54,19 @@ The schematics draw one kit device per unit with ``ng`` equal to the finger coun
 leave the dummies out. The sign-off's LVS merges the layout's parallel fingers and drops
 the shorted dummies.
 
+Size cases
+----------
+
+The table gives the bounding box of each size case in the built GDS, its aspect ratio
+(long side over short side) and its active gate area. The gate area is the sum of W
+times L over the circuit's own devices, without the dummies. A mirror holds fingers times
+(1 + the sum of its ratios) units and a pair holds 2 times fingers units, each w by l. A
+guard ring holds no device. The table is written by ``python3 doc/sizes.py`` from the GDS
+that ``make layout`` leaves in ``build/gds``, and a unit test fails when it no longer
+lists the size cases.
+
+.. include:: sizes.rst
+
 Sign-off
 --------
 
