@@ -278,6 +278,21 @@ proc quasi_diff::paint_ring {type x0 y0 x1 y1 width} {
     return [list $ox0 $oy0 $ox1 $oy1]
 }
 
+# tap strip across the inside of a ring, joined to it at both ends
+proc quasi_diff::paint_strip {type x0 x1 y width} {
+    set diffusion [expr {$type eq "ptap" ? "psd" : "nsd"}]
+    set contact [expr {$type eq "ptap" ? "psc" : "nsc"}]
+    set inset 14
+    set y0 [expr {$y - $width / 2}]
+    set y1 [expr {$y0 + $width}]
+    paint_box $diffusion $x0 $y0 $x1 $y1
+    paint_box metal1 $x0 $y0 $x1 $y1
+
+    # contacts stop short of the ring's own, whose cuts magic places apart
+    set end [expr {$inset + 40}]
+    paint_box $contact [expr {$x0 + $end}] [expr {$y0 + $inset}] [expr {$x1 - $end}] [expr {$y1 - $inset}]
+}
+
 # instance names stay unique over a whole magic session, because gencell
 # finds an instance by name in any loaded cell
 proc quasi_diff::instance_name {} {
@@ -309,8 +324,9 @@ proc quasi_diff::label_port {name ports layer x0 y0 x1 y1} {
 # a row-based array of single-finger devices inside a tap ring
 #
 # rows are listed from the bottom; each is a list of units, a unit being
-# {gate drain source} nets or the word dummy; the first row faces up (gates
-# on top), a second row faces down so both rows' gates meet in the middle
+# {gate drain source} nets or the word dummy. Rows alternate up (gates on
+# top) and down, so each pair of rows has its gates in one channel and
+# pairs meet at their drains and sources
 proc quasi_diff::draw_array {cell type w l dummies rows ports} {
     variable unit_gap
     variable row_gap
@@ -331,52 +347,71 @@ proc quasi_diff::draw_array {cell type w l dummies rows ports} {
 
     set all [array_rows $rows $dummies]
     set columns [llength [lindex $all 0]]
-    set facing [list up up]
-    if {[llength $rows] == 2} {
-        lappend facing down down
-    } else {
-        lappend facing up
-    }
+    set count [llength $rows]
 
-    # nets of each bus group: below the array, in the middle and above
-    set below {}
-    set middle {}
-    set above {}
-    foreach row $rows index [lrange [list 0 1] 0 [expr {[llength $rows] - 1}]] {
+    # active row i faces up when i is even, so rows pair off with their
+    # gates facing; the spare rows face as their neighbours
+    set facing up
+    for {set index 0} {$index < $count} {incr index} {
+        lappend facing [expr {$index % 2 ? "down" : "up"}]
+    }
+    lappend facing [lindex $facing end]
+
+    # nets of each bus group. Gap k lies above active row k: a gate gap
+    # (k even) holds the gates of both rows, a drain gap (k odd) holds row
+    # k's drains and sources low and row k+1's high, so that the straps of
+    # the two rows never share a height
+    set groups [dict create below {} above {}]
+    foreach row $rows index [lsearch -all $rows *] {
+        set up [expr {$index % 2 == 0}]
+        if {$up} {
+            set gates [expr {$index + 1 < $count ? "gap$index" : "above"}]
+            set sides [expr {$index == 0 ? "below" : "gap[expr {$index - 1}]high"}]
+        } else {
+            set gates gap[expr {$index - 1}]
+            set sides [expr {$index + 1 < $count ? "gap${index}low" : "above"}]
+        }
         foreach unit $row {
             lassign $unit gate drain source
-            if {$index == 0} {
-                lappend below $drain $source
-                if {[llength $rows] == 2} {
-                    lappend middle $gate
-                } else {
-                    lappend above $gate
-                }
-            } else {
-                lappend above $drain $source
-                lappend middle $gate
-            }
+            dict lappend groups $gates $gate
+            dict lappend groups $sides $drain $source
         }
     }
-    set below [lsort -unique $below]
-    set middle [lsort -unique $middle]
-    set above [lsort -unique $above]
+    dict for {group nets} $groups {
+        dict set groups $group [lsort -unique $nets]
+    }
+
+    # gaps between active rows, the same for every gap of a kind so that
+    # the rows stand symmetrically about the array centre
+    set gate_gap $row_gap
+    set drain_gap $row_gap
+    for {set gap 0} {$gap + 1 < $count} {incr gap} {
+        if {$gap % 2 == 0} {
+            set nets [llength [dict get $groups gap$gap]]
+            set gate_gap [expr {max($gate_gap, $nets * $bus_pitch + 2 * $row_gap)}]
+        } else {
+            set nets [expr {[llength [dict get $groups gap${gap}low]] + [llength [dict get $groups gap${gap}high]]}]
+            set drain_gap [expr {max($drain_gap, $nets * $bus_pitch + 2 * $row_gap)}]
+        }
+    }
 
     # vertical placement of the rows
     set shared 0
-    foreach net [lsort -unique [concat $below $middle $above]] {
-        set groups [expr {($net in $below) + ($net in $middle) + ($net in $above)}]
-        incr shared [expr {$groups > 1}]
+    set every {}
+    dict for {group nets} $groups {
+        lappend every {*}$nets
+    }
+    foreach net [lsort -unique $every] {
+        incr shared [expr {[llength [lsearch -all -exact $every $net]] > 1}]
     }
     set left [expr {$shared * $side_pitch + $ring_margin}]
-    set channel [expr {[llength $middle] * $bus_pitch + 2 * $row_gap}]
     set y 0
     set origins {}
     foreach row $all index [lsearch -all $all *] {
         lappend origins $y
         set gap $row_gap
-        if {[llength $rows] == 2 && $index == 1} {
-            set gap $channel
+        if {$index >= 1 && $index < $count} {
+            set gap [expr {$index % 2 ? $gate_gap : $drain_gap}]
         }
         set y [expr {$y + $height + $gap}]
     }
@@ -409,25 +444,38 @@ proc quasi_diff::draw_array {cell type w l dummies rows ports} {
             [expr {$ox1 + $well_margin}] [expr {$oy1 + $well_margin}]
     }
 
-    # buses on metal3
+    # a tap strip halfway up every gap between active rows keeps each
+    # device within the kit's latch-up distance of a tie (LU.a, LU.b) in a
+    # tall array; only straps and buses cross it, on metal2 and metal3
+    for {set gap 0} {$gap + 1 < $count} {incr gap} {
+        set low [expr {[lindex $origins [expr {$gap + 1}]] + $height}]
+        set high [lindex $origins [expr {$gap + 2}]]
+        paint_strip $ringtype $ix0 $ix1 [expr {($low + $high) / 2}] $ringwidth
+    }
+
+    # buses on metal3: outside the ring below and above, and in each gap
+    # from the lower row up
     set buses [dict create]
     set bx0 $ix0
     set bx1 $ix1
     set y [expr {[lindex $outer 1] - $bus_pitch}]
-    foreach net $below {
+    foreach net [dict get $groups below] {
         dict lappend buses $net $y
         set y [expr {$y - $bus_pitch}]
     }
     set y [expr {[lindex $outer 3] + $bus_pitch}]
-    foreach net $above {
+    foreach net [dict get $groups above] {
         dict lappend buses $net $y
         set y [expr {$y + $bus_pitch}]
     }
-    if {[llength $rows] == 2} {
-        set y [expr {[lindex $origins 1] + $height + $row_gap + $bus_pitch / 2}]
-        foreach net $middle {
-            dict lappend buses $net $y
-            set y [expr {$y + $bus_pitch}]
+    for {set gap 0} {$gap + 1 < $count} {incr gap} {
+        set y [expr {[lindex $origins [expr {$gap + 1}]] + $height + $row_gap + $bus_pitch / 2}]
+        set order [expr {$gap % 2 ? [list gap${gap}low gap${gap}high] : [list gap$gap]}]
+        foreach group $order {
+            foreach net [dict get $groups $group] {
+                dict lappend buses $net $y
+                set y [expr {$y + $bus_pitch}]
+            }
         }
     }
     set half [expr {$bus_width / 2}]

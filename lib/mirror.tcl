@@ -1,5 +1,5 @@
-# current mirror: the input unit and every output unit in one common-centroid
-# row, each unit being `fingers` single-finger devices
+# current mirror: the input unit and every output unit in a common-centroid
+# array of one or more rows, each unit being `fingers` single-finger devices
 
 proc quasi_diff::mirror {args} {
     set checked [params mirror $args]
@@ -12,9 +12,9 @@ proc quasi_diff::mirror {args} {
     for {set index 1} {$index <= [llength $ratios]} {incr index} {
         lappend nets OUT$index
     }
-    set row {}
-    foreach device [centroid_row $counts] {
-        lappend row [list IN [lindex $nets $device] RAIL]
+    set grid {}
+    foreach order [centroid_grid $counts $rows] {
+        lappend grid [lmap device $order {list IN [lindex $nets $device] RAIL}]
     }
-    return [draw_array $cell $type $w $l $dummies [list $row] [ports mirror $args]]
+    return [draw_array $cell $type $w $l $dummies $grid [ports mirror $args]]
 }

@@ -1,5 +1,5 @@
 # differential pair: device A (INP, DP) and device B (INN, DN) on one tail,
-# in an ABBA row or two ABAB rows
+# in ABBA rows or alternating AB and BA rows
 
 proc quasi_diff::pair {args} {
     set checked [params pair $args]
@@ -9,9 +9,9 @@ proc quasi_diff::pair {args} {
     }
     dict with checked {}
     set sides {{INP DP TAIL} {INN DN TAIL}}
-    set rows {}
-    foreach order [pair_rows $pattern $fingers] {
-        lappend rows [lmap device $order {lindex $sides $device}]
+    set grid {}
+    foreach order [pair_rows $pattern $fingers $rows] {
+        lappend grid [lmap device $order {lindex $sides $device}]
     }
-    return [draw_array $cell $type $w $l $dummies $rows [ports pair $args]]
+    return [draw_array $cell $type $w $l $dummies $grid [ports pair $args]]
 }

@@ -11,8 +11,8 @@ namespace eval quasi_diff {
 
     variable defaults
     array set defaults {
-        mirror {type n w {} l {} fingers 1 ratios {} dummies 1 kit ihp-sg13g2}
-        pair {type n w {} l {} fingers 2 pattern ABBA dummies 1 kit ihp-sg13g2}
+        mirror {type n w {} l {} fingers 1 ratios {} rows 1 dummies 1 kit ihp-sg13g2}
+        pair {type n w {} l {} fingers 2 pattern ABBA rows 1 dummies 1 kit ihp-sg13g2}
         guardring {type ptap box {} width {} kit ihp-sg13g2}
     }
 }
@@ -94,8 +94,12 @@ proc quasi_diff::check_mos {generator given} {
         fail "$generator: l [dict get $given l] um is below the kit's minimum of $lmin um"
     }
     set fingers [count fingers [dict get $given fingers] 1]
+    set rows [count rows [dict get $given rows] 1]
+    if {$rows > 1 && $rows % 2} {
+        fail "$generator: $rows rows, expected 1 or an even number, because rows are placed in facing pairs"
+    }
     set dummies [count dummies [dict get $given dummies] 1]
-    return [dict create type $type w $w l $l fingers $fingers dummies $dummies]
+    return [dict create type $type w $w l $l fingers $fingers rows $rows dummies $dummies]
 }
 
 # checked parameters of a mirror: lengths in nm, unit counts of IN and each output
@@ -114,6 +118,11 @@ proc quasi_diff::mirror_params {arguments} {
         lappend counts [expr {$ratio * $fingers}]
     }
     check_counts mirror $counts
+    set total [tcl::mathop::+ {*}$counts]
+    set rows [dict get $checked rows]
+    if {$total % $rows} {
+        fail "mirror: $total units do not fill $rows rows of equal length"
+    }
     dict set checked ratios $ratios
     dict set checked counts $counts
     return $checked
@@ -127,8 +136,12 @@ proc quasi_diff::pair_params {arguments} {
         fail "pair: unknown pattern '[dict get $given pattern]', expected ABBA or ABAB"
     }
     set fingers [dict get $checked fingers]
-    if {$fingers % 2} {
-        fail "pair: $fingers fingers per side do not fit the $pattern pattern, which needs an even number"
+    set rows [dict get $checked rows]
+    if {$pattern eq "ABAB" && $rows % 2} {
+        fail "pair: the ABAB pattern needs an even number of rows, got $rows"
+    }
+    if {$fingers % $rows || ($pattern eq "ABBA" && ($fingers / $rows) % 2)} {
+        fail "pair: $fingers fingers per side do not fill $rows rows of the $pattern pattern"
     }
     check_counts pair [list $fingers $fingers]
     dict set checked pattern $pattern
@@ -200,10 +213,10 @@ proc quasi_diff::cellname {generator arguments} {
     dict with checked {}
     switch -- $generator {
         mirror {
-            return "qd_mirror_${type}_w[token $w]_l[token $l]_f${fingers}_r[join $ratios x]_d${dummies}"
+            return "qd_mirror_${type}_w[token $w]_l[token $l]_f${fingers}_r[join $ratios x]_rows${rows}_d${dummies}"
         }
         pair {
-            return "qd_pair_${type}_w[token $w]_l[token $l]_f${fingers}_[string tolower $pattern]_d${dummies}"
+            return "qd_pair_${type}_w[token $w]_l[token $l]_f${fingers}_[string tolower $pattern]_rows${rows}_d${dummies}"
         }
         guardring {
             lassign $box x0 y0 x1 y1
@@ -267,16 +280,37 @@ proc quasi_diff::centroid_row {counts} {
     return [concat $half $centre [lreverse $half]]
 }
 
-# rows of the pair, A is 0 and B is 1; rows are listed from the bottom
-proc quasi_diff::pair_rows {pattern fingers} {
+# a common-centroid row folded into rows of equal length, listed from the
+# bottom; the row is symmetric, so the array is symmetric about its centre
+# point and every device's centroid is the array centre in both axes
+proc quasi_diff::centroid_grid {counts rows} {
+    set row [centroid_row $counts]
+    set columns [expr {[llength $row] / $rows}]
+    if {$columns * $rows != [llength $row]} {
+        fail "[llength $row] units do not fill $rows rows of equal length"
+    }
+    set grid {}
+    for {set index 0} {$index < $rows} {incr index} {
+        lappend grid [lrange $row [expr {$index * $columns}] [expr {($index + 1) * $columns - 1}]]
+    }
+    return $grid
+}
+
+# rows of the pair, A is 0 and B is 1, listed from the bottom: ABBA repeats
+# one row, ABAB alternates AB and BA rows
+proc quasi_diff::pair_rows {pattern fingers rows} {
+    set each [expr {$fingers / $rows}]
     switch -- $pattern {
         ABBA {
-            return [list [concat {*}[lrepeat [expr {$fingers / 2}] {0 1 1 0}]]]
+            return [lrepeat $rows [concat {*}[lrepeat [expr {$each / 2}] {0 1 1 0}]]]
         }
         ABAB {
-            set bottom [concat {*}[lrepeat [expr {$fingers / 2}] {0 1}]]
-            set top [concat {*}[lrepeat [expr {$fingers / 2}] {1 0}]]
-            return [list $bottom $top]
+            set result {}
+            for {set index 0} {$index < $rows} {incr index} {
+                set unit [expr {$index % 2 ? {1 0} : {0 1}}]
+                lappend result [concat {*}[lrepeat $each $unit]]
+            }
+            return $result
         }
     }
     fail "pair: unknown pattern '$pattern'"

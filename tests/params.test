@@ -60,23 +60,113 @@ test centroid-odd-refused {two odd unit counts are refused in both orders} -body
 
 test centroid-pair {both pair patterns put A and B on one centre} -body {
     set spread {}
-    foreach pattern {ABBA ABAB} {
-        foreach fingers {2 4 6} {
-            set rows [quasi_diff::pair_rows $pattern $fingers]
-            lappend spread [llength [centres $rows]]
-        }
+    foreach {pattern rows fingers} {ABBA 1 2 ABBA 1 4 ABBA 2 4 ABBA 4 8 ABAB 2 2 ABAB 2 6 ABAB 4 4 ABAB 6 12} {
+        lappend spread [llength [centres [quasi_diff::pair_rows $pattern $fingers $rows]]]
     }
     set spread
-} -result {1 1 1 1 1 1}
+} -result {1 1 1 1 1 1 1 1}
 
-test centroid-pair-rows {ABAB puts each device in both rows} -body {
-    quasi_diff::pair_rows ABAB 4
-} -result {{0 1 0 1} {1 0 1 0}}
+test centroid-pair-rows {ABAB puts each device in every row, ABBA repeats its row} -body {
+    list [quasi_diff::pair_rows ABAB 4 2] [quasi_diff::pair_rows ABAB 4 4] [quasi_diff::pair_rows ABBA 4 2]
+} -result {{{0 1 0 1} {1 0 1 0}} {{0 1} {1 0} {0 1} {1 0}} {{0 1 1 0} {0 1 1 0}}}
 
-test pair-odd-fingers {an odd finger count does not fit either pattern} -body {
+test pair-odd-fingers {a finger count that does not fill the pattern's rows fails} -body {
     list [rejects pair {-type n -w 1 -l 1 -fingers 3 -pattern ABBA}] \
-        [rejects pair {-type n -w 1 -l 1 -fingers 2 -pattern ABBA}]
-} -result {{pair: 3 fingers per side do not fit the ABBA pattern, which needs an even number} accepted}
+        [rejects pair {-type n -w 1 -l 1 -fingers 2 -pattern ABBA}] \
+        [rejects pair {-type n -w 1 -l 1 -fingers 2 -pattern ABBA -rows 2}] \
+        [rejects pair {-type n -w 1 -l 1 -fingers 4 -pattern ABBA -rows 2}] \
+        [rejects pair {-type n -w 1 -l 1 -fingers 2 -pattern ABAB -rows 4}] \
+        [rejects pair {-type n -w 1 -l 1 -fingers 4 -pattern ABAB -rows 4}]
+} -result [list \
+    "pair: 3 fingers per side do not fill 1 rows of the ABBA pattern" accepted \
+    "pair: 2 fingers per side do not fill 2 rows of the ABBA pattern" accepted \
+    "pair: 2 fingers per side do not fill 4 rows of the ABAB pattern" accepted]
+
+test pair-abab-rows {ABAB needs an even number of rows} -body {
+    list [rejects pair {-type n -w 1 -l 1 -fingers 2 -pattern ABAB}] \
+        [rejects pair {-type n -w 1 -l 1 -fingers 2 -pattern ABAB -rows 2}]
+} -result {{pair: the ABAB pattern needs an even number of rows, got 1} accepted}
+
+# two-dimensional patterns
+
+proc mirror_grid {fingers ratios rows} {
+    set checked [quasi_diff::params mirror [list -type n -w 1 -l 1 -fingers $fingers -ratios $ratios -rows $rows]]
+    quasi_diff::centroid_grid [dict get $checked counts] $rows
+}
+
+test grid-centres {every device of every supported row count and ratio list sits on the array centre in both axes} -body {
+    set result {}
+    foreach {fingers ratios} {2 {1 2} 2 {1 2 4 8 8} 4 {1 2} 2 {8 4 2 1 1} 2 {1 3} 2 {3 1} 1 {2 4 6}} {
+        set units [expr {$fingers * (1 + [tcl::mathop::+ {*}$ratios])}]
+        foreach rows {1 2 4 6 8 12} {
+            if {$units % $rows} {
+                continue
+            }
+            set grid [mirror_grid $fingers $ratios $rows]
+            set columns [expr {$units / $rows}]
+            set centre [list [expr {($columns - 1) / 2.0}] [expr {($rows - 1) / 2.0}]]
+            if {[centres $grid] ne [list $centre]} {
+                lappend result "$fingers {$ratios} $rows: [quasi_diff::centroids $grid]"
+            }
+        }
+    }
+    set result
+} -result {}
+
+test grid-shape {rows of equal length holding every unit once} -body {
+    set grid [mirror_grid 2 {1 2 4 8 8} 6]
+    set flat [concat {*}$grid]
+    list [llength $grid] [lsort -unique [lmap row $grid {llength $row}]] \
+        [lmap device {0 1 2 3 4 5} {llength [lsearch -all $flat $device]}]
+} -result {6 8 {2 2 4 8 16 16}}
+
+test grid-point-symmetry {each unit faces one of its own device through the array centre} -body {
+    set grid [mirror_grid 2 {1 2 4 8 8} 4]
+    set turned [lreverse [lmap row $grid {lreverse $row}]]
+    expr {$grid eq $turned}
+} -result 1
+
+test grid-unequal-orders {unequal ratios in both orders give one centre in both axes} -body {
+    list [centres [mirror_grid 2 {1 3} 2]] [centres [mirror_grid 2 {3 1} 2]] \
+        [centres [mirror_grid 2 {1 2 4} 2]] [centres [mirror_grid 2 {4 2 1} 2]]
+} -result {{{2.0 0.5}} {{2.0 0.5}} {{3.5 0.5}} {{3.5 0.5}}}
+
+test grid-unequal-mirrored {swapping two outputs swaps their places} -body {
+    set forward [concat {*}[mirror_grid 4 {1 3} 4]]
+    set backward [concat {*}[mirror_grid 4 {3 1} 4]]
+    set swapped [lmap device $backward {expr {$device == 1 ? 2 : ($device == 2 ? 1 : $device)}}]
+    expr {$forward eq $swapped}
+} -result 1
+
+test grid-rows-refused {a row count that cannot hold the units is refused} -body {
+    list [rejects mirror {-w 1 -l 1 -fingers 2 -ratios {1 2} -rows 8}] \
+        [rejects mirror {-w 1 -l 1 -fingers 2 -ratios {1 2} -rows 16}] \
+        [rejects mirror {-w 1 -l 1 -fingers 2 -ratios {1 2 4 8 8} -rows 5}] \
+        [rejects mirror {-w 1 -l 1 -fingers 2 -ratios {1 2 4 8 8} -rows 10}] \
+        [rejects mirror {-w 1 -l 1 -fingers 1 -ratios {2 4} -rows 2}]
+} -result [list accepted \
+    "mirror: 8 units do not fill 16 rows of equal length" \
+    "mirror: 5 rows, expected 1 or an even number, because rows are placed in facing pairs" \
+    "mirror: 48 units do not fill 10 rows of equal length" \
+    "mirror: 7 units do not fill 2 rows of equal length"]
+
+test grid-rows-limits {one row passes, none fails, three fails, two and four pass} -body {
+    lmap rows {0 1 2 3 4} {rejects mirror [list -w 1 -l 1 -fingers 4 -ratios {1 3} -rows $rows]}
+} -result [list "rows must be at least 1, got 0" accepted accepted \
+    "mirror: 3 rows, expected 1 or an even number, because rows are placed in facing pairs" accepted]
+
+test grid-rows-garbled {garbled or missing row counts fail} -body {
+    list [rejects mirror {-w 1 -l 1 -ratios 2 -rows x}] [rejects mirror {-w 1 -l 1 -ratios 2 -rows 1.5}] \
+        [rejects mirror {-w 1 -l 1 -ratios 2 -rows {}}] [rejects pair {-w 1 -l 1 -rows -2}] \
+        [catch {quasi_diff::centroid_grid {2 2} 3} message] $message
+} -result [list "rows must be a whole number, got 'x'" "rows must be a whole number, got '1.5'" \
+    "mirror: option -rows is missing" "rows must be at least 1, got -2" \
+    1 "4 units do not fill 3 rows of equal length"]
+
+test name-rows {the row count is part of every mirror and pair name} -body {
+    list [quasi_diff::cellname mirror {-w 1 -l 10 -fingers 2 -ratios {1 2 4 8 8} -rows 6}] \
+        [quasi_diff::cellname pair {-w 2 -l 10 -fingers 4 -pattern ABAB -rows 4}]
+} -result {qd_mirror_n_w1_l10_f2_r1x2x4x8x8_rows6_d1 qd_pair_n_w2_l10_f4_abab_rows4_d1}
 
 test dummies-row-ends {dummies stand at both ends of every active row and fill the outer rows} -body {
     set all [quasi_diff::array_rows [list {a b b a} {b a a b}] 2]
@@ -99,8 +189,8 @@ test dummies-unequal-rows {rows of unequal length are refused} -body {
 
 test name-equal {equal parameters written differently give one name} -body {
     list [quasi_diff::cellname mirror {-type n -w 0.15 -l 0.13 -fingers 2 -ratios {1 2}}] \
-        [quasi_diff::cellname mirror {-ratios {1 2} -l 0.130 -w 1.5e-1 -fingers 02 -type n -dummies 1}]
-} -result {qd_mirror_n_w0p15_l0p13_f2_r1x2_d1 qd_mirror_n_w0p15_l0p13_f2_r1x2_d1}
+        [quasi_diff::cellname mirror {-ratios {1 2} -l 0.130 -w 1.5e-1 -fingers 02 -type n -rows 01 -dummies 1}]
+} -result {qd_mirror_n_w0p15_l0p13_f2_r1x2_rows1_d1 qd_mirror_n_w0p15_l0p13_f2_r1x2_rows1_d1}
 
 test name-distinct {different parameters never share a name} -body {
     set seen [dict create]
@@ -121,9 +211,9 @@ test name-distinct {different parameters never share a name} -body {
             }
         }
     }
-    foreach pattern {ABBA ABAB} {
+    foreach {pattern rows} {ABBA 1 ABAB 2} {
         foreach fingers {2 4} {
-            set name [quasi_diff::cellname pair [list -w 2 -l 10 -fingers $fingers -pattern $pattern]]
+            set name [quasi_diff::cellname pair [list -w 2 -l 10 -fingers $fingers -pattern $pattern -rows $rows]]
             if {[dict exists $seen $name]} {
                 lappend clashes $name
             }

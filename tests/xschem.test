@@ -11,11 +11,11 @@ set scratch [file join $tmp quasi-diff-xschem-[pid]]
 file mkdir $scratch
 
 set mirror {name mirror generator mirror arity mirror2_n
-    options {-type n -w 2 -l 10 -fingers 2 -ratios {1 2} -dummies 1}}
+    options {-type n -w 2 -l 10 -fingers 2 -ratios {1 2} -rows 2 -dummies 1}}
 set trim {name trim generator mirror arity mirror5_n
-    options {-type n -w 0.15 -l 0.13 -fingers 2 -ratios {1 2 4 8 8} -dummies 1}}
+    options {-type n -w 0.15 -l 0.13 -fingers 2 -ratios {1 2 4 8 8} -rows 2 -dummies 1}}
 set pair {name pair generator pair arity pair_n
-    options {-type n -w 2 -l 10 -fingers 2 -pattern ABAB -dummies 1}}
+    options {-type n -w 2 -l 10 -fingers 2 -pattern ABAB -rows 2 -dummies 1}}
 set ring {name ring generator guardring arity ring_ptap
     options {-type ptap -box {0 0 1 1} -width 0.3}}
 
@@ -85,7 +85,7 @@ proc terminals {devices keys} {
 
 test xschem-1.1 {mirror cell name and port order} -body {
     lindex [netlist $mirror] 0
-} -result {.subckt qd_mirror_n_w2_l10_f2_r1x2_d1 IN OUT1 OUT2 RAIL BULK}
+} -result {.subckt qd_mirror_n_w2_l10_f2_r1x2_rows2_d1 IN OUT1 OUT2 RAIL BULK}
 
 test xschem-1.2 {mirror units of NF*W = 4 um, OUT2 twice OUT1} -body {
     set devices [lindex [netlist $mirror] 1]
@@ -98,7 +98,7 @@ test xschem-1.3 {trim mirror outputs of 1 2 4 8 8 units of 0.3 um} -body {
 
 test xschem-1.4 {pair cell name and port order} -body {
     lindex [netlist $pair] 0
-} -result {.subckt qd_pair_n_w2_l10_f2_abab_d1 INP INN DP DN TAIL BULK}
+} -result {.subckt qd_pair_n_w2_l10_f2_abab_rows2_d1 INP INN DP DN TAIL BULK}
 
 test xschem-1.5 {pair devices of 4 um, A on INP and DP, B on INN and DN} -body {
     terminals [lindex [netlist $pair] 1] {d g s b model w l ng}
@@ -201,19 +201,19 @@ XM2 DN INN TAIL BULK sg13_lv_nmos w=4u l=10u ng=2 m=1
 "
 
 test xschem-3.1 {a netlist of the expected cell passes the check} -body {
-    check ".subckt qd_pair_n_w2_l10_f2_abab_d1 INP INN DP DN TAIL BULK\n$devices.ends\n"
+    check ".subckt qd_pair_n_w2_l10_f2_abab_rows2_d1 INP INN DP DN TAIL BULK\n$devices.ends\n"
 } -result {}
 
 test xschem-3.2 {ports out of order fail} -body {
-    check ".subckt qd_pair_n_w2_l10_f2_abab_d1 INN INP DP DN TAIL BULK\n$devices.ends\n"
-} -returnCodes error -match glob -result {*expected '.subckt qd_pair_n_w2_l10_f2_abab_d1 INP INN DP DN TAIL BULK'}
+    check ".subckt qd_pair_n_w2_l10_f2_abab_rows2_d1 INN INP DP DN TAIL BULK\n$devices.ends\n"
+} -returnCodes error -match glob -result {*expected '.subckt qd_pair_n_w2_l10_f2_abab_rows2_d1 INP INN DP DN TAIL BULK'}
 
 test xschem-3.3 {a netlist without .subckt line fails} -body {
     check "$devices.end\n"
 } -returnCodes error -match glob -result {*before the .subckt line}
 
 test xschem-3.4 {a parameter expression fails} -body {
-    check ".subckt qd_pair_n_w2_l10_f2_abab_d1 INP INN DP DN TAIL BULK
+    check ".subckt qd_pair_n_w2_l10_f2_abab_rows2_d1 INP INN DP DN TAIL BULK
 XM1 DP INP TAIL BULK sg13_lv_nmos w='NF*W*1u' l=10u ng=2 m=1
 XM2 DN INN TAIL BULK sg13_lv_nmos w=4u l=10u ng=2 m=1
 .ends
@@ -221,11 +221,11 @@ XM2 DN INN TAIL BULK sg13_lv_nmos w=4u l=10u ng=2 m=1
 } -returnCodes error -match glob -result {*is not a sg13_lv_nmos device of w=4u l=10u ng=2 m=1}
 
 test xschem-3.5 {an ideal element fails} -body {
-    check ".subckt qd_pair_n_w2_l10_f2_abab_d1 INP INN DP DN TAIL BULK\n${devices}R1 DP DN 1k\n.ends\n"
+    check ".subckt qd_pair_n_w2_l10_f2_abab_rows2_d1 INP INN DP DN TAIL BULK\n${devices}R1 DP DN 1k\n.ends\n"
 } -returnCodes error -match glob -result {*'R1 DP DN 1k' is not a sg13_lv_nmos device*}
 
 test xschem-3.6 {swapped gates fail} -body {
-    check ".subckt qd_pair_n_w2_l10_f2_abab_d1 INP INN DP DN TAIL BULK
+    check ".subckt qd_pair_n_w2_l10_f2_abab_rows2_d1 INP INN DP DN TAIL BULK
 XM1 DP INN TAIL BULK sg13_lv_nmos w=4u l=10u ng=2 m=1
 XM2 DN INP TAIL BULK sg13_lv_nmos w=4u l=10u ng=2 m=1
 .ends
@@ -233,7 +233,7 @@ XM2 DN INP TAIL BULK sg13_lv_nmos w=4u l=10u ng=2 m=1
 } -returnCodes error -match glob -result {*devices (D G S B)*}
 
 test xschem-3.7 {a missing .ends fails} -body {
-    check ".subckt qd_pair_n_w2_l10_f2_abab_d1 INP INN DP DN TAIL BULK\n$devices"
+    check ".subckt qd_pair_n_w2_l10_f2_abab_rows2_d1 INP INN DP DN TAIL BULK\n$devices"
 } -returnCodes error -match glob -result {*no .ends line}
 
 test xschem-3.8 {a missing netlist fails} -body {
