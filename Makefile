@@ -17,13 +17,13 @@ LAYOUT := $(wildcard layout/*.tcl)
 SCHEMATICS := $(wildcard xschem/*.sch xschem/*.sym xschem/*.tcl xschem/xschemrc)
 SIGNOFF_RUNS := primitives rx_channel
 
-.PHONY: all layout netlist test clean
+.PHONY: all layout netlist lvs-klayout test clean
 
 all: layout netlist
 
 layout: build/gds/.built
 
-netlist: build/netlist/.built
+netlist: build/netlist/.built build/netlist_klayout/.built
 
 # runs a build script, then counts its files against the size cases, because
 # a tool that stops early can still exit 0
@@ -57,6 +57,17 @@ build/netlist/.built: xschem/netlist.tcl $(SCHEMATICS) $(LIBRARY) $(CASES)
 	mkdir -p "$$HOME/.xschem"
 	$(call build_step,netlist,build/netlist,tclsh xschem/netlist.tcl,spice)
 
+# the same netlists in the form that the kit's KLayout LVS deck reads, for the
+# cases with devices only
+build/netlist_klayout/.built: build/netlist/.built checks/klayout_lvs.tcl
+	@rm -rf build/netlist_klayout
+	tclsh checks/klayout_lvs.tcl netlist </dev/null
+	touch $@
+
+# the kit's KLayout LVS deck on every size case with devices, two at a time
+lvs-klayout: all
+	@tclsh checks/klayout_lvs.tcl run </dev/null
+
 # every step runs after a failure too, so that one CI run shows all of them
 # a run is finished only when its last line starts SIGNOFF PASS or SIGNOFF OPEN
 test: all
@@ -75,6 +86,10 @@ test: all
 	echo
 	echo "guard rings: $(PYTHON) checks/rings.py build/gds/*.gds"
 	$(PYTHON) checks/rings.py build/gds/*.gds </dev/null || status=1
+
+	echo
+	echo "kit LVS deck: tclsh checks/klayout_lvs.tcl run"
+	tclsh checks/klayout_lvs.tcl run </dev/null || status=1
 
 	for name in $(SIGNOFF_RUNS); do
 	    echo
