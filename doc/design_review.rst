@@ -163,7 +163,8 @@ Findings of the design review
      - LVS of every size case of ``tests/cases/primitives.tcl`` in
        ``signoff run signoff/primitives.toml``
      - exists for the mirror and pair cases, which match in
-       ``signoff run signoff/primitives.toml``. The guard-ring cases hold
+       ``signoff run signoff/primitives.toml`` and in the kit's KLayout
+       deck through ``make lvs-klayout``. The guard-ring cases hold
        no device, which the sign-off's LVS refuses, so they stand in
        ``signoff/pending`` and ``checks/rings.py`` runs on them instead.
        No capacitor array case exists yet.

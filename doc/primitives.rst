@@ -2,24 +2,44 @@ Primitive generators
 ====================
 
 The library draws every primitive from single-finger kit devices (``sg13_lv_nmos`` and
-``sg13_lv_pmos`` through ``magic::gencell``) placed in rows. The mirror puts its input
-and all outputs in one common-centroid row. The pair uses one ABBA row or two ABAB rows
-that face each other, so the gates of both rows meet in a channel between them. Every
-active row has dummies at both ends, and a full row of dummies lies below and above the
-array. All terminals of a dummy are tied to the ring.
+``sg13_lv_pmos`` through ``magic::gencell``) placed in rows. Rows alternate between
+facing up (gate contact on top) and facing down, so each pair of rows has its gates in one
+channel and neighbouring pairs meet at their drains and sources. Every active row has
+dummies at both ends, and a full row of dummies lies below and above the array. All
+terminals of a dummy are tied to the ring.
+
+The mirror takes a ``rows`` parameter of 1 or an even number. Its units are written as one
+common-centroid sequence, which is symmetric about its middle, and the sequence is folded
+into rows of equal length from the bottom. The array is then symmetric about its centre
+point, so the input and every output have their centroid at the array centre in both axes.
+The pair repeats its ABBA row ``rows`` times, or alternates AB and BA rows for ABAB, which
+needs an even row count. A row count that does not divide the units into rows of equal
+length is refused.
+
+A tap strip runs halfway up every gap between two active rows and joins the ring at both
+ends, so that no device of a tall array is farther from a tie than the kit's latch-up rules
+(LU.a and LU.b, 20 um) allow. Straps and buses cross the strips on Metal2 and Metal3.
 
 Wiring
 ------
 
 The kit's gate contact is kept and its via pads are switched off, because at the
-smallest size they break the Metal1, Metal2 and Via1 spacing rules. Each terminal is
-extended on Metal1 to a Via1 landing just outside the device. Gates leave on the side of
-the gate contact and drains and sources on the other side. Vertical Metal2 straps run
-from the landings to horizontal Metal3 buses above and below the ring, with one bus per
-net. A net with buses on both sides (the mirror's IN) is joined by a Metal2 strap in a
-channel on the left. Gate landings sit 0.3 um off the gate's centre line, to the left in
-a row facing up and to the right in a row facing down, so facing rows never share a
-strap column.
+smallest size they break the Metal1, Metal2 and Via1 spacing rules. The kit's D, S and G
+labels are kept only in the probe device that the generator measures, because in a placed
+device they would become extra pins of the flattened cell. Each terminal is extended on
+Metal1 to a Via1 landing just outside the device. Gates leave on the side of the gate
+contact and drains and sources on the other side. Vertical Metal2 straps run from the
+landings to horizontal Metal3 buses, with one bus per net in each bus group. The drains and
+sources of the bottom row go to buses below the ring, those of a top row facing down go
+above it, and the gates of a single row facing up go above it. The gates of a pair of rows
+share the buses of their gate channel. In a channel where two pairs of rows meet, the lower
+row's drains and sources take the lower buses and the upper row's take the upper ones, so
+the straps of the two rows never overlap. Every gate channel has the height of the widest
+one, and likewise every drain channel, so the rows lie symmetrically about the array centre.
+A net with buses in several groups (the mirror's IN, a mirror's RAIL across channels) is
+joined by a Metal2 strap in a channel on the left. Gate landings sit 0.3 um off the gate's
+centre line, to the left in a row facing up and to the right in a row facing down, so
+facing rows never share a strap column.
 
 Every port is labelled in the top cell on its Metal3 bus, and BULK on the ring's Metal1.
 
@@ -46,9 +66,11 @@ Widths and lengths are in um on the kit's 5 nm grid. The kit's minima (0.15 um w
 0.13 um long) are the generators' minima, and a ring must be at least 0.3 um wide. A
 mirror's input holds ``fingers`` units and output k holds ``ratio_k`` times as many. A
 common-centroid row can hold at most one device with an odd unit count, which takes the
-centre slot, so other counts are refused. A pair needs an even finger count per side.
-The cell name holds every parameter, for example
-``qd_mirror_n_w2_l10_f2_r1x2_d1`` or ``qd_ring_ptap_0_0_60_40_w0p5``.
+centre slot, so other counts are refused. With more than one row every count must be even.
+A pair needs an even finger count in each ABBA row, and a whole number of fingers per side
+in each ABAB row. The symbols carry the row count as ``ROWS``, which changes no device of
+the schematic. The cell name holds every parameter, for example
+``qd_mirror_n_w2_l10_f2_r1x2_rows2_d1`` or ``qd_ring_ptap_0_0_60_40_w0p5``.
 
 The schematics draw one kit device per unit with ``ng`` equal to the finger count and
 leave the dummies out. The sign-off's LVS merges the layout's parallel fingers and drops
@@ -70,17 +92,47 @@ lists the size cases.
 Sign-off
 --------
 
-The size cases are listed in tests/cases/primitives.tcl. A bare guard ring has no device,
+The size cases are listed in tests/cases/primitives.tcl. Every cell with transistors is
+extracted with wire resistance (``parasitics = "rc"``), so the mirror and pair benches see
+the routing. The bare rings hold no MOS and keep the capacitance-only extraction, because
+Magic's resistance extraction can fail on such cells. A bare guard ring has no device,
 and the sign-off refuses LVS of an analog cell whose schematic holds no device, so the
 ring cases stand on signoff/pending with a reason that starts with ``tool:``. The
 project's ring check (checks/rings.py) runs on every built cell in their place.
+
+The kit's KLayout LVS deck is run on every mirror and pair case by ``make lvs-klayout``
+in flat mode, as a second view beside the sign-off's Magic and netgen LVS.
+
+``signoff run signoff/primitives.toml`` at commit f21f7e4 met both rows at the three
+corners. The worst values are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Worst mirror_ratio (%)
+     - Worst pair_offset (mV)
+   * - tt
+     - 0.076
+     - 0.0052
+   * - ss_cold
+     - 0.16
+     - 0.0052
+   * - ff_hot
+     - 0.30
+     - 0.0052
+
+The worst mirror error is that of ``mirror5_n_large`` OUT1 at ff_hot. The worst pair offset
+is that of ``pair_n_amp_abba`` at every corner, where the two devices' straps and buses are
+not mirror images of each other. The other pair cases read 0.12 uV or less.
 
 Corner crossings
 ----------------
 
 The mirror and pair benches were run once on the extracted netlists at the crossings
 that the operating range allows, with ``signoff sim doc/crossings.toml BENCH --corner
-CORNER`` at the commit that adds this note. Every case met both rows.
+CORNER`` at commit bc0b648, whose layouts and netlists equal those of f21f7e4. Every case
+met both rows.
 
 .. list-table::
    :header-rows: 1
@@ -89,27 +141,23 @@ CORNER`` at the commit that adds this note. Every case met both rows.
      - Worst mirror_ratio (%)
      - Worst pair_offset (mV)
    * - ss, 1.14 V, 85 degC
-     - 0.027
-     - 1.5e-9
+     - 0.091
+     - 0.0052
    * - ff, 1.14 V, -40 degC
-     - 0.13
-     - 3.6e-10
+     - 0.14
+     - 0.0051
    * - sf, 1.2 V, 27 degC
-     - 0.044
-     - 2.2e-9
+     - 0.10
+     - 0.0052
    * - fs, 1.2 V, 27 degC
-     - 0.12
-     - 2.2e-9
+     - 0.13
+     - 0.0052
    * - tt with wcs passives
-     - 0.066
-     - 1.5e-9
+     - 0.076
+     - 0.0052
    * - tt with bcs passives
-     - 0.066
-     - 1.5e-9
+     - 0.076
+     - 0.0052
 
-The worst mirror error at the locked corners is 0.30 % at ff_hot, from ``signoff run
-signoff/primitives.toml --only spec`` at commit 4d0c3c7. It was seen in
-``mirror5_n_large`` on every output alike, so leakage drawn from the input side is the
-probable cause. The pair offset
-is numerical noise, because the extracted netlist of a symmetric pair holds no resistance
-and identical capacitances.
+The wcs and bcs passives give the same figures. The cells hold no resistor or capacitor
+device, and the extracted wire resistance and capacitance do not follow the passive corner.
