@@ -21,73 +21,38 @@ proc quasi_diff::klayout_lvs::convert {source target} {
     if {![file isfile $source]} {
         fail "netlist $source is missing"
     }
-    set channel [open $source r]
-    set lines [split [read $channel] \n]
-    close $channel
-
     set cell [file rootname [file tail $source]]
-    set output {}
+    set body [lassign [quasi_diff::netlist::subckt_lines $source] header]
+    if {[lindex $header 1] ne $cell || [llength $header] < 3} {
+        fail "$source: '[join $header]' is not a .subckt of $cell with ports"
+    }
+    set output [list [join $header]]
     set devices 0
-    set state before
-    foreach line $lines {
-        set line [string trim $line]
-        if {$line eq "" || [string match {\**} $line]} {
-            continue
+    foreach words $body {
+        set line [join $words]
+        if {![string match {[Xx]?*} [lindex $words 0]] || [llength $words] < 6} {
+            fail "$source: '$line' is not a device call of the form X D G S B model w=.. l=.."
         }
-        set words [regexp -all -inline {\S+} $line]
-        set keyword [string tolower [lindex $words 0]]
-        switch -- $state {
-            before {
-                if {$keyword ne ".subckt"} {
-                    fail "$source: '$line' before the .subckt line"
-                }
-                if {[lindex $words 1] ne $cell || [llength $words] < 3} {
-                    fail "$source: '$line' is not a .subckt of $cell with ports"
-                }
-                lappend output [join $words]
-                set state body
+        set model [lindex $words 5]
+        if {$model ni $models} {
+            fail "$source: '$line' calls $model, expected one of [join $models {, }]"
+        }
+        set sizes [dict create]
+        foreach word [lrange $words 6 end] {
+            if {![regexp {^([A-Za-z]+)=(\S+)$} $word -> key value]} {
+                fail "$source: '$word' in '$line' is not a key=value parameter"
             }
-            body {
-                if {$keyword eq ".ends"} {
-                    lappend output .ends
-                    set state after
-                    continue
-                }
-                if {![string match {[Xx]?*} [lindex $words 0]] || [llength $words] < 6} {
-                    fail "$source: '$line' is not a device call of the form X D G S B model w=.. l=.."
-                }
-                set model [lindex $words 5]
-                if {$model ni $models} {
-                    fail "$source: '$line' calls $model, expected one of [join $models {, }]"
-                }
-                set sizes [dict create]
-                foreach word [lrange $words 6 end] {
-                    if {![regexp {^([A-Za-z]+)=(\S+)$} $word -> key value]} {
-                        fail "$source: '$word' in '$line' is not a key=value parameter"
-                    }
-                    dict set sizes [string tolower $key] $value
-                }
-                foreach key {w l} {
-                    if {![dict exists $sizes $key]} {
-                        fail "$source: '$line' has no $key"
-                    }
-                }
-                lappend output [join [list M[string range [lindex $words 0] 1 end] {*}[lrange $words 1 end]]]
-                incr devices
-            }
-            after {
-                if {$keyword ne ".end"} {
-                    fail "$source: '$line' after .ends"
-                }
+            dict set sizes [string tolower $key] $value
+        }
+        foreach key {w l} {
+            if {![dict exists $sizes $key]} {
+                fail "$source: '$line' has no $key"
             }
         }
+        lappend output [join [list M[string range [lindex $words 0] 1 end] {*}[lrange $words 1 end]]]
+        incr devices
     }
-    if {$state eq "before"} {
-        fail "$source: no .subckt line"
-    }
-    if {$state eq "body"} {
-        fail "$source: no .ends line"
-    }
+    lappend output .ends
     if {$devices == 0} {
         fail "$source: $cell holds no device"
     }

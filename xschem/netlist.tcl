@@ -245,18 +245,14 @@ proc quasi_diff::netlist::run {commands jobs} {
     return $results
 }
 
-proc quasi_diff::netlist::check {job} {
-    set cell [dict get $job cell]
-    set file [dict get $job netlist]
-    if {![file isfile $file]} {
-        fail "$cell: xschem wrote no netlist $file"
-    }
+# the lines of a netlist that holds one .subckt, as lists of words: the
+# .subckt line first, then the body; blank and comment lines are dropped
+proc quasi_diff::netlist::subckt_lines {file} {
     set channel [open $file r]
     set lines [split [read $channel] \n]
     close $channel
 
-    set expected [list .subckt $cell {*}[dict get $job ports]]
-    set devices {}
+    set result {}
     set state before
     foreach line $lines {
         set line [string trim $line]
@@ -270,9 +266,7 @@ proc quasi_diff::netlist::check {job} {
                 if {$keyword ne ".subckt"} {
                     fail "$file: '$line' before the .subckt line"
                 }
-                if {$words ne $expected} {
-                    fail "$file: '$line', expected '$expected'"
-                }
+                lappend result $words
                 set state body
             }
             body {
@@ -280,16 +274,7 @@ proc quasi_diff::netlist::check {job} {
                     set state after
                     continue
                 }
-                if {[dict get $job model] eq ""} {
-                    fail "$file: '$line' in a cell without devices"
-                }
-                set size "w=[dict get $job w] l=[dict get $job l] ng=[dict get $job ng] m=1"
-                if {![string match {X*} [lindex $words 0]] || [llength $words] != 10
-                        || [lindex $words 5] ne [dict get $job model]
-                        || [join [lrange $words 6 end]] ne $size} {
-                    fail "$file: '$line' is not a [dict get $job model] device of $size"
-                }
-                lappend devices [lrange $words 1 4]
+                lappend result $words
             }
             after {
                 if {$keyword ne ".end"} {
@@ -299,10 +284,38 @@ proc quasi_diff::netlist::check {job} {
         }
     }
     if {$state eq "before"} {
-        fail "$file: no .subckt line, expected '$expected'"
+        fail "$file: no .subckt line"
     }
     if {$state eq "body"} {
         fail "$file: no .ends line"
+    }
+    return $result
+}
+
+proc quasi_diff::netlist::check {job} {
+    set cell [dict get $job cell]
+    set file [dict get $job netlist]
+    if {![file isfile $file]} {
+        fail "$cell: xschem wrote no netlist $file"
+    }
+    set body [lassign [subckt_lines $file] header]
+
+    set expected [list .subckt $cell {*}[dict get $job ports]]
+    if {$header ne $expected} {
+        fail "$file: '[join $header]', expected '$expected'"
+    }
+    set devices {}
+    foreach words $body {
+        if {[dict get $job model] eq ""} {
+            fail "$file: '[join $words]' in a cell without devices"
+        }
+        set size "w=[dict get $job w] l=[dict get $job l] ng=[dict get $job ng] m=1"
+        if {![string match {X*} [lindex $words 0]] || [llength $words] != 10
+                || [lindex $words 5] ne [dict get $job model]
+                || [join [lrange $words 6 end]] ne $size} {
+            fail "$file: '[join $words]' is not a [dict get $job model] device of $size"
+        }
+        lappend devices [lrange $words 1 4]
     }
     set devices [lsort $devices]
     if {$devices ne [dict get $job devices]} {
