@@ -67,28 +67,6 @@ proc quasi_diff::klayout_lvs::convert {source target} {
     return $target
 }
 
-# the named size cases, or all of them
-proc quasi_diff::klayout_lvs::chosen {file names} {
-    set cases [quasi_diff::netlist::load_cases $file]
-    if {![llength $names]} {
-        return $cases
-    }
-    set chosen {}
-    foreach name $names {
-        set found {}
-        foreach case $cases {
-            if {![catch {dict get $case name} given] && $given eq $name} {
-                set found $case
-            }
-        }
-        if {$found eq ""} {
-            fail "no case named '$name' in $file"
-        }
-        lappend chosen $found
-    }
-    return $chosen
-}
-
 # cells of the cases that hold devices. Guard rings have none, so the deck
 # has nothing to compare in them and they are left out
 proc quasi_diff::klayout_lvs::device_cells {cases build} {
@@ -265,7 +243,7 @@ proc quasi_diff::klayout_lvs::main {arguments} {
     if {![string is integer -strict $jobs] || $jobs < 1} {
         fail "jobs must be a whole number of at least 1, got '$jobs'"
     }
-    set cases [chosen [dict get $options -cases] $names]
+    set cases [quasi_diff::netlist::chosen_cases [dict get $options -cases] $names]
 
     if {$action eq "netlist"} {
         set cells [netlists $cases $build]

@@ -418,6 +418,28 @@ proc quasi_diff::netlist::load_cases {file} {
     }
 }
 
+# the named size cases of a case file, or all of them
+proc quasi_diff::netlist::chosen_cases {file names} {
+    set cases [load_cases $file]
+    if {![llength $names]} {
+        return $cases
+    }
+    set chosen {}
+    foreach name $names {
+        set found {}
+        foreach case $cases {
+            if {![catch {dict get $case name} given] && $given eq $name} {
+                set found $case
+            }
+        }
+        if {$found eq ""} {
+            fail "no case named '$name' in $file"
+        }
+        lappend chosen $found
+    }
+    return $chosen
+}
+
 proc quasi_diff::netlist::main {arguments} {
     variable root
     set options [dict create -cases [file join $root tests cases primitives.tcl]]
@@ -441,23 +463,7 @@ proc quasi_diff::netlist::main {arguments} {
         }
     }
 
-    set cases [load_cases [dict get $options -cases]]
-    if {[llength $names]} {
-        set chosen {}
-        foreach name $names {
-            set found {}
-            foreach case $cases {
-                if {![catch {dict get $case name} given] && $given eq $name} {
-                    set found $case
-                }
-            }
-            if {$found eq ""} {
-                fail "no case named '$name' in [dict get $options -cases]"
-            }
-            lappend chosen $found
-        }
-        set cases $chosen
-    }
+    set cases [chosen_cases [dict get $options -cases] $names]
 
     set netlists [build $cases {*}[dict remove $options -cases]]
     dict for {name file} $netlists {
