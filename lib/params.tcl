@@ -9,11 +9,21 @@ namespace eval quasi_diff {
     variable ringmin 0.3
     variable maxunits 400
 
+    # cap_cmim: the kit's MIM rules (MIM.a, MIM.f), the range that the kit's
+    # magic generator draws, and the generator's own smallest unit
+    variable mimwidth 1.14
+    variable mimarea 1.3
+    variable mimdrawn {2 30}
+    variable capmin 2
+    variable maxcaps 256
+
     variable defaults
     array set defaults {
         mirror {type n w {} l {} fingers 1 ratios {} rows 1 dummies 1 kit ihp-sg13g2}
         pair {type n w {} l {} fingers 2 pattern ABBA rows 1 dummies 1 kit ihp-sg13g2}
         guardring {type ptap box {} width {} kit ihp-sg13g2}
+        tgate {wn {} wp {} l {} fingers 1 kit ihp-sg13g2}
+        caparray {w {} l {} weights {} ring 1 kit ihp-sg13g2}
     }
 }
 
@@ -186,11 +196,96 @@ proc quasi_diff::check_counts {generator counts} {
     }
 }
 
+# a transmission gate: both devices split into the same number of fingers
+proc quasi_diff::tgate_params {arguments} {
+    variable wmin
+    variable lmin
+    variable maxunits
+    set given [options tgate $arguments]
+    check_kit $given
+    set fingers [count fingers [dict get $given fingers] 1]
+    set checked [dict create fingers $fingers]
+    foreach key {wn wp} {
+        set width [nm $key [dict get $given $key]]
+        if {$width % ($fingers * 5)} {
+            fail "tgate: $key [dict get $given $key] um does not split into $fingers fingers on the 5 nm grid"
+        }
+        set finger [expr {$width / $fingers}]
+        if {$finger < [nm wmin $wmin]} {
+            fail "tgate: $key [dict get $given $key] um gives fingers of [token $finger .] um, below the kit's minimum of $wmin um"
+        }
+        dict set checked $key $width
+    }
+    set l [nm l [dict get $given l]]
+    if {$l < [nm lmin $lmin]} {
+        fail "tgate: l [dict get $given l] um is below the kit's minimum of $lmin um"
+    }
+    if {2 * $fingers > $maxunits} {
+        fail "tgate: [expr {2 * $fingers}] devices exceed the generator's limit of $maxunits"
+    }
+    dict set checked l $l
+    return $checked
+}
+
+# a cap_cmim array: unit size in nm, one count of units for each weight group
+proc quasi_diff::caparray_params {arguments} {
+    variable mimwidth
+    variable mimarea
+    variable mimdrawn
+    variable capmin
+    variable maxcaps
+    set given [options caparray $arguments]
+    check_kit $given
+    set w [nm w [dict get $given w]]
+    set l [nm l [dict get $given l]]
+    foreach key {w l} {
+        if {[set $key] < [nm mimwidth $mimwidth]} {
+            fail "caparray: $key [dict get $given $key] um is below the kit's minimum MIM width of $mimwidth um"
+        }
+    }
+    set area [expr {$w * $l / 1e6}]
+    if {$area < $mimarea - 1e-9} {
+        fail "caparray: a unit of [format %g $area] um2 is below the kit's minimum MIM area of $mimarea um2"
+    }
+    lassign $mimdrawn least most
+    foreach key {w l} {
+        if {[set $key] < [nm least $least]} {
+            fail "caparray: $key [dict get $given $key] um is below the $least um that the kit's magic generator draws"
+        }
+        if {[set $key] > [nm most $most]} {
+            fail "caparray: $key [dict get $given $key] um is above the $most um that the kit's magic generator draws"
+        }
+    }
+    foreach key {w l} {
+        if {[set $key] < [nm capmin $capmin]} {
+            fail "caparray: $key [dict get $given $key] um is below the generator's smallest unit of $capmin um, the smallest for which cap_ratio holds"
+        }
+    }
+
+    set weights [dict get $given weights]
+    if {[catch {llength $weights}] || [llength $weights] < 1} {
+        fail "caparray: weights must be a list of one or more whole numbers, got '$weights'"
+    }
+    set weights [lmap weight $weights {count weight $weight 1}]
+    set odd [llength [lsearch -all -exact [lmap weight $weights {expr {$weight % 2}}] 1]]
+    if {$odd > 1} {
+        fail "caparray: weights {$weights} do not fit a common-centroid array, at most one may be odd"
+    }
+    set total [tcl::mathop::+ {*}$weights]
+    if {$total > $maxcaps} {
+        fail "caparray: $total units exceed the generator's limit of $maxcaps"
+    }
+    set ring [count ring [dict get $given ring] 1]
+    return [dict create w $w l $l weights $weights ring $ring]
+}
+
 proc quasi_diff::params {generator arguments} {
     switch -- $generator {
         mirror {return [mirror_params $arguments]}
         pair {return [pair_params $arguments]}
         guardring {return [guardring_params $arguments]}
+        tgate {return [tgate_params $arguments]}
+        caparray {return [caparray_params $arguments]}
         default {fail "unknown generator '$generator'"}
     }
 }
@@ -222,6 +317,12 @@ proc quasi_diff::cellname {generator arguments} {
             lassign $box x0 y0 x1 y1
             return "qd_ring_${type}_[token $x0]_[token $y0]_[token $x1]_[token $y1]_w[token $width]"
         }
+        tgate {
+            return "qd_tgate_wn[token $wn]_wp[token $wp]_l[token $l]_f${fingers}"
+        }
+        caparray {
+            return "qd_caparray_w[token $w]_l[token $l]_k[join $weights x]_ring${ring}"
+        }
     }
 }
 
@@ -237,6 +338,14 @@ proc quasi_diff::ports {generator arguments} {
         }
         pair {return {INP INN DP DN TAIL BULK}}
         guardring {return RING}
+        tgate {return {A B EN ENB VDD VSS}}
+        caparray {
+            set ports TOP
+            for {set index 0} {$index < [llength [dict get $checked weights]]} {incr index} {
+                lappend ports BOT$index
+            }
+            return [concat $ports VSS]
+        }
     }
 }
 
@@ -362,3 +471,141 @@ proc quasi_diff::centroids {rows} {
     return $result
 }
 
+
+# shape of a common-centroid capacitor array: columns and rows of the active
+# units with the fewest spare cells. At most one item (a group or the spares)
+# may have an odd count, and it takes the centre cell, so an odd total needs
+# odd columns and rows. Shapes longer than twice their width are not used.
+proc quasi_diff::cap_shape {weights} {
+    set total [tcl::mathop::+ {*}$weights]
+    set odd [llength [lsearch -all -exact [lmap weight $weights {expr {$weight % 2}}] 1]]
+    set best {}
+    for {set rows 1} {$rows <= $total} {incr rows} {
+        set columns [expr {($total + $rows - 1) / $rows}]
+        for {} {$columns <= 2 * $rows && $columns * $rows <= 2 * $total + 2} {incr columns} {
+            if {2 * $columns < $rows} {
+                continue
+            }
+            set spare [expr {$columns * $rows - $total}]
+            if {$odd + $spare % 2 > 1} {
+                continue
+            }
+            set score [list $spare [expr {abs($columns - $rows)}] [expr {-$columns}]]
+            if {$best eq {} || [compare_scores $score [lindex $best 0]] < 0} {
+                set best [list $score $columns $rows]
+            }
+        }
+    }
+    if {$best eq {}} {
+        fail "caparray: no array shape holds weights {$weights}"
+    }
+    return [lrange $best 1 2]
+}
+
+proc quasi_diff::compare_scores {a b} {
+    foreach x $a y $b {
+        if {$x < $y} {
+            return -1
+        }
+        if {$x > $y} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# active cells of a capacitor array, rows listed from the bottom, each cell
+# a group index or the word spare. Every cell faces a cell of its own item
+# through the array centre. Spares take the cells furthest out; the groups
+# share the rest from the centre outwards, the next pair of cells going to
+# the group furthest behind its even share, the larger weight first on a tie.
+proc quasi_diff::cap_grid {weights} {
+    lassign [cap_shape $weights] columns rows
+    set cells [expr {$columns * $rows}]
+    set spare [expr {$cells - [tcl::mathop::+ {*}$weights]}]
+
+    set items {}
+    set index 0
+    foreach weight $weights {
+        lappend items [list $index $weight]
+        incr index
+    }
+    set items [lsort -integer -decreasing -index 1 $items]
+    set grid [lrepeat $cells {}]
+
+    # the odd item takes the centre
+    set counts [dict create]
+    foreach item $items {
+        dict set counts [lindex $item 0] [lindex $item 1]
+    }
+    dict set counts spare $spare
+    if {$cells % 2} {
+        set centre [expr {$cells / 2}]
+        dict for {item count} $counts {
+            if {$count % 2} {
+                lset grid $centre $item
+                dict incr counts $item -1
+            }
+        }
+    }
+
+    # one cell of each pair, nearest the centre first
+    set half {}
+    set cx [expr {($columns - 1) / 2.0}]
+    set cy [expr {($rows - 1) / 2.0}]
+    for {set cell 0} {$cell < $cells / 2} {incr cell} {
+        set x [expr {$cell % $columns}]
+        set y [expr {$cell / $columns}]
+        lappend half [list $cell [expr {($x - $cx) ** 2 + ($y - $cy) ** 2}]]
+    }
+    set half [lmap entry [lsort -real -index 1 $half] {lindex $entry 0}]
+
+    set pairs [expr {[dict get $counts spare] / 2}]
+    set outer [lrange $half end-[expr {$pairs - 1}] end]
+    set half [lrange $half 0 end-$pairs]
+    foreach cell $outer {
+        lset grid $cell spare
+        lset grid [expr {$cells - 1 - $cell}] spare
+    }
+
+    set order [lmap item $items {lindex $item 0}]
+    set want [lmap group $order {expr {[dict get $counts $group] / 2}}]
+    set placed [lrepeat [llength $order] 0]
+    set slots [llength $half]
+    foreach cell $half slot [lsearch -all $half *] {
+        set best -1
+        set lag 0
+        foreach group $order need $want have $placed position [lsearch -all $order *] {
+            if {$have >= $need} {
+                continue
+            }
+            set behind [expr {double($slot + 1) * $need / $slots - $have}]
+            if {$best < 0 || $behind > $lag + 1e-9} {
+                set best $position
+                set lag $behind
+            }
+        }
+        set group [lindex $order $best]
+        lset placed $best [expr {[lindex $placed $best] + 1}]
+        lset grid $cell $group
+        lset grid [expr {$cells - 1 - $cell}] $group
+    }
+
+    set result {}
+    for {set y 0} {$y < $rows} {incr y} {
+        lappend result [lrange $grid [expr {$y * $columns}] [expr {($y + 1) * $columns - 1}]]
+    }
+    return $result
+}
+
+# the active cells inside a ring of dummy units, `ring` units deep
+proc quasi_diff::cap_rows {active ring} {
+    set columns [expr {[llength [lindex $active 0]] + 2 * $ring}]
+    set ends [lrepeat $ring dummy]
+    set full [lrepeat $columns dummy]
+    set rows [lrepeat $ring $full]
+    foreach row $active {
+        lappend rows [concat $ends $row $ends]
+    }
+    return [concat $rows [lrepeat $ring $full]]
+}
