@@ -4,7 +4,8 @@ package require Tcl 8.6
 namespace eval quasi_diff::klayout_lvs {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable timeout 600
-    variable models {sg13_lv_nmos sg13_lv_pmos}
+    variable models {sg13_lv_nmos sg13_lv_pmos cap_cmim}
+    variable capacitors {cap_cmim}
 }
 
 source [file join $quasi_diff::klayout_lvs::root xschem netlist.tcl]
@@ -15,9 +16,10 @@ proc quasi_diff::klayout_lvs::fail {message} {
 
 # xschem calls each kit device as a subcircuit, which the kit's deck takes for
 # a call of an undefined cell and not for a device, so every X line of a known
-# model becomes an M line
+# model becomes an M line, or a C line for a capacitor
 proc quasi_diff::klayout_lvs::convert {source target} {
     variable models
+    variable capacitors
     if {![file isfile $source]} {
         fail "netlist $source is missing"
     }
@@ -30,15 +32,16 @@ proc quasi_diff::klayout_lvs::convert {source target} {
     set devices 0
     foreach words $body {
         set line [join $words]
-        if {![string match {[Xx]?*} [lindex $words 0]] || [llength $words] < 6} {
-            fail "$source: '$line' is not a device call of the form X D G S B model w=.. l=.."
+        set pins [expr {[lindex $words 3] in $capacitors ? 2 : 4}]
+        if {![string match {[Xx]?*} [lindex $words 0]] || [llength $words] < $pins + 2} {
+            fail "$source: '$line' is not a device call of the form X D G S B model w=.. l=.. or X TOP BOTTOM model w=.. l=.."
         }
-        set model [lindex $words 5]
+        set model [lindex $words [expr {$pins + 1}]]
         if {$model ni $models} {
             fail "$source: '$line' calls $model, expected one of [join $models {, }]"
         }
         set sizes [dict create]
-        foreach word [lrange $words 6 end] {
+        foreach word [lrange $words [expr {$pins + 2}] end] {
             if {![regexp {^([A-Za-z]+)=(\S+)$} $word -> key value]} {
                 fail "$source: '$word' in '$line' is not a key=value parameter"
             }
@@ -49,7 +52,8 @@ proc quasi_diff::klayout_lvs::convert {source target} {
                 fail "$source: '$line' has no $key"
             }
         }
-        lappend output [join [list M[string range [lindex $words 0] 1 end] {*}[lrange $words 1 end]]]
+        set prefix [expr {$model in $capacitors ? "C" : "M"}]
+        lappend output [join [list $prefix[string range [lindex $words 0] 1 end] {*}[lrange $words 1 end]]]
         incr devices
     }
     lappend output .ends

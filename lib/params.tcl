@@ -14,7 +14,7 @@ namespace eval quasi_diff {
     variable mimwidth 1.14
     variable mimarea 1.3
     variable mimdrawn {2 30}
-    variable capmin 2
+    variable capmin 3
     variable maxcaps 256
 
     variable defaults
@@ -473,9 +473,10 @@ proc quasi_diff::centroids {rows} {
 
 
 # shape of a common-centroid capacitor array: columns and rows of the active
-# units with the fewest spare cells. At most one item (a group or the spares)
-# may have an odd count, and it takes the centre cell, so an odd total needs
-# odd columns and rows. Shapes longer than twice their width are not used.
+# units with the fewest spare cells. At most one group may have an odd count,
+# and it takes the centre cell, so an odd total needs odd columns and rows.
+# Spares come in pairs at the edge. Shapes longer than twice their width are
+# not used.
 proc quasi_diff::cap_shape {weights} {
     set total [tcl::mathop::+ {*}$weights]
     set odd [llength [lsearch -all -exact [lmap weight $weights {expr {$weight % 2}}] 1]]
@@ -487,7 +488,7 @@ proc quasi_diff::cap_shape {weights} {
                 continue
             }
             set spare [expr {$columns * $rows - $total}]
-            if {$odd + $spare % 2 > 1} {
+            if {$odd > 1 || $spare % 2} {
                 continue
             }
             set score [list $spare [expr {abs($columns - $rows)}] [expr {-$columns}]]
@@ -594,6 +595,23 @@ proc quasi_diff::cap_grid {weights} {
     set result {}
     for {set y 0} {$y < $rows} {incr y} {
         lappend result [lrange $grid [expr {$y * $columns}] [expr {($y + 1) * $columns - 1}]]
+    }
+
+    # a spare is tied through the spares below it, or above it in the upper
+    # half, to the dummy ring, so none may stand behind an active unit
+    set middle [expr {($rows - 1) / 2.0}]
+    for {set y 0} {$y < $rows} {incr y} {
+        for {set x 0} {$x < $columns} {incr x} {
+            if {[lindex $result $y $x] ne "spare"} {
+                continue
+            }
+            set way [expr {$y < $middle ? -1 : 1}]
+            for {set next [expr {$y + $way}]} {$next >= 0 && $next < $rows} {incr next $way} {
+                if {[lindex $result $next $x] ne "spare"} {
+                    fail "caparray: weights {$weights} leave a spare unit with no way out to the dummy ring"
+                }
+            }
+        }
     }
     return $result
 }

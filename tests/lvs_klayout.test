@@ -61,7 +61,7 @@ test lvs-klayout-1.3 {a netlist without .subckt line fails and writes nothing} -
 
 test lvs-klayout-1.4 {an X line of a model the conversion does not know fails} -body {
     convert_text [string map {{VDD VDD sg13_lv_pmos w=0.3u} {VDD VDD sg13_hv_pmos w=0.3u}} $small]
-} -match glob -result {1 0 {*calls sg13_hv_pmos, expected one of sg13_lv_nmos, sg13_lv_pmos}}
+} -match glob -result {1 0 {*calls sg13_hv_pmos, expected one of sg13_lv_nmos, sg13_lv_pmos, cap_cmim}}
 
 test lvs-klayout-1.5 {a .subckt without devices fails instead of giving an empty netlist} -body {
     convert_text ".subckt small_amp RING\n.ends\n"

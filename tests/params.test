@@ -311,6 +311,6 @@ test cases-signoff {the sign-off configuration lists exactly one cell for each s
     regexp {cells = \[([^\]]*)\]} $text -> listed
     set listed [lsort [regexp -all -inline {qd_\w+} $listed]]
     list [llength $wanted] [llength [lsort -unique $wanted]] [expr {$wanted eq $listed}]
-} -result {19 19 1}
+} -result {24 24 1}
 
 cleanupTests

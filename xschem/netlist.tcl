@@ -13,6 +13,8 @@ namespace eval quasi_diff::netlist {
         pair_n {generator pair type n}
         ring_ptap {generator guardring type ptap}
         ring_ntap {generator guardring type ntap}
+        cap1 {generator caparray groups 1}
+        cap5 {generator caparray groups 5}
     }
 
     variable queue {}
@@ -39,7 +41,8 @@ proc quasi_diff::netlist::micron {nanometres} {
     return [quasi_diff::token $nanometres .]u
 }
 
-# terminals D G S B of every device the netlist must hold, sorted
+# terminals of every device the netlist must hold (D G S B, or the top and
+# bottom plate), sorted
 proc quasi_diff::netlist::expected_devices {generator checked dummies} {
     set devices {}
     switch -- $generator {
@@ -53,6 +56,13 @@ proc quasi_diff::netlist::expected_devices {generator checked dummies} {
         }
         pair {
             lappend devices {DP INP TAIL BULK} {DN INN TAIL BULK}
+        }
+        caparray {
+            set group 0
+            foreach weight [dict get $checked weights] {
+                lappend devices {*}[lrepeat $weight [list TOP BOT$group]]
+                incr group
+            }
         }
     }
     if {$dummies > 0} {
@@ -87,9 +97,15 @@ proc quasi_diff::netlist::job {case schematics build} {
     if {[catch {quasi_diff::params $generator $options} checked]} {
         fail "case $name: $checked"
     }
-    set type [dict get $checked type]
-    if {$type ne [dict get $drawn type]} {
-        fail "case $name: type $type does not match arity $arity, which draws type [dict get $drawn type]"
+    set type {}
+    if {[dict exists $drawn type]} {
+        set type [dict get $checked type]
+        if {$type ne [dict get $drawn type]} {
+            fail "case $name: type $type does not match arity $arity, which draws type [dict get $drawn type]"
+        }
+    }
+    if {[dict exists $drawn groups] && [llength [dict get $checked weights]] != [dict get $drawn groups]} {
+        fail "case $name: [llength [dict get $checked weights]] weights {[dict get $checked weights]} do not match arity $arity, which draws [dict get $drawn groups] groups"
     }
     if {[dict exists $drawn ratios] && [dict get $checked ratios] ne [dict get $drawn ratios]} {
         fail "case $name: ratios {[dict get $checked ratios]} do not match arity $arity, which draws {[dict get $drawn ratios]}"
@@ -111,7 +127,13 @@ proc quasi_diff::netlist::job {case schematics build} {
         arity_schematic $source arity_symbol $symbol \
         schematic [file join $build xschem $cell.sch] \
         netlist [file join $build netlist $cell.spice] \
-        model {} w {} l {} ng {}]
+        model {} w {} l {} ng {} weights {}]
+    if {$generator eq "caparray"} {
+        dict set job model cap_cmim
+        dict set job w [micron [dict get $checked w]]
+        dict set job l [micron [dict get $checked l]]
+        dict set job weights [dict get $checked weights]
+    }
     if {$generator in {mirror pair}} {
         set fingers [dict get $checked fingers]
         dict set job model sg13_lv_${type}mos
@@ -159,7 +181,7 @@ proc quasi_diff::netlist::command {job} {
     set xschem [dict create source [dict get $job arity_schematic] \
         schematic [dict get $job schematic] netlist [dict get $job netlist] \
         symbol {} w [dict get $job w] l [dict get $job l] ng [dict get $job ng] \
-        dummies [dict get $job dummies]]
+        dummies [dict get $job dummies] weights [dict get $job weights]]
     if {[dict get $job model] ne ""} {
         dict set xschem symbol sg13g2_pr/[dict get $job model].sym
     }
@@ -309,13 +331,20 @@ proc quasi_diff::netlist::check {job} {
         if {[dict get $job model] eq ""} {
             fail "$file: '[join $words]' in a cell without devices"
         }
-        set size "w=[dict get $job w] l=[dict get $job l] ng=[dict get $job ng] m=1"
-        if {![string match {X*} [lindex $words 0]] || [llength $words] != 10
-                || [lindex $words 5] ne [dict get $job model]
-                || [join [lrange $words 6 end]] ne $size} {
+        if {[dict get $job model] eq "cap_cmim"} {
+            set size "w=[dict get $job w] l=[dict get $job l] m=1"
+            set pins 2
+        } else {
+            set size "w=[dict get $job w] l=[dict get $job l] ng=[dict get $job ng] m=1"
+            set pins 4
+        }
+        set words_expected [expr {$pins + 2 + [llength $size]}]
+        if {![string match {X*} [lindex $words 0]] || [llength $words] != $words_expected
+                || [lindex $words [expr {$pins + 1}]] ne [dict get $job model]
+                || [join [lrange $words [expr {$pins + 2}] end]] ne $size} {
             fail "$file: '[join $words]' is not a [dict get $job model] device of $size"
         }
-        lappend devices [lrange $words 1 4]
+        lappend devices [lrange $words 1 $pins]
     }
     set devices [lsort $devices]
     if {$devices ne [dict get $job devices]} {

@@ -19,6 +19,39 @@ proc quasi_diff_netlist_case {job} {
         }
     }
 
+    # capacitor units: each group's unit is repeated to its weight, in a row
+    # below the drawing
+    set weights [dict get $job weights]
+    set units {}
+    for {set index 0} {$index < [xschem get instances]} {incr index} {
+        if {[regexp {/cap_cmim\.sym$} [xschem getprop instance $index cell::name]]} {
+            lappend units [xschem getprop instance $index name]
+        }
+    }
+    if {[llength $units] != [llength $weights]} {
+        error "[llength $units] capacitor units in the schematic for [llength $weights] weights"
+    }
+    foreach name $units {
+        foreach key {w l} {
+            xschem setprop instance $name $key [dict get $job $key] fast
+        }
+    }
+    set added 0
+    foreach weight $weights group [lsearch -all $weights *] {
+        if {[lsearch -exact $units C$group] < 0} {
+            error "the schematic has no unit C$group for group $group"
+        }
+        for {set copy 1} {$copy < $weight} {incr copy} {
+            incr added
+            set x [expr {160 * ($added - 1)}]
+            set y 400
+            xschem instance sg13g2_pr/cap_cmim.sym $x $y 0 0 \
+                "name=CU$added model=cap_cmim w=[dict get $job w] l=[dict get $job l] m=1 spiceprefix=X"
+            xschem instance lab_pin.sym $x [expr {$y - 30}] 0 0 "name=lCU${added}_t sig_type=std_logic lab=TOP"
+            xschem instance lab_pin.sym $x [expr {$y + 30}] 0 0 "name=lCU${added}_b sig_type=std_logic lab=BOT$group"
+        }
+    }
+
     # dummies, in a row above the drawing with every terminal on BULK
     for {set index 1} {$index <= [dict get $job dummies]} {incr index} {
         set x [expr {160 * ($index - 1)}]

@@ -1,6 +1,7 @@
 # size cases of the primitive generators, one dict each: name, generator,
-# arity (the xschem symbol and schematic), generator options, and the bench
-# current in amperes (mirror input current, pair tail current)
+# arity (the xschem symbol and schematic), generator options, and for
+# mirrors and pairs the bench current in amperes (mirror input current, pair
+# tail current)
 
 set cases {
     {name mirror2_n_min generator mirror arity mirror2_n
@@ -41,4 +42,14 @@ set cases {
         options {-type ntap -box {0 0 60 40} -width 0.5}}
     {name ring_ntap_large generator guardring arity ring_ntap
         options {-type ntap -box {0 0 200 120} -width 1}}
+    {name cap1_min generator caparray arity cap1
+        options {-w 3 -l 3 -weights {1} -ring 1}}
+    {name cap1_miller generator caparray arity cap1
+        options {-w 6.3 -l 6.3 -weights {28} -ring 1}}
+    {name cap5_min generator caparray arity cap5
+        options {-w 3 -l 3 -weights {8 1 2 4 2} -ring 1}}
+    {name cap5_cf generator caparray arity cap5
+        options {-w 6.3 -l 6.3 -weights {36 2 4 8 10} -ring 1}}
+    {name cap5_large generator caparray arity cap5
+        options {-w 20 -l 20 -weights {12 1 2 4 6} -ring 1}}
 }

@@ -1,0 +1,25 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname W=@W L=@L N0=@N0"
+template="name=x1 W=6.3 L=6.3 N0=1"
+}
+V {}
+S {}
+E {}
+L 4 -60 -40 60 -40 {}
+L 4 60 -40 60 40 {}
+L 4 60 40 -60 40 {}
+L 4 -60 40 -60 -40 {}
+L 4 -80 0 -60 0 {}
+T {TOP} -55 -6 0 0 0.2 0.2 {}
+B 5 -82.5 -2.5 -77.5 2.5 {name=TOP dir=inout}
+L 4 60 0 80 0 {}
+T {BOT0} 55 -6 0 1 0.2 0.2 {}
+B 5 77.5 -2.5 82.5 2.5 {name=BOT0 dir=inout}
+L 4 0 40 0 60 {}
+T {VSS} 0 23 0 0 0.2 0.2 {hcenter=true}
+B 5 -2.5 57.5 2.5 62.5 {name=VSS dir=inout}
+T {@symname} -60 -85 0 0 0.2 0.2 {}
+T {@name} 60 -85 0 1 0.2 0.2 {}
+T {W=@W L=@L N0=@N0} 0 -65 0 0 0.2 0.2 {hcenter=true layer=13}
