@@ -105,6 +105,10 @@ test: all
 	done
 
 	echo
+	echo "capacitor hand calculation: tclsh checks/cap_hand.tcl (CF array, tt)"
+	tclsh checks/cap_hand.tcl build/signoff/primitives/spec/caparray/tt/run.log cap5_cf </dev/null || status=1
+
+	echo
 	echo "open items (signoff/pending):"
 	cat signoff/pending
 	exit $$status

@@ -166,10 +166,10 @@ proc bench::pair_case {case} {
 }
 
 # circuit and control lines of one capacitor array: the top plate is driven
-# and each group's bottom plates are held at ground through an ammeter. Each
-# other group is compared with its weight times the unit capacitance of the
-# group of least weight, the first of them on a tie. A one-group array has
-# no ratio, and only its capacitance is printed.
+# and each group's bottom plates are held at ground through an ammeter. Every
+# group other than the one of least weight (the first of them on a tie) is
+# compared with its weight times that group's unit capacitance. A one-group
+# array has no ratio, and only its capacitance is printed.
 proc bench::caparray_case {case} {
     set name [dict get $case name]
     set checked [quasi_diff::params caparray [dict get $case options]]
@@ -183,27 +183,20 @@ proc bench::caparray_case {case} {
         set bottom [net $case bot$group]
         dict set nets BOT$group $bottom
         lappend circuit "Vbot${group}_$name $bottom 0 0"
-        lappend control \
-            "echo case $name BOT$group" \
-            "let cap_ff = [capacitance Vbot${group}_$name]" \
-            "print cap_ff" \
-            "let c${group}_$name = cap_ff"
+        lappend control "let c${group}_$name = [capacitance Vbot${group}_$name]"
         incr group
     }
-    if {[llength $weights] > 1} {
-        set reference [lsearch -exact $weights [tcl::mathfunc::min {*}$weights]]
-        set group 0
-        foreach weight $weights {
-            if {$group == $reference} {
-                incr group
-                continue
-            }
+
+    set reference [lsearch -exact $weights [tcl::mathfunc::min {*}$weights]]
+    set group 0
+    foreach weight $weights {
+        lappend control "echo case $name BOT$group" "let cap_ff = c${group}_$name" "print cap_ff"
+        if {[llength $weights] > 1 && $group != $reference} {
             lappend control \
-                "echo case $name BOT$group against BOT$reference" \
                 "let ratio_err_pct = [group_error c${group}_$name $weight c${reference}_$name [lindex $weights $reference]]" \
                 "print ratio_err_pct"
-            incr group
         }
+        incr group
     }
     lappend circuit [instance caparray $case $nets]
     return [dict create circuit $circuit control $control]

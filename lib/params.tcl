@@ -483,7 +483,7 @@ proc quasi_diff::cap_shape {weights} {
     set best {}
     for {set rows 1} {$rows <= $total} {incr rows} {
         set columns [expr {($total + $rows - 1) / $rows}]
-        for {} {$columns <= 2 * $rows && $columns * $rows <= 2 * $total + 2} {incr columns} {
+        for {} {$columns <= 2 * $rows && $columns * $rows <= 3 * $total + 6} {incr columns} {
             if {2 * $columns < $rows} {
                 continue
             }
@@ -596,24 +596,28 @@ proc quasi_diff::cap_grid {weights} {
     for {set y 0} {$y < $rows} {incr y} {
         lappend result [lrange $grid [expr {$y * $columns}] [expr {($y + 1) * $columns - 1}]]
     }
+    check_spares $result
+    return $result
+}
 
-    # a spare is tied through the spares below it, or above it in the upper
-    # half, to the dummy ring, so none may stand behind an active unit
+# a spare is tied through the spares below it, or above it in the upper
+# half, to the dummy ring, so none may stand behind an active unit
+proc quasi_diff::check_spares {grid} {
+    set rows [llength $grid]
     set middle [expr {($rows - 1) / 2.0}]
     for {set y 0} {$y < $rows} {incr y} {
-        for {set x 0} {$x < $columns} {incr x} {
-            if {[lindex $result $y $x] ne "spare"} {
+        for {set x 0} {$x < [llength [lindex $grid $y]]} {incr x} {
+            if {[lindex $grid $y $x] ne "spare"} {
                 continue
             }
             set way [expr {$y < $middle ? -1 : 1}]
             for {set next [expr {$y + $way}]} {$next >= 0 && $next < $rows} {incr next $way} {
-                if {[lindex $result $next $x] ne "spare"} {
-                    fail "caparray: weights {$weights} leave a spare unit with no way out to the dummy ring"
+                if {[lindex $grid $next $x] ne "spare"} {
+                    fail "caparray: the spare unit at column $x, row $y has no way out to the dummy ring"
                 }
             }
         }
     }
-    return $result
 }
 
 # the active cells inside a ring of dummy units, `ring` units deep

@@ -20,6 +20,10 @@ set standins {
     {name plus generator pair options {-type n -w 1 -l 1 -fingers 2} current 10e-6}
     {name minus generator pair options {-type n -w 2 -l 1 -fingers 2} current 10e-6}
     {name small generator pair options {-type p -w 1 -l 1 -fingers 2} current 10e-6}
+    {name heavy generator caparray options {-w 3 -l 3 -weights {4 2}}}
+    {name light generator caparray options {-w 3 -l 3 -weights {2 4}}}
+    {name even generator caparray options {-w 3 -l 3 -weights {2 2}}}
+    {name single generator caparray options {-w 3 -l 3 -weights {6}}}
 }
 
 proc standin {name} {
@@ -104,6 +108,27 @@ proc figures {text name} {
     if {[dict size $found] == 0} {
         error "no $name printed"
     }
+    return $found
+}
+
+# figures of the groups that print one; every other group's case line must
+# be followed by the figure named in always
+proc some_figures {text name always} {
+    set found [dict create]
+    set label {}
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {[regexp {^case\s+(.+)$} $line -> label]} {
+            continue
+        }
+        if {[regexp "^$name = (\\S+)\$" $line -> value]} {
+            if {$label eq {} || ![string is double -strict $value]} {
+                error "garbled or unlabelled figure line '$line'"
+            }
+            dict set found $label $value
+        }
+    }
+    figures $text $always
     return $found
 }
 
@@ -205,9 +230,38 @@ test broken-3.10 {a figure with no case line} -body {
     figures "offset_mv = 0.25\n" offset_mv
 } -returnCodes error -result {'offset_mv = 0.25' follows no case line}
 
+# capacitor arrays: 1 V at 1 MHz on TOP, each group read from its ammeter
+
+test caparray-5.1 {group capacitances in fF, capacitors to VSS left out} -body {
+    rounded [figures [bench_run caparray {heavy single}] cap_ff]
+} -result {{heavy BOT0} 408.000 {heavy BOT1} 200.000 {single BOT0} 600.000}
+
+test caparray-5.2 {the larger weight 2 % high against the lighter group printed first} -body {
+    rounded [some_figures [bench_run caparray heavy] ratio_err_pct cap_ff]
+} -result {{heavy BOT0} 2.000}
+
+test caparray-5.3 {the larger weight 2 % low against the lighter group printed last} -body {
+    rounded [some_figures [bench_run caparray light] ratio_err_pct cap_ff]
+} -result {{light BOT1} 2.000}
+
+test caparray-5.4 {on equal weights the first group is the reference} -body {
+    rounded [some_figures [bench_run caparray even] ratio_err_pct cap_ff]
+} -result {{even BOT1} 2.500}
+
+test caparray-5.5 {a one-group array prints no ratio} -body {
+    some_figures [bench_run caparray single] ratio_err_pct cap_ff
+} -result {}
+
+test caparray-5.6 {a group whose ammeter is missing is reported as an error} -body {
+    set deck [bench::deck caparray [list [standin heavy]] [list ".param vdd=1.2" \
+        ".include [file join $root tests cases bench_caparray.sp]"]]
+    set deck [regsub -line {^Vbot1_heavy .*$} $deck {Rbot1_heavy heavy_bot1 0 1}]
+    figures [simulate [write broken_cap.sp $deck]] cap_ff
+} -returnCodes error -match glob -result {ngspice reported *}
+
 # the committed decks
 
-foreach generator {mirror pair} number {1 2} {
+foreach generator {mirror pair caparray} number {1 2 5} {
     test decks-4.$number "benches/$generator.sp is the generator's output" -body {
         set channel [open [file join $root benches $generator.sp]]
         set text [read $channel]
@@ -219,7 +273,7 @@ foreach generator {mirror pair} number {1 2} {
 
 test decks-4.3 {decks bring no models or cells of their own} -body {
     set found {}
-    foreach generator {mirror pair} {
+    foreach generator {mirror pair caparray} {
         set channel [open [file join $root benches $generator.sp]]
         foreach line [split [read $channel] \n] {
             if {[regexp -nocase {^\s*\.(inc|lib|subckt|model)} $line]} {
@@ -231,12 +285,12 @@ test decks-4.3 {decks bring no models or cells of their own} -body {
     set found
 } -result {}
 
-test decks-4.4 {every mirror and pair case is instantiated by its cell name} -body {
+test decks-4.4 {every mirror, pair and capacitor array case is instantiated by its cell name} -body {
     source [file join $root tests cases primitives.tcl]
     set missing {}
     foreach case $cases {
         set generator [dict get $case generator]
-        if {$generator ni {mirror pair}} {
+        if {$generator ni {mirror pair caparray}} {
             continue
         }
         set text [bench::deck $generator $cases]

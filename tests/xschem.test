@@ -242,6 +242,72 @@ test xschem-3.8 {a missing netlist fails} -body {
     quasi_diff::netlist::check $job
 } -returnCodes error -match glob -result {*xschem wrote no netlist*}
 
+# capacitor arrays
+
+set cf {name cf generator caparray arity cap5
+    options {-w 6.3 -l 6.3 -weights {36 2 4 8 10} -ring 1}}
+set miller {name miller generator caparray arity cap1
+    options {-w 3 -l 3.5 -weights {6} -ring 1}}
+
+# units of each bottom net, and the distinct sizes and models used
+proc capacitors {case} {
+    set build [file join $::scratch [dict get $case name]]
+    set file [dict get [quasi_diff::netlist::build [list $case] -build $build] [dict get $case name]]
+    set channel [open $file r]
+    set lines [split [read $channel] \n]
+    close $channel
+    set counts [dict create]
+    set sizes {}
+    set subckt {}
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        if {[lindex $words 0] eq ".subckt"} {
+            set subckt $words
+        } elseif {[string match X* [lindex $words 0]]} {
+            lassign $words name top bottom model
+            dict incr counts $top/$bottom
+            lappend sizes [join [lrange $words 3 end]]
+        }
+    }
+    return [list $subckt [lsort -dictionary -stride 2 $counts] [lsort -unique $sizes]]
+}
+
+test xschem-5.1 {the CF array holds each group's weight in units between TOP and its bottom net} -body {
+    capacitors $cf
+} -result {{.subckt qd_caparray_w6p3_l6p3_k36x2x4x8x10_ring1 TOP BOT0 BOT1 BOT2 BOT3 BOT4 VSS} {TOP/BOT0 36 TOP/BOT1 2 TOP/BOT2 4 TOP/BOT3 8 TOP/BOT4 10} {{cap_cmim w=6.3u l=6.3u m=1}}}
+
+test xschem-5.2 {a one-group array repeats its unit, width and length kept apart} -body {
+    capacitors $miller
+} -result {{.subckt qd_caparray_w3_l3p5_k6_ring1 TOP BOT0 VSS} {TOP/BOT0 6} {{cap_cmim w=3u l=3.5u m=1}}}
+
+test xschem-5.3 {a weight list that the arity does not draw is refused} -body {
+    quasi_diff::netlist::job [with_option $cf -weights {36 2 4 8}] [file join $root xschem] $scratch
+} -returnCodes error -result {case cf: 4 weights {36 2 4 8} do not match arity cap5, which draws 5 groups}
+
+set units "XC1 TOP BOT0 cap_cmim w=3u l=3.5u m=1\nXC2 TOP BOT0 cap_cmim w=3u l=3.5u m=1\n"
+
+proc cap_check {text} {
+    set job [quasi_diff::netlist::job [with_option $::miller -weights {2}] [file join $::root xschem] $::scratch]
+    dict set job netlist [write cap_check.spice $text]
+    quasi_diff::netlist::check $job
+}
+
+test xschem-5.4 {a netlist of the expected array passes the check} -body {
+    cap_check ".subckt qd_caparray_w3_l3p5_k2_ring1 TOP BOT0 VSS\n$units.ends\n"
+} -result {}
+
+test xschem-5.5 {a unit of the wrong size fails} -body {
+    cap_check ".subckt qd_caparray_w3_l3p5_k2_ring1 TOP BOT0 VSS\n[string map {l=3.5u l=3u} $units].ends\n"
+} -returnCodes error -match glob -result {*is not a cap_cmim device of w=3u l=3.5u m=1}
+
+test xschem-5.6 {plates the wrong way round fail} -body {
+    cap_check ".subckt qd_caparray_w3_l3p5_k2_ring1 TOP BOT0 VSS\n[string map {{TOP BOT0} {BOT0 TOP}} $units].ends\n"
+} -returnCodes error -match glob -result {*devices (TOP BOTTOM)*}
+
+test xschem-5.7 {a missing unit fails} -body {
+    cap_check ".subckt qd_caparray_w3_l3p5_k2_ring1 TOP BOT0 VSS\nXC1 TOP BOT0 cap_cmim w=3u l=3.5u m=1\n.ends\n"
+} -returnCodes error -match glob -result {*expected {{TOP BOT0} {TOP BOT0}}}
+
 # xschem's HOME
 
 test xschem-4.1 {HOME without .xschem is moved under the build folder} -setup {

@@ -348,7 +348,8 @@ proc quasi_diff::netlist::check {job} {
     }
     set devices [lsort $devices]
     if {$devices ne [dict get $job devices]} {
-        fail "$file: devices (D G S B) {$devices}, expected {[dict get $job devices]}"
+        set terminals [expr {[dict get $job model] eq "cap_cmim" ? "TOP BOTTOM" : "D G S B"}]
+        fail "$file: devices ($terminals) {$devices}, expected {[dict get $job devices]}"
     }
 }
 
