@@ -15,8 +15,13 @@ CONT = (6, 0)
 METAL1 = (8, 0)
 PSD = (14, 0)
 NWELL = (31, 0)
+MIM = (36, 0)
 
 RING_PREFIX = "qd_ring_"
+
+# capacitor arrays are MIM on the top metals and hold no diffusion, so they
+# need no ring
+CAPACITOR_PREFIX = "qd_caparray_"
 
 
 def merged(region):
@@ -50,6 +55,8 @@ class Result:
         return not self.problems
 
     def line(self):
+        if self.ok and self.name.startswith(CAPACITOR_PREFIX):
+            return f"ring ok {self.name}: no diffusion, no ring needed"
         if self.ok:
             return f"ring ok {self.name}: {len(self.loops)} loops, {self.enclosed} devices enclosed"
         return f"ring FAIL {self.name}: {', '.join(self.problems)}"
@@ -165,6 +172,13 @@ def check_cell(layout, top, result):
     result.enclosed = gates.inside(holes).count()
 
     # enclosure and cell type
+    if result.name.startswith(CAPACITOR_PREFIX):
+        if flat(MIM).is_empty():
+            result.problems.append("no MIM in a capacitor array")
+        if not activ.is_empty():
+            result.problems.append(f"diffusion in a capacitor array near {near(activ)}")
+        return
+
     if result.name.startswith(RING_PREFIX):
         if len(loops) != 1:
             result.problems.append(f"{len(loops)} tap loops in a ring cell, expected one")

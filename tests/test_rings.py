@@ -278,6 +278,33 @@ def test_ring_without_device_fails_outside_ring_cells(tmp_path):
     assert "no device" in result.line()
 
 
+def test_capacitor_array_needs_no_ring(tmp_path):
+    drawing = Drawing("qd_caparray_test")
+    drawing.box(rings.MIM, 0, 0, 6, 6)
+    result = check(drawing, tmp_path)
+    assert result.line() == "ring ok qd_caparray_test: no diffusion, no ring needed"
+
+
+@pytest.mark.parametrize("extra", ["device", "ring"])
+def test_capacitor_array_with_diffusion_fails(tmp_path, extra):
+    drawing = Drawing("qd_caparray_test")
+    drawing.box(rings.MIM, 0, 0, 6, 6)
+    if extra == "device":
+        drawing.device(8, 2)
+    else:
+        drawing.ring(-2, -2, 8, 8)
+    result = check(drawing, tmp_path)
+    assert not result.ok
+    assert "diffusion in a capacitor array" in result.line()
+
+
+def test_capacitor_array_without_mim_fails(tmp_path):
+    drawing = Drawing("qd_caparray_test")
+    drawing.box(rings.METAL1, 0, 0, 6, 6)
+    result = check(drawing, tmp_path)
+    assert result.line() == "ring FAIL qd_caparray_test: no MIM in a capacitor array"
+
+
 def test_ring_cell_with_device_fails(tmp_path):
     drawing = Drawing("qd_ring_ptap_test")
     drawing.ring(0, 0, 10, 6)
