@@ -166,7 +166,8 @@ proc bench::pair_case {case} {
 }
 
 # circuit and control lines of one capacitor array: the top plate is driven
-# and each group's bottom plates are held at ground through an ammeter. Every
+# at half the supply, near the slice's VREF, and each group's bottom plates
+# are held at ground through an ammeter. Every
 # group other than the one of least weight (the first of them on a tie) is
 # compared with its weight times that group's unit capacitance. A one-group
 # array has no ratio, and only its capacitance is printed.
@@ -176,7 +177,7 @@ proc bench::caparray_case {case} {
     set weights [dict get $checked weights]
     set top [net $case top]
     set nets [dict create TOP $top VSS 0]
-    set circuit [list "* $name" "Vtop_$name $top 0 dc 0 ac 1"]
+    set circuit [list "* $name" "Vtop_$name $top 0 dc {vdd/2} ac 1"]
     set control {}
     set group 0
     foreach weight $weights {

@@ -15,6 +15,7 @@ namespace eval quasi_diff {
     variable track_pitch 104
     variable strap 328
     variable via4_size 40
+    variable jumper_height 80
     variable topvia_size 124
 }
 
@@ -41,6 +42,7 @@ proc quasi_diff::caparray {args} {
     variable strap
     variable via4_size
     variable topvia_size
+    variable jumper_height
 
     set checked [params caparray $args]
     set cell [cellname caparray $args]
@@ -125,7 +127,8 @@ proc quasi_diff::caparray {args} {
 
     # bottom plates: a Metal4 jumper from each unit to its group's Metal5
     # track in the channel on its left; the tracks run down to Metal4 buses
-    # under the innermost bottom row of dummies
+    # under the innermost bottom row of dummies. The jumper sits low on the
+    # plate, so that no track ends under the arms or the bar of its own row.
     set bus_row [expr {$ring - 1}]
     set bus_base [expr {$bus_row * $pitch_y + ($plate_y - ($groups - 1) * $track_pitch) / 2}]
     set ring_left [expr {-$ring_clear - $strap}]
@@ -139,7 +142,7 @@ proc quasi_diff::caparray {args} {
                 continue
             }
             set track [expr {$column * $pitch_x - $channel + $plate_clear + $group * $track_pitch + $track_width / 2}]
-            set y [expr {$row * $pitch_y + $plate_y / 2}]
+            set y [expr {$row * $pitch_y + $jumper_height}]
             set plate [expr {$column * $pitch_x + $plate_margin / 2}]
             paint_box metal4 [expr {$track - $cut - 10}] [expr {$y - $track_width / 2}] \
                 [expr {$plate + $cut + 10}] [expr {$y + $track_width / 2}]

@@ -47,7 +47,7 @@ set cases {
     {name cap1_miller generator caparray arity cap1
         options {-w 6.3 -l 6.3 -weights {28} -ring 1}}
     {name cap5_min generator caparray arity cap5
-        options {-w 3 -l 3 -weights {8 1 2 4 2} -ring 1}}
+        options {-w 3 -l 3 -weights {2 1 2 4 2} -ring 1}}
     {name cap5_cf generator caparray arity cap5
         options {-w 6.3 -l 6.3 -weights {36 2 4 8 10} -ring 1}}
     {name cap5_large generator caparray arity cap5
