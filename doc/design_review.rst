@@ -162,12 +162,14 @@ Findings of the design review
        carries the parameter-encoded name of the Magic cell.
      - LVS of every size case of ``tests/cases/primitives.tcl`` in
        ``signoff run signoff/primitives.toml``
-     - exists for the mirror and pair cases, which match in
-       ``signoff run signoff/primitives.toml`` and in the kit's KLayout
-       deck through ``make lvs-klayout``. The guard-ring cases hold
-       no device, which the sign-off's LVS refuses, so they stand in
-       ``signoff/pending`` and ``checks/rings.py`` runs on them instead.
-       No capacitor array case exists yet.
+     - exists for the mirror, pair and capacitor array cases, which
+       match in ``signoff run signoff/primitives.toml`` and in the kit's
+       KLayout deck through ``make lvs-klayout``. The capacitor arrays
+       have one arity for each group count in use (``cap1``, ``cap5``),
+       and the netlist build repeats each group's unit to its weight.
+       The guard-ring cases hold no device, which the sign-off's LVS
+       refuses, so they stand in ``signoff/pending`` and
+       ``checks/rings.py`` runs on them instead.
    * - R11
      - The planned CI items summed to 34 minutes before the faults, and the
        faults that re-run rows on a rebuilt copy added about 33 minutes, 67

@@ -55,15 +55,140 @@ Every port is labelled in the top cell on its Metal3 bus, and BULK on the ring's
    * - ``pair``
      - INP, INN, DP, DN, TAIL, BULK
      - as the mirror
+   * - ``caparray``
+     - TOP, BOT0 to BOTk, VSS
+     - none, the array holds no diffusion
    * - ``guardring``
      - RING
      - the ring alone
+
+Capacitor arrays
+----------------
+
+``caparray`` places kit ``cap_cmim`` units of one size (``-w``, ``-l``) for a list of
+weights (``-weights``), one group of units for each weight, inside a ring of dummy units
+``-ring`` units deep. The groups share the top plate (TOP) and each group has its own
+bottom plate (BOT0 for the first weight, and so on). In the slice the top plate is the
+amplifier's input, where the bottom plate's larger parasitic to the substrate would hurt.
+
+The active units fill a grid of columns and rows no more than twice as long as it is
+wide, with the fewest spare cells. Every cell faces a cell of the same group through the
+array centre, so every group's centroid is the centre. At most one weight may be odd, and
+its group then takes the centre cell. Spare cells come in pairs, take the cells furthest
+from the centre and are tied off like dummies. The other cells are filled from the centre
+outwards, each pair of cells going to the group furthest behind its even share, so every
+group spreads over the whole array. The larger weight goes first on a tie, so the same
+weights in another order give the same pattern with the groups exchanged.
+
+Top plates are joined on TopMetal1. Every active unit carries TopMetal1 arms over its
+plate margin on all four sides, straps run up each column of active units, and one bar
+across the top active row joins the columns. Bottom plates are joined on Metal5 tracks in
+a channel left of every column, one track place for each group. A unit reaches its track
+through a Metal4 jumper, because the tracks of other groups lie between. The tracks run
+down to Metal4 buses under the bottom row of dummies, which leave the array on the left
+and carry the BOT labels. Dummy and spare units have both plates tied to a Metal5 ring
+(VSS) through Metal5 bridges and TopMetal1 tabs, with a TopVia1 next to the ring. VSS
+must be tied to ground at the level above, because the dummies' plates must not float.
+
+Each group's capacitance includes the TopMetal1 that lies over its own bottom plates and
+tracks. The arms give every unit the same top-plate metal over its own margin. The bar
+lies in the highest row without a spare, and each unit's jumper sits 0.4 um above the
+bottom edge of its plate, so that no track ends under the arms or the bar of its own row.
+Tracks of units above the bar still pass under it, which is why arrays with spares in
+their top row (the bar then lies lower) read the largest errors.
+
+Smallest unit
+~~~~~~~~~~~~~
+
+The generator refuses units under 3 um, the smallest size for which cap_ratio held on
+every array of the unit-size study. ``tclsh doc/cap_unit_study.tcl`` builds each array,
+extracts it and runs the caparray bench at the three corners. The table gives the worst
+group error (%) of its run at commit 4a720a5.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Unit (um)
+     - Weights
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 2
+     - 2 1 2 4 2
+     - 1.709
+     - 1.572
+     - 1.872
+   * - 2
+     - 4 1 2 4 2
+     - 1.532
+     - 1.409
+     - 1.678
+   * - 2
+     - 8 1 2 4 2
+     - 0.886
+     - 0.815
+     - 0.972
+   * - 2
+     - 10 1 2 4 8
+     - 0.515
+     - 0.473
+     - 0.565
+   * - 2.5
+     - 2 1 2 4 2
+     - 1.098
+     - 1.007
+     - 1.207
+   * - 2.5
+     - 4 1 2 4 2
+     - 0.995
+     - 0.913
+     - 1.094
+   * - 2.5
+     - 8 1 2 4 2
+     - 0.592
+     - 0.543
+     - 0.651
+   * - 2.5
+     - 10 1 2 4 8
+     - 0.285
+     - 0.262
+     - 0.314
+   * - 3
+     - 2 1 2 4 2
+     - 0.790
+     - 0.723
+     - 0.870
+   * - 3
+     - 4 1 2 4 2
+     - 0.726
+     - 0.665
+     - 0.800
+   * - 3
+     - 8 1 2 4 2
+     - 0.423
+     - 0.387
+     - 0.466
+   * - 3
+     - 10 1 2 4 8
+     - 0.167
+     - 0.153
+     - 0.184
+
+The same run measured {14 1 2 4 2} and {20 2 4 8 10}, which stayed under 0.58 % at every
+size. The small arrays with spares set the limit. ff_hot, where the kit's cap_cmim is at
+its lowest, is the worst corner in every row, because the routing's share of each group
+is then largest. A larger array, or one without spares, can hold at a smaller unit, but
+the generator does not try to decide that.
 
 Parameters and names
 --------------------
 
 Widths and lengths are in um on the kit's 5 nm grid. The kit's minima (0.15 um wide and
 0.13 um long) are the generators' minima, and a ring must be at least 0.3 um wide. A
+capacitor unit must meet the kit's MIM rules (at least 1.14 um wide and 1.3 um2, MIM.a and
+MIM.f), lie in the 2 to 30 um that the kit's Magic generator draws, and be at least 3 um
+wide and long, the generator's own smallest unit (see below). An array holds at most 256
+units. A
 mirror's input holds ``fingers`` units and output k holds ``ratio_k`` times as many. A
 common-centroid row can hold at most one device with an odd unit count, which takes the
 centre slot, so other counts are refused. With more than one row every count must be even.
@@ -73,7 +198,8 @@ the schematic. The cell name holds every parameter, for example
 ``qd_mirror_n_w2_l10_f2_r1x2_rows2_d1`` or ``qd_ring_ptap_0_0_60_40_w0p5``.
 
 The schematics draw one kit device per unit with ``ng`` equal to the finger count and
-leave the dummies out. The sign-off's LVS merges the layout's parallel fingers and drops
+leave the dummies out. A capacitor array's arity schematic (``cap1`` or ``cap5``) draws one
+unit for each group, and the netlist build repeats it to the group's weight. The sign-off's LVS merges the layout's parallel fingers and drops
 the shorted dummies.
 
 Size cases

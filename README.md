@@ -35,11 +35,11 @@ make test
 make lvs-klayout
 ```
 
-`make` builds every layout (`build/gds/<cell>.gds`, from `tclsh layout/primitives.tcl`, which runs Magic once for each case) and every schematic netlist (`build/netlist/<cell>.spice`, from `xschem/netlist.tcl`) for the size cases in `tests/cases/primitives.tcl`. The two run in parallel, and their logs are written to `build/log/`. The netlist step also writes each mirror and pair netlist again in the form that the kit's KLayout LVS deck reads (`build/netlist_klayout/<cell>.cir`, from `tclsh checks/klayout_lvs.tcl netlist`), with the kit's transistors as M lines. Guard rings hold no device and get none.
+`make` builds every layout (`build/gds/<cell>.gds`, from `tclsh layout/primitives.tcl`, which runs Magic once for each case) and every schematic netlist (`build/netlist/<cell>.spice`, from `xschem/netlist.tcl`) for the size cases in `tests/cases/primitives.tcl`. The two run in parallel, and their logs are written to `build/log/`. The netlist step also writes each netlist with devices again in the form that the kit's KLayout LVS deck reads (`build/netlist_klayout/<cell>.cir`, from `tclsh checks/klayout_lvs.tcl netlist`), with the kit's transistors as M lines and its MIM capacitors as C lines. Guard rings hold no device and get none.
 
 `make lvs-klayout` builds first, then runs the kit's deck (`run_lvs.py`, flat mode) on each of these cells, two at a time, through `tclsh checks/klayout_lvs.tcl run`. Each cell has its own run folder `build/lvs_klayout/<cell>/`, which also keeps the deck's output in `run_lvs.out`. A cell passes only when the deck exits 0 and states that the netlists match. Any other outcome prints the reason, and for a mismatch the unmatched devices and nets read from the deck's database by `checks/lvsdb.py`. signoff's own LVS runs Magic and netgen instead (see `signoff/pending`).
 
-`make test` builds first, then runs the unit tests (`tclsh tests/all.tcl`, then `python3 -m pytest tests`), the guard-ring check on every built cell (`checks/rings.py`), the kit's LVS deck as in `make lvs-klayout`, `signoff run signoff/primitives.toml` and `signoff run signoff/rx_channel.toml`, and prints `signoff/pending`. The wall time of each sign-off run is printed after its output. `make clean` removes `build/`.
+`make test` builds first, then runs the unit tests (`tclsh tests/all.tcl`, then `python3 -m pytest tests`), the guard-ring check on every built cell (`checks/rings.py`, where a capacitor array must hold MIM and no diffusion and needs no ring), the kit's LVS deck as in `make lvs-klayout`, `signoff run signoff/primitives.toml` and `signoff run signoff/rx_channel.toml`, compares the CF array's group capacitances at tt with a hand calculation (`tclsh checks/cap_hand.tcl`, unit count times the kit's 1.5 fF/um2 and 0.04 fF/um of edge, within 3 %), and prints `signoff/pending`. The wall time of each sign-off run is printed after its output. `make clean` removes `build/`.
 
 ## Sign-off
 
