@@ -287,3 +287,27 @@ met both rows.
 
 The wcs and bcs passives give the same figures. The cells hold no resistor or capacitor
 device, and the extracted wire resistance and capacitance do not follow the passive corner.
+
+The caparray bench was run the same way at commit c9696e5. Its worst group is that of
+``cap5_min`` at every crossing, and cap_ratio was met everywhere.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Worst cap_ratio (%)
+   * - ss, 1.14 V, 85 degC
+     - 0.72
+   * - ff, 1.14 V, -40 degC
+     - 0.87
+   * - sf, 1.2 V, 27 degC
+     - 0.79
+   * - fs, 1.2 V, 27 degC
+     - 0.79
+   * - tt with wcs passives
+     - 0.72
+   * - tt with bcs passives
+     - 0.87
+
+The capacitor figures follow the passive corner only. The bcs corner lowers the kit's MIM
+capacitance, so the routing's share and the error grow.
