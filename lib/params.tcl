@@ -182,17 +182,21 @@ proc quasi_diff::guardring_params {arguments} {
     return [dict create type $type box [list $x0 $y0 $x1 $y1] width $width]
 }
 
-# a pattern holds every device's units symmetrically about the row centre, so
-# at most one device may have an odd count, and it takes the centre
-proc quasi_diff::check_counts {generator counts} {
+# a pattern holds every device's units symmetrically about the row centre
+# (the array centre for capacitors), so at most one device may have an odd
+# count, and it takes the centre
+proc quasi_diff::check_counts {generator counts {what "unit counts"} {pattern row} {limit {}}} {
     variable maxunits
+    if {$limit eq {}} {
+        set limit $maxunits
+    }
     set odd [llength [lsearch -all -exact [lmap count $counts {expr {$count % 2}}] 1]]
     if {$odd > 1} {
-        fail "$generator: unit counts {$counts} do not fit a common-centroid row, at most one may be odd"
+        fail "$generator: $what {$counts} do not fit a common-centroid $pattern, at most one may be odd"
     }
     set total [tcl::mathop::+ {*}$counts]
-    if {$total > $maxunits} {
-        fail "$generator: $total units exceed the generator's limit of $maxunits"
+    if {$total > $limit} {
+        fail "$generator: $total units exceed the generator's limit of $limit"
     }
 }
 
@@ -267,14 +271,7 @@ proc quasi_diff::caparray_params {arguments} {
         fail "caparray: weights must be a list of one or more whole numbers, got '$weights'"
     }
     set weights [lmap weight $weights {count weight $weight 1}]
-    set odd [llength [lsearch -all -exact [lmap weight $weights {expr {$weight % 2}}] 1]]
-    if {$odd > 1} {
-        fail "caparray: weights {$weights} do not fit a common-centroid array, at most one may be odd"
-    }
-    set total [tcl::mathop::+ {*}$weights]
-    if {$total > $maxcaps} {
-        fail "caparray: $total units exceed the generator's limit of $maxcaps"
-    }
+    check_counts caparray $weights weights array $maxcaps
     set ring [count ring [dict get $given ring] 1]
     return [dict create w $w l $l weights $weights ring $ring]
 }
