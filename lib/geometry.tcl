@@ -5,6 +5,7 @@ namespace eval quasi_diff {
     variable probes
     array set probes {}
     variable serial 0
+    variable origin {0 0}
     variable scratch [file join [pwd] build tmp magic]
 
     # spacing and widths in internal units
@@ -20,6 +21,7 @@ namespace eval quasi_diff {
     variable via_size 40
     variable side_pitch 110
     variable ring_margin 100
+    variable edge_margin 150
     variable well_margin 80
 }
 
@@ -34,13 +36,20 @@ proc quasi_diff::um {internal} {
     return [format %.3f [expr {$internal * 0.005}]]
 }
 
+# every shape is drawn shifted by the origin that draw_rows sets
+proc quasi_diff::shifted {x0 y0 x1 y1} {
+    variable origin
+    lassign $origin dx dy
+    return [list [expr {$x0 + $dx}]i [expr {$y0 + $dy}]i [expr {$x1 + $dx}]i [expr {$y1 + $dy}]i]
+}
+
 proc quasi_diff::paint_box {layer x0 y0 x1 y1} {
-    box ${x0}i ${y0}i ${x1}i ${y1}i
+    box {*}[shifted $x0 $y0 $x1 $y1]
     paint $layer
 }
 
 proc quasi_diff::label_box {name layer x0 y0 x1 y1} {
-    box ${x0}i ${y0}i ${x1}i ${y1}i
+    box {*}[shifted $x0 $y0 $x1 $y1]
     label $name c $layer
 }
 
@@ -194,13 +203,15 @@ proc quasi_diff::device_parameters {w l {labels 0}} {
 # place a device with its outline's lower left at x y, upside down when
 # flipped; magic puts the cell's bounds at the box and flips in place
 proc quasi_diff::place {probe name type w l x y flip} {
+    variable origin
     lassign [dict get $probe outline] ox0 oy0 ox1 oy1
     lassign [dict get $probe bounds] cx0 cy0 cx1 cy1
-    set bx [expr {$x - ($ox0 - $cx0)}]
+    lassign $origin dx dy
+    set bx [expr {$x + $dx - ($ox0 - $cx0)}]
     if {$flip} {
-        set by [expr {$y - ($cy1 - $oy1)}]
+        set by [expr {$y + $dy - ($cy1 - $oy1)}]
     } else {
-        set by [expr {$y - ($oy0 - $cy0)}]
+        set by [expr {$y + $dy - ($oy0 - $cy0)}]
     }
     box ${bx}i ${by}i ${bx}i ${by}i
     magic::gencell sg13g2::[model $type] $name {*}[device_parameters $w $l]
@@ -328,6 +339,33 @@ proc quasi_diff::label_port {name ports layer x0 y0 x1 y1} {
 # top) and down, so each pair of rows has its gates in one channel and
 # pairs meet at their drains and sources
 proc quasi_diff::draw_array {cell type w l dummies rows ports} {
+    draw_rows $type $w $l $dummies $rows $ports
+    return $cell
+}
+
+# the array of draw_array, shifted by -origin {x y}, with the ring labelled
+# -ring (BULK) and only the -labels bus nets labelled (all). No dummies
+# leaves out the spare rows too. Returns the ring's outer box, the bus span
+# and each net's bus levels, all unshifted.
+proc quasi_diff::draw_rows {type w l dummies rows ports args} {
+    variable origin
+    set options [dict create -origin {0 0} -ring BULK -labels {}]
+    foreach {key value} $args {
+        if {![dict exists $options $key]} {
+            fail "draw_rows: unknown option '$key'"
+        }
+        dict set options $key $value
+    }
+    set origin [dict get $options -origin]
+    try {
+        return [draw_shifted $type $w $l $dummies $rows $ports \
+            [dict get $options -ring] [dict get $options -labels]]
+    } finally {
+        set origin {0 0}
+    }
+}
+
+proc quasi_diff::draw_shifted {type w l dummies rows ports ring labels} {
     variable unit_gap
     variable row_gap
     variable strap_width
@@ -336,6 +374,7 @@ proc quasi_diff::draw_array {cell type w l dummies rows ports} {
     variable via_size
     variable side_pitch
     variable ring_margin
+    variable edge_margin
     variable well_margin
     variable endcap
 
@@ -345,17 +384,25 @@ proc quasi_diff::draw_array {cell type w l dummies rows ports} {
     set height [expr {$oy1 - $oy0}]
     set pitch [expr {$width + $unit_gap}]
 
-    set all [array_rows $rows $dummies]
+    if {$dummies} {
+        set all [array_rows $rows $dummies]
+        set first 1
+    } else {
+        set all $rows
+        set first 0
+    }
     set columns [llength [lindex $all 0]]
     set count [llength $rows]
 
     # active row i faces up when i is even, so rows pair off with their
     # gates facing; the spare rows face as their neighbours
-    set facing up
+    set facing [expr {$first ? "up" : ""}]
     for {set index 0} {$index < $count} {incr index} {
         lappend facing [expr {$index % 2 ? "down" : "up"}]
     }
-    lappend facing [lindex $facing end]
+    if {$first} {
+        lappend facing [lindex $facing end]
+    }
 
     # nets of each bus group. Gap k lies above active row k: a gate gap
     # (k even) holds the gates of both rows, a drain gap (k odd) holds row
@@ -410,8 +457,9 @@ proc quasi_diff::draw_array {cell type w l dummies rows ports} {
     foreach row $all index [lsearch -all $all *] {
         lappend origins $y
         set gap $row_gap
-        if {$index >= 1 && $index < $count} {
-            set gap [expr {$index % 2 ? $gate_gap : $drain_gap}]
+        set active [expr {$index - $first}]
+        if {$active >= 0 && $active + 1 < $count} {
+            set gap [expr {$active % 2 ? $drain_gap : $gate_gap}]
         }
         set y [expr {$y + $height + $gap}]
     }
@@ -422,7 +470,7 @@ proc quasi_diff::draw_array {cell type w l dummies rows ports} {
     set last [expr {[llength $all] - 1}]
     foreach row $all y $origins face $facing index [lsearch -all $all *] {
         set flip [expr {$face eq "down"}]
-        set spare [expr {$index == 0 || $index == $last}]
+        set spare [expr {$first && ($index == 0 || $index == $last)}]
         set x $left
         foreach unit $row {
             place $device [instance_name] $type $w $l $x $y $flip
@@ -432,8 +480,11 @@ proc quasi_diff::draw_array {cell type w l dummies rows ports} {
     }
     set right [expr {$left + $columns * $pitch - $unit_gap}]
 
-    # ring around the rows and the side channel
-    set inner [list 0 [expr {-$ring_margin}] [expr {$right + $ring_margin}] [expr {$top + $ring_margin}]]
+    # ring around the rows and the side channel. Without spare rows the
+    # landings of the outer rows face the ring, so it stands further off to
+    # keep their metal1 clear of its own
+    set margin [expr {$first ? $ring_margin : $edge_margin}]
+    set inner [list 0 [expr {-$margin}] [expr {$right + $ring_margin}] [expr {$top + $margin}]]
     set ringtype [expr {$type eq "n" ? "ptap" : "ntap"}]
     set ringwidth 60
     set outer [paint_ring $ringtype {*}$inner $ringwidth]
@@ -448,8 +499,8 @@ proc quasi_diff::draw_array {cell type w l dummies rows ports} {
     # device within the kit's latch-up distance of a tie (LU.a, LU.b) in a
     # tall array; only straps and buses cross it, on metal2 and metal3
     for {set gap 0} {$gap + 1 < $count} {incr gap} {
-        set low [expr {[lindex $origins [expr {$gap + 1}]] + $height}]
-        set high [lindex $origins [expr {$gap + 2}]]
+        set low [expr {[lindex $origins [expr {$gap + $first}]] + $height}]
+        set high [lindex $origins [expr {$gap + $first + 1}]]
         paint_strip $ringtype $ix0 $ix1 [expr {($low + $high) / 2}] $ringwidth
     }
 
@@ -469,7 +520,7 @@ proc quasi_diff::draw_array {cell type w l dummies rows ports} {
         set y [expr {$y + $bus_pitch}]
     }
     for {set gap 0} {$gap + 1 < $count} {incr gap} {
-        set y [expr {[lindex $origins [expr {$gap + 1}]] + $height + $row_gap + $bus_pitch / 2}]
+        set y [expr {[lindex $origins [expr {$gap + $first}]] + $height + $row_gap + $bus_pitch / 2}]
         set order [expr {$gap % 2 ? [list gap${gap}low gap${gap}high] : [list gap$gap]}]
         foreach group $order {
             foreach net [dict get $groups $group] {
@@ -542,12 +593,15 @@ proc quasi_diff::draw_array {cell type w l dummies rows ports} {
 
     # labels on metal in the top cell
     dict for {net levels} $buses {
+        if {[llength $labels] && $net ni $labels} {
+            continue
+        }
         set level [lindex $levels 0]
         label_port $net $ports metal3 $bx0 [expr {$level - $half}] [expr {$bx0 + $bus_width}] [expr {$level + $half}]
     }
     lassign $outer ox0 oy0 ox1 oy1
-    label_port BULK $ports metal1 $ox0 $oy0 [expr {$ox0 + $ringwidth}] [expr {$oy0 + $ringwidth}]
-    return $cell
+    label_port $ring $ports metal1 $ox0 $oy0 [expr {$ox0 + $ringwidth}] [expr {$oy0 + $ringwidth}]
+    return [dict create outer $outer span [list $bx0 $bx1] buses $buses]
 }
 
 # metal1 from a terminal to a via1 landing just outside the device: gates
