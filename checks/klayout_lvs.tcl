@@ -74,7 +74,7 @@ proc quasi_diff::klayout_lvs::device_cells {cases build} {
     set cells {}
     foreach case $cases {
         set job [quasi_diff::netlist::job $case [file join $root xschem] $build]
-        if {[dict get $job model] ne ""} {
+        if {[dict size [dict get $job sizes]]} {
             lappend cells [dict get $job cell]
         }
     }

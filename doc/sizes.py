@@ -43,6 +43,11 @@ if {[catch {
                 puts [list case $name $generator $cell [dict get $checked w] [dict get $checked l] \
                     [dict get $checked fingers]]
             }
+            tgate {
+                puts [list case $name $generator $cell \
+                    [expr {[dict get $checked wn] + [dict get $checked wp]}] [dict get $checked l] \
+                    [dict get $checked fingers]]
+            }
             default {
                 puts [list case $name $generator $cell]
             }
@@ -75,6 +80,8 @@ class Case:
             units = self.fingers * (1 + sum(self.ratios))
         elif self.generator == "pair":
             units = 2 * self.fingers
+        elif self.generator == "tgate":
+            units = 1
         elif self.generator == "guardring":
             return None
         else:
@@ -95,7 +102,8 @@ def read_cases(cases=CASES, params=PARAMS):
         message = (run.stderr.strip() or run.stdout.strip()).splitlines()
         raise SizeError(f"cannot read {cases}: {message[0] if message else 'tclsh failed'}")
 
-    # numbers after the cell: w and l in nm, fingers, then a mirror's ratios
+    # numbers after the cell: w and l in nm, fingers, then a mirror's ratios.
+    # A transmission gate's w is the sum of its two devices' widths
     found = []
     count = None
     for line in run.stdout.splitlines():
@@ -107,7 +115,8 @@ def read_cases(cases=CASES, params=PARAMS):
             if words[0] != "case" or len(words) < 4:
                 raise ValueError
             numbers = [int(word) for word in words[4:]]
-            complete = {"mirror": len(numbers) >= 4, "pair": len(numbers) == 3}
+            complete = {"mirror": len(numbers) >= 4, "pair": len(numbers) == 3,
+                        "tgate": len(numbers) == 3}
             if not complete.get(words[2], not numbers):
                 raise ValueError
         except (IndexError, ValueError):

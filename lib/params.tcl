@@ -212,7 +212,7 @@ proc quasi_diff::tgate_params {arguments} {
         }
         set finger [expr {$width / $fingers}]
         if {$finger < [nm wmin $wmin]} {
-            fail "tgate: $key [dict get $given $key] um gives fingers of [token $finger .] um, below the kit's minimum of $wmin um"
+            fail "tgate: $key [dict get $given $key] um gives fingers of [format %g [expr {$finger / 1000.0}]] um, below the kit's minimum of $wmin um"
         }
         dict set checked $key $width
     }

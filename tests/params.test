@@ -300,6 +300,59 @@ test garbled-options {unknown options, a lone option and an unknown generator fa
     "unknown generator 'cascode'" \
     "mirror: unknown option 'w'"]
 
+# transmission gate
+
+test tgate-name {a transmission gate is named by both widths, the length and the finger count} -body {
+    list [quasi_diff::cellname tgate {-wn 4 -wp 8 -l 0.13 -fingers 2}] \
+        [quasi_diff::cellname tgate {-fingers 01 -l 0.130 -wp 8.0 -wn 4}] \
+        [quasi_diff::ports tgate {-wn 4 -wp 8 -l 0.13}]
+} -result {qd_tgate_wn4_wp8_l0p13_f2 qd_tgate_wn4_wp8_l0p13_f1 {A B EN ENB VDD VSS}}
+
+test tgate-checked {widths and length come back in nm} -body {
+    quasi_diff::params tgate {-wn 8 -wp 16 -l 0.13 -fingers 4}
+} -result {fingers 4 wn 8000 wp 16000 l 130}
+
+test tgate-finger-width {a finger one grid step narrower than the kit's minimum fails, the minimum passes} -body {
+    list [rejects tgate {-wn 0.29 -wp 1 -l 0.13 -fingers 2}] [rejects tgate {-wn 0.3 -wp 1 -l 0.13 -fingers 2}] \
+        [rejects tgate {-wn 1 -wp 0.145 -l 0.13}] [rejects tgate {-wn 0.15 -wp 0.15 -l 0.13}]
+} -result [list \
+    "tgate: wn 0.29 um gives fingers of 0.145 um, below the kit's minimum of 0.15 um" accepted \
+    "tgate: wp 0.145 um gives fingers of 0.145 um, below the kit's minimum of 0.15 um" accepted]
+
+test tgate-length {a length one grid step under the kit's minimum fails, the minimum passes} -body {
+    list [rejects tgate {-wn 1 -wp 2 -l 0.125}] [rejects tgate {-wn 1 -wp 2 -l 0.13}]
+} -result {{tgate: l 0.125 um is below the kit's minimum of 0.13 um} accepted}
+
+test tgate-split {a width that does not split into the fingers on the 5 nm grid fails} -body {
+    list [rejects tgate {-wn 1.005 -wp 2 -l 0.13 -fingers 2}] [rejects tgate {-wn 1 -wp 2.01 -l 0.13 -fingers 4}] \
+        [rejects tgate {-wn 1.01 -wp 2.02 -l 0.13 -fingers 2}]
+} -result [list \
+    "tgate: wn 1.005 um does not split into 2 fingers on the 5 nm grid" \
+    "tgate: wp 2.01 um does not split into 4 fingers on the 5 nm grid" accepted]
+
+test tgate-fingers {no fingers, a fraction of one or past the unit limit fails, one passes} -body {
+    list [rejects tgate {-wn 1 -wp 2 -l 0.13 -fingers 0}] [rejects tgate {-wn 1 -wp 2 -l 0.13 -fingers 1.5}] \
+        [rejects tgate {-wn 60.3 -wp 60.3 -l 0.13 -fingers 201}] [rejects tgate {-wn 60 -wp 60 -l 0.13 -fingers 200}] \
+        [rejects tgate {-wn 1 -wp 2 -l 0.13 -fingers 1}]
+} -result [list "fingers must be at least 1, got 0" "fingers must be a whole number, got '1.5'" \
+    "tgate: 402 devices exceed the generator's limit of 400" accepted accepted]
+
+test tgate-kit {a kit other than ihp-sg13g2 fails} -body {
+    rejects tgate {-wn 1 -wp 2 -l 0.13 -kit nokit}
+} -result {kit 'nokit' is not supported, only ihp-sg13g2}
+
+test tgate-garbled {garbled, missing and unknown options fail} -body {
+    list [rejects tgate {-wn abc -wp 2 -l 0.13}] [rejects tgate {-wn 1 -wp 2 -l 0.1301}] \
+        [rejects tgate {-wn 1 -l 0.13}] [rejects tgate {-wn 1 -wp 2 -l 0.13 -type n}] \
+        [rejects tgate {-wn 1 -wp 2 -l}] [rejects tgate {-wn -1 -wp 2 -l 0.13}]
+} -result [list \
+    "wn must be a number in um, got 'abc'" \
+    "l 0.1301 um is off the kit's 0.005 um grid" \
+    "tgate: option -wp is missing" \
+    "tgate: unknown option '-type'" \
+    "tgate: options come in -name value pairs, got '-wn 1 -wp 2 -l'" \
+    "tgate: wn -1 um gives fingers of -1 um, below the kit's minimum of 0.15 um"]
+
 # size cases
 
 test cases-signoff {the sign-off configuration lists exactly one cell for each size case} -body {
@@ -311,6 +364,6 @@ test cases-signoff {the sign-off configuration lists exactly one cell for each s
     regexp {cells = \[([^\]]*)\]} $text -> listed
     set listed [lsort [regexp -all -inline {qd_\w+} $listed]]
     list [llength $wanted] [llength [lsort -unique $wanted]] [expr {$wanted eq $listed}]
-} -result {19 19 1}
+} -result {24 24 1}
 
 cleanupTests

@@ -317,6 +317,29 @@ def test_two_loops_of_unequal_size(tmp_path, order, holder):
     assert sizes == {holder_size: 1, other_size: 0}
 
 
+def test_ptap_and_ntap_loops_side_by_side(tmp_path):
+    drawing = Drawing("qd_tgate_test")
+    drawing.ring(0, 0, 4, 3)
+    drawing.device(1.5, 1.25)
+    drawing.ring(6, 0, 10, 5, kind="ntap")
+    drawing.device(7.5, 2.25, well=True)
+    result = check(drawing, tmp_path)
+    assert result.line() == "ring ok qd_tgate_test: 2 loops, 2 devices enclosed"
+    assert [(loop.kind, loop.devices) for loop in result.loops] == [("ptap", 1), ("ntap", 1)]
+
+
+def test_device_in_nwell_outside_its_loop_fails(tmp_path):
+    drawing = Drawing("qd_tgate_test")
+    drawing.ring(0, 0, 4, 3)
+    drawing.device(1.5, 1.25)
+    drawing.ring(6, 0, 10, 5, kind="ntap")
+    drawing.box(rings.NWELL, 10.5, 0, 14, 5)
+    drawing.device(12, 2.25, well=True)
+    result = check(drawing, tmp_path)
+    assert not result.ok
+    assert "1 devices outside every loop" in result.line()
+
+
 def test_empty_gds_fails(tmp_path):
     path = tmp_path / "empty.gds"
     kdb.Layout().write(str(path))

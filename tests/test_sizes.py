@@ -21,6 +21,8 @@ PAIR = ("{name amp generator pair arity pair_n options "
         "{-type n -w 2 -l 10 -fingers 2 -pattern ABBA -dummies 1}}")
 RING = ("{name small generator guardring arity ring_ptap options "
         "{-type ptap -box {0 0 1 1} -width 0.3}}")
+TGATE = ("{name switch generator tgate arity tgate options "
+         "{-wn 8 -wp 16 -l 0.13 -fingers 4}}")
 
 
 def write_cases(folder, *cases):
@@ -117,6 +119,12 @@ def test_gate_area_by_hand(tmp_path):
     assert ring.gate_area() is None
 
 
+def test_tgate_gate_area_by_hand(tmp_path):
+    (switch,) = sizes.read_cases(write_cases(tmp_path, TGATE))
+    assert (switch.w, switch.l, switch.fingers) == (24000, 130, 4)
+    assert switch.gate_area() == Decimal("3.12")
+
+
 def test_unknown_generator_fails(tmp_path):
     case = "{name cap generator capacitor arity cap options {-w 1}}"
     with pytest.raises(sizes.SizeError, match="unknown generator"):
@@ -148,6 +156,7 @@ def test_no_cases_fails(tmp_path):
     "case trim mirror qd_trim 1000 10000 2\ncases 1",
     "case amp pair qd_amp 2000 10000\ncases 1",
     "case small guardring qd_small 300\ncases 1",
+    "case switch tgate qd_switch 24000 130\ncases 1",
     "case trim mirror qd_trim 1000 10000 two 1\ncases 1",
     "case small guardring qd_small\nstray line\ncases 2",
 ])

@@ -18,6 +18,8 @@ set pair {name pair generator pair arity pair_n
     options {-type n -w 2 -l 10 -fingers 2 -pattern ABAB -rows 2 -dummies 1}}
 set ring {name ring generator guardring arity ring_ptap
     options {-type ptap -box {0 0 1 1} -width 0.3}}
+set tgate {name tgate generator tgate arity tgate
+    options {-wn 4 -wp 8 -l 0.13 -fingers 2}}
 
 proc with {case key value} {
     dict set case $key $value
@@ -122,6 +124,14 @@ test xschem-1.7 {dummies, when counted, have every terminal on BULK} -setup {
 test xschem-1.8 {sizes are written in um without rounding} -body {
     lmap nanometres {130 150 300 4000 20000 12345} {quasi_diff::netlist::micron $nanometres}
 } -result {0.13u 0.15u 0.3u 4u 20u 12.345u}
+
+test xschem-1.9 {transmission gate cell name and port order} -body {
+    lindex [netlist $tgate] 0
+} -result {.subckt qd_tgate_wn4_wp8_l0p13_f2 A B EN ENB VDD VSS}
+
+test xschem-1.10 {transmission gate NMOS on EN and VSS, PMOS on ENB and VDD, each of its own width} -body {
+    terminals [lindex [netlist $tgate] 1] {d g s b model w l ng m}
+} -result {{A EN B VSS sg13_lv_nmos 4u 0.13u 2 1} {A ENB B VDD sg13_lv_pmos 8u 0.13u 2 1}}
 
 # refused cases
 
@@ -241,6 +251,58 @@ test xschem-3.8 {a missing netlist fails} -body {
     dict set job netlist [file join $scratch absent.spice]
     quasi_diff::netlist::check $job
 } -returnCodes error -match glob -result {*xschem wrote no netlist*}
+
+proc check_tgate {devices} {
+    set job [quasi_diff::netlist::job $::tgate [file join $::root xschem] $::scratch]
+    dict set job netlist [write tgate.spice ".subckt qd_tgate_wn4_wp8_l0p13_f2 A B EN ENB VDD VSS\n$devices.ends\n"]
+    quasi_diff::netlist::check $job
+}
+
+set nmos "XM1 A EN B VSS sg13_lv_nmos w=4u l=0.13u ng=2 m=1\n"
+set pmos "XM2 A ENB B VDD sg13_lv_pmos w=8u l=0.13u ng=2 m=1\n"
+
+test xschem-3.9 {a transmission gate netlist passes the check} -body {
+    check_tgate $nmos$pmos
+} -result {}
+
+test xschem-3.10 {a PMOS of the NMOS width fails} -body {
+    check_tgate "${nmos}XM2 A ENB B VDD sg13_lv_pmos w=4u l=0.13u ng=2 m=1\n"
+} -returnCodes error -match glob -result {*is not a sg13_lv_nmos device of w=4u l=0.13u ng=2 m=1 or a sg13_lv_pmos device of w=8u l=0.13u ng=2 m=1}
+
+test xschem-3.11 {an NMOS in place of the PMOS fails} -body {
+    check_tgate "${nmos}XM2 A ENB B VDD sg13_lv_nmos w=4u l=0.13u ng=2 m=1\n"
+} -returnCodes error -match glob -result {*devices (D G S B) and models*}
+
+test xschem-3.12 {swapped gates and bulks fail} -body {
+    check_tgate "XM1 A ENB B VDD sg13_lv_nmos w=4u l=0.13u ng=2 m=1
+XM2 A EN B VSS sg13_lv_pmos w=8u l=0.13u ng=2 m=1
+"
+} -returnCodes error -match glob -result {*devices (D G S B) and models*}
+
+test xschem-3.13 {a third device fails} -body {
+    check_tgate $nmos$pmos$nmos
+} -returnCodes error -match glob -result {*devices (D G S B) and models*}
+
+test xschem-3.14 {a device of another kit model fails} -body {
+    check_tgate "${nmos}XM2 A ENB B VDD sg13_hv_pmos w=8u l=0.13u ng=2 m=1\n"
+} -returnCodes error -match glob -result {*'XM2 A ENB B VDD sg13_hv_pmos *' is not a sg13_lv_nmos device*}
+
+test xschem-3.15 {a transmission gate on another arity is refused} -body {
+    quasi_diff::netlist::job [with $tgate arity pair_n] [file join $root xschem] $scratch
+} -returnCodes error -match glob -result {*generator 'tgate' does not match arity pair_n*}
+
+test xschem-3.16 {a kit device of a model that the case does not size stops the netlist} -body {
+    set folder [file join $scratch unsized]
+    file mkdir $folder
+    file copy -force [file join $root xschem mirror2_n.sym] $folder
+    set channel [open [file join $root xschem mirror2_n.sch]]
+    set text [read $channel]
+    close $channel
+    set channel [open [file join $folder mirror2_n.sch] w]
+    puts -nonewline $channel [string map {sg13_lv_nmos sg13_lv_pmos} $text]
+    close $channel
+    quasi_diff::netlist::build [list $mirror] -build [file join $scratch unsized_build] -schematics $folder
+} -returnCodes error -match glob -result {case mirror: xschem exited with status 1*}
 
 # xschem's HOME
 

@@ -13,6 +13,7 @@ namespace eval quasi_diff::netlist {
         pair_n {generator pair type n}
         ring_ptap {generator guardring type ptap}
         ring_ntap {generator guardring type ntap}
+        tgate {generator tgate}
     }
 
     variable queue {}
@@ -39,24 +40,30 @@ proc quasi_diff::netlist::micron {nanometres} {
     return [quasi_diff::token $nanometres .]u
 }
 
-# terminals D G S B of every device the netlist must hold, sorted
+# terminals D G S B and the model of every device the netlist must hold,
+# sorted
 proc quasi_diff::netlist::expected_devices {generator checked dummies} {
     set devices {}
     switch -- $generator {
         mirror {
-            lappend devices {IN IN RAIL BULK}
+            set model sg13_lv_[dict get $checked type]mos
+            lappend devices [list IN IN RAIL BULK $model]
             set index 0
             foreach ratio [dict get $checked ratios] {
                 incr index
-                lappend devices {*}[lrepeat $ratio [list OUT$index IN RAIL BULK]]
+                lappend devices {*}[lrepeat $ratio [list OUT$index IN RAIL BULK $model]]
             }
         }
         pair {
-            lappend devices {DP INP TAIL BULK} {DN INN TAIL BULK}
+            set model sg13_lv_[dict get $checked type]mos
+            lappend devices [list DP INP TAIL BULK $model] [list DN INN TAIL BULK $model]
+        }
+        tgate {
+            lappend devices {A EN B VSS sg13_lv_nmos} {A ENB B VDD sg13_lv_pmos}
         }
     }
     if {$dummies > 0} {
-        lappend devices {*}[lrepeat $dummies {BULK BULK BULK BULK}]
+        lappend devices {*}[lrepeat $dummies [list BULK BULK BULK BULK $model]]
     }
     return [lsort $devices]
 }
@@ -87,8 +94,8 @@ proc quasi_diff::netlist::job {case schematics build} {
     if {[catch {quasi_diff::params $generator $options} checked]} {
         fail "case $name: $checked"
     }
-    set type [dict get $checked type]
-    if {$type ne [dict get $drawn type]} {
+    set type [expr {[dict exists $checked type] ? [dict get $checked type] : ""}]
+    if {[dict exists $drawn type] && $type ne [dict get $drawn type]} {
         fail "case $name: type $type does not match arity $arity, which draws type [dict get $drawn type]"
     }
     if {[dict exists $drawn ratios] && [dict get $checked ratios] ne [dict get $drawn ratios]} {
@@ -111,13 +118,21 @@ proc quasi_diff::netlist::job {case schematics build} {
         arity_schematic $source arity_symbol $symbol \
         schematic [file join $build xschem $cell.sch] \
         netlist [file join $build netlist $cell.spice] \
-        model {} w {} l {} ng {}]
+        model {} w {} l {} ng {} sizes {}]
     if {$generator in {mirror pair}} {
         set fingers [dict get $checked fingers]
         dict set job model sg13_lv_${type}mos
         dict set job w [micron [expr {$fingers * [dict get $checked w]}]]
         dict set job l [micron [dict get $checked l]]
         dict set job ng $fingers
+        dict set job sizes sg13_lv_${type}mos [dict filter $job key w l ng]
+    }
+
+    # sizes of each kit model, w being a device's total width
+    if {$generator eq "tgate"} {
+        set size [dict create l [micron [dict get $checked l]] ng [dict get $checked fingers]]
+        dict set job sizes sg13_lv_nmos [dict merge [dict create w [micron [dict get $checked wn]]] $size]
+        dict set job sizes sg13_lv_pmos [dict merge [dict create w [micron [dict get $checked wp]]] $size]
     }
     return $job
 }
@@ -159,7 +174,7 @@ proc quasi_diff::netlist::command {job} {
     set xschem [dict create source [dict get $job arity_schematic] \
         schematic [dict get $job schematic] netlist [dict get $job netlist] \
         symbol {} w [dict get $job w] l [dict get $job l] ng [dict get $job ng] \
-        dummies [dict get $job dummies]]
+        sizes [dict get $job sizes] dummies [dict get $job dummies]]
     if {[dict get $job model] ne ""} {
         dict set xschem symbol sg13g2_pr/[dict get $job model].sym
     }
@@ -304,22 +319,27 @@ proc quasi_diff::netlist::check {job} {
     if {$header ne $expected} {
         fail "$file: '[join $header]', expected '$expected'"
     }
+    set sizes [dict map {model size} [dict get $job sizes] {
+        dict with size {}
+        string cat "w=$w l=$l ng=$ng m=1"
+    }]
     set devices {}
     foreach words $body {
-        if {[dict get $job model] eq ""} {
+        if {![dict size $sizes]} {
             fail "$file: '[join $words]' in a cell without devices"
         }
-        set size "w=[dict get $job w] l=[dict get $job l] ng=[dict get $job ng] m=1"
+        set model [lindex $words 5]
         if {![string match {X*} [lindex $words 0]] || [llength $words] != 10
-                || [lindex $words 5] ne [dict get $job model]
-                || [join [lrange $words 6 end]] ne $size} {
-            fail "$file: '[join $words]' is not a [dict get $job model] device of $size"
+                || ![dict exists $sizes $model]
+                || [join [lrange $words 6 end]] ne [dict get $sizes $model]} {
+            set wanted [lmap {model size} $sizes {string cat "a $model device of $size"}]
+            fail "$file: '[join $words]' is not [join $wanted { or }]"
         }
-        lappend devices [lrange $words 1 4]
+        lappend devices [lrange $words 1 5]
     }
     set devices [lsort $devices]
     if {$devices ne [dict get $job devices]} {
-        fail "$file: devices (D G S B) {$devices}, expected {[dict get $job devices]}"
+        fail "$file: devices (D G S B) and models {$devices}, expected {[dict get $job devices]}"
     }
 }
 

@@ -7,15 +7,19 @@ proc quasi_diff_netlist_case {job} {
     }
     xschem load $source
 
-    # kit devices
+    # kit devices, sized by their model
     set symbol [dict get $job symbol]
+    set sizes [dict get $job sizes]
     for {set index 0} {$index < [xschem get instances]} {incr index} {
-        if {![regexp {/sg13_lv_[np]mos\.sym$} [xschem getprop instance $index cell::name]]} {
+        if {![regexp {/(sg13_lv_[np]mos)\.sym$} [xschem getprop instance $index cell::name] -> model]} {
             continue
         }
         set name [xschem getprop instance $index name]
+        if {![dict exists $sizes $model]} {
+            error "$source: $name is a $model, which the case does not size"
+        }
         foreach key {w l ng} {
-            xschem setprop instance $name $key [dict get $job $key] fast
+            xschem setprop instance $name $key [dict get $sizes $model $key] fast
         }
     }
 

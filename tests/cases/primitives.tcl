@@ -41,4 +41,14 @@ set cases {
         options {-type ntap -box {0 0 60 40} -width 0.5}}
     {name ring_ntap_large generator guardring arity ring_ntap
         options {-type ntap -box {0 0 200 120} -width 1}}
+    {name tgate_min generator tgate arity tgate
+        options {-wn 0.15 -wp 0.15 -l 0.13 -fingers 1}}
+    {name tgate_mux generator tgate arity tgate
+        options {-wn 4 -wp 8 -l 0.13 -fingers 2}}
+    {name tgate_reset generator tgate arity tgate
+        options {-wn 8 -wp 16 -l 0.13 -fingers 4}}
+    {name tgate_trim generator tgate arity tgate
+        options {-wn 1 -wp 2 -l 0.13 -fingers 1}}
+    {name tgate_large generator tgate arity tgate
+        options {-wn 40 -wp 80 -l 0.13 -fingers 8}}
 }
