@@ -15,6 +15,10 @@ namespace eval bench {
     # it may take INN
     variable balance_gain 1e4
     variable balance_limit 0.3
+
+    # transmission gates: A held here, B one step below
+    variable switch_level 0.6
+    variable switch_step 0.01
 }
 
 source [file join $bench::root lib params.tcl]
@@ -141,6 +145,29 @@ proc bench::pair_case {case} {
     return [dict create circuit $circuit control $control]
 }
 
+# circuit and control lines of one transmission-gate case, fully on
+proc bench::tgate_case {case} {
+    variable switch_level
+    variable switch_step
+    set name [dict get $case name]
+    quasi_diff::params tgate [dict get $case options]
+    set supply [net $case sup]
+    set a [net $case a]
+    set b [net $case b]
+    set nets [dict create A $a B $b EN $supply ENB 0 VDD $supply VSS 0]
+    set circuit [list "* $name" "Vsup_$name $supply 0 {vdd}" \
+        "Va_$name $a 0 $switch_level" \
+        "Vb_$name $b 0 [format %g [expr {$switch_level - $switch_step}]]" \
+        [instance tgate $case $nets]]
+
+    # the gate's current leaves through Vb, so i(Vb) is positive
+    set control [list \
+        "echo case $name" \
+        "let ron_kohm = 1e-3*(v($a)-v($b))/i(Vb_$name)" \
+        "print ron_kohm"]
+    return [dict create circuit $circuit control $control]
+}
+
 # a whole deck for the cases of one generator; preamble lines go in
 # after the title and are meant for tests only
 proc bench::deck {generator cases {preamble {}}} {
@@ -180,7 +207,7 @@ proc bench::main {} {
     variable root
     variable source
     set cases [apply {{path} {source $path; return $cases}} [file join $root $source]]
-    foreach generator {mirror pair} {
+    foreach generator {mirror pair tgate} {
         set path [file join $root benches $generator.sp]
         set channel [open $path w]
         puts -nonewline $channel [deck $generator $cases]

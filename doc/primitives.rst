@@ -41,7 +41,8 @@ joined by a Metal2 strap in a channel on the left. Gate landings sit 0.3 um off 
 centre line, to the left in a row facing up and to the right in a row facing down, so
 facing rows never share a strap column.
 
-Every port is labelled in the top cell on its Metal3 bus, and BULK on the ring's Metal1.
+Every port is labelled in the top cell on its Metal3 bus, and the ring's net (BULK, or
+VSS and VDD in a transmission gate) on the ring's Metal1.
 
 .. list-table::
    :header-rows: 1
@@ -58,6 +59,75 @@ Every port is labelled in the top cell on its Metal3 bus, and BULK on the ring's
    * - ``guardring``
      - RING
      - the ring alone
+   * - ``tgate``
+     - A, B, EN, ENB, VDD, VSS
+     - ptap (VSS) around the NMOS, ntap in an n-well (VDD) around the PMOS
+
+Transmission gate
+-----------------
+
+The transmission gate places an NMOS (gate EN, bulk VSS) and a PMOS (gate ENB, bulk VDD)
+in parallel between A and B. Each device is split into ``fingers`` single-finger kit
+devices of width ``wn/fingers`` and ``wp/fingers`` with a common length. The NMOS row
+stands in its own ptap ring on the left, and the PMOS row in its own ntap ring and n-well
+on the right, with 0.9 um between the two rings. Both rows face up on one baseline, so the A and B buses
+below the two rings lie at the same heights and run straight across on Metal3. The gates
+leave upwards to the EN and ENB buses above each ring.
+
+A switch needs no matching, so the rows have no dummies and no spare rows. The rings
+stand 0.75 um above and below the rows instead of 0.5 um, because without spare rows the Via1
+landings of the active devices face the ring, and at 0.5 um their Metal1 would touch the
+ring's own. Successive units alternate between A and B on the drain, and the PMOS row
+starts with B where the NMOS row starts with A, so A and B are the drain equally often,
+also with an odd finger count.
+
+The width of each device must split into the fingers on the 5 nm grid, and each finger
+must be at least the kit's 0.15 um wide.
+
+The on-resistance is simulated by benches/tgate.sp with EN and VDD at the supply, ENB
+and VSS at 0 V, A held at 0.6 V and B at 0.59 V. The bench prints ``ron_kohm``, the drop over A and
+B divided by the current that leaves through B. No spec row reads it, and it is run with
+``signoff sim signoff/primitives.toml tgate --corner CORNER``. On the extracted netlists
+of the size cases at commit 9a6f349 it gave the following values (kOhm).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - tt
+     - ss_cold
+     - ff_hot
+   * - ``tgate_min``
+     - 27.5
+     - 764
+     - 9.13
+   * - ``tgate_mux``
+     - 1.18
+     - 9.20
+     - 0.486
+   * - ``tgate_reset``
+     - 0.592
+     - 4.60
+     - 0.244
+   * - ``tgate_trim``
+     - 5.12
+     - 40.6
+     - 2.03
+   * - ``tgate_large``
+     - 0.109
+     - 0.772
+     - 0.0498
+
+Note that at ss_cold (1.14 V, -40 degC) a node at 0.6 V leaves both devices close to
+threshold, and the on-resistance rises by a factor of 7 to 28 over tt.
+
+The bench's figure is checked against a hand estimate in ``tgate-5.3`` of
+tests/benches.test. The estimate is 1/(gm_n + gm_p), with each device's gm read from an
+op run in saturation at the switch's own gate-source and source-bulk voltages (0.6 V
+each, tt, 27 degC). For the mux gate's schematic devices it gives 1/(0.511 mS + 0.568 mS)
+= 0.93 kOhm, against 1.17 kOhm from the bench on the same devices and 1.18 kOhm on the
+extracted layout. The test passes when the bench's figure lies within 0.7 to 1.4 times
+the estimate, so a bench that is wrong by a factor of two fails.
 
 Parameters and names
 --------------------
@@ -85,7 +155,7 @@ times L over the circuit's own devices, without the dummies. A mirror holds fing
 (1 + the sum of its ratios) units and a pair holds 2 times fingers units, each w by l. A
 guard ring holds no device. The table is written by ``python3 doc/sizes.py`` from the GDS
 that ``make layout`` leaves in ``build/gds``, and a unit test fails when it no longer
-lists the size cases.
+lists the size cases. A transmission gate's gate area is (wn + wp) times l.
 
 .. include:: sizes.rst
 
@@ -100,7 +170,7 @@ and the sign-off refuses LVS of an analog cell whose schematic holds no device, 
 ring cases stand on signoff/pending with a reason that starts with ``tool:``. The
 project's ring check (checks/rings.py) runs on every built cell in their place.
 
-The kit's KLayout LVS deck is run on every mirror and pair case by ``make lvs-klayout``
+The kit's KLayout LVS deck is run on every mirror, pair and transmission-gate case by ``make lvs-klayout``
 in flat mode, as a second view beside the sign-off's Magic and netgen LVS.
 
 ``signoff run signoff/primitives.toml`` at commit f21f7e4 met both rows at the three

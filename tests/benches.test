@@ -20,6 +20,9 @@ set standins {
     {name plus generator pair options {-type n -w 1 -l 1 -fingers 2} current 10e-6}
     {name minus generator pair options {-type n -w 2 -l 1 -fingers 2} current 10e-6}
     {name small generator pair options {-type p -w 1 -l 1 -fingers 2} current 10e-6}
+    {name fixed generator tgate options {-wn 1 -wp 1 -l 1}}
+    {name driven generator tgate options {-wn 2 -wp 1 -l 1}}
+    {name level generator tgate options {-wn 3 -wp 1 -l 1}}
 }
 
 proc standin {name} {
@@ -163,6 +166,62 @@ test pair-2.4 {balance loop is negative} -body {
     rounded [figures [simulate [write loop.sp [join $lines \n]\n]] offset_mv]
 } -result {plus 0.250}
 
+# transmission gates: the stand-ins read 2, 4 and 6 kOhm only when the
+# bench drives EN, ENB, VDD, VSS and A as it should
+
+test tgate-5.1 {on-resistance of a fixed resistor} -body {
+    rounded [figures [bench_run tgate fixed] ron_kohm]
+} -result {fixed 2.000}
+
+test tgate-5.2 {EN at the supply, ENB, VSS at ground and A at 0.6 V} -body {
+    rounded [figures [bench_run tgate {driven level fixed}] ron_kohm]
+} -result {driven 4.000 level 6.000 fixed 2.000}
+
+# the mux gate's two kit devices in the bench, against the hand estimate
+# 1/(gm_n + gm_p) with each gm read from an op run in saturation at the
+# switch's own gate and bulk bias; a bench that is wrong by a factor of two
+# falls outside the band
+
+proc kit_run {name lines} {
+    global env
+    if {![info exists env(PDK_ROOT)]} {
+        set env(PDK_ROOT) /opt/pdk
+    }
+    set tech [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice]
+    set init {}
+    foreach model {psp103 psp103_nqs} {
+        set osdi [file join $tech osdi $model.osdi]
+        if {![file isfile $osdi]} {
+            error "the kit's model $osdi is missing"
+        }
+        append init "osdi '$osdi'\n"
+    }
+    write .spiceinit $init
+    set text [join [list $name ".lib [file join $tech models cornerMOSlv.lib] mos_tt" {*}$lines] \n]
+    simulate [write [string map {{ } _} $name].sp $text\n]
+}
+
+test tgate-5.3 {the mux gate's on-resistance is near 1/(gm_n + gm_p)} -body {
+    set case {name mux generator tgate options {-wn 4 -wp 8 -l 0.13 -fingers 2}}
+    set cell [quasi_diff::cellname tgate [dict get $case options]]
+    set devices [list ".param vdd=1.2" ".subckt $cell A B EN ENB VDD VSS" \
+        "XM1 A EN B VSS sg13_lv_nmos w=4u l=0.13u ng=2 m=1" \
+        "XM2 A ENB B VDD sg13_lv_pmos w=8u l=0.13u ng=2 m=1" ".ends"]
+    set deck [lrange [split [bench::deck tgate [list $case]] \n] 1 end]
+    set ron [dict get [figures [kit_run "kit bench" [concat $devices $deck]] ron_kohm] mux]
+
+    set saturated [kit_run "kit gm" [list \
+        "Vsup sup 0 1.2" "Vs s 0 0.6" \
+        "XM1 sup sup s 0 sg13_lv_nmos w=4u l=0.13u ng=2 m=1" \
+        "XM2 0 0 s sup sg13_lv_pmos w=8u l=0.13u ng=2 m=1" \
+        ".control" "op" "echo case mux" \
+        "let estimate_kohm = 1e-3/(@n.xm1.nsg13_lv_nmos\[gm\]+@n.xm2.nsg13_lv_pmos\[gm\])" \
+        "print estimate_kohm" ".endc" ".end"]]
+    set estimate [dict get [figures $saturated estimate_kohm] mux]
+    set ratio [expr {$ron / $estimate}]
+    list [expr {$ratio > 0.7 && $ratio < 1.4}] [format "%.2f / %.2f kOhm" $ron $estimate]
+} -match glob -result {1 *}
+
 # runs and lines that must not read as a figure
 
 test broken-3.1 {a mirror whose op fails} -body {
@@ -207,7 +266,7 @@ test broken-3.10 {a figure with no case line} -body {
 
 # the committed decks
 
-foreach generator {mirror pair} number {1 2} {
+foreach generator {mirror pair tgate} number {1 2 5} {
     test decks-4.$number "benches/$generator.sp is the generator's output" -body {
         set channel [open [file join $root benches $generator.sp]]
         set text [read $channel]
@@ -219,7 +278,7 @@ foreach generator {mirror pair} number {1 2} {
 
 test decks-4.3 {decks bring no models or cells of their own} -body {
     set found {}
-    foreach generator {mirror pair} {
+    foreach generator {mirror pair tgate} {
         set channel [open [file join $root benches $generator.sp]]
         foreach line [split [read $channel] \n] {
             if {[regexp -nocase {^\s*\.(inc|lib|subckt|model)} $line]} {
@@ -231,12 +290,12 @@ test decks-4.3 {decks bring no models or cells of their own} -body {
     set found
 } -result {}
 
-test decks-4.4 {every mirror and pair case is instantiated by its cell name} -body {
+test decks-4.4 {every mirror, pair and tgate case is instantiated by its cell name} -body {
     source [file join $root tests cases primitives.tcl]
     set missing {}
     foreach case $cases {
         set generator [dict get $case generator]
-        if {$generator ni {mirror pair}} {
+        if {$generator ni {mirror pair tgate}} {
             continue
         }
         set text [bench::deck $generator $cases]

@@ -35,7 +35,7 @@ make test
 make lvs-klayout
 ```
 
-`make` builds every layout (`build/gds/<cell>.gds`, from `tclsh layout/primitives.tcl`, which runs Magic once for each case) and every schematic netlist (`build/netlist/<cell>.spice`, from `xschem/netlist.tcl`) for the size cases in `tests/cases/primitives.tcl`. The two run in parallel, and their logs are written to `build/log/`. The netlist step also writes each mirror and pair netlist again in the form that the kit's KLayout LVS deck reads (`build/netlist_klayout/<cell>.cir`, from `tclsh checks/klayout_lvs.tcl netlist`), with the kit's transistors as M lines. Guard rings hold no device and get none.
+`make` builds every layout (`build/gds/<cell>.gds`, from `tclsh layout/primitives.tcl`, which runs Magic once for each case) and every schematic netlist (`build/netlist/<cell>.spice`, from `xschem/netlist.tcl`) for the size cases in `tests/cases/primitives.tcl`. The two run in parallel, and their logs are written to `build/log/`. The netlist step also writes each mirror, pair and transmission-gate netlist again in the form that the kit's KLayout LVS deck reads (`build/netlist_klayout/<cell>.cir`, from `tclsh checks/klayout_lvs.tcl netlist`), with the kit's transistors as M lines. Guard rings hold no device and get none.
 
 `make lvs-klayout` builds first, then runs the kit's deck (`run_lvs.py`, flat mode) on each of these cells, two at a time, through `tclsh checks/klayout_lvs.tcl run`. Each cell has its own run folder `build/lvs_klayout/<cell>/`, which also keeps the deck's output in `run_lvs.out`. A cell passes only when the deck exits 0 and states that the netlists match. Any other outcome prints the reason, and for a mismatch the unmatched devices and nets read from the deck's database by `checks/lvsdb.py`. signoff's own LVS runs Magic and netgen instead (see `signoff/pending`).
 
