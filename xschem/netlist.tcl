@@ -15,6 +15,7 @@ namespace eval quasi_diff::netlist {
         ring_ntap {generator guardring type ntap}
         cap1 {generator caparray groups 1}
         cap5 {generator caparray groups 5}
+        tgate {generator tgate}
     }
 
     variable queue {}
@@ -41,32 +42,37 @@ proc quasi_diff::netlist::micron {nanometres} {
     return [quasi_diff::token $nanometres .]u
 }
 
-# terminals of every device the netlist must hold (D G S B, or the top and
-# bottom plate), sorted
+# terminals and model of every device the netlist must hold (D G S B for a
+# transistor, the top and bottom plate for a capacitor), sorted
 proc quasi_diff::netlist::expected_devices {generator checked dummies} {
     set devices {}
     switch -- $generator {
         mirror {
-            lappend devices {IN IN RAIL BULK}
+            set model sg13_lv_[dict get $checked type]mos
+            lappend devices [list IN IN RAIL BULK $model]
             set index 0
             foreach ratio [dict get $checked ratios] {
                 incr index
-                lappend devices {*}[lrepeat $ratio [list OUT$index IN RAIL BULK]]
+                lappend devices {*}[lrepeat $ratio [list OUT$index IN RAIL BULK $model]]
             }
         }
         pair {
-            lappend devices {DP INP TAIL BULK} {DN INN TAIL BULK}
+            set model sg13_lv_[dict get $checked type]mos
+            lappend devices [list DP INP TAIL BULK $model] [list DN INN TAIL BULK $model]
+        }
+        tgate {
+            lappend devices {A EN B VSS sg13_lv_nmos} {A ENB B VDD sg13_lv_pmos}
         }
         caparray {
             set group 0
             foreach weight [dict get $checked weights] {
-                lappend devices {*}[lrepeat $weight [list TOP BOT$group]]
+                lappend devices {*}[lrepeat $weight [list TOP BOT$group cap_cmim]]
                 incr group
             }
         }
     }
     if {$dummies > 0} {
-        lappend devices {*}[lrepeat $dummies {BULK BULK BULK BULK}]
+        lappend devices {*}[lrepeat $dummies [list BULK BULK BULK BULK $model]]
     }
     return [lsort $devices]
 }
@@ -97,12 +103,9 @@ proc quasi_diff::netlist::job {case schematics build} {
     if {[catch {quasi_diff::params $generator $options} checked]} {
         fail "case $name: $checked"
     }
-    set type {}
-    if {[dict exists $drawn type]} {
-        set type [dict get $checked type]
-        if {$type ne [dict get $drawn type]} {
-            fail "case $name: type $type does not match arity $arity, which draws type [dict get $drawn type]"
-        }
+    set type [expr {[dict exists $checked type] ? [dict get $checked type] : ""}]
+    if {[dict exists $drawn type] && $type ne [dict get $drawn type]} {
+        fail "case $name: type $type does not match arity $arity, which draws type [dict get $drawn type]"
     }
     if {[dict exists $drawn groups] && [llength [dict get $checked weights]] != [dict get $drawn groups]} {
         fail "case $name: [llength [dict get $checked weights]] weights {[dict get $checked weights]} do not match arity $arity, which draws [dict get $drawn groups] groups"
@@ -127,12 +130,13 @@ proc quasi_diff::netlist::job {case schematics build} {
         arity_schematic $source arity_symbol $symbol \
         schematic [file join $build xschem $cell.sch] \
         netlist [file join $build netlist $cell.spice] \
-        model {} w {} l {} ng {} weights {}]
+        model {} w {} l {} ng {} sizes {} weights {}]
     if {$generator eq "caparray"} {
         dict set job model cap_cmim
         dict set job w [micron [dict get $checked w]]
         dict set job l [micron [dict get $checked l]]
         dict set job weights [dict get $checked weights]
+        dict set job sizes cap_cmim [dict filter $job key w l]
     }
     if {$generator in {mirror pair}} {
         set fingers [dict get $checked fingers]
@@ -140,6 +144,14 @@ proc quasi_diff::netlist::job {case schematics build} {
         dict set job w [micron [expr {$fingers * [dict get $checked w]}]]
         dict set job l [micron [dict get $checked l]]
         dict set job ng $fingers
+        dict set job sizes sg13_lv_${type}mos [dict filter $job key w l ng]
+    }
+
+    # sizes of each kit model, w being a device's total width
+    if {$generator eq "tgate"} {
+        set size [dict create l [micron [dict get $checked l]] ng [dict get $checked fingers]]
+        dict set job sizes sg13_lv_nmos [dict merge [dict create w [micron [dict get $checked wn]]] $size]
+        dict set job sizes sg13_lv_pmos [dict merge [dict create w [micron [dict get $checked wp]]] $size]
     }
     return $job
 }
@@ -181,7 +193,7 @@ proc quasi_diff::netlist::command {job} {
     set xschem [dict create source [dict get $job arity_schematic] \
         schematic [dict get $job schematic] netlist [dict get $job netlist] \
         symbol {} w [dict get $job w] l [dict get $job l] ng [dict get $job ng] \
-        dummies [dict get $job dummies] weights [dict get $job weights]]
+        sizes [dict get $job sizes] dummies [dict get $job dummies] weights [dict get $job weights]]
     if {[dict get $job model] ne ""} {
         dict set xschem symbol sg13g2_pr/[dict get $job model].sym
     }
@@ -326,30 +338,31 @@ proc quasi_diff::netlist::check {job} {
     if {$header ne $expected} {
         fail "$file: '[join $header]', expected '$expected'"
     }
+    set sizes [dict map {model size} [dict get $job sizes] {
+        if {$model eq "cap_cmim"} {
+            string cat "w=[dict get $size w] l=[dict get $size l] m=1"
+        } else {
+            string cat "w=[dict get $size w] l=[dict get $size l] ng=[dict get $size ng] m=1"
+        }
+    }]
     set devices {}
     foreach words $body {
-        if {[dict get $job model] eq ""} {
+        if {![dict size $sizes]} {
             fail "$file: '[join $words]' in a cell without devices"
         }
-        if {[dict get $job model] eq "cap_cmim"} {
-            set size "w=[dict get $job w] l=[dict get $job l] m=1"
-            set pins 2
-        } else {
-            set size "w=[dict get $job w] l=[dict get $job l] ng=[dict get $job ng] m=1"
-            set pins 4
+        set pins [expr {[lindex $words 3] eq "cap_cmim" ? 2 : 4}]
+        set model [lindex $words [expr {$pins + 1}]]
+        if {![string match {X*} [lindex $words 0]] || ![dict exists $sizes $model]
+                || [llength $words] != $pins + 2 + [llength [dict get $sizes $model]]
+                || [join [lrange $words [expr {$pins + 2}] end]] ne [dict get $sizes $model]} {
+            set wanted [lmap {model size} $sizes {string cat "a $model device of $size"}]
+            fail "$file: '[join $words]' is not [join $wanted { or }]"
         }
-        set words_expected [expr {$pins + 2 + [llength $size]}]
-        if {![string match {X*} [lindex $words 0]] || [llength $words] != $words_expected
-                || [lindex $words [expr {$pins + 1}]] ne [dict get $job model]
-                || [join [lrange $words [expr {$pins + 2}] end]] ne $size} {
-            fail "$file: '[join $words]' is not a [dict get $job model] device of $size"
-        }
-        lappend devices [lrange $words 1 $pins]
+        lappend devices [lrange $words 1 [expr {$pins + 1}]]
     }
     set devices [lsort $devices]
     if {$devices ne [dict get $job devices]} {
-        set terminals [expr {[dict get $job model] eq "cap_cmim" ? "TOP BOTTOM" : "D G S B"}]
-        fail "$file: devices ($terminals) {$devices}, expected {[dict get $job devices]}"
+        fail "$file: devices (terminals and model) {$devices}, expected {[dict get $job devices]}"
     }
 }
 

@@ -52,4 +52,14 @@ set cases {
         options {-w 6.3 -l 6.3 -weights {36 2 4 8 10} -ring 1}}
     {name cap5_large generator caparray arity cap5
         options {-w 20 -l 20 -weights {12 1 2 4 6} -ring 1}}
+    {name tgate_min generator tgate arity tgate
+        options {-wn 0.15 -wp 0.15 -l 0.13 -fingers 1}}
+    {name tgate_mux generator tgate arity tgate
+        options {-wn 4 -wp 8 -l 0.13 -fingers 2}}
+    {name tgate_reset generator tgate arity tgate
+        options {-wn 8 -wp 16 -l 0.13 -fingers 4}}
+    {name tgate_trim generator tgate arity tgate
+        options {-wn 1 -wp 2 -l 0.13 -fingers 1}}
+    {name tgate_large generator tgate arity tgate
+        options {-wn 40 -wp 80 -l 0.13 -fingers 8}}
 }
