@@ -281,7 +281,8 @@ times L over the circuit's own devices, without the dummies. A mirror holds fing
 (1 + the sum of its ratios) units and a pair holds 2 times fingers units, each w by l. A
 guard ring holds no device. The table is written by ``python3 doc/sizes.py`` from the GDS
 that ``make layout`` leaves in ``build/gds``, and a unit test fails when it no longer
-lists the size cases. A transmission gate's gate area is (wn + wp) times l.
+lists the size cases. A transmission gate's gate area is (wn + wp) times l. A capacitor
+array holds no transistor.
 
 .. include:: sizes.rst
 
@@ -291,16 +292,18 @@ Sign-off
 The size cases are listed in tests/cases/primitives.tcl. Every cell with transistors is
 extracted with wire resistance (``parasitics = "rc"``), so the mirror and pair benches see
 the routing. The bare rings hold no MOS and keep the capacitance-only extraction, because
-Magic's resistance extraction can fail on such cells. A bare guard ring has no device,
+Magic's resistance extraction can fail on such cells. The capacitor arrays keep it for
+the same reason. A bare guard ring has no device,
 and the sign-off refuses LVS of an analog cell whose schematic holds no device, so the
 ring cases stand on signoff/pending with a reason that starts with ``tool:``. The
 project's ring check (checks/rings.py) runs on every built cell in their place.
 
-The kit's KLayout LVS deck is run on every mirror, pair and transmission-gate case by ``make lvs-klayout``
-in flat mode, as a second view beside the sign-off's Magic and netgen LVS.
+The kit's KLayout LVS deck is run on every mirror, pair, transmission-gate and capacitor
+array case by ``make lvs-klayout`` in flat mode, as a second view beside the sign-off's Magic and netgen LVS.
 
-``signoff run signoff/primitives.toml`` at commit f21f7e4 met both rows at the three
-corners. The worst values are given below.
+``signoff run signoff/primitives.toml`` at commit 1559c96 met all three rows at the three
+corners. DRC and extraction passed on all 29 cells and LVS on every cell with a device.
+The worst values are given below.
 
 .. list-table::
    :header-rows: 1
@@ -308,19 +311,29 @@ corners. The worst values are given below.
    * - Corner
      - Worst mirror_ratio (%)
      - Worst pair_offset (mV)
+     - Worst cap_ratio (%)
    * - tt
-     - 0.076
+     - 0.075
      - 0.0052
+     - 0.79
    * - ss_cold
      - 0.16
      - 0.0052
+     - 0.72
    * - ff_hot
      - 0.30
      - 0.0052
+     - 0.87
 
 The worst mirror error is that of ``mirror5_n_large`` OUT1 at ff_hot. The worst pair offset
 is that of ``pair_n_amp_abba`` at every corner, where the two devices' straps and buses are
-not mirror images of each other. The other pair cases read 0.12 uV or less.
+not mirror images of each other. The other pair cases read 0.12 uV or less. The worst
+capacitor error is that of ``cap5_min`` at every corner.
+
+The CF array's group capacitances at tt are compared in ``make test`` with a hand
+calculation, the unit count times the kit's 1.5 fF/um2 of area and 0.04 fF/um of edge
+(``checks/cap_hand.tcl``, limit 3 %). At commit 1559c96 every group read between 1.5 and
+1.6 % above it, the share of the routing and the plate fringe that the extraction adds.
 
 Corner crossings
 ----------------
