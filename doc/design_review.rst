@@ -162,7 +162,7 @@ Findings of the design review
        carries the parameter-encoded name of the Magic cell.
      - LVS of every size case of ``tests/cases/primitives.tcl`` in
        ``signoff run signoff/primitives.toml``
-     - exists for the mirror, pair and capacitor array cases, which
+     - exists for the mirror, pair, transmission-gate and capacitor array cases, which
        match in ``signoff run signoff/primitives.toml`` and in the kit's
        KLayout deck through ``make lvs-klayout``. The capacitor arrays
        have one arity for each group count in use (``cap1``, ``cap5``),
