@@ -332,8 +332,8 @@ capacitor error is that of ``cap5_min`` at every corner.
 
 The CF array's group capacitances at tt are compared in ``make test`` with a hand
 calculation, the unit count times the kit's 1.5 fF/um2 of area and 0.04 fF/um of edge
-(``checks/cap_hand.tcl``, limit 3 %). At commit 1559c96 every group read between 1.5 and
-1.6 % above it, the share of the routing and the plate fringe that the extraction adds.
+(``checks/cap_hand.tcl``, limit 3 %). At commit 1559c96 every group read between 1.47 and
+1.53 % above it, the share of the routing and the plate fringe that the extraction adds.
 
 Corner crossings
 ----------------
