@@ -63,6 +63,28 @@ test lvs-klayout-1.4 {an X line of a model the conversion does not know fails} -
     convert_text [string map {{VDD VDD sg13_lv_pmos w=0.3u} {VDD VDD sg13_hv_pmos w=0.3u}} $small]
 } -match glob -result {1 0 {*calls sg13_hv_pmos, expected one of sg13_lv_nmos, sg13_lv_pmos, cap_cmim}}
 
+set array ".subckt small_amp TOP BOT0 VSS
+XC1 TOP BOT0 cap_cmim w=3u l=3u m=1
+XC2 TOP BOT0 cap_cmim w=3u l=3u m=1
+.ends
+"
+
+test lvs-klayout-1.4a {capacitor calls become C lines with the top plate first} -body {
+    lassign [convert_text $array] failed written
+    set channel [open [file join $scratch garbled small_amp.cir]]
+    set text [read $channel]
+    close $channel
+    list $failed $written [lrange [split $text \n] 1 2]
+} -result {0 1 {{CC1 TOP BOT0 cap_cmim w=3u l=3u m=1} {CC2 TOP BOT0 cap_cmim w=3u l=3u m=1}}}
+
+test lvs-klayout-1.4b {a capacitor call without its length fails} -body {
+    convert_text [string map {{w=3u l=3u m=1} {w=3u m=1}} $array]
+} -match glob -result {1 0 {*'XC1 TOP BOT0 cap_cmim w=3u m=1' has no l}}
+
+test lvs-klayout-1.4c {a capacitor call with a third terminal fails} -body {
+    convert_text [string map {{XC2 TOP BOT0 cap_cmim} {XC2 TOP BOT0 VSS cap_cmim}} $array]
+} -match glob -result {1 0 {*calls w=3u, expected one of*}}
+
 test lvs-klayout-1.5 {a .subckt without devices fails instead of giving an empty netlist} -body {
     convert_text ".subckt small_amp RING\n.ends\n"
 } -match glob -result {1 0 {*small_amp holds no device}}
