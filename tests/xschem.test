@@ -135,13 +135,13 @@ test xschem-1.10 {transmission gate NMOS on EN and VSS, PMOS on ENB and VDD, eac
 
 # refused cases
 
-test xschem-2.1 {a ratio list that the arity does not draw is refused} -body {
-    quasi_diff::netlist::job [with_option $mirror -ratios {1 3}] [file join $root xschem] $scratch
-} -returnCodes error -match glob -result {*ratios {1 3} do not match arity mirror2_n*}
+test xschem-2.1 {a ratio list longer than the arity's outputs is refused} -body {
+    quasi_diff::netlist::job [with_option $mirror -ratios {1 2 2}] [file join $root xschem] $scratch
+} -returnCodes error -match glob -result {*3 ratios {1 2 2} do not match arity mirror2_n, which draws 2 outputs*}
 
 test xschem-2.2 {a two-output ratio list on the five-output arity is refused} -body {
     quasi_diff::netlist::job [with_option $trim -ratios {1 2}] [file join $root xschem] $scratch
-} -returnCodes error -match glob -result {*ratios {1 2} do not match arity mirror5_n*}
+} -returnCodes error -match glob -result {*2 ratios {1 2} do not match arity mirror5_n, which draws 5 outputs*}
 
 test xschem-2.3 {a device type that the arity does not draw is refused} -body {
     quasi_diff::netlist::job [with $mirror arity mirror2_p] [file join $root xschem] $scratch
@@ -152,8 +152,8 @@ test xschem-2.4 {a generator that the arity does not draw is refused} -body {
 } -returnCodes error -match glob -result {*generator 'pair' does not match arity mirror2_n*}
 
 test xschem-2.5 {an unknown arity is refused} -body {
-    quasi_diff::netlist::job [with $mirror arity mirror3_n] [file join $root xschem] $scratch
-} -returnCodes error -match glob -result {*unknown arity 'mirror3_n'*}
+    quasi_diff::netlist::job [with $mirror arity mirror4_n] [file join $root xschem] $scratch
+} -returnCodes error -match glob -result {*unknown arity 'mirror4_n'*}
 
 test xschem-2.6 {a case without options is refused} -body {
     quasi_diff::netlist::job [dict remove $mirror options] [file join $root xschem] $scratch
@@ -175,9 +175,9 @@ test xschem-2.9 {a missing schematic fails} -body {
 test xschem-2.10 {one refused case stops every case before xschem starts} -body {
     set build [file join $scratch refused]
     set failed [catch {
-        quasi_diff::netlist::build [list $pair [with_option $mirror -ratios {2 1}]] -build $build
+        quasi_diff::netlist::build [list $pair [with_option $mirror -ratios {2}]] -build $build
     } message]
-    list $failed [file exists [file join $build netlist]] [string match {*ratios {2 1}*} $message]
+    list $failed [file exists [file join $build netlist]] [string match {*ratios {2}*} $message]
 } -result {1 0 1}
 
 test xschem-2.11 {a case file that does not parse exits non-zero} -body {

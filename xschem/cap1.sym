@@ -1,8 +1,8 @@
 v {xschem version=3.4.7 file_version=1.2}
 G {}
-K {type=subcircuit
-format="@name @pinlist @symname W=@W L=@L N0=@N0"
-template="name=x1 W=6.3 L=6.3 N0=1"
+K {type=primitive
+format="@name @pinlist @cell"
+template="name=x1 cell=qd_cap1"
 }
 V {}
 S {}
@@ -22,4 +22,4 @@ T {VSS} 0 23 0 0 0.2 0.2 {hcenter=true}
 B 5 -2.5 57.5 2.5 62.5 {name=VSS dir=inout}
 T {@symname} -60 -85 0 0 0.2 0.2 {}
 T {@name} 60 -85 0 1 0.2 0.2 {}
-T {W=@W L=@L N0=@N0} 0 -65 0 0 0.2 0.2 {hcenter=true layer=13}
+T {@cell} 0 -10 0 0 0.2 0.2 {hcenter=true layer=13}

@@ -1,8 +1,8 @@
 v {xschem version=3.4.7 file_version=1.2}
 G {}
-K {type=subcircuit
-format="@name @pinlist @symname W=@W L=@L N0=@N0 N1=@N1 N2=@N2 N3=@N3 N4=@N4"
-template="name=x1 W=6.3 L=6.3 N0=1 N1=1 N2=1 N3=1 N4=1"
+K {type=primitive
+format="@name @pinlist @cell"
+template="name=x1 cell=qd_cap5"
 }
 V {}
 S {}
@@ -34,4 +34,4 @@ T {VSS} 0 63 0 0 0.2 0.2 {hcenter=true}
 B 5 -2.5 97.5 2.5 102.5 {name=VSS dir=inout}
 T {@symname} -60 -125 0 0 0.2 0.2 {}
 T {@name} 60 -125 0 1 0.2 0.2 {}
-T {W=@W L=@L N0=@N0 N1=@N1 N2=@N2 N3=@N3 N4=@N4} 0 -105 0 0 0.2 0.2 {hcenter=true layer=13}
+T {@cell} 0 -10 0 0 0.2 0.2 {hcenter=true layer=13}

@@ -1,8 +1,8 @@
 v {xschem version=3.4.7 file_version=1.2}
 G {}
-K {type=subcircuit
-format="@name @pinlist @symname W=@W L=@L NF=@NF ROWS=@ROWS"
-template="name=x1 W=1 L=1 NF=1 ROWS=1"
+K {type=primitive
+format="@name @pinlist @cell"
+template="name=x1 cell=qd_mirror2_n"
 }
 V {}
 S {}
@@ -28,4 +28,4 @@ T {BULK} 20 23 0 0 0.2 0.2 {hcenter=true}
 B 5 17.5 57.5 22.5 62.5 {name=BULK dir=inout}
 T {@symname} -60 -85 0 0 0.2 0.2 {}
 T {@name} 60 -85 0 1 0.2 0.2 {}
-T {W=@W L=@L NF=@NF ROWS=@ROWS} 0 -10 0 0 0.2 0.2 {hcenter=true layer=13}
+T {@cell} 0 -10 0 0 0.2 0.2 {hcenter=true layer=13}

@@ -24,8 +24,3 @@ C {lab_pin.sym} 20 310 0 1 {name=l9 sig_type=std_logic lab=OUT2}
 C {lab_pin.sym} -20 280 0 0 {name=l10 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 20 250 0 1 {name=l11 sig_type=std_logic lab=RAIL}
 C {lab_pin.sym} 20 280 0 1 {name=l12 sig_type=std_logic lab=BULK}
-C {sg13g2_pr/sg13_lv_pmos.sym} 160 280 0 0 {name=M4 l='L*1u' w='NF*W*1u' ng='NF' m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 180 310 0 1 {name=l13 sig_type=std_logic lab=OUT2}
-C {lab_pin.sym} 140 280 0 0 {name=l14 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 180 250 0 1 {name=l15 sig_type=std_logic lab=RAIL}
-C {lab_pin.sym} 180 280 0 1 {name=l16 sig_type=std_logic lab=BULK}

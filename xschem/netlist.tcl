@@ -7,9 +7,11 @@ namespace eval quasi_diff::netlist {
 
     # what each arity schematic draws
     variable arities {
-        mirror2_n {generator mirror type n ratios {1 2}}
-        mirror2_p {generator mirror type p ratios {1 2}}
-        mirror5_n {generator mirror type n ratios {1 2 4 8 8}}
+        mirror1_p {generator mirror type p outputs 1}
+        mirror2_n {generator mirror type n outputs 2}
+        mirror2_p {generator mirror type p outputs 2}
+        mirror3_n {generator mirror type n outputs 3}
+        mirror5_n {generator mirror type n outputs 5}
         pair_n {generator pair type n}
         ring_ptap {generator guardring type ptap}
         ring_ntap {generator guardring type ntap}
@@ -110,8 +112,8 @@ proc quasi_diff::netlist::job {case schematics build} {
     if {[dict exists $drawn groups] && [llength [dict get $checked weights]] != [dict get $drawn groups]} {
         fail "case $name: [llength [dict get $checked weights]] weights {[dict get $checked weights]} do not match arity $arity, which draws [dict get $drawn groups] groups"
     }
-    if {[dict exists $drawn ratios] && [dict get $checked ratios] ne [dict get $drawn ratios]} {
-        fail "case $name: ratios {[dict get $checked ratios]} do not match arity $arity, which draws {[dict get $drawn ratios]}"
+    if {[dict exists $drawn outputs] && [llength [dict get $checked ratios]] != [dict get $drawn outputs]} {
+        fail "case $name: [llength [dict get $checked ratios]] ratios {[dict get $checked ratios]} do not match arity $arity, which draws [dict get $drawn outputs] outputs"
     }
 
     set source [file join $schematics $arity.sch]
@@ -130,7 +132,7 @@ proc quasi_diff::netlist::job {case schematics build} {
         arity_schematic $source arity_symbol $symbol \
         schematic [file join $build xschem $cell.sch] \
         netlist [file join $build netlist $cell.spice] \
-        model {} w {} l {} ng {} sizes {} weights {}]
+        model {} w {} l {} ng {} sizes {} weights {} ratios {}]
     if {$generator eq "caparray"} {
         dict set job model cap_cmim
         dict set job w [micron [dict get $checked w]]
@@ -145,6 +147,9 @@ proc quasi_diff::netlist::job {case schematics build} {
         dict set job l [micron [dict get $checked l]]
         dict set job ng $fingers
         dict set job sizes sg13_lv_${type}mos [dict filter $job key w l ng]
+    }
+    if {$generator eq "mirror"} {
+        dict set job ratios [dict get $checked ratios]
     }
 
     # sizes of each kit model, w being a device's total width
@@ -163,12 +168,13 @@ proc quasi_diff::netlist::write_symbol {job} {
     set text [read $channel]
     close $channel
 
-    set changes [regsub {format="@name @pinlist @symname[^"]*"} $text {format="@name @pinlist @symname"} text]
+    set changes [regsub {type=primitive} $text {type=subcircuit} text]
+    incr changes [regsub {format="@name @pinlist @cell"} $text {format="@name @pinlist @symname"} text]
     incr changes [regsub {template="[^"]*"} $text {template="name=x1"} text]
-    if {$changes != 2} {
-        fail "[dict get $job arity_symbol]: no format or template line of a subcircuit symbol"
+    if {$changes != 3} {
+        fail "[dict get $job arity_symbol]: no type, format or template line of a library symbol"
     }
-    set text [join [lsearch -all -inline -not [split $text \n] {T {*@W*}*}] \n]
+    set text [join [lsearch -all -inline -not [split $text \n] {T {@cell}*}] \n]
 
     set channel [open [file rootname [dict get $job schematic]].sym w]
     puts -nonewline $channel $text
@@ -193,7 +199,8 @@ proc quasi_diff::netlist::command {job} {
     set xschem [dict create source [dict get $job arity_schematic] \
         schematic [dict get $job schematic] netlist [dict get $job netlist] \
         symbol {} w [dict get $job w] l [dict get $job l] ng [dict get $job ng] \
-        sizes [dict get $job sizes] dummies [dict get $job dummies] weights [dict get $job weights]]
+        sizes [dict get $job sizes] dummies [dict get $job dummies] weights [dict get $job weights] \
+        ratios [dict get $job ratios]]
     if {[dict get $job model] ne ""} {
         dict set xschem symbol sg13g2_pr/[dict get $job model].sym
     }
@@ -443,6 +450,62 @@ proc quasi_diff::netlist::build {cases args} {
     return [dict map {name job} $checked {dict get $job netlist}]
 }
 
+# a hierarchical schematic of the slice: xschem writes the levels drawn in
+# xschem/, and each library cell it names is appended from its size case's
+# netlist, so every cell of the slice is one that the primitives sign off
+proc quasi_diff::netlist::top {name cells build} {
+    variable root
+    variable timeout
+    set source [file join $root xschem $name.sch]
+    if {![file isfile $source]} {
+        fail "$name: $source is missing"
+    }
+    set folder [file join $build netlist]
+    set netlist [file join $folder $name.spice]
+    file delete $netlist
+    set command [list xschem -x -q -n -s --rcfile [file join $root xschem xschemrc] \
+        --tcl {set top_is_subckt 1; set undo_type memory} -o $folder $source]
+    set result [dict get [run [dict create $name $command] 1] $name]
+    lassign $result status output
+    if {$status != 0 || ![file isfile $netlist]} {
+        fail "$name: xschem exited with status $status and wrote no netlist\n[string trimright $output]"
+    }
+
+    set channel [open $netlist r]
+    set text [read $channel]
+    close $channel
+    set defined {}
+    set used {}
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string tolower [lindex $words 0]] eq ".subckt"} {
+            lappend defined [lindex $words 1]
+        } elseif {[string match {x*} [lindex $words 0]] && [string match qd_* [lindex $words end]]} {
+            lappend used [lindex $words end]
+        }
+    }
+    if {[lindex $defined 0] ne $name} {
+        fail "$netlist: the first .subckt is '[lindex $defined 0]', expected $name"
+    }
+    set appended {}
+    foreach cell [lsort -unique $used] {
+        if {$cell in $defined} {
+            continue
+        }
+        if {![dict exists $cells $cell]} {
+            fail "$name: instance of $cell, which no size case in the case file builds"
+        }
+        set channel [open [dict get $cells $cell] r]
+        append appended "\n" [string trimright [regsub {\n\.end\s*$} [read $channel] {}]] "\n"
+        close $channel
+    }
+    set text [string trimright [regsub {\n\.end\s*$} $text {}]]
+    set channel [open $netlist w]
+    puts $channel "$text\n$appended\n.end"
+    close $channel
+    return $netlist
+}
+
 proc quasi_diff::netlist::load_cases {file} {
     if {![file isfile $file]} {
         fail "case file $file is missing"
@@ -513,6 +576,19 @@ proc quasi_diff::netlist::main {arguments} {
         puts "netlist: $name -> $file"
     }
     puts "netlist: [dict size $netlists] netlists written"
+
+    # the slice needs every case, so it is only written by a full build
+    if {[llength $names]} {
+        return
+    }
+    set build [file normalize [dict get [dict merge [dict create -build [file join $root build]] $options] -build]]
+    set cells [dict create]
+    dict for {name file} $netlists {
+        dict set cells [file rootname [file tail $file]] $file
+    }
+    foreach name {rx_amp rx_channel} {
+        puts "netlist: $name -> [top $name $cells $build]"
+    }
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -56,6 +56,32 @@ proc quasi_diff_netlist_case {job} {
         }
     }
 
+    # mirror outputs: M1 is the input, M2 onwards one unit of each output,
+    # repeated to its ratio in a row to the right of the drawing
+    set added 0
+    foreach ratio [dict get $job ratios] output [lsearch -all [dict get $job ratios] *] {
+        set unit M[expr {$output + 2}]
+        if {[catch {xschem getprop instance $unit cell::name} unit_symbol] || $unit_symbol eq ""} {
+            error "the schematic has no unit $unit for OUT[expr {$output + 1}]"
+        }
+        set pins [list OUT[expr {$output + 1}] IN RAIL BULK]
+        if {[string match *pmos* $unit_symbol]} {
+            set pins [list RAIL IN OUT[expr {$output + 1}] BULK]
+        }
+        for {set copy 1} {$copy < $ratio} {incr copy} {
+            incr added
+            set x [expr {800 + 160 * ($added - 1)}]
+            set y 0
+            set properties "name=MU$added l=[dict get $job l] w=[dict get $job w] ng=[dict get $job ng] m=1"
+            append properties " model=[file rootname [file tail $unit_symbol]] spiceprefix=X"
+            xschem instance $unit_symbol $x $y 0 0 $properties
+            foreach {dx dy flip} {20 -30 1 -20 0 0 20 30 1 20 0 1} label $pins pin {d g s b} {
+                xschem instance lab_pin.sym [expr {$x + $dx}] [expr {$y + $dy}] 0 $flip \
+                    "name=lMU${added}_$pin sig_type=std_logic lab=$label"
+            }
+        }
+    }
+
     # dummies, in a row above the drawing with every terminal on BULK
     for {set index 1} {$index <= [dict get $job dummies]} {incr index} {
         set x [expr {160 * ($index - 1)}]

@@ -1,8 +1,8 @@
 v {xschem version=3.4.7 file_version=1.2}
 G {}
-K {type=subcircuit
-format="@name @pinlist @symname"
-template="name=x1"
+K {type=primitive
+format="@name @pinlist @cell"
+template="name=x1 cell=qd_ring_ptap"
 }
 V {}
 S {}

@@ -16,10 +16,18 @@ set cases {
         options {-type p -w 4 -l 3 -fingers 4 -ratios {1 2} -rows 2 -dummies 1} current 5.5e-6}
     {name mirror2_p_large generator mirror arity mirror2_p
         options {-type p -w 10 -l 10 -fingers 4 -ratios {1 2} -rows 2 -dummies 1} current 20e-6}
+    {name mirror2_p_divider generator mirror arity mirror2_p
+        options {-type p -w 0.5 -l 5 -fingers 2 -ratios {1 30} -rows 4 -dummies 1} current 33e-9}
+    {name mirror1_p_load generator mirror arity mirror1_p
+        options {-type p -w 7.5 -l 2 -fingers 4 -ratios {1} -rows 2 -dummies 1} current 4.9e-6}
+    {name mirror3_n_bias generator mirror arity mirror3_n
+        options {-type n -w 1 -l 30 -fingers 2 -ratios {9 22 1} -rows 6 -dummies 1} current 1e-6}
     {name mirror5_n_min generator mirror arity mirror5_n
         options {-type n -w 0.15 -l 0.13 -fingers 2 -ratios {1 2 4 8 8} -rows 2 -dummies 1} current 0.2e-6}
     {name mirror5_n_trim generator mirror arity mirror5_n
         options {-type n -w 1 -l 10 -fingers 2 -ratios {1 2 4 8 8} -rows 6 -dummies 1} current 0.1e-6}
+    {name mirror5_n_trim_rx generator mirror arity mirror5_n
+        options {-type n -w 0.15 -l 20 -fingers 2 -ratios {1 2 4 8 8} -rows 2 -dummies 1} current 33e-9}
     {name mirror5_n_large generator mirror arity mirror5_n
         options {-type n -w 4 -l 20 -fingers 2 -ratios {1 2 4 8 8} -rows 8 -dummies 1} current 1e-6}
     {name pair_n_min generator pair arity pair_n
@@ -30,6 +38,8 @@ set cases {
         options {-type n -w 1 -l 10 -fingers 4 -pattern ABBA -rows 2 -dummies 1} current 11e-6}
     {name pair_n_large generator pair arity pair_n
         options {-type n -w 5 -l 20 -fingers 4 -pattern ABAB -rows 4 -dummies 1} current 40e-6}
+    {name pair_n_rx generator pair arity pair_n
+        options {-type n -w 8 -l 10 -fingers 4 -pattern ABAB -rows 2 -dummies 1} current 9e-6}
     {name ring_ptap_min generator guardring arity ring_ptap
         options {-type ptap -box {0 0 1 1} -width 0.3}}
     {name ring_ptap_amp generator guardring arity ring_ptap
@@ -46,6 +56,10 @@ set cases {
         options {-w 3 -l 3 -weights {1} -ring 1}}
     {name cap1_miller generator caparray arity cap1
         options {-w 6.3 -l 6.3 -weights {28} -ring 1}}
+    {name cap1_cc generator caparray arity cap1
+        options {-w 6.3 -l 6.3 -weights {42} -ring 1}}
+    {name cap1_reset generator caparray arity cap1
+        options {-w 10 -l 10 -weights {26} -ring 1}}
     {name cap5_min generator caparray arity cap5
         options {-w 3 -l 3 -weights {2 1 2 4 2} -ring 1}}
     {name cap5_cf generator caparray arity cap5

@@ -1,0 +1,28 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=primitive
+format="@name @pinlist @cell"
+template="name=x1 cell=qd_mirror1_p"
+}
+V {}
+S {}
+E {}
+L 4 -60 -40 60 -40 {}
+L 4 60 -40 60 40 {}
+L 4 60 40 -60 40 {}
+L 4 -60 40 -60 -40 {}
+L 4 -80 0 -60 0 {}
+T {IN} -55 -6 0 0 0.2 0.2 {}
+B 5 -82.5 -2.5 -77.5 2.5 {name=IN dir=inout}
+L 4 60 0 80 0 {}
+T {OUT1} 55 -6 0 1 0.2 0.2 {}
+B 5 77.5 -2.5 82.5 2.5 {name=OUT1 dir=inout}
+L 4 -20 -60 -20 -40 {}
+T {RAIL} -20 -35 0 0 0.2 0.2 {hcenter=true}
+B 5 -22.5 -62.5 -17.5 -57.5 {name=RAIL dir=inout}
+L 4 20 -60 20 -40 {}
+T {BULK} 20 -35 0 0 0.2 0.2 {hcenter=true}
+B 5 17.5 -62.5 22.5 -57.5 {name=BULK dir=inout}
+T {@symname} -60 -85 0 0 0.2 0.2 {}
+T {@name} 60 -85 0 1 0.2 0.2 {}
+T {@cell} 0 -10 0 0 0.2 0.2 {hcenter=true layer=13}

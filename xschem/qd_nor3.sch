@@ -1,0 +1,42 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -1000 -600 0 0 {name=p1 lab=A}
+C {iopin.sym} -1000 -570 0 0 {name=p2 lab=B}
+C {iopin.sym} -1000 -540 0 0 {name=p3 lab=C}
+C {iopin.sym} -1000 -510 0 0 {name=p4 lab=Y}
+C {iopin.sym} -1000 -480 0 0 {name=p5 lab=VDD}
+C {iopin.sym} -1000 -450 0 0 {name=p6 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -340 0 0 {name=M1 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -370 0 1 {name=l1 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -20 -340 0 0 {name=l2 sig_type=std_logic lab=A}
+C {lab_pin.sym} 20 -310 0 1 {name=l3 sig_type=std_logic lab=N1}
+C {lab_pin.sym} 20 -340 0 1 {name=l4 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=M2 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -230 0 1 {name=l5 sig_type=std_logic lab=N1}
+C {lab_pin.sym} -20 -200 0 0 {name=l6 sig_type=std_logic lab=B}
+C {lab_pin.sym} 20 -170 0 1 {name=l7 sig_type=std_logic lab=N2}
+C {lab_pin.sym} 20 -200 0 1 {name=l8 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -60 0 0 {name=M3 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -90 0 1 {name=l9 sig_type=std_logic lab=N2}
+C {lab_pin.sym} -20 -60 0 0 {name=l10 sig_type=std_logic lab=C}
+C {lab_pin.sym} 20 -30 0 1 {name=l11 sig_type=std_logic lab=Y}
+C {lab_pin.sym} 20 -60 0 1 {name=l12 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=M4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 70 0 1 {name=l13 sig_type=std_logic lab=Y}
+C {lab_pin.sym} -20 100 0 0 {name=l14 sig_type=std_logic lab=A}
+C {lab_pin.sym} 20 130 0 1 {name=l15 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 100 0 1 {name=l16 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 100 0 0 {name=M5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 70 0 1 {name=l17 sig_type=std_logic lab=Y}
+C {lab_pin.sym} 180 100 0 0 {name=l18 sig_type=std_logic lab=B}
+C {lab_pin.sym} 220 130 0 1 {name=l19 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 220 100 0 1 {name=l20 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 100 0 0 {name=M6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 70 0 1 {name=l21 sig_type=std_logic lab=Y}
+C {lab_pin.sym} 380 100 0 0 {name=l22 sig_type=std_logic lab=C}
+C {lab_pin.sym} 420 130 0 1 {name=l23 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 420 100 0 1 {name=l24 sig_type=std_logic lab=VSS}
