@@ -28,11 +28,12 @@ op
 let iq_ua = -1e6*(i(vdd) + i(vibias))
 print iq_ua
 
-* input pair, probe names to be set from the schematic
+* tail current as the sum of the pair's drain currents; device probes
+* name schematic devices, which an extracted netlist renumbers
 let pair_left = @n.xdut.xamp.xpair.xm1.nsg13_lv_nmos[ids]
 let pair_right = @n.xdut.xamp.xpair.xm2.nsg13_lv_nmos[ids]
 
-let tail_err_pct = 100*((pair_left + pair_right)/(-9*i(vibias)) - 1)
+let tail_err_pct = abs(100*((pair_left + pair_right)/(-9*i(vibias)) - 1))
 print tail_err_pct
 .endc
 

@@ -72,21 +72,21 @@ C {lab_pin.sym} 380 -760 0 0 {name=l40 sig_type=std_logic lab=RST}
 C {lab_pin.sym} 420 -760 0 1 {name=l41 sig_type=std_logic lab=RSTB}
 C {lab_pin.sym} 380 -640 0 0 {name=l42 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 420 -640 0 1 {name=l43 sig_type=std_logic lab=VSS}
-C {tgate.sym} -600 -400 0 0 {name=xmuxvref cell=qd_tgate_wn4_wp8_l0p13_f2}
+C {tgate.sym} -600 -400 0 0 {name=xmuxvref cell=qd_tgate_wn8_wp16_l0p13_f4}
 C {lab_pin.sym} -680 -400 0 0 {name=l44 sig_type=std_logic lab=VREF}
 C {lab_pin.sym} -520 -400 0 1 {name=l45 sig_type=std_logic lab=INP}
 C {lab_pin.sym} -620 -460 0 0 {name=l46 sig_type=std_logic lab=ENV}
 C {lab_pin.sym} -580 -460 0 1 {name=l47 sig_type=std_logic lab=ENVB}
 C {lab_pin.sym} -620 -340 0 0 {name=l48 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -580 -340 0 1 {name=l49 sig_type=std_logic lab=VSS}
-C {tgate.sym} -600 -200 0 0 {name=xmuxrxl cell=qd_tgate_wn4_wp8_l0p13_f2}
+C {tgate.sym} -600 -200 0 0 {name=xmuxrxl cell=qd_tgate_wn8_wp16_l0p13_f4}
 C {lab_pin.sym} -680 -200 0 0 {name=l50 sig_type=std_logic lab=RXL}
 C {lab_pin.sym} -520 -200 0 1 {name=l51 sig_type=std_logic lab=INP}
 C {lab_pin.sym} -620 -260 0 0 {name=l52 sig_type=std_logic lab=ENL}
 C {lab_pin.sym} -580 -260 0 1 {name=l53 sig_type=std_logic lab=ENLB}
 C {lab_pin.sym} -620 -140 0 0 {name=l54 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -580 -140 0 1 {name=l55 sig_type=std_logic lab=VSS}
-C {tgate.sym} -600 0 0 0 {name=xmuxrxr cell=qd_tgate_wn4_wp8_l0p13_f2}
+C {tgate.sym} -600 0 0 0 {name=xmuxrxr cell=qd_tgate_wn8_wp16_l0p13_f4}
 C {lab_pin.sym} -680 0 0 0 {name=l56 sig_type=std_logic lab=RXR}
 C {lab_pin.sym} -520 0 0 1 {name=l57 sig_type=std_logic lab=INP}
 C {lab_pin.sym} -620 -60 0 0 {name=l58 sig_type=std_logic lab=ENR}
