@@ -364,6 +364,6 @@ test cases-signoff {the sign-off configuration lists exactly one cell for each s
     regexp {cells = \[([^\]]*)\]} $text -> listed
     set listed [lsort [regexp -all -inline {qd_\w+} $listed]]
     list [llength $wanted] [llength [lsort -unique $wanted]] [expr {$wanted eq $listed}]
-} -result {29 29 1}
+} -result {36 36 1}
 
 cleanupTests

@@ -98,6 +98,19 @@ test xschem-1.3 {trim mirror outputs of 1 2 4 8 8 units of 0.3 um} -body {
     widths [lindex [netlist $trim] 1]
 } -result {IN 300 OUT1 300 OUT2 600 OUT3 1200 OUT4 2400 OUT5 2400}
 
+test xschem-1.3a {bias mirror outputs repeated to 9, 22 and 1 units} -body {
+    set bias {name bias generator mirror arity mirror3_n
+        options {-type n -w 1 -l 30 -fingers 2 -ratios {9 22 1} -rows 22 -dummies 1}}
+    widths [lindex [netlist $bias] 1]
+} -result {IN 2000 OUT1 18000 OUT2 44000 OUT3 2000}
+
+test xschem-1.3b {pmos load mirror of one output, source on RAIL} -body {
+    set load {name load generator mirror arity mirror1_p
+        options {-type p -w 7.5 -l 2 -fingers 4 -ratios {1} -rows 2 -dummies 1}}
+    set devices [lindex [netlist $load] 1]
+    list [widths $devices] [terminals $devices {g s b model}]
+} -result {{IN 30000 OUT1 30000} {{IN RAIL BULK sg13_lv_pmos}}}
+
 test xschem-1.4 {pair cell name and port order} -body {
     lindex [netlist $pair] 0
 } -result {.subckt qd_pair_n_w2_l10_f2_abab_rows2_d1 INP INN DP DN TAIL BULK}
@@ -383,4 +396,24 @@ test xschem-4.1 {HOME without .xschem is moved under the build folder} -setup {
 } -result {1 home 1}
 
 file delete -force $scratch
+# the slice
+
+test xschem-3.1 {a slice that names a cell no size case builds is refused} -body {
+    set folder [file join $scratch slice]
+    file mkdir [file join $folder netlist]
+    set channel [open [file join $folder netlist fake.spice] w]
+    puts $channel ".subckt fake A\n.ends\n.end"
+    close $channel
+    quasi_diff::netlist::top rx_amp [dict create qd_other [file join $folder netlist fake.spice]] $folder
+} -returnCodes error -match glob -result {rx_amp: instance of qd_caparray_*, which no size case in the case file builds}
+
+test xschem-3.2 {the slice netlist holds each library cell once, after the drawn levels} -body {
+    set channel [open [file join $root build netlist rx_channel.spice]]
+    set text [read $channel]
+    close $channel
+    set names [regexp -all -inline -line {^\.subckt (\S+)} $text]
+    set names [lmap {line name} $names {set name}]
+    list [lrange $names 0 1] [llength $names] [llength [lsort -unique $names]]
+} -result {{rx_channel rx_amp} 15 15}
+
 cleanupTests
