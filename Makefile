@@ -109,6 +109,10 @@ test: all
 	tclsh checks/cap_hand.tcl build/signoff/primitives/spec/caparray/tt/run.log cap5_cf </dev/null || status=1
 
 	echo
+	echo "offset hand calculation: tclsh checks/offset_hand.tcl (tt samples)"
+	tclsh checks/offset_hand.tcl $$(ls -v build/signoff/rx_channel/spec/offset/tt_sample_*/run.log 2>/dev/null) </dev/null || status=1
+
+	echo
 	echo "open items (signoff/pending):"
 	cat signoff/pending
 	exit $$status

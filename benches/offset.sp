@@ -26,8 +26,8 @@ Xdut vdd 0 ibias vref rx quiet quiet out 0 high 0 0 ofs3 ofs2 ofs1 ofs0 high 0 0
 set num_threads=1
 optran 1 1 1 0 0 0
 
-* trim search; its error must fall as the code rises, so negate it if the
-* schematic's trim runs the other way
+* trim search; the code pulls current from the load's diode side, so the
+* offset falls as the code rises, as the search needs
 set trim_param = ofs
 set trim_bits = 4
 set trim_analysis = ( op )

@@ -238,3 +238,93 @@ rule that the future bench or document must follow, and a row in
        of which stops at the first corner where its gate fails.
      - not built yet
      - ``quasi_diff:case:ci_time_panel``
+
+Review of the bias change
+-------------------------
+
+The change for S1 to S4 (PTAT reference, chain benches at the calibrated CF
+code, crosstalk, the CI rule, RC extraction, multi-row mirrors) was reviewed
+once more, with S5 from the study made while fixing S3. The rows below name the
+run that covers each finding on the slice schematic. The figures of those runs
+are in the schematic study of the slice (``doc/rx_channel_study.rst``), and
+the sign-off figures come from ``signoff run signoff/rx_channel.toml``, whose
+rows are held on the schematic until the layout exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 34 30
+
+   * - Finding
+     - Failing case
+     - Design and run
+     - Status
+   * - S5
+     - The pair of R4 (W = 4 um, L = 10 um) ran at 6.8 per volt, a gm1 of
+       37.6 uS, where 80 to 90 uS was assumed.
+     - The pair is 32 um by 10 um a side at 4.5 uA, about 75 uS at tt. Cc is
+       2.54 pF with a 14 kOhm nulling resistor and the output device runs at
+       about 390 uS. Rows ``dc_gain``, ``ugf`` and ``phase_margin`` of the ac
+       bench at the three corners, and the crossings run of the study.
+     - exists on the schematic
+   * - C1
+     - At VREF = 0.6 V the tail of the R4 pair kept 0.12 to 0.16 V and lost
+       8 to 25 % of its current.
+     - VREF is 0.68 V and the wide pair leaves the tail about 0.35 to 0.45 V.
+       The dc bench prints ``tail_err_pct``, and the project's row
+       ``tail_error`` holds it within 3 % at the three corners. The crossings
+       are in the study.
+     - exists on the schematic
+   * - C2
+     - With cap_cmim at 1.1 and 0.9 and IBIAS at its ends, the tau ratio was
+       1.77 against a window of 1.63.
+     - The tau table of the study at mid and calibrated CF code, with IBIAS at
+       0.95, 1 and 1.05, the gm-referenced bias and the Miller-trim estimate.
+     - study run; the chain window is measured in the fourteen-slice benches,
+       which are not built (``quasi_diff:case:cf_trim_tau``)
+   * - C3
+     - The IBIAS rows were placed at the corners where tau is shortest and
+       longest the wrong way round.
+     - The study names the corners of the longest and the shortest tau.
+     - study run; the two IBIAS rows belong to the chain benches, which are
+       not built (``quasi_diff:case:ibias_tolerance``)
+   * - C4
+     - With PTAT bias the LSB ratio between ff_hot and ss_cold widened, so
+       seven LSBs covered only 3.2 sigma.
+     - The trim unit is a 1 to 31 PMOS division of one bias unit, and the
+       trim mirror uses 0.6 um by 40 um units, whose long channel keeps the
+       copied current close to the unit at the higher drain voltage. The
+       offset bench prints ``lsb_mv`` and the offset at code 8 over 40
+       samples at the three corners, and ``offset_trimmed`` is gated on
+       every sample.
+     - exists on the schematic
+   * - C5
+     - Gate leakage through 1 GOhm put OUT 43 and 253 mV away from VREF.
+     - The stab bench uses a 1 GH inductor from OUT to RX, prints
+       ``out_vref_mv`` and stops with an error above 20 mV. Rows
+       ``reset_peaking`` and ``integrate_peaking``.
+     - exists on the schematic
+   * - W1
+     - The window depends on the damping of the integrate loop.
+     - The study prints the integrate-loop phase margin on one panel line
+       (``benches/study/loop.sp``).
+     - study run; the measured window needs the chain benches, not built
+   * - W2
+     - With the phase-margin row at unity gain the integrate loop is close to
+       single-pole, so the window is about 1.33.
+     - The study compares the tau spread with 1.33 and with 0.9 of it.
+     - study run
+   * - W3
+     - A 1 um by 2 um reset switch peaked up to 10.7 dB in reset.
+     - The reset switch is 8 um by 16 um, and a 3.9 pF Miller branch with a
+       10 kOhm rppd and its own 8 um by 16 um switch is closed while RST is
+       high. Row ``reset_peaking`` of the stab bench.
+     - exists on the schematic
+   * - W4
+     - 3 to 5 mV of systematic offset in each slice moved OUT of channels 8
+       and 14 by up to 0.38 V.
+     - The output device (74.4 um by 1 um) is sized against the load
+       (30 um by 2 um) so that its gate sits at the load's diode voltage at
+       the design currents, and its width was set on the schematic for zero
+       offset at tt. The offset bench prints the offset at code 8 over 40
+       samples at the three corners.
+     - exists on the schematic

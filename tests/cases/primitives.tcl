@@ -17,7 +17,7 @@ set cases {
     {name mirror2_p_large generator mirror arity mirror2_p
         options {-type p -w 10 -l 10 -fingers 4 -ratios {1 2} -rows 2 -dummies 1} current 20e-6}
     {name mirror2_p_divider generator mirror arity mirror2_p
-        options {-type p -w 0.5 -l 5 -fingers 2 -ratios {1 30} -rows 8 -dummies 1} current 33e-9}
+        options {-type p -w 0.5 -l 5 -fingers 2 -ratios {1 34} -rows 8 -dummies 1} current 29e-9}
     {name mirror1_p_load generator mirror arity mirror1_p
         options {-type p -w 7.5 -l 2 -fingers 4 -ratios {1} -rows 2 -dummies 1} current 4.9e-6}
     {name mirror3_n_bias generator mirror arity mirror3_n
@@ -27,7 +27,7 @@ set cases {
     {name mirror5_n_trim generator mirror arity mirror5_n
         options {-type n -w 1 -l 10 -fingers 2 -ratios {1 2 4 8 8} -rows 6 -dummies 1} current 0.1e-6}
     {name mirror5_n_trim_rx generator mirror arity mirror5_n
-        options {-type n -w 0.3 -l 40 -fingers 2 -ratios {1 2 4 8 8} -rows 16 -dummies 1} current 33e-9}
+        options {-type n -w 0.3 -l 10 -fingers 2 -ratios {1 2 4 8 8} -rows 8 -dummies 1} current 29e-9}
     {name mirror5_n_large generator mirror arity mirror5_n
         options {-type n -w 4 -l 20 -fingers 2 -ratios {1 2 4 8 8} -rows 8 -dummies 1} current 1e-6}
     {name pair_n_min generator pair arity pair_n

@@ -39,7 +39,13 @@ make lvs-klayout
 
 `make lvs-klayout` builds first, then runs the kit's deck (`run_lvs.py`, flat mode) on each of these cells, two at a time, through `tclsh checks/klayout_lvs.tcl run`. Each cell has its own run folder `build/lvs_klayout/<cell>/`, which also keeps the deck's output in `run_lvs.out`. A cell passes only when the deck exits 0 and states that the netlists match. Any other outcome prints the reason, and for a mismatch the unmatched devices and nets read from the deck's database by `checks/lvsdb.py`. signoff's own LVS runs Magic and netgen instead (see `signoff/pending`).
 
-`make test` builds first, then runs the unit tests (`tclsh tests/all.tcl`, then `python3 -m pytest tests`), the guard-ring check on every built cell (`checks/rings.py`, where a capacitor array must hold MIM and no diffusion and needs no ring), the kit's LVS deck as in `make lvs-klayout`, `signoff run signoff/primitives.toml` and `signoff run signoff/rx_channel.toml`, compares the CF array's group capacitances at tt with a hand calculation (`tclsh checks/cap_hand.tcl`, unit count times the kit's 1.5 fF/um2 and 0.04 fF/um of edge, within 3 %), and prints `signoff/pending`. The wall time of each sign-off run is printed after its output. `make clean` removes `build/`.
+`make test` builds first, then runs the unit tests (`tclsh tests/all.tcl`, then `python3 -m pytest tests`), the guard-ring check on every built cell (`checks/rings.py`, where a capacitor array must hold MIM and no diffusion and needs no ring), the kit's LVS deck as in `make lvs-klayout`, `signoff run signoff/primitives.toml` and `signoff run signoff/rx_channel.toml`, compares the CF array's group capacitances at tt with a hand calculation (`tclsh checks/cap_hand.tcl`, unit count times the kit's 1.5 fF/um2 and 0.04 fF/um of edge, within 3 %), compares one trimmed offset of the tt Monte Carlo samples with the untrimmed offset less one printed LSB for each code away from 8 (`tclsh checks/offset_hand.tcl`, within 0.3 LSB), and prints `signoff/pending`. The wall time of each sign-off run is printed after its output. `make clean` removes `build/`.
+
+## Channel slice
+
+The slice is drawn in xschem from the library's symbols (`xschem/rx_channel.sch`, `xschem/rx_amp.sch`) and a few transistor-level cells of its own (`qd_inv`, `qd_nor2`, `qd_nor3`). A library symbol is a primitive whose instance names its cell (`cell=qd_pair_n_w8_l10_f4_abab_rows2_d1`), and that cell must be a size case of `tests/cases/primitives.tcl`. After the size cases, `make` writes `build/netlist/rx_amp.spice` and `build/netlist/rx_channel.spice`, each holding the drawn levels followed by the netlist of every size case that they name, so the slice is simulated with exactly the cells that the primitives sign off.
+
+The benches of the slice are `benches/ac.sp`, `dc.sp`, `offset.sp`, `stab.sp` and `mux.sp`, with one line of the reference panel in `benches/panel.sp`. The offset bench sources the trim search `cal/trim.ngspice`. `tclsh cal/calibrate.tcl -netlist FILE -corner NAME` runs the same search on any netlist at a corner of `signoff/rx_channel.limits.toml` or `doc/crossings.toml` and writes the OFS and CFT codes with the charge-gain error left (`build/cal/<corner>/codes.toml`). `benches/study/` holds the decks of the schematic study, which are not signed off.
 
 ## Sign-off
 
