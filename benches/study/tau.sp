@@ -2,7 +2,9 @@ quasi-diff rx_channel closed-loop time constant on one panel line
 .include ../panel.sp
 .param vref=0.68
 .param ibias_scale=1
-.param cf=2.66p
+.param cft=4
+.param cf_unit=60.5f
+.param cf={(36 + 2*cft)*cf_unit}
 .param cc=0.6p
 .param t_open=1u
 .param t_edge=1.05u
@@ -27,16 +29,21 @@ Vtx tx 0 pwl(0 0 {t_edge} 0 {t_edge + 10n} {vdd})
 Vce ce 0 0
 xline rx tx ce quiet quiet 0 panel_line
 
-* reset opened just before the edge, mux on vref, cft 4, ofs 8
+* cf trim code
+Vcft2 cft2 0 {vdd*(floor(cft/4) - 2*floor(cft/8))}
+Vcft1 cft1 0 {vdd*(floor(cft/2) - 2*floor(cft/4))}
+Vcft0 cft0 0 {vdd*(cft - 2*floor(cft/2))}
+
+* reset opened just before the edge, mux on vref, ofs 8
 Vrst rst 0 pwl(0 {vdd} {t_open} {vdd} {t_open + 1n} 0)
-Xdut vdd 0 ibias vref rx quiet quiet out 0 rst 0 0 high 0 0 0 high 0 0 rx_channel
+Xdut vdd 0 ibias vref rx quiet quiet out 0 rst 0 0 high 0 0 0 cft2 cft1 cft0 rx_channel
 
 * open-loop copy as in the ac bench, for the unity-gain frequency
 Vdrive drive 0 dc {vref} ac 1
 Lopen open_out open_rx 1G
 Copen open_rx quiet 1
 Cload open_out 0 2p
-Xopen vdd 0 ibias_open drive open_rx quiet quiet open_out 0 0 0 0 high 0 0 0 high 0 0 rx_channel
+Xopen vdd 0 ibias_open drive open_rx quiet quiet open_out 0 0 0 0 high 0 0 0 cft2 cft1 cft0 rx_channel
 Vibias_open ibias_open_supply 0 {vdd}
 Bibias_open ibias_open_supply ibias_open I={ibias_scale*1u*(temper + 273.15)/300.15}
 
