@@ -150,7 +150,25 @@ Command: ``signoff sim benches/study/study.toml gm --corner X --schematic
 the target, and the tau deck is then run at the calibrated code with that
 scale (``--at cft=CODE --at ibias_scale=SCALE``).
 
-GMREF_TABLE
+=========== ========= ============ ==== ========
+Corner      gm1 (uS)  IBIAS scale  CFT  tau (ns)
+=========== ========= ============ ==== ========
+tt          75.145    1            4    549.4
+ss_cold     77.727    0.9516       2    591.3
+ff_hot      71.478    1.0805       6    513.0
+ss_hot      69.709    1.1263       2    593.6
+ff_cold_low 80.515    0.9038       6    513.6
+sf          74.567    1.0117       4    549.4
+fs          75.706    0.9889       4    549.3
+tt_wcs      75.145    1            2    591.6
+tt_bcs      75.145    1            6    513.7
+=========== ========= ============ ==== ========
+
+The gm1 column is the pair device's gm at nominal IBIAS. With gm1 held at its
+tt value, tau runs from 513.0 ns (ff_hot) to 593.6 ns (ss_hot), a ratio of
+1.157. What is left follows the cap_cmim spread after the CF trim (tt_wcs and
+tt_bcs alone give 591.6 and 513.7 ns), which the gm reference does not touch.
+The IBIAS tolerance drops out here, because the reference sets gm1 directly.
 
 Miller capacitor trimmed with CF
 --------------------------------
@@ -163,7 +181,25 @@ round(42 (36 + 2 cft) / 44) cap_cmim units of 6.3 um, and
 --at cft=CODE --at ibias_scale=0.95,1,1.05`` runs the tau deck on it at the
 calibrated code.
 
-MILLER_TABLE
+=========== ==== ====== ====== ======
+Corner      CFT  0.95   1      1.05
+=========== ==== ====== ====== ======
+tt          4    564.0  failed 536.1
+ss_cold     2    548.3  534.0  520.8
+ff_hot      6    585.6  570.6  556.9
+ss_hot      2    failed failed 568.7
+ff_cold_low 6    535.7  521.8  509.0
+sf          4    567.3  552.6  failed
+fs          4    560.6  546.2  532.9
+tt_wcs      2    562.6  failed failed
+tt_bcs      6    564.4  549.8  536.5
+=========== ==== ====== ====== ======
+
+Over the 21 runs that completed, tau runs from 509.0 ns (ff_cold_low, 1.05
+IBIAS) to 585.6 ns (ff_hot, 0.95 IBIAS), a ratio of 1.150, against 1.356
+without the Miller trim. Six runs failed as in the tau table, among them
+ss_hot at 0.95 and 1 of IBIAS, where the calibrated-code table has its
+longest tau, so the estimated ratio may be low by what those runs would add.
 
 Loop phase margin
 -----------------
@@ -210,9 +246,9 @@ Not run
 -------
 
 * The output swing sweep at 1.14 V and the input common-mode range.
-* The tau runs marked failed above (sf at nominal IBIAS, tt_bcs at nominal
+* The tau runs marked failed in the tau table (sf at nominal IBIAS, tt_bcs at nominal
   IBIAS and mid code, tt_bcs at 1.05 IBIAS and the calibrated code), and the
-  Miller-trim and gm-referenced runs marked failed in their tables.
+  Miller-trim runs marked failed in their table.
 * The chain benches (noise, touch) and the measured window of the chain; the
   window used here is the architecture's single-pole figure.
 * The mux bench, and every run on an extracted netlist.
