@@ -15,19 +15,19 @@ Corners
 The crossings are the corners of ``doc/crossings_rx_channel.toml``, which adds
 them to the slice's configuration in the same way as for the primitives.
 
-========== ======= ====== ============ ========
-Corner     Process VDD    Temperature  Passives
-========== ======= ====== ============ ========
-tt         tt      1.20 V 27 degC      typical
-ss_cold    ss      1.14 V -40 degC     wcs
-ff_hot     ff      1.26 V 85 degC      bcs
-ss_hot     ss      1.14 V 85 degC      wcs
-ff_cold_low ff     1.14 V -40 degC     bcs
-sf         sf      1.20 V 27 degC      typical
-fs         fs      1.20 V 27 degC      typical
-tt_wcs     tt      1.20 V 27 degC      wcs
-tt_bcs     tt      1.20 V 27 degC      bcs
-========== ======= ====== ============ ========
+=========== ======= ====== =========== ========
+Corner      Process VDD    Temperature Passives
+=========== ======= ====== =========== ========
+tt          tt      1.20 V 27 degC     typical
+ss_cold     ss      1.14 V -40 degC    wcs
+ff_hot      ff      1.26 V 85 degC     bcs
+ss_hot      ss      1.14 V 85 degC     wcs
+ff_cold_low ff      1.14 V -40 degC    bcs
+sf          sf      1.20 V 27 degC     typical
+fs          fs      1.20 V 27 degC     typical
+tt_wcs      tt      1.20 V 27 degC     wcs
+tt_bcs      tt      1.20 V 27 degC     bcs
+=========== ======= ====== =========== ========
 
 Open-loop rows and crossings
 ----------------------------
@@ -36,19 +36,19 @@ Command: ``signoff sim doc/crossings_rx_channel.toml BENCH --corner X
 --schematic`` for BENCH ac, dc and stab. Every row was met at every corner
 and crossing, so no crossing becomes a corner of the configuration.
 
-=========== ========= ======== ======= ======= ============ ============== ================
-Corner      Gain (dB) UGF (MHz) PM (deg) IQ (uA) Tail err (%) Reset peak (dB) Integ. peak (dB)
-=========== ========= ======== ======= ======= ============ ============== ================
-tt          72.92     6.47     70.3    33.78   1.20         0.335          0.004
-ss_cold     72.94     7.24     69.2    26.32   1.66         0.552          0.004
-ff_hot      72.97     5.96     66.8    39.83   2.16         0.305          0.009
-ss_hot      70.51     6.04     74.1    40.02   1.90         0.279          0.007
-ff_cold_low 73.25     6.85     65.3    26.50   0.58         0.431          0.004
-sf          73.11     6.39     71.1    33.76   1.36         0.289          0.004
-fs          72.70     6.54     69.5    33.77   1.14         0.381          0.004
-tt_wcs      72.92     7.04     70.3    33.78   1.20         0.203          0.005
-tt_bcs      72.92     6.27     66.6    33.78   1.20         0.497          0.004
-=========== ========= ======== ======= ======= ============ ============== ================
+=========== ========= ========= ======== ======= ============== ================== ======================
+Corner      Gain (dB) UGF (MHz) PM (deg) IQ (uA) Tail error (%) Reset peaking (dB) Integrate peaking (dB)
+=========== ========= ========= ======== ======= ============== ================== ======================
+tt          72.92     6.47      70.3     33.78   1.20           0.335              0.004
+ss_cold     72.94     7.24      69.2     26.32   1.66           0.552              0.004
+ff_hot      72.97     5.96      66.8     39.83   2.16           0.305              0.009
+ss_hot      70.51     6.04      74.1     40.02   1.90           0.279              0.007
+ff_cold_low 73.25     6.85      65.3     26.50   0.58           0.431              0.004
+sf          73.11     6.39      71.1     33.76   1.36           0.289              0.004
+fs          72.70     6.54      69.5     33.77   1.14           0.381              0.004
+tt_wcs      72.92     7.04      70.3     33.78   1.20           0.203              0.005
+tt_bcs      72.92     6.27      66.6     33.78   1.20           0.497              0.004
+=========== ========= ========= ======== ======= ============== ================== ======================
 
 The limits are a gain of at least 70 dB, 5 MHz, 60 deg, at most 42 uA, a tail
 error of at most 3 % and a peaking of at most 1 dB. The gain at ss_hot
