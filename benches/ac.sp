@@ -35,6 +35,12 @@ let ugf_mhz = ugf/1e6
 let pm_deg = 180 + phase_ugf
 print ugf_mhz
 print pm_deg
+
+* gain-bandwidth of the dominant pole, read at 100 kHz, below the lift that
+* the nulling resistor's zero gives the crossing
+meas ac gain_100k find gain at=100k
+let gbw_mhz = 0.1*10^(gain_100k/20)
+print gbw_mhz
 .endc
 
 .end

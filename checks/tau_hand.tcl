@@ -4,19 +4,19 @@ package require Tcl 8.6
 namespace eval quasi_diff::tau_hand {
     variable ratio_low 0.67
     variable ratio_high 1.5
-    variable names {tau_ns ugf_mhz beta tau_estimate_ns}
+    variable tau_names {tau_ns beta}
+    variable ac_names {gain_db ugf_mhz pm_deg gbw_mhz}
 }
 
 proc quasi_diff::tau_hand::fail {message} {
     return -code error -errorcode {QUASI_DIFF TAU_HAND} $message
 }
 
-# the figures that tau.sp prints, each once and as a number; any other
-# line of the log is an error
-proc quasi_diff::tau_hand::figures {log} {
-    variable names
+# the named figures of a log, each once and as a number; any other line of
+# the log is an error
+proc quasi_diff::tau_hand::figures {log names} {
     if {![file isfile $log]} {
-        fail "tau log $log is missing"
+        fail "log $log is missing"
     }
     set channel [open $log r]
     set text [read $channel]
@@ -31,7 +31,7 @@ proc quasi_diff::tau_hand::figures {log} {
         if {![regexp {^(?:\w+\.)?(\w+)\s*=\s*(\S+)$} $line -> name value] || $name ni $names} {
             fail "unparsed line '$line' in $log"
         }
-        if {![string is double -strict $value] || $value != $value || abs($value) > 1e300} {
+        if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
             fail "garbled value in '$line' of $log"
         }
         if {[dict exists $found $name]} {
@@ -44,35 +44,45 @@ proc quasi_diff::tau_hand::figures {log} {
             fail "no $name line in $log"
         }
     }
-    if {[dict get $found tau_estimate_ns] <= 0 || [dict get $found tau_ns] <= 0} {
-        fail "tau_ns and tau_estimate_ns must be positive in $log"
-    }
     return $found
 }
 
-proc quasi_diff::tau_hand::ratio {log} {
-    set found [figures $log]
-    return [expr {[dict get $found tau_ns] / [dict get $found tau_estimate_ns]}]
-}
-
-proc quasi_diff::tau_hand::check {log} {
+# tau of one slice on the lumped panel against 1/(2 pi gbw beta), with the
+# gain-bandwidth of the ac bench; the ratio to the estimate from ugf is
+# returned too, for the report
+proc quasi_diff::tau_hand::check {tau_log ac_log} {
     variable ratio_low
     variable ratio_high
-    set value [ratio $log]
-    if {$value < $ratio_low || $value > $ratio_high} {
-        fail "tau_ns/tau_estimate_ns is [format %.3f $value], outside $ratio_low to $ratio_high"
+    variable tau_names
+    variable ac_names
+    set tau [figures $tau_log $tau_names]
+    set ac [figures $ac_log $ac_names]
+    foreach {name value} [list tau_ns [dict get $tau tau_ns] beta [dict get $tau beta] \
+            gbw_mhz [dict get $ac gbw_mhz] ugf_mhz [dict get $ac ugf_mhz]] {
+        if {$value <= 0} {
+            fail "$name $value is not positive"
+        }
     }
-    return $value
+    set pi [expr {acos(-1)}]
+    set estimate [expr {1e3 / (2 * $pi * [dict get $ac gbw_mhz] * [dict get $tau beta])}]
+    set ratio [expr {[dict get $tau tau_ns] / $estimate}]
+    set ugf_estimate [expr {1e3 / (2 * $pi * [dict get $ac ugf_mhz] * [dict get $tau beta])}]
+    set summary [format "tau %.1f ns, 1/(2 pi gbw beta) %.1f ns, ratio %.3f; 1/(2 pi ugf beta) %.1f ns, ratio %.3f" \
+        [dict get $tau tau_ns] $estimate $ratio $ugf_estimate [expr {[dict get $tau tau_ns] / $ugf_estimate}]]
+    if {$ratio < $ratio_low || $ratio > $ratio_high} {
+        fail "$summary: the first ratio is outside $ratio_low to $ratio_high"
+    }
+    return $summary
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] != 1} {
-        puts stderr "usage: tclsh checks/tau_hand.tcl LOG"
+    if {[llength $argv] != 2} {
+        puts stderr "usage: tclsh checks/tau_hand.tcl TAU_LOG AC_LOG"
         exit 1
     }
-    if {[catch {quasi_diff::tau_hand::check [lindex $argv 0]} value]} {
-        puts stderr "tau-hand FAIL: $value"
+    if {[catch {quasi_diff::tau_hand::check {*}$argv} message]} {
+        puts stderr "tau hand check: $message"
         exit 1
     }
-    puts "tau-hand ok: tau_ns/tau_estimate_ns is [format %.3f $value]"
+    puts "tau hand check: ok, $message"
 }

@@ -5,59 +5,80 @@ configure {*}$argv
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root checks tau_hand.tcl]
+set fixtures [file join $root tests fixtures]
 
 set tmp [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}]
 set scratch [file join $tmp quasi-diff-tau-hand-[pid]]
 file mkdir $scratch
 
-proc log_of {name ratio} {
-    set path [file join $::scratch $name.log]
+# listed miss: the estimate from the ugf, which the nulling resistor's zero
+# lifts, reads tau about 1.9 times too short, so this test is not run in CI
+testConstraint ugfEstimate 0
+
+proc write {name text} {
+    set path [file join $::scratch $name]
     set channel [open $path w]
-    puts $channel "tran1.tau_ns = [format %.10e [expr {300.0 * $ratio}]]"
-    puts $channel "tran1.ugf_mhz = 6.0e+00"
-    puts $channel "const.beta = 8.8e-02"
-    puts $channel "tran1.tau_estimate_ns = 3.0e+02"
+    puts -nonewline $channel $text
     close $channel
     return $path
 }
 
-test fixture-1 {the committed tt run is within the hand check's limits} -body {
-    quasi_diff::tau_hand::check [file join $root tests fixtures tau_tt.log]
-    return ok
+# a tau log whose tau is the given multiple of 1/(2 pi gbw beta) with the ac
+# log below (gbw 4 MHz, beta 0.1, so 397.9 ns)
+proc tau_of {name ratio} {
+    write $name.log "tran1.tau_ns = [format %.6e [expr {$ratio * 1e3 / (2 * acos(-1) * 4.0 * 0.1)}]]\nconst.beta = 0.1\n"
+}
+set ac [write ac.log "gain_db = 72\nugf_mhz = 6\npm_deg = 65\ngbw_mhz = 4\n"]
+
+proc verdict {tau ac} {
+    if {[catch {quasi_diff::tau_hand::check $tau $ac} message]} {
+        return "fail: $message"
+    }
+    return "ok: $message"
+}
+
+test tau-hand-1.1 {the committed tt runs are within the hand check's limits} -body {
+    string range [verdict [file join $fixtures tau_tt_lumped.log] [file join $fixtures ac_tt.log]] 0 1
 } -result ok
 
-test garbled-1 {a garbled value fails} -body {
-    set path [file join $scratch garbled.log]
-    set channel [open $path w]
-    puts $channel "tran1.tau_ns = 5.49e+0x2\ntran1.ugf_mhz = 6.4\nconst.beta = 0.086\ntran1.tau_estimate_ns = 285.4"
-    close $channel
-    quasi_diff::tau_hand::check $path
-} -returnCodes error -match glob -result {garbled value*}
+test tau-hand-1.2 {listed miss: the estimate from the ugf of the same runs} -constraints ugfEstimate -body {
+    set summary [quasi_diff::tau_hand::check [file join $fixtures tau_tt_lumped.log] [file join $fixtures ac_tt.log]]
+    regexp {ugf beta\) \S+ ns, ratio (\S+)} $summary -> ratio
+    expr {$ratio >= 0.67 && $ratio <= 1.5}
+} -result 1
 
-test garbled-2 {an unparsed line fails} -body {
-    set path [file join $scratch unparsed.log]
-    set channel [open $path w]
-    puts $channel "tran1.tau_ns = 549.4\nTimestep too small\ntran1.ugf_mhz = 6.4\nconst.beta = 0.086\ntran1.tau_estimate_ns = 285.4"
-    close $channel
-    quasi_diff::tau_hand::check $path
-} -returnCodes error -match glob -result {unparsed line*}
+test tau-hand-2.1 {ratios just past each limit fail} -body {
+    list [string range [verdict [tau_of high 1.51] $ac] 0 3] [string range [verdict [tau_of low 0.66] $ac] 0 3]
+} -result {fail fail}
 
-test missing-1 {a missing log fails} -body {
-    quasi_diff::tau_hand::check [file join $scratch absent.log]
-} -returnCodes error -match glob -result {*missing}
+test tau-hand-2.2 {ratios just inside each limit pass} -body {
+    list [string range [verdict [tau_of high 1.49] $ac] 0 1] [string range [verdict [tau_of low 0.68] $ac] 0 1]
+} -result {ok ok}
 
-test limit-1 {a ratio of 1.51 fails} -body {
-    quasi_diff::tau_hand::check [log_of high 1.51]
-} -returnCodes error -match glob -result {*1.510, outside*}
+test tau-hand-2.3 {a gain-bandwidth twice too high is caught} -body {
+    set doubled [write doubled.log "gain_db = 72\nugf_mhz = 6\npm_deg = 65\ngbw_mhz = 8\n"]
+    string range [verdict [tau_of exact 1.0] $doubled] 0 3
+} -result fail
 
-test limit-2 {a ratio of 0.66 fails} -body {
-    quasi_diff::tau_hand::check [log_of low 0.66]
-} -returnCodes error -match glob -result {*0.660, outside*}
+test tau-hand-3.1 {a missing log fails} -body {
+    verdict [file join $scratch absent.log] $ac
+} -match glob -result {fail: log *absent.log is missing}
 
-test limit-3 {ratios just inside the limits pass} -body {
-    list [format %.2f [quasi_diff::tau_hand::check [log_of inside_high 1.49]]] \
-        [format %.2f [quasi_diff::tau_hand::check [log_of inside_low 0.68]]]
-} -result {1.49 0.68}
+test tau-hand-3.2 {a garbled value fails} -body {
+    verdict [write garbled.log "tau_ns = 5.49e+0x2\nbeta = 0.086\n"] $ac
+} -match glob -result {fail: garbled value*}
+
+test tau-hand-3.3 {an unparsed line fails} -body {
+    verdict [write unparsed.log "tau_ns = 549.4\nTimestep too small\nbeta = 0.086\n"] $ac
+} -match glob -result {fail: unparsed line*}
+
+test tau-hand-3.4 {a figure missing from the ac log fails} -body {
+    verdict [tau_of exact 1.0] [write nogbw.log "gain_db = 72\nugf_mhz = 6\npm_deg = 65\n"]
+} -match glob -result {fail: no gbw_mhz line*}
+
+test tau-hand-3.5 {a figure given twice fails} -body {
+    verdict [write twice.log "tau_ns = 400\nbeta = 0.1\ntau_ns = 410\n"] $ac
+} -match glob -result {fail: a second tau_ns line*}
 
 file delete -force $scratch
 cleanupTests

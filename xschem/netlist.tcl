@@ -16,6 +16,7 @@ namespace eval quasi_diff::netlist {
         ring_ptap {generator guardring type ptap}
         ring_ntap {generator guardring type ntap}
         cap1 {generator caparray groups 1}
+        cap4 {generator caparray groups 4}
         cap5 {generator caparray groups 5}
         tgate {generator tgate}
     }

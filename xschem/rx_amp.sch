@@ -16,6 +16,12 @@ C {iopin.sym} -1000 -360 0 0 {name=p9 lab=OFS3}
 C {iopin.sym} -1000 -330 0 0 {name=p10 lab=OFS2}
 C {iopin.sym} -1000 -300 0 0 {name=p11 lab=OFS1}
 C {iopin.sym} -1000 -270 0 0 {name=p12 lab=OFS0}
+C {iopin.sym} -1000 -240 0 0 {name=p13 lab=CFT2}
+C {iopin.sym} -1000 -210 0 0 {name=p14 lab=CFT1}
+C {iopin.sym} -1000 -180 0 0 {name=p15 lab=CFT0}
+C {iopin.sym} -1000 -150 0 0 {name=p16 lab=CFTB2}
+C {iopin.sym} -1000 -120 0 0 {name=p17 lab=CFTB1}
+C {iopin.sym} -1000 -90 0 0 {name=p18 lab=CFTB0}
 C {pair_n.sym} 0 0 0 0 {name=xpair cell=qd_pair_n_w8_l10_f4_abab_rows2_d1}
 C {lab_pin.sym} -80 -10 0 0 {name=l1 sig_type=std_logic lab=INP}
 C {lab_pin.sym} -80 10 0 0 {name=l2 sig_type=std_logic lab=INN}
@@ -83,21 +89,45 @@ C {lab_pin.sym} 820 -100 0 1 {name=l53 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/rppd.sym} 1000 -100 0 0 {name=RZ w=0.5e-6 l=27e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 -130 0 0 {name=l54 sig_type=std_logic lab=X}
 C {lab_pin.sym} 1000 -70 0 0 {name=l55 sig_type=std_logic lab=ZC}
-C {cap1.sym} 1200 -100 0 0 {name=xcc cell=qd_caparray_w6p3_l6p3_k42_ring1}
+C {cap4.sym} 1200 -100 0 0 {name=xcc cell=qd_caparray_w6p3_l6p3_k34x2x4x8_ring1}
 C {lab_pin.sym} 1120 -100 0 0 {name=l56 sig_type=std_logic lab=ZC}
-C {lab_pin.sym} 1280 -100 0 1 {name=l57 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 1200 -40 0 0 {name=l58 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1280 -140 0 1 {name=l57 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 1280 -120 0 1 {name=l58 sig_type=std_logic lab=MILLER0}
+C {lab_pin.sym} 1280 -100 0 1 {name=l59 sig_type=std_logic lab=MILLER1}
+C {lab_pin.sym} 1280 -80 0 1 {name=l60 sig_type=std_logic lab=MILLER2}
+C {lab_pin.sym} 1200 0 0 0 {name=l61 sig_type=std_logic lab=VSS}
+C {tgate.sym} 1500 -100 0 0 {name=xmillersw0 cell=qd_tgate_wn4_wp8_l0p13_f2}
+C {lab_pin.sym} 1420 -100 0 0 {name=l62 sig_type=std_logic lab=MILLER0}
+C {lab_pin.sym} 1580 -100 0 1 {name=l63 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 1480 -160 0 0 {name=l64 sig_type=std_logic lab=CFT0}
+C {lab_pin.sym} 1520 -160 0 1 {name=l65 sig_type=std_logic lab=CFTB0}
+C {lab_pin.sym} 1480 -40 0 0 {name=l66 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1520 -40 0 1 {name=l67 sig_type=std_logic lab=VSS}
+C {tgate.sym} 1800 -100 0 0 {name=xmillersw1 cell=qd_tgate_wn4_wp8_l0p13_f2}
+C {lab_pin.sym} 1720 -100 0 0 {name=l68 sig_type=std_logic lab=MILLER1}
+C {lab_pin.sym} 1880 -100 0 1 {name=l69 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 1780 -160 0 0 {name=l70 sig_type=std_logic lab=CFT1}
+C {lab_pin.sym} 1820 -160 0 1 {name=l71 sig_type=std_logic lab=CFTB1}
+C {lab_pin.sym} 1780 -40 0 0 {name=l72 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1820 -40 0 1 {name=l73 sig_type=std_logic lab=VSS}
+C {tgate.sym} 2100 -100 0 0 {name=xmillersw2 cell=qd_tgate_wn4_wp8_l0p13_f2}
+C {lab_pin.sym} 2020 -100 0 0 {name=l74 sig_type=std_logic lab=MILLER2}
+C {lab_pin.sym} 2180 -100 0 1 {name=l75 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 2080 -160 0 0 {name=l76 sig_type=std_logic lab=CFT2}
+C {lab_pin.sym} 2120 -160 0 1 {name=l77 sig_type=std_logic lab=CFTB2}
+C {lab_pin.sym} 2080 -40 0 0 {name=l78 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2120 -40 0 1 {name=l79 sig_type=std_logic lab=VSS}
 C {tgate.sym} 800 -500 0 0 {name=xresetsw cell=qd_tgate_wn8_wp16_l0p13_f4}
-C {lab_pin.sym} 720 -500 0 0 {name=l59 sig_type=std_logic lab=X}
-C {lab_pin.sym} 880 -500 0 1 {name=l60 sig_type=std_logic lab=XR}
-C {lab_pin.sym} 780 -560 0 0 {name=l61 sig_type=std_logic lab=RST}
-C {lab_pin.sym} 820 -560 0 1 {name=l62 sig_type=std_logic lab=RSTB}
-C {lab_pin.sym} 780 -440 0 0 {name=l63 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 820 -440 0 1 {name=l64 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 720 -500 0 0 {name=l80 sig_type=std_logic lab=X}
+C {lab_pin.sym} 880 -500 0 1 {name=l81 sig_type=std_logic lab=XR}
+C {lab_pin.sym} 780 -560 0 0 {name=l82 sig_type=std_logic lab=RST}
+C {lab_pin.sym} 820 -560 0 1 {name=l83 sig_type=std_logic lab=RSTB}
+C {lab_pin.sym} 780 -440 0 0 {name=l84 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 820 -440 0 1 {name=l85 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 1000 -500 0 0 {name=RZR w=0.5e-6 l=19.19e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1000 -530 0 0 {name=l65 sig_type=std_logic lab=XR}
-C {lab_pin.sym} 1000 -470 0 0 {name=l66 sig_type=std_logic lab=ZR}
+C {lab_pin.sym} 1000 -530 0 0 {name=l86 sig_type=std_logic lab=XR}
+C {lab_pin.sym} 1000 -470 0 0 {name=l87 sig_type=std_logic lab=ZR}
 C {cap1.sym} 1200 -500 0 0 {name=xcr cell=qd_caparray_w10_l10_k26_ring1}
-C {lab_pin.sym} 1120 -500 0 0 {name=l67 sig_type=std_logic lab=ZR}
-C {lab_pin.sym} 1280 -500 0 1 {name=l68 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 1200 -440 0 0 {name=l69 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1120 -500 0 0 {name=l88 sig_type=std_logic lab=ZR}
+C {lab_pin.sym} 1280 -500 0 1 {name=l89 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 1200 -440 0 0 {name=l90 sig_type=std_logic lab=VSS}

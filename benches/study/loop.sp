@@ -33,10 +33,10 @@ Lbreak rx inn 1G
 Cinject inn inject 1
 Vinject inject 0 dc 0 ac 1
 
-* ofs 8
+* ofs 8, miller trim at mid code 4
 Vrst rst 0 {vdd*reset_closed}
 Vrstb rstb 0 {vdd*(1 - reset_closed)}
-Xamp vdd 0 ibias vref inn out rst rstb high 0 0 0 rx_amp
+Xamp vdd 0 ibias vref inn out rst rstb high 0 0 0 high 0 0 0 high high rx_amp
 
 .control
 set num_threads=1

@@ -38,24 +38,9 @@ Vcft0 cft0 0 {vdd*(cft - 2*floor(cft/2))}
 Vrst rst 0 pwl(0 {vdd} {t_open} {vdd} {t_open + 1n} 0)
 Xdut vdd 0 ibias vref rx quiet quiet out 0 rst 0 0 high 0 0 0 cft2 cft1 cft0 rx_channel
 
-* open-loop copy as in the ac bench, for the unity-gain frequency
-Vdrive drive 0 dc {vref} ac 1
-Lopen open_out open_rx 1G
-Copen open_rx quiet 1
-Cload open_out 0 2p
-Xopen vdd 0 ibias_open drive open_rx quiet quiet open_out 0 0 0 0 high 0 0 0 cft2 cft1 cft0 rx_channel
-Vibias_open ibias_open_supply 0 {vdd}
-Bibias_open ibias_open_supply ibias_open I={ibias_scale*1u*(temper + 273.15)/300.15}
-
 .control
 set num_threads=1
 optran 1 1 1 0 0 0
-
-* unity-gain frequency of the open-loop copy
-ac dec 100 1 1g
-let gain = db(v(open_out)/v(drive))
-meas ac ugf when gain=0 fall=1
-set ugf = $&ugf
 
 * time counted from the middle of the edge, by which a ramp delays a
 * single pole's response
@@ -65,9 +50,7 @@ let out_final = v(out)[length(v(out)) - 1]
 let out_target = out_start + 0.632*(out_final - out_start)
 meas tran t_cross when v(out)=$&out_target cross=1 from=$&t_edge
 let tau_ns = 1e9*(t_cross - t_edge - 5n)
-let ugf_mhz = $ugf/1e6
-let tau_estimate_ns = 1e9/(2*pi*$ugf*beta)
-print tau_ns ugf_mhz beta tau_estimate_ns
+print tau_ns beta
 
 if t_stop - t_edge lt 10e-9*tau_ns
   echo Error: the run ends before 10 tau after the edge

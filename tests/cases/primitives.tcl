@@ -56,10 +56,10 @@ set cases {
         options {-w 3 -l 3 -weights {1} -ring 1}}
     {name cap1_miller generator caparray arity cap1
         options {-w 6.3 -l 6.3 -weights {28} -ring 1}}
-    {name cap1_cc generator caparray arity cap1
-        options {-w 6.3 -l 6.3 -weights {42} -ring 1}}
     {name cap1_reset generator caparray arity cap1
         options {-w 10 -l 10 -weights {26} -ring 1}}
+    {name cap4_cc generator caparray arity cap4
+        options {-w 6.3 -l 6.3 -weights {34 2 4 8} -ring 1}}
     {name cap5_min generator caparray arity cap5
         options {-w 3 -l 3 -weights {2 1 2 4 2} -ring 1}}
     {name cap5_cf generator caparray arity cap5
