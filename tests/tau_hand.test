@@ -5,15 +5,11 @@ configure {*}$argv
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root checks tau_hand.tcl]
-set fixtures [file join $root tests fixtures]
+set fixtures [file join $root tests cases tau_hand]
 
 set tmp [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}]
 set scratch [file join $tmp quasi-diff-tau-hand-[pid]]
 file mkdir $scratch
-
-# listed miss: the estimate from the ugf, which the nulling resistor's zero
-# lifts, reads tau about 1.9 times too short, so this test is not run in CI
-testConstraint ugfEstimate 0
 
 proc write {name text} {
     set path [file join $::scratch $name]
@@ -41,7 +37,7 @@ test tau-hand-1.1 {the committed tt runs are within the hand check's limits} -bo
     string range [verdict [file join $fixtures tau_tt_lumped.log] [file join $fixtures ac_tt.log]] 0 1
 } -result ok
 
-test tau-hand-1.2 {listed miss: the estimate from the ugf of the same runs} -constraints ugfEstimate -body {
+test tau-hand-1.2 {the estimate from the ugf of the same runs is inside the limits too} -body {
     set summary [quasi_diff::tau_hand::check [file join $fixtures tau_tt_lumped.log] [file join $fixtures ac_tt.log]]
     regexp {ugf beta\) \S+ ns, ratio (\S+)} $summary -> ratio
     expr {$ratio >= 0.67 && $ratio <= 1.5}
