@@ -1,5 +1,5 @@
 quasi-diff rx_channel mux on-resistance
-.param vref=0.68
+.param vref=0.65
 .param ibias_scale=1
 .param sel=0
 

@@ -1,5 +1,5 @@
 quasi-diff rx_channel offset trim
-.param vref=0.68
+.param vref=0.65
 .param ibias_scale=1
 .param ofs=8
 

@@ -1,6 +1,6 @@
 quasi-diff rx_channel closed-loop peaking on one panel line
 .include panel.sp
-.param vref=0.68
+.param vref=0.65
 .param ibias_scale=1
 .param reset_closed=1
 

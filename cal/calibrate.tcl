@@ -9,7 +9,7 @@ namespace eval quasi_diff::calibrate {
     variable cf_target 2.66e-12
     variable test_capacitance 0.6e-12
     variable frequency 10e3
-    variable vref 0.68
+    variable vref 0.65
 
     # a hang guard only: the search is a dozen op and ac runs
     variable limit_seconds 1800

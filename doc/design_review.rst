@@ -269,7 +269,7 @@ rows are held on the schematic until the layout exists.
    * - C1
      - At VREF = 0.6 V the tail of the R4 pair kept 0.12 to 0.16 V and lost
        8 to 25 % of its current.
-     - VREF is 0.68 V and the wide pair leaves the tail about 0.35 to 0.45 V.
+     - VREF is 0.65 V and the wide pair leaves the tail about 0.35 to 0.45 V.
        The dc bench prints ``tail_err_pct``, and the project's row
        ``tail_error`` holds it within 3 % at the three corners. The crossings
        are in the study.

@@ -34,7 +34,7 @@ C {lab_pin.sym} -80 -300 0 0 {name=l7 sig_type=std_logic lab=D}
 C {lab_pin.sym} 80 -300 0 1 {name=l8 sig_type=std_logic lab=X}
 C {lab_pin.sym} -20 -360 0 0 {name=l9 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 -360 0 1 {name=l10 sig_type=std_logic lab=VDD}
-C {mirror3_n.sym} 0 300 0 0 {name=xbias cell=qd_mirror_n_w1_l30_f2_r9x22x1_rows22_d1}
+C {mirror3_n.sym} 0 300 0 0 {name=xbias cell=qd_mirror_n_w1_l20_f2_r9x22x1_rows22_d1}
 C {lab_pin.sym} -80 300 0 0 {name=l11 sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} 80 290 0 1 {name=l12 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 80 310 0 1 {name=l13 sig_type=std_logic lab=OUT}

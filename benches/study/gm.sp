@@ -1,5 +1,5 @@
 quasi-diff rx_channel pair gm against ibias
-.param vref=0.68
+.param vref=0.65
 .param ibias_scale=1
 .param gm_target_us=0
 .csparam gm_target_us={gm_target_us}

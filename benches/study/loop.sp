@@ -1,6 +1,6 @@
 quasi-diff rx_amp loop gain on one panel line
 .include ../panel.sp
-.param vref=0.68
+.param vref=0.65
 .param ibias_scale=1
 .param cf=2.66p
 .param cc=0.6p

@@ -1,6 +1,6 @@
 quasi-diff rx_channel closed-loop time constant on one panel line
 .include ../panel.sp
-.param vref=0.68
+.param vref=0.65
 .param ibias_scale=1
 .param cft=4
 .param cf_unit=60.5f

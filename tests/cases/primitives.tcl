@@ -21,7 +21,7 @@ set cases {
     {name mirror1_p_load generator mirror arity mirror1_p
         options {-type p -w 7.5 -l 2 -fingers 4 -ratios {1} -rows 2 -dummies 1} current 4.9e-6}
     {name mirror3_n_bias generator mirror arity mirror3_n
-        options {-type n -w 1 -l 30 -fingers 2 -ratios {9 22 1} -rows 22 -dummies 1} current 1e-6}
+        options {-type n -w 1 -l 20 -fingers 2 -ratios {9 22 1} -rows 22 -dummies 1} current 1e-6}
     {name mirror5_n_min generator mirror arity mirror5_n
         options {-type n -w 0.15 -l 0.13 -fingers 2 -ratios {1 2 4 8 8} -rows 2 -dummies 1} current 0.2e-6}
     {name mirror5_n_trim generator mirror arity mirror5_n
