@@ -17,7 +17,7 @@ this project.
 Status
 ------
 
-The status column uses two words:
+The status column uses these words:
 
 .. list-table::
    :header-rows: 1
@@ -27,14 +27,21 @@ The status column uses two words:
      - Meaning
    * - exists
      - The test or run is in the repository and is executed by ``make test``.
+   * - exists on the schematic
+     - The test or run is executed by ``make test`` on the schematic
+       netlist of the slice, because the slice has no layout yet.
+   * - study run
+     - The run was made once, outside CI, for the schematic study of the
+       slice, and its figures are in that report.
    * - not built
      - The test or run does not exist yet. Its finding is open, and the
        missing row, cell, bench or fault stands in ``signoff/pending``.
 
-At this point only the LVS of the primitive size cases exists. The slice, its
-amplifier, the reference panel, the noise, touch, stab and offset benches, the
-trim search and the planted faults do not exist yet, so no finding that depends
-on them is tested.
+The slice and its amplifier exist as schematics with their single-slice
+benches (ac, dc, offset, stab, mux), the trim search and the miller_half and
+trim_msb_open faults, and their rows are held on the schematic until the
+layout exists. The reference panel of fourteen lines and the noise and touch
+benches do not exist yet, so no finding that depends on them is tested.
 
 Findings of the design review
 -----------------------------
@@ -96,9 +103,10 @@ Findings of the design review
        reports an end code.
      - offset bench, 40 samples at the three corners, row
        ``offset_trimmed``; unit test of the search at both ends of the range
-     - The 40 um2 pair size case (``pair_n_amp``, W = 2 um, L = 10 um, two
-       fingers per side) exists as a size case only. The offset bench, the
-       trim search and its unit test are not built.
+     - exists on the schematic: ``offset_trimmed`` over 40 samples at the
+       three corners in ``signoff run signoff/rx_channel.toml``, and
+       ``tests/trim.test`` for codes 0, 15 and 8. The slice's pair is
+       ``pair_n_rx`` (320 um2 a side).
    * - R5
      - NMOS gm/gds at ff_hot was 23 to 39 at L = 2 um, so an amplifier of
        devices a few microns long gave 62 dB at ff_hot and 61.4 dB at the ss,
@@ -111,7 +119,8 @@ Findings of the design review
        stretch row is expected to be missed.
      - ac bench, row ``dc_gain``; schematic gain at ff_hot and at the ss,
        85 degC crossing
-     - not built (needs ``rx_amp`` and the ac bench)
+     - exists on the schematic at the three corners; the ss, 85 degC
+       crossing is in the schematic study of the slice
    * - R6
      - With CF of at least 2.9 pF and 2 pF more on OUT, a 6 uA tail gave a
        first-stage gm of 49 uS and at best 45 degrees of phase margin at a
@@ -121,7 +130,8 @@ Findings of the design review
        70 degrees in the same model. The current budget sums to 38.5 uA
        against the 42 uA limit.
      - ac and dc benches, rows ``ugf``, ``phase_margin`` and ``iq``
-     - not built (needs ``rx_amp`` and the ac and dc benches)
+     - exists on the schematic. The slice uses a 9 uA tail and a 22 uA
+       second stage (S5 below).
    * - R7
      - In reset the path from VREF to RX[14] was fourteen slices in cascade.
        A slice at the planned 2 dB limit gave 28 dB of peaking and 349 %
@@ -131,7 +141,7 @@ Findings of the design review
        The peaking limit of one slice is 1 dB in both phases.
      - stab bench, rows ``reset_peaking`` and ``integrate_peaking``; noise
        bench for steps carried from one cycle to the next
-     - not built (needs ``rx_channel`` and the stab and noise benches)
+     - the stab rows exist on the schematic; the noise bench is not built
    * - R8
      - With RST open, RX saw only capacitors and off switches, so leakage set
        the operating point. A stand-in amplifier railed at ss_cold for VREF
@@ -140,7 +150,8 @@ Findings of the design review
      - 1 GOhm from OUT to RX sets the operating point (a pole near 53 Hz).
        The bench prints OUT - VREF and stops with an error above 20 mV.
      - stab bench
-     - not built (needs ``rx_channel`` and the stab bench)
+     - exists on the schematic, with a 1 GH inductor in place of the
+       resistor (C5 below)
    * - R9
      - An over-compensated amplifier with 83 to 97 degrees of phase margin
        kept 60.7 to 69.3 degrees with half the Miller capacitor, so the
@@ -150,7 +161,8 @@ Findings of the design review
        at the worst corner. The patch is tried on the schematic before
        layout, and a fault that the design masks stays a listed miss.
      - planted fault ``miller_half``, gate ``spec:phase_margin``
-     - not built (needs ``rx_amp``, the ac bench and the patch)
+     - exists on the schematic: the patch takes the phase margin to 26 to
+       34 degrees at the three corners, and ``signoff run`` catches it
    * - R10
      - The mirror's ratio list and the capacitor array's weight list change
        the pin count, so one xschem symbol could not serve both the bias
@@ -316,8 +328,10 @@ rows are held on the schematic until the layout exists.
    * - W3
      - A 1 um by 2 um reset switch peaked up to 10.7 dB in reset.
      - The reset switch is 8 um by 16 um, and a 3.9 pF Miller branch with a
-       10 kOhm rppd and its own 8 um by 16 um switch is closed while RST is
-       high. Row ``reset_peaking`` of the stab bench.
+       27 kOhm rppd and its own 8 um by 16 um switch is closed while RST is
+       high. With 10 kOhm the branch left 0.995 dB at ss_cold at VREF =
+       0.65 V, so its resistor was raised. Row ``reset_peaking`` of the stab
+       bench.
      - exists on the schematic
    * - W4
      - 3 to 5 mV of systematic offset in each slice moved OUT of channels 8

@@ -268,8 +268,11 @@ the schematic. The cell name holds every parameter, for example
 ``qd_mirror_n_w2_l10_f2_r1x2_rows2_d1`` or ``qd_ring_ptap_0_0_60_40_w0p5``.
 
 The schematics draw one kit device per unit with ``ng`` equal to the finger count and
-leave the dummies out. A capacitor array's arity schematic (``cap1`` or ``cap5``) draws one
-unit for each group, and the netlist build repeats it to the group's weight. The sign-off's LVS merges the layout's parallel fingers and drops
+leave the dummies out. A capacitor array's arity schematic (``cap1``, ``cap4`` or ``cap5``) draws one
+unit for each group, and the netlist build repeats it to the group's weight. A mirror's
+arity schematic (``mirror1_p``, ``mirror2_n``, ``mirror2_p``, ``mirror3_n``, ``mirror5_n``)
+draws the input and one unit of each output, and the netlist build repeats each output's
+unit to its ratio. The sign-off's LVS merges the layout's parallel fingers and drops
 the shorted dummies.
 
 Size cases
@@ -301,8 +304,8 @@ project's ring check (checks/rings.py) runs on every built cell in their place.
 The kit's KLayout LVS deck is run on every mirror, pair, transmission-gate and capacitor
 array case by ``make lvs-klayout`` in flat mode, as a second view beside the sign-off's Magic and netgen LVS.
 
-``signoff run signoff/primitives.toml`` at commit 1559c96 met all three rows at the three
-corners. DRC and extraction passed on all 29 cells and LVS on every cell with a device.
+``signoff run signoff/primitives.toml`` at commit 27550fb met all three rows at the three
+corners. DRC and extraction passed on all 36 cells and LVS on every cell with a device.
 The worst values are given below.
 
 .. list-table::
@@ -313,7 +316,7 @@ The worst values are given below.
      - Worst pair_offset (mV)
      - Worst cap_ratio (%)
    * - tt
-     - 0.075
+     - 0.19
      - 0.0052
      - 0.79
    * - ss_cold
@@ -321,14 +324,28 @@ The worst values are given below.
      - 0.0052
      - 0.72
    * - ff_hot
-     - 0.30
+     - 0.69
      - 0.0052
      - 0.87
 
-The worst mirror error is that of ``mirror5_n_large`` OUT1 at ff_hot. The worst pair offset
+Seven cases are the sizes that the slice uses: ``pair_n_rx``, ``mirror1_p_load``,
+``mirror3_n_bias``, ``mirror2_p_divider``, ``mirror5_n_trim_rx``, ``cap4_cc`` (the Miller
+capacitor with its CF-coded trims) and ``cap1_reset`` (the reset-only Miller branch). The
+worst mirror error is now that of ``mirror3_n_bias`` at ff_hot, and it sets the bias
+mirror's unit. The error is the same on every output and is also seen on the schematic,
+so it is a property of the devices at 1 uA and 85 degC, not of the routing. Units of 2 um
+by 30 um read 1.58 % and units of 2 um by 20 um 0.66 % on the schematic, so the slice
+uses the shorter unit. The trim mirror's units of 0.6 um by 40 um read 2.15 % in the same
+way at 33 nA and were replaced by 0.6 um by 10 um (0.18 %). Magic's resistance extraction
+of the 66-finger bias mirror takes about five minutes, the longest of the library.
+
+The worst pair offset
 is that of ``pair_n_amp_abba`` at every corner, where the two devices' straps and buses are
 not mirror images of each other. The other pair cases read 0.12 uV or less. The worst
 capacitor error is that of ``cap5_min`` at every corner.
+
+The earlier run at commit 1559c96, before the slice's cases, read 0.30 % for the worst
+mirror, that of ``mirror5_n_large`` OUT1 at ff_hot.
 
 The CF array's group capacitances at tt are compared in ``make test`` with a hand
 calculation, the unit count times the kit's 1.5 fF/um2 of area and 0.04 fF/um of edge
