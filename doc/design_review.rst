@@ -258,7 +258,7 @@ The change for S1 to S4 (PTAT reference, chain benches at the calibrated CF
 code, crosstalk, the CI rule, RC extraction, multi-row mirrors) was reviewed
 once more, with S5 from the study made while fixing S3. The rows below name the
 run that covers each finding on the slice schematic. The figures of those runs
-are in the schematic study of the slice (``doc/rx_channel_study.rst``), and
+are in the report "Channel slice schematic study", and
 the sign-off figures come from ``signoff run signoff/rx_channel.toml``, whose
 rows are held on the schematic until the layout exists.
 
@@ -274,14 +274,14 @@ rows are held on the schematic until the layout exists.
      - The pair of R4 (W = 4 um, L = 10 um) ran at 6.8 per volt, a gm1 of
        37.6 uS, where 80 to 90 uS was assumed.
      - The pair is 32 um by 10 um a side at 4.5 uA, about 75 uS at tt. Cc is
-       2.54 pF with a 14 kOhm nulling resistor and the output device runs at
-       about 390 uS. Rows ``dc_gain``, ``ugf`` and ``phase_margin`` of the ac
+       2.5 pF at mid code with a 14 kOhm nulling resistor, and the output
+       device runs at about 390 uS. Rows ``dc_gain``, ``ugf`` and ``phase_margin`` of the ac
        bench at the three corners, and the crossings run of the study.
      - exists on the schematic
    * - C1
      - At VREF = 0.6 V the tail of the R4 pair kept 0.12 to 0.16 V and lost
        8 to 25 % of its current.
-     - VREF is 0.65 V and the wide pair leaves the tail about 0.35 to 0.45 V.
+     - VREF is 0.65 V and the wide pair leaves the tail about 0.32 to 0.41 V.
        The dc bench prints ``tail_err_pct``, and the project's row
        ``tail_error`` holds it within 3 % at the three corners. The crossings
        are in the study.
@@ -289,25 +289,30 @@ rows are held on the schematic until the layout exists.
    * - C2
      - With cap_cmim at 1.1 and 0.9 and IBIAS at its ends, the tau ratio was
        1.77 against a window of 1.63.
-     - The tau table of the study at mid and calibrated CF code, with IBIAS at
-       0.95, 1 and 1.05, the gm-referenced bias and the Miller-trim estimate.
-     - study run; the chain window is measured in the fourteen-slice benches,
-       which are not built (``quasi_diff:case:cf_trim_tau``)
+     - The Miller capacitor is trimmed with the same CFT code as CF. The tau
+       table of the study at mid and calibrated CF code, with IBIAS at 0.95,
+       1 and 1.05, and with a gm-referenced bias.
+     - study run: with the Miller capacitor trimmed with CF the tau ratio is
+       1.176 at the calibrated code (1.356 without the trim), under 0.9 of
+       the single-pole window. The chain's own window needs the
+       fourteen-slice benches, which are not built
+       (``quasi_diff:case:cf_trim_tau``)
    * - C3
      - The IBIAS rows were placed at the corners where tau is shortest and
        longest the wrong way round.
      - The study names the corners of the longest and the shortest tau.
-     - study run; the two IBIAS rows belong to the chain benches, which are
-       not built (``quasi_diff:case:ibias_tolerance``)
+     - study run: among the locked corners tau is longest at ff_hot and
+       shortest at ss_cold. The two IBIAS rows belong to the chain benches,
+       which are not built (``quasi_diff:case:ibias_tolerance``)
    * - C4
      - With PTAT bias the LSB ratio between ff_hot and ss_cold widened, so
        seven LSBs covered only 3.2 sigma.
-     - The trim unit is a 1 to 31 PMOS division of one bias unit, and the
-       trim mirror uses 0.6 um by 40 um units, whose long channel keeps the
-       copied current close to the unit at the higher drain voltage. The
-       offset bench prints ``lsb_mv`` and the offset at code 8 over 40
-       samples at the three corners, and ``offset_trimmed`` is gated on
-       every sample.
+     - The trim unit is a 1 to 35 PMOS division of one bias unit into a trim
+       mirror of 0.6 um by 10 um units. The LSB is 0.31 mV at ss_cold and
+       0.58 mV at ff_hot, and seven LSBs at ss_cold cover 3.7 sigma of the
+       untrimmed offset (sigma 0.29 mV). The offset bench prints ``lsb_mv``
+       and the offset at code 8 over 40 samples at the three corners, and
+       ``offset_trimmed`` is gated on every sample.
      - exists on the schematic
    * - C5
      - Gate leakage through 1 GOhm put OUT 43 and 253 mV away from VREF.
@@ -319,12 +324,14 @@ rows are held on the schematic until the layout exists.
      - The window depends on the damping of the integrate loop.
      - The study prints the integrate-loop phase margin on one panel line
        (``benches/study/loop.sp``).
-     - study run; the measured window needs the chain benches, not built
+     - study run: 101 to 104 degrees at every corner and crossing. The
+       measured window needs the chain benches, which are not built
    * - W2
      - With the phase-margin row at unity gain the integrate loop is close to
        single-pole, so the window is about 1.33.
      - The study compares the tau spread with 1.33 and with 0.9 of it.
-     - study run
+     - study run: 1.176 at the calibrated code and 1.194 at mid code, both
+       under 1.20
    * - W3
      - A 1 um by 2 um reset switch peaked up to 10.7 dB in reset.
      - The reset switch is 8 um by 16 um, and a 3.9 pF Miller branch with a

@@ -1,254 +1,328 @@
 Channel slice schematic study
 =============================
 
-The slice ``rx_channel`` was run on its schematic netlist at the three locked
-corners and at the six crossings of the operating range, with VREF at 0.68 V.
-Every figure below was printed by the command named with its table, run on
-commit ``6380ae1`` of branch ``study`` with the study files of this change in
-the work tree (the crossing corners, the CFT code of the tau deck, the gm and
-Miller-trim study files). ``signoff sim`` was run with ``PDK=ihp-sg13g2`` and
-``--schematic`` throughout.
+The slice ``rx_channel`` was simulated on its schematic netlist at the three
+locked corners and at the six crossings of the operating range, before any
+layout of it exists. Every figure below was printed by the command named with
+its table. ``signoff sim`` ran with ``--schematic`` throughout. The runs were
+made at commit 27550fb, except the stab and loop runs, which were made at
+d7e699b after the reset-only Miller branch's resistor was raised, and the swing
+run at 66dcb74. Neither change touches the circuits of the other runs.
 
-Corners
--------
+Design
+------
 
-The crossings are the corners of ``doc/crossings_rx_channel.toml``, which adds
-them to the slice's configuration in the same way as for the primitives.
+``rx_amp`` is a two-stage Miller amplifier. The sizes below are those of the
+size cases that the schematic names, so the same cells are signed off as
+primitives.
 
-=========== ======= ====== =========== ========
-Corner      Process VDD    Temperature Passives
-=========== ======= ====== =========== ========
-tt          tt      1.20 V 27 degC     typical
-ss_cold     ss      1.14 V -40 degC    wcs
-ff_hot      ff      1.26 V 85 degC     bcs
-ss_hot      ss      1.14 V 85 degC     wcs
-ff_cold_low ff      1.14 V -40 degC    bcs
-sf          sf      1.20 V 27 degC     typical
-fs          fs      1.20 V 27 degC     typical
-tt_wcs      tt      1.20 V 27 degC     wcs
-tt_bcs      tt      1.20 V 27 degC     bcs
-=========== ======= ====== =========== ========
+.. list-table::
+   :header-rows: 1
+   :widths: 28 42 30
 
-Open-loop rows and crossings
-----------------------------
+   * - Part
+     - Size
+     - Cell
+   * - NMOS pair
+     - 32 um by 10 um a side, 4 fingers, ABAB in 2 rows
+     - ``pair_n_rx``
+   * - PMOS mirror load
+     - 30 um by 2 um, 4 fingers
+     - ``mirror1_p_load``
+   * - PMOS output device
+     - 74.4 um by 1 um, 6 fingers
+     - kit device
+   * - Bias mirror (IBIAS in, tail, sink, trim feed)
+     - units of 2 um by 20 um, ratios 9, 22 and 1
+     - ``mirror3_n_bias``
+   * - Trim divider and trim mirror
+     - 1 to 35 PMOS division of one bias unit; NMOS units of 0.6 um by
+       10 um, ratios 1, 2, 4, 8 and 8 (pedestal)
+     - ``mirror2_p_divider``, ``mirror5_n_trim_rx``
+   * - Miller capacitor
+     - 34 units of 6.3 um fixed and 2, 4 and 8 switched by CFT, 42 units
+       (2.5 pF) at mid code, with a 14 kOhm rppd
+     - ``cap4_cc``
+   * - Reset-only Miller branch
+     - 26 units of 10 um (3.9 pF) with a 27 kOhm rppd and an 8 um by 16 um
+       switch, closed while RST is high
+     - ``cap1_reset``, ``tgate_reset``
+   * - CF and CC
+     - 36 fixed units, trims of 2, 4 and 8 units to OUT, CC of 10 units to
+       TXB, all 6.3 um
+     - ``cap5_cf``
+   * - Reset switch and mux
+     - 8 um by 16 um transmission gates
+     - ``tgate_reset``
+   * - CF and Miller trim switches
+     - 4 um by 8 um transmission gates
+     - ``tgate_mux``
 
-Command: ``signoff sim doc/crossings_rx_channel.toml BENCH --corner X
---schematic`` for BENCH ac, dc and stab. Every row was met at every corner
-and crossing, so no crossing becomes a corner of the configuration.
+The output device's width sets its gate at the load's diode voltage at the
+design currents, so the offset at code 8 is 0.07 to 0.12 mV at the three
+corners and 0.12 mV at most at the crossings (``cal/calibrate.tcl``, below). The nulling resistor is the
+architecture's 14 kOhm, about 5.5 times 1/gm2, which places its zero near the
+output pole. That zero lifts the gain near the crossing, so the unity-gain
+frequency (6.1 to 7.3 MHz) lies above the dominant pole's gain-bandwidth
+gm1/(2 pi Cc), which the ac bench prints as ``gbw_mhz`` (4.2 to 4.8 MHz). The
+closed-loop time constant follows the gain-bandwidth.
 
-=========== ========= ========= ======== ======= ============== ================== ======================
-Corner      Gain (dB) UGF (MHz) PM (deg) IQ (uA) Tail error (%) Reset peaking (dB) Integrate peaking (dB)
-=========== ========= ========= ======== ======= ============== ================== ======================
-tt          72.92     6.47      70.3     33.78   1.20           0.335              0.004
-ss_cold     72.94     7.24      69.2     26.32   1.66           0.552              0.004
-ff_hot      72.97     5.96      66.8     39.83   2.16           0.305              0.009
-ss_hot      70.51     6.04      74.1     40.02   1.90           0.279              0.007
-ff_cold_low 73.25     6.85      65.3     26.50   0.58           0.431              0.004
-sf          73.11     6.39      71.1     33.76   1.36           0.289              0.004
-fs          72.70     6.54      69.5     33.77   1.14           0.381              0.004
-tt_wcs      72.92     7.04      70.3     33.78   1.20           0.203              0.005
-tt_bcs      72.92     6.27      66.6     33.78   1.20           0.497              0.004
-=========== ========= ========= ======== ======= ============== ================== ======================
+Current budget
+--------------
 
-The limits are a gain of at least 70 dB, 5 MHz, 60 deg, at most 42 uA, a tail
-error of at most 3 % and a peaking of at most 1 dB. The gain at ss_hot
-(70.51 dB) is the narrowest margin of the table.
+At 27 degC the slice draws 34.0 uA including IBIAS. The design currents are
+1 uA of reference, 9 uA of tail, 22 uA of second stage, 1 uA of trim feed and
+16 trim units of 29 nA at code 8, 33.5 uA in all, and the rest is the excess
+of the copies at their drain voltages. The budget of 35 uA at 27 degC holds, and at ff_hot the dc bench
+reads 40.5 uA against 42 uA.
+
+Corners and crossings
+---------------------
+
+The crossings are the corners of ``doc/crossings_rx_channel.toml``. Commands:
+``signoff sim doc/crossings_rx_channel.toml BENCH --schematic`` for BENCH ac,
+dc, stab and mux.
+
+=========== ======= ====== ====== ====== ===== ===== ======= ====== ===== =====
+Corner      Process VDD    Temp   Pass.  Gain  UGF   PM      IQ     Tail  Mux
+                           (degC)        (dB)  (MHz) (deg)   (uA)   (%)   (kOhm)
+=========== ======= ====== ====== ====== ===== ===== ======= ====== ===== =====
+tt          tt      1.20   27     typ    72.20 6.53  70.0    34.01  1.02  0.56
+ss_cold     ss      1.14   -40    wcs    72.37 7.30  67.3    26.41  2.05  1.57
+ff_hot      ff      1.26   85     bcs    72.12 6.07  66.7    40.49  0.85  0.25
+ss_hot      ss      1.14   85     wcs    70.01 6.14  73.0    40.20  1.73  0.89
+ff_cold_low ff      1.14   -40    bcs    72.65 6.92  65.1    26.76  0.20  0.45
+sf          sf      1.20   27     typ    72.38 6.43  70.8    33.94  1.36  0.50
+fs          fs      1.20   27     typ    71.97 6.63  69.2    34.07  0.72  0.61
+tt_wcs      tt      1.20   27     wcs    72.20 7.13  69.6    34.01  1.02  0.56
+tt_bcs      tt      1.20   27     bcs    72.20 6.31  66.5    34.01  1.02  0.56
+=========== ======= ====== ====== ====== ===== ===== ======= ====== ===== =====
+
+=========== ================== ====================== ============== =================
+Corner      Reset peaking (dB) Integrate peaking (dB) OUT-VREF (mV)  gbw_mhz (MHz)
+=========== ================== ====================== ============== =================
+tt          0.034              0.004                  -0.09          4.49
+ss_cold     0.384              0.004                  -0.12          4.22
+ff_hot      0.028              0.009                  -0.08          4.76
+ss_hot      0.021              0.007                  -0.09          3.78
+ff_cold_low 0.106              0.004                  -0.12          5.33
+sf          0.021              0.004                  -0.09          4.45
+fs          0.046              0.004                  -0.09          4.52
+tt_wcs      0.000              0.005                  -0.09          4.09
+tt_bcs      0.136              0.004                  -0.09          4.97
+=========== ================== ====================== ============== =================
+
+Every row is met at every corner and crossing, so no crossing becomes a corner
+of the configuration. The narrowest margin is the gain at ss_hot, 70.01 dB
+against 70 dB. With the earlier 10 kOhm in the reset-only Miller branch the
+reset peaking at ss_cold read 0.995 dB, so that resistor was raised to
+27 kOhm, which gave 0.38 dB. With the bias units of 2 um by 30 um that were
+tried first, the gain was about 1 dB higher, but their copy was 1.58 % off
+at ff_hot, which the primitives' mirror_ratio row refuses. VREF was lowered
+from 0.68 to 0.65 V to win back 0.4 to 0.5 dB.
+
+Output swing and VREF
+---------------------
+
+Command: ``signoff sim benches/study/study.toml swing --schematic``. The swing
+is the range of OUT over which the open-loop gain stays above half its peak.
+
+=========== ========= ========= ==========
+Corner      Low (V)   High (V)  Peak gain
+=========== ========= ========= ==========
+tt          0.248     0.994     4132
+ss_cold     0.186     0.951     4315
+ff_hot      0.312     1.030     4047
+ss_hot      0.311     0.918     3267
+ff_cold_low 0.184     0.951     4449
+=========== ========= ========= ==========
+
+VREF is 0.65 V. The conventional channel's largest excursion is the
+common-electrode step, 0.1 V times CD (5 pF) over CF (2.66 pF), about 0.19 V
+of either sign, since CC removes the TX baseline. The swing leaves 0.27 V
+above VREF at ss_hot and 0.34 V below it at ff_hot. The tail error is at most
+2.05 % (ss_cold) at every corner and crossing. A higher VREF costs top swing
+and gain, and a lower one costs tail headroom, so 0.65 V lies where both hold
+with margin.
 
 Offset trim
 -----------
 
 Command: ``signoff sim doc/crossings_rx_channel.toml offset --corner X
---schematic``, 40 mismatch samples. The figures are the minimum and maximum
-over the samples.
+--schematic``, 40 mismatch samples. The figures are the range over the
+samples.
 
 =========== ================ ============== ========== ==============
 Corner      Untrimmed (mV)   Trimmed (mV)   OFS codes  LSB (mV)
 =========== ================ ============== ========== ==============
-tt          0.023 to 1.384   0.007 to 0.227 5 to 10    0.404 to 0.508
-ss_cold     0.040 to 1.327   0.000 to 0.167 4 to 11    0.286 to 0.394
-ff_hot      0.007 to 1.470   0.007 to 0.307 5 to 10    0.531 to 0.628
-ss_hot      0.004 to 1.445   0.004 to 0.292 5 to 10    0.508 to 0.630
-ff_cold_low 0.033 to 1.358   0.007 to 0.163 4 to 10    0.294 to 0.381
+tt          0.009 to 1.377   0.006 to 0.212 5 to 10    0.387 to 0.500
+ss_cold     0.007 to 1.338   0.001 to 0.166 4 to 11    0.263 to 0.369
+ff_hot      0.026 to 1.440   0.006 to 0.280 6 to 10    0.532 to 0.703
+ss_hot      0.009 to 1.464   0.003 to 0.268 5 to 10    0.473 to 0.668
+ff_cold_low 0.004 to 1.321   0.004 to 0.157 4 to 10    0.274 to 0.390
 =========== ================ ============== ========== ==============
 
 The trimmed offset meets 0.4 mV in every sample. The untrimmed stretch row
-(0.4 mV) is missed at all five corners, by 16 to 20 samples of 40. The LSB at
-the hot end reaches 0.628 mV at ff_hot and 0.630 mV at ss_hot, above the
-0.6 mV that the architecture asks for at ff_hot. At the cold end it is 0.286 to
-0.394 mV. Every sample found its code inside 4 to 11, so the seven LSBs on each
-side of code 8 were not used up.
+(0.4 mV) is missed, with sigma of 0.29 to 0.33 mV over the samples. Without
+mismatch the LSB is 0.31 mV at ss_cold and 0.58 mV at ff_hot
+(``cal/calibrate.tcl``), inside the 0.6 mV that the architecture asks at
+ff_hot, and seven of them at ss_cold (2.2 mV) cover 3.7 sigma of the ss_cold
+samples (1.1 mV). With mismatch the step next to the kept code reaches
+0.70 mV at ff_hot in one sample, because the trim mirror's units mismatch
+too. No sample needed a code beyond 4 to 11.
+
+The trim unit is a fixed fraction of IBIAS. A trim mirror of 0.6 um by 40 um
+units held the LSB ratio between the two ends closest, but its copy was 2.15 %
+off at ff_hot and 33 nA, so the 0.6 um by 10 um unit and a 1 to 35 division
+were taken instead.
 
 CF calibration
 --------------
 
 Command: ``tclsh cal/calibrate.tcl -netlist build/netlist/rx_channel.spice
--corner X -dir FOLDER``. Note that the calibration script holds VREF at
-0.7 V, not at the benches' 0.68 V.
+-corner X -dir build/cal/X``.
 
-=========== ======== ================
-Corner      CFT code cf_error_pct (%)
-=========== ======== ================
-tt          4        -0.19
-ss_cold     2        -0.01
-ff_hot      6        1.45
-ss_hot      2        -0.07
-ff_cold_low 6        1.50
-sf          4        -0.18
-fs          4        -0.19
-tt_wcs      2        -0.04
-tt_bcs      6        1.48
-=========== ======== ================
+=========== ======== ================ ================ ========
+Corner      CFT code cf_error_pct (%) Offset at 8 (mV) LSB (mV)
+=========== ======== ================ ================ ========
+tt          4        -0.19            0.09             0.44
+ss_cold     2        -0.01            0.12             0.31
+ff_hot      6        1.45             0.07             0.58
+ss_hot      2        -0.07            0.09             0.54
+ff_cold_low 6        1.50             0.11             0.33
+sf          4        -0.19            0.09             0.44
+fs          4        -0.19            0.09             0.44
+tt_wcs      2        -0.04            0.09             0.44
+tt_bcs      6        1.47             0.09             0.44
+=========== ======== ================ ================ ========
+
+The offset at code 8 is the systematic part, with no mismatch. The trim
+range covers the cap_cmim spread with codes 2 to 6 of 0 to 7, and the
+charge-gain error left is at most 1.5 %, under half of an LSB of 4.5 %.
 
 Closed-loop time constant
 -------------------------
 
-The tau deck (``benches/study/tau.sp``) takes the CF code as ``.param cft``
-and its beta estimate follows it, with CF = (36 + 2 cft) units of 60.5 fF.
-Command: ``signoff sim benches/study/study.toml tau --corner X --schematic
---at cft=CODE --at ibias_scale=0.95,1,1.05``. Figures are tau_ns. A run marked
-failed stopped with "Timestep too small" at the start of the transient, at
-node open_out or ibias_open of the deck's open-loop copy, and gave no figure.
+Command: ``signoff sim benches/study/study.toml tau --schematic --at
+cft=2,4,6 --at ibias_scale=0.95,1,1.05``. The deck (``benches/study/tau.sp``)
+puts one slice on one line of the reference panel, opens the reset just
+before a TX step, and measures the time to 63.2 % of the OUT step from the
+middle of the edge. The Miller capacitor follows the CFT code with CF. All
+81 runs completed. The tables give tau in ns at mid code 4 and at the code
+that the calibration finds at each corner.
 
-=========== ==== ====== ====== ====== ====== ====== ======
-\                Mid code 4            Calibrated code
-----------------------------------------------------------
-Corner      CFT  0.95   1      1.05   0.95   1      1.05
-=========== ==== ====== ====== ====== ====== ====== ======
-tt          4    564.0  549.4  536.1  564.0  549.4  536.1
-ss_cold     2    552.6  538.1  524.8  591.9  576.0  561.6
-ff_hot      6    581.3  566.4  552.8  546.5  532.7  520.1
-ss_hot      2    602.9  587.6  573.6  646.2  629.5  614.3
-ff_cold_low 6    532.0  518.2  505.6  500.8  488.1  476.4
-sf          4    567.3  failed 539.2  567.3  failed 539.2
-fs          4    560.6  546.2  532.9  560.6  546.2  532.9
-tt_wcs      2    567.5  552.8  539.4  607.6  591.6  577.0
-tt_bcs      6    560.4  failed 532.7  527.1  513.7  failed
-=========== ==== ====== ====== ====== ====== ====== ======
+=========== ====== ====== ====== ==== ====== ====== ======
+\           Mid code 4           Calibrated code
+----------- -------------------- -------------------------
+Corner      0.95   1      1.05   CFT  0.95   1      1.05
+=========== ====== ====== ====== ==== ====== ====== ======
+tt          564.0  549.5  536.2  4    564.0  549.5  536.2
+ss_cold     554.4  539.9  526.6  2    549.9  535.5  522.4
+ff_hot      578.2  563.4  549.8  6    582.5  567.6  553.9
+ss_hot      603.2  587.8  573.6  2    597.9  582.6  568.7
+ff_cold_low 531.3  517.6  505.0  6    535.0  521.1  508.5
+sf          567.9  553.2  539.8  4    567.9  553.2  539.8
+fs          560.0  545.6  532.4  4    560.0  545.6  532.4
+tt_wcs      567.5  552.9  539.5  2    562.6  548.1  534.9
+tt_bcs      560.4  546.0  532.8  6    564.5  549.9  536.6
+=========== ====== ====== ====== ==== ====== ====== ======
 
-================== ======= ========================= ==========================
-Code               Ratio   Longest                   Shortest
-================== ======= ========================= ==========================
-Calibrated         1.356   ss_hot, 0.95 IBIAS, 646.2 ff_cold_low, 1.05 IBIAS, 476.4
-Mid code 4         1.193   ss_hot, 0.95 IBIAS, 602.9 ff_cold_low, 1.05 IBIAS, 505.6
-================== ======= ========================= ==========================
+At the calibrated code tau runs from 508.5 ns (ff_cold_low, 1.05 IBIAS) to
+597.9 ns (ss_hot, 0.95 IBIAS), a ratio of 1.176. At mid code the ratio is
+1.194. Both lie under nine tenths of the single-pole window of 1.33 (1.20),
+which the integrate loop's phase margin below makes the window to plan for.
+Among the locked corners tau is longest at ff_hot (582.5 ns at 0.95 IBIAS)
+and shortest at ss_cold (522.4 ns at 1.05 IBIAS), the other way round from the
+architecture's estimate, because the Miller trim takes the cap_cmim spread out
+of tau and what is left follows gm1, which is lowest hot. The IBIAS
+tolerance rows of the chain therefore belong at ff_hot (touch, 0.95) and
+ss_cold (noise, 1.05).
 
-The ratio at the calibrated code passes the single-pole window of 1.33 and
-nine tenths of it (1.20), so the Miller trim of the architecture applies. At
-mid code the ratio is 1.193, just inside 1.20. The three failed runs are not
-at the ends of the table. Their neighbours at 0.95 and 1.05 of IBIAS lie
-between the extremes, but the ratio is stated over the 25 runs that completed
-in each column set. The longest tau is at ss_hot and the shortest at
-ff_cold_low, both crossings, so the IBIAS rows of the touch and noise benches
-belong there and not at ss_cold and ff_hot.
+Before the Miller capacitor followed the code, the same table at commit
+6380ae1 (bias units of 2 um by 30 um, VREF 0.68 V) gave a ratio of 1.356 at
+the calibrated code and 1.193 at mid code, which passed the window. The trim
+was added for that reason.
 
 gm-referenced bias
 ------------------
 
-Command: ``signoff sim benches/study/study.toml gm --corner X --schematic
---at gm_target_us=75.145``, where 75.145 uS is the pair device's gm at tt
-(``--corner tt`` without a target). The deck scales IBIAS until gm1 equals
-the target, and the tau deck is then run at the calibrated code with that
-scale (``--at cft=CODE --at ibias_scale=SCALE``).
+Command: ``signoff sim benches/study/study.toml gm --schematic --at
+gm_target_us=75.216``, where 75.216 uS is the pair device's gm at tt, then the
+tau deck at the calibrated code and the scale found.
 
-=========== ========= ============ ==== ========
-Corner      gm1 (uS)  IBIAS scale  CFT  tau (ns)
-=========== ========= ============ ==== ========
-tt          75.145    1            4    549.4
-ss_cold     77.727    0.9516       2    591.3
-ff_hot      71.478    1.0805       6    513.0
-ss_hot      69.709    1.1263       2    593.6
-ff_cold_low 80.515    0.9038       6    513.6
-sf          74.567    1.0117       4    549.4
-fs          75.706    0.9889       4    549.3
-tt_wcs      75.145    1            2    591.6
-tt_bcs      75.145    1            6    513.7
-=========== ========= ============ ==== ========
+=========== ============ ==== ========
+Corner      IBIAS scale  CFT  tau (ns)
+=========== ============ ==== ========
+tt          1            4    549.5
+ss_cold     0.957        2    547.9
+ff_hot      1.068        6    549.2
+ss_hot      1.125        2    549.8
+ff_cold_low 0.901        6    549.9
+sf          1.014        4    549.5
+fs          0.986        4    549.4
+tt_wcs      1            2    548.1
+tt_bcs      1            6    549.9
+=========== ============ ==== ========
 
-The gm1 column is the pair device's gm at nominal IBIAS. With gm1 held at its
-tt value, tau runs from 513.0 ns (ff_hot) to 593.6 ns (ss_hot), a ratio of
-1.157. What is left follows the cap_cmim spread after the CF trim (tt_wcs and
-tt_bcs alone give 591.6 and 513.7 ns), which the gm reference does not touch.
-The IBIAS tolerance drops out here, because the reference sets gm1 directly.
-
-Miller capacitor trimmed with CF
---------------------------------
-
-This is an estimate on an edited study netlist, not a built design.
-``tclsh benches/study/miller_trim.tcl`` copies the slice netlists to
-``build/study/`` with the 42-unit Miller array replaced by
-round(42 (36 + 2 cft) / 44) cap_cmim units of 6.3 um, and
-``signoff sim benches/study/miller_trim.toml tau --corner X --schematic
---at cft=CODE --at ibias_scale=0.95,1,1.05`` runs the tau deck on it at the
-calibrated code.
-
-=========== ==== ====== ====== ======
-Corner      CFT  0.95   1      1.05
-=========== ==== ====== ====== ======
-tt          4    564.0  failed 536.1
-ss_cold     2    548.3  534.0  520.8
-ff_hot      6    585.6  570.6  556.9
-ss_hot      2    failed failed 568.7
-ff_cold_low 6    535.7  521.8  509.0
-sf          4    567.3  552.6  failed
-fs          4    560.6  546.2  532.9
-tt_wcs      2    562.6  failed failed
-tt_bcs      6    564.4  549.8  536.5
-=========== ==== ====== ====== ======
-
-Over the 21 runs that completed, tau runs from 509.0 ns (ff_cold_low, 1.05
-IBIAS) to 585.6 ns (ff_hot, 0.95 IBIAS), a ratio of 1.150, against 1.356
-without the Miller trim. Six runs failed as in the tau table, among them
-ss_hot at 0.95 and 1 of IBIAS, where the calibrated-code table has its
-longest tau, so the estimated ratio may be low by what those runs would add.
+With gm1 held at its tt value and the Miller capacitor trimmed with CF, tau
+stays within 547.9 to 549.9 ns, a ratio of 1.004. A gm-referenced bias would
+remove the PTAT reference's share of the spread and the IBIAS tolerance with
+it. It is not needed to fit the single-pole window, and it is not built.
 
 Loop phase margin
 -----------------
 
-Command: ``signoff sim benches/study/study.toml loop --corner X --schematic``
-(``benches/study/loop.sp``, CF of 2.66 pF, beta about 0.09 on one panel line).
+Command: ``signoff sim benches/study/study.toml loop --schematic``
+(``benches/study/loop.sp``). The loop is broken at the inverting input with
+CF of 2.66 pF on one panel line (beta about 0.09). In the reset phase an
+ideal 1 kOhm stands for the reset switch, with the panel on OUT behind it.
 
-======= ==================== ================= ================= ==============
-Corner  Integrate crossover  Integrate PM      Reset crossover   Reset PM
-======= ==================== ================= ================= ==============
-tt      0.401 MHz            102.3 deg         1.239 MHz         71.0 deg
-ss_cold 0.377 MHz            102.6 deg         1.199 MHz         74.9 deg
-ff_hot  0.424 MHz            101.9 deg         1.280 MHz         67.9 deg
-======= ==================== ================= ================= ==============
+=========== ================= ============= ================= =========
+Corner      Integrate (MHz)   PM (deg)      Reset (MHz)       PM (deg)
+=========== ================= ============= ================= =========
+tt          0.401             102.3         1.392             85.0
+ss_cold     0.376             102.6         1.399             89.7
+ff_hot      0.427             102.0         1.405             80.6
+ss_hot      0.335             101.2         1.245             87.5
+ff_cold_low 0.482             103.7         1.558             82.3
+sf          0.397             102.2         1.382             85.0
+fs          0.405             102.4         1.403             85.1
+tt_wcs      0.364             102.1         1.344             88.5
+tt_bcs      0.447             102.7         1.457             81.3
+=========== ================= ============= ================= =========
 
-The integrate loop is close to single-pole, so the single-pole window of 1.33
-applies.
+The integrate loop is close to single-pole at every corner, so the window is
+the single-pole one of about 1.33, and a loop shaped to 75 degrees is out of
+reach with the phase-margin row at unity gain.
 
 Hand check of tau
 -----------------
 
-At tt, mid code and nominal IBIAS the tau deck printed tau = 549.4 ns, ugf =
-6.465 MHz and beta = 0.0863, where beta = CF / (CF + CP + CD + CM + CC +
-2 coupling) uses the reference panel's values. The estimate
-1/(2 pi ugf beta) is 285.4 ns, so the ratio of the transient tau to the
-estimate is 1.925. The check ``checks/tau_hand.tcl`` requires 0.67 to 1.5, and
-its test on the committed run (``tests/fixtures/tau_tt.log``) fails. It is kept
-as a listed miss. The integrate loop's crossover of 0.401 MHz at tt, which
-includes the line, corresponds to 397 ns. One exploratory run of the same deck
-with the line resistance set to 8 Ohm gave 422 ns, so the line accounts for
-about 127 ns of the difference and the rest lies between the open-loop ugf and
-the loop's own crossover.
+Command: ``tclsh checks/tau_hand.tcl tests/cases/tau_hand/tau_tt_lumped.log
+tests/cases/tau_hand/ac_tt.log``, which ``tests/tau_hand.test`` runs. The tau
+run holds the panel line at 1 Ohm, so that the panel is lumped. At tt and mid
+code it gave 422.1 ns with beta = CF / (CF + CP + CD + CM + CC + 2 coupling) =
+0.0863. With the ac bench's gain-bandwidth of 4.487 MHz, 1/(2 pi gbw beta) is
+411.2 ns, a ratio of 1.026, which the check holds within 0.67 to 1.5. The
+ugf of 6.528 MHz gives 282.6 ns, a ratio of 1.49, because the nulling
+resistor's zero lifts the crossing, so the ugf is not used for the gate. On
+the full panel line tau is 549.5 ns, so the line's resistance adds about
+127 ns at tt.
 
-VREF
-----
+Planted faults on the schematic
+-------------------------------
 
-VREF is 0.68 V. The tail current's error stays between 0.58 % (ff_cold_low)
-and 2.16 % (ff_hot) at every corner and crossing (table above), inside 3 %.
-At the top, OUT can move from VREF to about VDD - 0.1 V, which is 0.36 V of
-headroom at 1.14 V. The bottom of the swing is set by the output sink's
-saturation. Neither swing limit was measured in this study.
+``signoff run signoff/rx_channel.toml`` applies each patch to a copy, rebuilds
+the netlists and runs its row at the three corners. miller_half halves the
+Miller capacitor's units, which took the phase margin to 31.2, 32.4 and
+25.9 degrees (tt, ss_cold, ff_hot), below 55 degrees at every corner.
+trim_msb_open opens the MSB switch of the trim, which left a trimmed offset of
+up to 1.63 mV, with 66 of 120 samples above 0.4 mV. Both faults are caught.
 
 Not run
 -------
 
-* The output swing sweep at 1.14 V and the input common-mode range.
-* The tau runs marked failed in the tau table (sf at nominal IBIAS, tt_bcs at nominal
-  IBIAS and mid code, tt_bcs at 1.05 IBIAS and the calibrated code), and the
-  Miller-trim runs marked failed in their table.
-* The chain benches (noise, touch) and the measured window of the chain; the
+* The chain benches (noise and touch) and the chain's measured window. The
   window used here is the architecture's single-pole figure.
-* The mux bench, and every run on an extracted netlist.
+* The input common-mode range.
+* Any run on an extracted netlist, because the slice has no layout yet.
