@@ -298,8 +298,8 @@ reach with the phase-margin row at unity gain.
 Hand check of tau
 -----------------
 
-Command: ``tclsh checks/tau_hand.tcl tests/cases/tau_hand/tau_tt_lumped.log
-tests/cases/tau_hand/ac_tt.log``, which ``tests/tau_hand.test`` runs. The tau
+Command: ``tclsh checks/tau_hand.tcl tests/cases/tau_hand/tau_tt_lumped.txt
+tests/cases/tau_hand/ac_tt.txt``, which ``tests/tau_hand.test`` runs. The tau
 run holds the panel line at 1 Ohm, so that the panel is lumped. At tt and mid
 code it gave 422.1 ns with beta = CF / (CF + CP + CD + CM + CC + 2 coupling) =
 0.0863. With the ac bench's gain-bandwidth of 4.487 MHz, 1/(2 pi gbw beta) is

@@ -27,7 +27,7 @@ proc verdict {files} {
 }
 
 test offset-hand-1.1 {a sample three codes from 8 matches its hand value} -body {
-    string match {ok: *by hand 0.0519 mV} [verdict [list [file join $cases far.log]]]
+    string match {ok: *by hand 0.0519 mV} [verdict [list [file join $cases far.txt]]]
 } -result 1
 
 test offset-hand-1.2 {a trimmed offset just inside and just past 0.3 lsb from the hand value} -body {
@@ -40,10 +40,10 @@ test offset-hand-1.3 {an lsb printed twice too large is caught} -body {
 } -result 1
 
 test offset-hand-1.4 {samples near code 8 are passed over, in either order} -body {
-    set near [file join $cases near.log]
-    set far [file join $cases far.log]
-    list [string match {ok: *far.log*} [verdict [list $near $far]]] \
-        [string match {ok: *far.log*} [verdict [list $far $near]]]
+    set near [file join $cases near.txt]
+    set far [file join $cases far.txt]
+    list [string match {ok: *far.txt*} [verdict [list $near $far]]] \
+        [string match {ok: *far.txt*} [verdict [list $far $near]]]
 } -result {1 1}
 
 test offset-hand-1.5 {of two far samples the first given is judged, in both orders} -body {
@@ -53,7 +53,7 @@ test offset-hand-1.5 {of two far samples the first given is judged, in both orde
 } -result {ok fail}
 
 test offset-hand-2.1 {no sample far enough from code 8 fails} -body {
-    verdict [list [file join $cases near.log]]
+    verdict [list [file join $cases near.txt]]
 } -match glob -result {fail: no sample of 1 has a code 2 or more steps from 8}
 
 test offset-hand-2.2 {a missing log fails} -body {

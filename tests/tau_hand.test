@@ -34,11 +34,11 @@ proc verdict {tau ac} {
 }
 
 test tau-hand-1.1 {the committed tt runs are within the hand check's limits} -body {
-    string range [verdict [file join $fixtures tau_tt_lumped.log] [file join $fixtures ac_tt.log]] 0 1
+    string range [verdict [file join $fixtures tau_tt_lumped.txt] [file join $fixtures ac_tt.txt]] 0 1
 } -result ok
 
 test tau-hand-1.2 {the estimate from the ugf of the same runs is inside the limits too} -body {
-    set summary [quasi_diff::tau_hand::check [file join $fixtures tau_tt_lumped.log] [file join $fixtures ac_tt.log]]
+    set summary [quasi_diff::tau_hand::check [file join $fixtures tau_tt_lumped.txt] [file join $fixtures ac_tt.txt]]
     regexp {ugf beta\) \S+ ns, ratio (\S+)} $summary -> ratio
     expr {$ratio >= 0.67 && $ratio <= 1.5}
 } -result 1
