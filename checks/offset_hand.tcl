@@ -2,9 +2,11 @@
 package require Tcl 8.6
 
 namespace eval quasi_diff::offset_hand {
-    # share of an lsb that the trim steps between code 8 and the kept code
-    # may differ from the lsb printed around the kept code
-    variable tolerance 0.3
+    # share of an lsb by which each trim step between code 8 and the kept
+    # code may differ from the lsb printed around the kept code; the step at
+    # the MSB change carries the branches' mismatch, so a flat bound does not
+    # hold
+    variable tolerance 0.25
     variable least_steps 2
 }
 
@@ -64,7 +66,8 @@ proc quasi_diff::offset_hand::check {files} {
         }
         set hand [hand $figures]
         set difference [expr {abs([dict get $figures trimmed_mv] - $hand)}]
-        set allowed [expr {$tolerance * [dict get $figures lsb_mv]}]
+        set steps [expr {abs(round([dict get $figures code]) - 8)}]
+        set allowed [expr {$tolerance * $steps * [dict get $figures lsb_mv]}]
         set line [format "%s: code %d, untrimmed %.4f mV, lsb %.4f mV, trimmed %.4f mV, by hand %.4f mV" \
             $file [expr {round([dict get $figures code])}] [dict get $figures untrimmed_mv] \
             [dict get $figures lsb_mv] [dict get $figures trimmed_mv] $hand]

@@ -30,14 +30,19 @@ test offset-hand-1.1 {a sample three codes from 8 matches its hand value} -body 
     string match {ok: *by hand 0.0519 mV} [verdict [list [file join $cases far.txt]]]
 } -result 1
 
-test offset-hand-1.2 {a trimmed offset just inside and just past 0.3 lsb from the hand value} -body {
-    list [string range [verdict [list [sample inside 1.3839 0.18 5 0.444]]] 0 1] \
-        [string range [verdict [list [sample past 1.3839 0.19 5 0.444]]] 0 3]
+test offset-hand-1.2 {a trimmed offset just inside and just past 0.25 lsb a step from the hand value} -body {
+    list [string range [verdict [list [sample inside 1.3839 0.38 5 0.444]]] 0 1] \
+        [string range [verdict [list [sample past 1.3839 0.39 5 0.444]]] 0 3]
 } -result {ok fail}
 
-test offset-hand-1.3 {an lsb printed twice too large is caught} -body {
-    string match {fail: *apart by*} [verdict [list [sample doubled 1.3839 0.0519 5 0.888]]]
-} -result 1
+test offset-hand-1.3 {an lsb printed twice too large or half too small is caught} -body {
+    list [string match {fail: *apart by*} [verdict [list [sample doubled 1.3839 0.0519 5 0.888]]]] \
+        [string match {fail: *apart by*} [verdict [list [sample halved 1.3839 0.0519 5 0.222]]]]
+} -result {1 1}
+
+test offset-hand-1.3a {the sample of the first CI run, three steps across the MSB change} -body {
+    string range [verdict [list [sample msb 1.3768 0.0056 5 0.4101]]] 0 1
+} -result ok
 
 test offset-hand-1.4 {samples near code 8 are passed over, in either order} -body {
     set near [file join $cases near.txt]
@@ -48,7 +53,7 @@ test offset-hand-1.4 {samples near code 8 are passed over, in either order} -bod
 
 test offset-hand-1.5 {of two far samples the first given is judged, in both orders} -body {
     set good [sample good 1.3839 0.0519 5 0.444]
-    set bad [sample bad 1.3839 0.4 5 0.444]
+    set bad [sample bad 1.3839 0.45 5 0.444]
     list [string range [verdict [list $good $bad]] 0 1] [string range [verdict [list $bad $good]] 0 3]
 } -result {ok fail}
 
