@@ -24,7 +24,7 @@ Vsel1 sel1 0 {vdd*floor(sel/2)}
 Vsel0 sel0 0 {vdd*(sel - 2*floor(sel/2))}
 Xdut vdd 0 ibias vref rx left right out 0 0 sel1 sel0 high 0 0 0 high 0 0 rx_channel
 
-* into the amplifier's positive input, node name to be set from the schematic
+* into the amplifier's positive input, reached by its hierarchical name
 Iprobe 0 probe 10u
 Vsense probe xdut.inp 0
 
