@@ -481,7 +481,7 @@ proc quasi_diff::netlist::top {name cells build} {
         set words [regexp -all -inline {\S+} $line]
         if {[string tolower [lindex $words 0]] eq ".subckt"} {
             lappend defined [lindex $words 1]
-        } elseif {[string match {x*} [lindex $words 0]] && [string match qd_* [lindex $words end]]} {
+        } elseif {[string match -nocase {x*} [lindex $words 0]] && [string match qd_* [lindex $words end]]} {
             lappend used [lindex $words end]
         }
     }
