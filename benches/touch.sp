@@ -1,0 +1,133 @@
+quasi-diff fourteen-slice chain, single touches in segments separated by resets
+.param windows=4
+.include chain.sp
+.param touch=0
+.param tx_edge=10n
+.param t_step=5n
+
+.csparam period={period}
+.csparam t_sample={t_edge + t_int}
+.csparam t_settled={t_edge + 4*t_int}
+.csparam t_step={t_step}
+.csparam t_max={t_max}
+.csparam edge_to_sample_ns={1e9*(t_int - tx_edge/2)}
+.csparam t_stop={t_edge + 4*t_int + 2*period + t_step}
+
+* tx rises t_nov after the mux has moved and falls t_nov after the reset has
+* closed; segment s runs from the middle of its reset to the middle of the next
+Vtx tx 0 pulse(0 {vdd} {t_edge} {tx_edge} {tx_edge} {period + t_nov - t_edge - tx_edge} {period})
+.func segment(t) {floor((t - t_reset/2)/period)}
+
+* the first subframe touches channels 1, 8 and 14 in segments 0, 1 and 2,
+* the second channels 14, 7 and 1; a touched line's TXU holds still
+.param segment1={2*(subframe - 1)}
+.param segment7={2*subframe - 3}
+.param segment8={3 - 2*subframe}
+.param segment14={2*(2 - subframe)}
+Btxu1 txu1 0 V = v(tx)*(1 - touch*(abs(segment(time) - segment1) < 0.5))
+Btxu7 txu7 0 V = v(tx)*(1 - touch*(abs(segment(time) - segment7) < 0.5))
+Btxu8 txu8 0 V = v(tx)*(1 - touch*(abs(segment(time) - segment8) < 0.5))
+Btxu14 txu14 0 V = v(tx)*(1 - touch*(abs(segment(time) - segment14) < 0.5))
+
+* a breakpoint at both samples of every segment
+Vmark mark 0 pulse(0 {vdd} {t_edge + t_int} 1n 1n {3*t_int - 2n} {period})
+
+* common electrode quiet
+Vce ce 0 0
+xpanel rx1 rx2 rx3 rx4 rx5 rx6 rx7 rx8 rx9 rx10 rx11 rx12 rx13 rx14
++ txu1 tx tx tx tx tx txu7 txu8 tx tx tx tx tx txu14 tx ce 0 panel
+
+.control
+set num_threads=1
+optran 1 1 1 0 0 0
+
+set qd_root = $ROOT
+source $ROOT/cal/cf.ngspice
+
+* from the middle of the tx edge
+print edge_to_sample_ns
+
+* outputs at T and 4T of each segment, without and with the touches; run
+* state lives in the const plot, which every plot sees
+save out1 out2 out3 out4 out5 out6 out7 out8 out9 out10 out11 out12 out13 out14
+setplot const
+let untouched = vector(84)
+let touched = vector(84)
+let touching = 0
+let subframe = 1
+while subframe le 2
+  let const.touching = 0
+  while touching le 1
+    alterparam subframe = $&subframe
+    alterparam touch = $&touching
+    reset
+    tran $&t_step $&t_stop 0 $&t_max
+    linearize
+    let index = floor((t_sample + period*vector(3))/t_step + 0.5)
+    let settled = floor((t_settled + period*vector(3))/t_step + 0.5)
+    if abs(time[settled[2]] - t_settled - 2*period) gt 1e-12
+      echo Error: the sample times are not on the $&t_step grid
+      quit 1
+    end
+    let slot = 0
+    while slot lt 42
+      let channel = 1 + slot - 14*floor(slot/14)
+      let wave = v(out$&channel)
+      let sample = wave[index[floor(slot/14)]]
+      let final = wave[settled[floor(slot/14)]]
+      if touching eq 0
+        let const.untouched[slot] = sample
+        let const.untouched[slot + 42] = final
+      else
+        let const.touched[slot] = sample
+        let const.touched[slot + 42] = final
+      end
+      let slot = slot + 1
+    end
+    let const.touching = touching + 1
+  end
+
+  * touch signals at T and 4T, slot 14 s + channel - 1 of segment s
+  let signal = touched[0,41] - untouched[0,41]
+  let signal_settled = touched[42,83] - untouched[42,83]
+  let conventional = 1 + 13*(subframe - 1)
+  let nearest = 8 - (subframe - 1)
+  let farthest = 14 - 13*(subframe - 1)
+  let reference = signal[conventional - 1]
+  let reference_mv = 1000*abs(signal_settled[conventional - 1])
+  print reference_mv
+  if reference_mv lt 5
+    echo Error: the conventional channel's touch signal is only $&reference_mv mV
+    quit 1
+  end
+
+  let segment = 0
+  while segment le 2
+    let victim = conventional*(segment eq 0) + nearest*(segment eq 1) + farthest*(segment eq 2)
+    let slot = 14*segment + victim - 1
+    echo subframe $&subframe touch on channel $&victim
+    let settling_pct = 100*abs(signal[slot] - signal_settled[slot])/abs(signal_settled[slot])
+    print settling_pct
+    if segment gt 0
+      let match_db = abs(20*log10(abs(signal[slot]/reference)))
+      print match_db
+    end
+
+    * every untouched valid channel against the touched one, both at T
+    let channel = 8 - 7*(subframe - 1)
+    let last = channel + 6
+    while channel le last
+      if channel ne victim
+        echo subframe $&subframe touch on channel $&victim, channel $&channel
+        let crosstalk_pct = 100*signal[14*segment + channel - 1]/signal[slot]
+        print crosstalk_pct
+      end
+      let channel = channel + 1
+    end
+    let segment = segment + 1
+  end
+  let const.subframe = subframe + 1
+end
+.endc
+
+.end
