@@ -79,14 +79,14 @@ X12 vdd 0 ibias12 vref rx12 rx11 rx13 out12 txb rst sel_right sel_left ofs3 ofs2
 X13 vdd 0 ibias13 vref rx13 rx12 rx14 out13 txb rst sel_right sel_left ofs3 ofs2 ofs1 ofs0 cft2 cft1 cft0 rx_channel
 X14 vdd 0 ibias14 vref rx14 rx13 vref out14 txb rst 0 sel_left ofs3 ofs2 ofs1 ofs0 cft2 cft1 cft0 rx_channel
 
-* calibration fixture, as cal/calibrate.tcl builds it: the test capacitor
-* from an ac source to RX and a 1 GH dc path across CF. It searches with the
-* reset open and is closed again for the transient.
-.param cal_reset=1 cal_test=0.6p cal_cf_target=2.66p cal_frequency=10k
+* calibration fixture, as cal/calibrate.tcl builds it for the CF search: the
+* test capacitor from an ac source to RX, a 1 GH dc path across CF, and the
+* reset open. It stays so in the transient, because with its reset closed the
+* operating point of the chain did not converge at ss_cold.
+.param cal_test=0.6p cal_cf_target=2.66p cal_frequency=10k
 .csparam cal_gain={cal_test/cal_cf_target}
 .csparam cal_frequency={cal_frequency}
 Vcaltx cal_tx 0 0 ac 1
-Vcalrst cal_rst 0 {cal_reset*vdd}
 Ccaltest cal_tx cal_rx {cal_test}
 Lcal cal_out cal_rx 1G
-Xcal vdd 0 ibiascal vref cal_rx vref vref cal_out 0 cal_rst 0 0 ofs3 ofs2 ofs1 ofs0 cft2 cft1 cft0 rx_channel
+Xcal vdd 0 ibiascal vref cal_rx vref vref cal_out 0 0 0 0 ofs3 ofs2 ofs1 ofs0 cft2 cft1 cft0 rx_channel

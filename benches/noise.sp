@@ -41,7 +41,7 @@ if k_cycles lt 8
   quit 1
 end
 
-set qd_root = $ROOT
+setcs qd_root = $ROOT
 source $ROOT/cal/cf.ngspice
 
 * from the middle of the edge of the step that lands at the reset opening
@@ -50,11 +50,23 @@ print landing_to_sample_ns
 * the subframe counter lives in the const plot, which every plot sees
 save out1 out2 out3 out4 out5 out6 out7 out8 out9 out10 out11 out12 out13 out14
 setplot const
+let finished = 0
 let subframe = 1
 while subframe le 2
   alterparam subframe = $&subframe
   reset
+  * a failed operating point or step ends the analysis early without an
+  * error, and a missing vector fails the comparison
+  let const.finished = 0
+  setplot new
   tran $&t_step $&t_stop 0 $&t_max
+  if length(time) gt 1 & time[length(time) - 1] ge t_stop - t_step
+    let const.finished = 1
+  end
+  if finished eq 0
+    echo Error: the transient did not reach its end
+    quit 1
+  end
   linearize
   let index = floor((t_first + period*vector(k_cycles + 1))/t_step + 0.5)
   if abs(time[index[k_cycles]] - t_first - k_cycles*period) gt 1e-12

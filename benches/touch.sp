@@ -41,7 +41,7 @@ xpanel rx1 rx2 rx3 rx4 rx5 rx6 rx7 rx8 rx9 rx10 rx11 rx12 rx13 rx14
 set num_threads=1
 optran 1 1 1 0 0 0
 
-set qd_root = $ROOT
+setcs qd_root = $ROOT
 source $ROOT/cal/cf.ngspice
 
 * from the middle of the tx edge
@@ -51,6 +51,7 @@ print edge_to_sample_ns
 * state lives in the const plot, which every plot sees
 save out1 out2 out3 out4 out5 out6 out7 out8 out9 out10 out11 out12 out13 out14
 setplot const
+let finished = 0
 let untouched = vector(84)
 let touched = vector(84)
 let touching = 0
@@ -61,7 +62,18 @@ while subframe le 2
     alterparam subframe = $&subframe
     alterparam touch = $&touching
     reset
+    * a failed operating point or step ends the analysis early without an
+    * error, and a missing vector fails the comparison
+    let const.finished = 0
+    setplot new
     tran $&t_step $&t_stop 0 $&t_max
+    if length(time) gt 1 & time[length(time) - 1] ge t_stop - t_step
+      let const.finished = 1
+    end
+    if finished eq 0
+      echo Error: the transient did not reach its end
+      quit 1
+    end
     linearize
     let index = floor((t_sample + period*vector(3))/t_step + 0.5)
     let settled = floor((t_settled + period*vector(3))/t_step + 0.5)
