@@ -16,6 +16,11 @@
 .param t_max=100n
 .options klu
 
+* 1 TOhm from every node to ground, about 0.65 pA at VREF. Without it the
+* operating point of the fifteen slices failed in gmin and source stepping at
+* some corners and IBIAS scales (report "Fourteen-slice chain study").
+.options rshunt=1e12
+
 * a cycle is the reset, the two non-overlaps, the window of windows times T
 * during which the reset stays open, and one more non-overlap from the last
 * sample to the reset closing
