@@ -21,6 +21,16 @@
 * some corners and IBIAS scales (report "Fourteen-slice chain study").
 .options rshunt=1e12
 
+* every line and output starts at VREF, where reset holds them; without this
+* guess the operating point failed at the tt_wcs crossing
+.nodeset v(rx1)={vref} v(rx2)={vref} v(rx3)={vref} v(rx4)={vref} v(rx5)={vref}
++ v(rx6)={vref} v(rx7)={vref} v(rx8)={vref} v(rx9)={vref} v(rx10)={vref}
++ v(rx11)={vref} v(rx12)={vref} v(rx13)={vref} v(rx14)={vref}
+.nodeset v(out1)={vref} v(out2)={vref} v(out3)={vref} v(out4)={vref} v(out5)={vref}
++ v(out6)={vref} v(out7)={vref} v(out8)={vref} v(out9)={vref} v(out10)={vref}
++ v(out11)={vref} v(out12)={vref} v(out13)={vref} v(out14)={vref}
+.nodeset v(cal_rx)={vref} v(cal_out)={vref}
+
 * a cycle is the reset, the two non-overlaps, the window of windows times T
 * during which the reset stays open, and one more non-overlap from the last
 * sample to the reset closing

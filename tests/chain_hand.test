@@ -120,6 +120,14 @@ proc touch_edited {expression replacement} {
 
 set hand_db [quasi_diff::chain_hand::suppression 8 $x]
 
+
+# committed runs of the lumped panel at tt, tests/cases/chain_hand/README
+set fixtures [file join $root tests cases chain_hand]
+test chain-hand-0.1 {the committed tt runs of the lumped panel are within the hand check's limits} -body {
+    set summary [quasi_diff::chain_hand::check {*}[lmap name {noise touch tau loop} {file join $fixtures ${name}_tt_lumped.txt}]]
+    llength [split $summary \n]
+} -result 5
+
 test chain-hand-1.1 {a chain on the closed form passes} -body {
     string range [verdict $noise $touch $tau $loop] 0 1
 } -result ok
