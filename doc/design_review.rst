@@ -41,7 +41,8 @@ The slice and its amplifier exist as schematics with their single-slice
 benches (ac, dc, offset, stab, mux), the trim search and the miller_half and
 trim_msb_open faults, and their rows are held on the schematic until the
 layout exists. The reference panel of fourteen lines and the noise and touch
-benches do not exist yet, so no finding that depends on them is tested.
+benches exist, and their rows are held on the schematic in the same way
+(report "Fourteen-slice chain study").
 
 Findings of the design review
 -----------------------------
@@ -66,7 +67,9 @@ Findings of the design review
      - Cancellation capacitor CC from RX to the new TXB input, equal to the
        panel's CM (0.6 pF). The touch bench places one touch in each segment.
      - touch bench, rows ``settling`` and ``touch_match``
-     - not built (needs ``rx_channel``, the panel and the touch bench)
+     - exists on the schematic: one touch in each of three segments, and
+       CC of 0.6 pF in the slice. At T = 2.6 us settling is at most 0.42 %
+       at the locked corners and 0.51 % at the crossings
    * - R2
      - In reset each RX line followed the one before it. A step 200 ns before
        the reset switch opened left channel 8 at -90 mV, which CF then
@@ -78,7 +81,9 @@ Findings of the design review
        period with one exactly at the reset opening, and the worst one is
        gated.
      - noise bench, rows ``suppression`` and ``suppression_rms``
-     - not built (needs ``rx_channel``, the panel and the noise bench)
+     - exists on the schematic: the decoder forces VREF in reset, and the
+       noise bench spreads K landings over the period with the first at the
+       reset opening, which is the worst landing at every corner
    * - R3
      - At T = 10 tau the RMS over integration read 7.4 dB for channel 8, while
        a step at the start of integration left it only 1.7 dB below
@@ -90,7 +95,10 @@ Findings of the design review
        the corners.
      - noise bench at the three corners; tau at each corner in the
        pre-layout study
-     - not built (needs ``rx_amp``, the noise bench and the study)
+     - exists on the schematic: ``suppression`` gates the worst landing and
+       ``suppression_rms`` is a printed stretch row. The measured window is
+       about 1.4 to 1 at each corner and 1.24 to 1 over the corners with
+       IBIAS at its ends
    * - R4
      - With the trim unit a fixed fraction of the tail, gm/Id of the pair was
        24.4 at ss_cold and 16.9 per volt at ff_hot. An LSB of 0.6 mV at
@@ -141,7 +149,8 @@ Findings of the design review
        The peaking limit of one slice is 1 dB in both phases.
      - stab bench, rows ``reset_peaking`` and ``integrate_peaking``; noise
        bench for steps carried from one cycle to the next
-     - the stab rows exist on the schematic; the noise bench is not built
+     - exists on the schematic: the stab rows, and the noise bench, whose
+       landings in reset show the carry-over of a step into the next cycle
    * - R8
      - With RST open, RX saw only capacitors and off switches, so leakage set
        the operating point. A stand-in amplifier railed at ss_cold for VREF
@@ -192,16 +201,17 @@ Findings of the design review
        slice is extracted. The remedy for an overrun is now the rule of
        case S4 below.
      - the CI run's own timing, recorded in ``doc/``
-     - not built (``make test`` prints the wall time of each sign-off run,
-       but no timing table exists and nothing has been measured)
+     - exists: ``doc/ci_times.rst`` holds the measured times of a CI run on
+       two cores and of single chain runs. The extracted chain is not timed,
+       because the slice has no layout
 
 Second review of the plan
 -------------------------
 
 A second review of the plan raised four cases that the findings above do not
-cover. The design does not exist yet, so none of them has been run. Each has a
-rule that the future bench or document must follow, and a row in
-``signoff/pending`` until that bench exists.
+cover. Each has a rule that a bench or document must follow, and a row in
+``signoff/pending`` until that bench exists. The figures of the chain benches
+named below are in the report "Fourteen-slice chain study".
 
 .. list-table::
    :header-rows: 1
@@ -220,8 +230,10 @@ rule that the future bench or document must follow, and a row in
      - The noise and touch benches run at the CFT code that the calibration
        finds at each corner, and print the charge-gain error left after
        trimming, so the trim range is checked too.
-     - not built yet
-     - ``quasi_diff:case:cf_trim_tau``
+     - exists on the schematic: both chain benches run the calibration's CF
+       search on a fixture of their own and print ``cf_error_pct`` (at most
+       1.5 %)
+     - none
    * - S2
      - A touch leaves a false signal in the channels after it. For a chain of
        single-pole stages it is (x^n/n!) e^-x of the touch signal with the
@@ -230,16 +242,18 @@ rule that the future bench or document must follow, and a row in
      - The touch runs print the signal at T of every untouched valid
        channel. The datasheet gives these coefficients at each corner
        together with the correction that the host applies.
-     - not built yet
-     - ``quasi_diff:case:touch_crosstalk``
+     - exists on the schematic: the touch bench prints ``crosstalk_pct``,
+       and the coefficients at each corner are in the chain study
+     - none
    * - S3
      - IBIAS has no tolerance, although tau depends on it and its window
        leaves about +/-3 % for IBIAS.
      - The operating range and the datasheet state the IBIAS tolerance. The
        touch bench runs at its low end and the noise bench at its high end,
        at the corners where tau is slowest and fastest.
-     - not built yet
-     - ``quasi_diff:case:ibias_tolerance``
+     - exists on the schematic: rows ``settling_ibias_low`` (ff_hot, 0.95)
+       and ``suppression_ibias_high`` (ss_cold, 1.05)
+     - none
    * - S4
      - The estimates already sum to 57 minutes, so the time rule applies, and
        its remedy (fewer panel sections, fewer landing times) changes the
@@ -248,7 +262,9 @@ rule that the future bench or document must follow, and a row in
      - Every binding run keeps eight panel sections and at least eight
        landing times. Time is saved in the planted-fault runs instead, each
        of which stops at the first corner where its gate fails.
-     - not built yet
+     - the panel and landing rule exists: the chain benches use the
+       eight-section panel and refuse fewer than eight landings. The faults
+       do not yet stop at their first failing corner
      - ``quasi_diff:case:ci_time_panel``
 
 Review of the bias change
@@ -294,16 +310,17 @@ rows are held on the schematic until the layout exists.
        1 and 1.05, and with a gm-referenced bias.
      - study run: with the Miller capacitor trimmed with CF the tau ratio is
        1.176 at the calibrated code (1.356 without the trim), under 0.9 of
-       the single-pole window. The chain's own window needs the
-       fourteen-slice benches, which are not built
-       (``quasi_diff:case:cf_trim_tau``)
+       the single-pole window. The chain's own window, measured with the
+       chain benches, is 2.29 to 2.84 us over the corners with IBIAS at its
+       ends, and T = 2.6 us lies inside it
    * - C3
      - The IBIAS rows were placed at the corners where tau is shortest and
        longest the wrong way round.
      - The study names the corners of the longest and the shortest tau.
      - study run: among the locked corners tau is longest at ff_hot and
-       shortest at ss_cold. The two IBIAS rows belong to the chain benches,
-       which are not built (``quasi_diff:case:ibias_tolerance``)
+       shortest at ss_cold, which the chain's settling and suppression edges
+       confirm. The two IBIAS rows are placed there and met on the
+       schematic
    * - C4
      - With PTAT bias the LSB ratio between ff_hot and ss_cold widened, so
        seven LSBs covered only 3.2 sigma.
@@ -325,13 +342,14 @@ rows are held on the schematic until the layout exists.
      - The study prints the integrate-loop phase margin on one panel line
        (``benches/study/loop.sp``).
      - study run: 101 to 104 degrees at every corner and crossing. The
-       measured window needs the chain benches, which are not built
+       measured window of each corner is 1.38 to 1.41 in T
    * - W2
      - With the phase-margin row at unity gain the integrate loop is close to
        single-pole, so the window is about 1.33.
      - The study compares the tau spread with 1.33 and with 0.9 of it.
      - study run: 1.176 at the calibrated code and 1.194 at mid code, both
-       under 1.20
+       under 1.20. The chain's edges spread by 5 to 7 % over the locked
+       corners
    * - W3
      - A 1 um by 2 um reset switch peaked up to 10.7 dB in reset.
      - The reset switch is 8 um by 16 um, and a 3.9 pF Miller branch with a

@@ -322,7 +322,8 @@ up to 1.63 mV, with 66 of 120 samples above 0.4 mV. Both faults are caught.
 Not run
 -------
 
-* The chain benches (noise and touch) and the chain's measured window. The
-  window used here is the architecture's single-pole figure.
+* The chain benches (noise and touch) and the chain's measured window, which
+  are in the report "Fourteen-slice chain study". The window used here is
+  the architecture's single-pole figure.
 * The input common-mode range.
 * Any run on an extracted netlist, because the slice has no layout yet.

@@ -1,0 +1,274 @@
+Fourteen-slice chain study
+==========================
+
+Fourteen ``rx_channel`` slices were simulated on their schematic netlists
+on the reference panel of fourteen RX lines, in both subframes of the scan.
+The study measured the window of integration times between the settling and
+suppression rows at each locked corner, chose the scan timing, and ran the
+two chain benches at that timing at the locked corners, at the ends of the
+IBIAS tolerance and at the crossings of the operating range. Every command
+below is ``signoff sim`` with ``--schematic``. The window runs were made at
+commit 421818f, with the scan timing of the table below apart from T, the
+runs at T = 2.6 us at commits 43cdf1b to 453e890. The changes between these
+commits do not move the circuit (see Operating point and step control).
+
+Reference panel
+---------------
+
+``benches/panel.sp`` holds the panel's values once, as parameters, and three
+subcircuits built from them. ``panel_rx`` is one line of eight RC sections.
+``panel`` places fourteen lines under one TX line and couples each section
+of a line to the same section of its neighbours, so the end lines have one
+neighbour and the inner lines two. ``panel_line`` is one line with its
+neighbours held at fixed nodes, for the benches of one slice.
+
+======================================== ============================
+Element                                  Value
+======================================== ============================
+line resistance                          8 kOhm in 8 sections
+CP to AC ground                          20 pF, 2.5 pF a section
+CD to the common electrode               5 pF, 0.625 pF a section
+CM to the TX line, far end               0.6 pF
+coupling to each neighbour               1 pF, 0.125 pF a section
+touch                                    CM lowered by 0.06 pF
+======================================== ============================
+
+The 0.06 pF that a touch takes away from CM is drawn from the far end to a
+node of its own (TXU). TXU follows TX on an untouched line and holds still on
+a touched one, so a touch can move from line to line within one transient.
+The touched line keeps its total load, as it would with the finger taking
+that charge to ground. The panel values are held by ``tests/chain.test``
+(panel-8.1 to panel-8.4).
+
+Scan timing
+-----------
+
+One set of durations serves every corner. A cycle starts when RST rises.
+
+=============================== ========= =====================================
+Phase                           Duration  Event at its end
+=============================== ========= =====================================
+reset                           1.5 us    RST falls, the reset switch opens
+non-overlap                     20 ns     SEL moves from 00 to the subframe's code
+non-overlap                     20 ns     TX rises (10 ns edge)
+integration T                   2.6 us    OUT is sampled
+non-overlap                     20 ns     RST rises, SEL returns to 00
+=============================== ========= =====================================
+
+The period is 4.16 us. While RST is high the slice's decoder puts every
+positive input on VREF whatever SEL says, so SEL only has to reach the
+neighbour's code after the reset has opened. TX returns to 0 V 20 ns after
+RST has risen, so its falling edge is absorbed by the reset. A first timing
+with a 1 us reset and the falling edge 0.25 us into it (commit 421818f, touch
+bench at tt, T = 3.4 us) carried 2.8 % of a touch into the channel of the next
+segment, because the reset had only 0.75 us to clear the edge. With the
+timing above the carry-over is under 0.02 %.
+
+Chain benches
+-------------
+
+Both benches include ``benches/chain.sp``, which holds the scan timing, the
+fourteen slices and a calibration fixture. The fixture is the circuit of
+``cal/calibrate.tcl`` (a 0.6 pF test capacitor into RX and a 1 GH path across
+CF), and ``cal/cf.ngspice`` runs the calibration's CF search on it with the
+search of ``cal/trim.ngspice``. The code found is applied to every slice, so
+each run is made at the code that the calibration finds for the netlist and
+corner it simulates. Both benches print it with ``cf_error_pct``.
+
+``benches/noise.sp`` runs each subframe as one transient of K + 1 cycles
+with TX held. Sample 0 sees no step. The step read by sample m lands
+(m - 1)/K of a period after the reset opening of its cycle, or a period
+earlier where that would not be before the sample, so the first lands exactly
+at the reset opening and the others are spread evenly over the period. Steps
+alternate in sign. The deck refuses K under eight.
+
+``benches/touch.sp`` runs each subframe twice, without a touch and with one
+touch in each of three segments (conventional, nearest and farthest valid
+channel), the reset held open for 4T in each segment. The touch signal is the
+difference of the two runs.
+
+Measured window
+---------------
+
+Commands: ``signoff sim signoff/rx_channel.toml noise --at
+t_int=2.0u,...,3.2u`` and the same for touch, at each corner. The tables give
+the worst settling of the six touched channels and the least suppression of
+the fourteen valid channels (always channel 8 or channel 7, the nearest).
+
+=========== ======= ======= ======= ======= ======= ======= =======
+Settling    2.0 us  2.2 us  2.4 us  2.6 us  2.8 us  3.0 us  3.2 us
+(%)
+=========== ======= ======= ======= ======= ======= ======= =======
+tt          1.53    0.94    0.57    0.34    0.20    0.11    0.06
+ss_cold     1.37    0.84    0.52    0.31
+ff_hot      1.75    1.10    0.68    0.42
+ff_hot 0.95         1.25    0.78    0.48
+=========== ======= ======= ======= ======= ======= ======= =======
+
+============== ======= ======= ======= ======= ======= ======= =======
+Suppression    2.0 us  2.2 us  2.4 us  2.6 us  2.8 us  3.0 us  3.2 us
+(dB)
+============== ======= ======= ======= ======= ======= ======= =======
+tt             14.36   12.34   10.59   9.04    7.70    6.53    5.53
+ss_cold                        9.83    8.35    7.06    5.97    5.01
+ff_hot         15.80   13.48   11.62   9.98    8.55    7.31
+ss_cold 1.05                   9.19    7.76    6.53    5.48
+ff_hot 1.05                    10.92   9.34    7.96    6.76
+============== ======= ======= ======= ======= ======= ======= =======
+
+The edges below are interpolated between the two runs on either side of the
+limit, on a logarithmic scale for settling. The suppression edge of ff_hot is
+extrapolated from 2.8 and 3.0 us.
+
+================ ================ ==================== =======
+Corner           Settling edge    Suppression edge     Ratio
+================ ================ ==================== =======
+tt               2.18 us          3.05 us              1.40
+ss_cold          2.13 us          2.94 us              1.38
+ff_hot           2.24 us          3.16 us              1.41
+ff_hot, 0.95     2.29 us
+ss_cold, 1.05                     2.84 us
+================ ================ ==================== =======
+
+Each corner's own window is about 1.4 to 1 in T, wider than the 1.33 of the
+single-pole behavioural chain, because the transistor loop is close to single
+pole (the integrate loop's phase margin is 102 to 104 degrees on one panel
+line) while the distributed line delays settling and suppression alike. The
+spread between corners is small: ff_hot is the slowest corner and ss_cold the
+fastest, as the schematic study's tau table found, and their edges differ by
+5 to 7 %. The window common to the three corners is 2.24 to 2.94 us (1.31),
+and 2.29 to 2.84 us (1.24) with IBIAS at its ends. T = 2.6 us lies inside it,
+13 % above the latest settling edge and 9 % below the earliest suppression
+edge. It lies on the long side of the centre because an extracted amplifier
+is expected to be slower, which moves both edges to longer T. The Miller
+capacitor is already trimmed with the CFT code (report "Channel slice
+schematic study"), and no further remedy was needed.
+
+Figures at T = 2.6 us
+---------------------
+
+Commands: ``signoff sim signoff/rx_channel.toml noise touch`` for the locked
+corners and the IBIAS rows, with ``--at k_cycles=32`` for the 32 landing
+times, and ``signoff sim benches/study/chain.toml noise touch --corner ...``
+for the crossings. Suppression is the least of the fourteen valid channels,
+settling the worst of the six touched channels, match the worst of the four.
+
+=============== ==== ========== ============ ============ ========== ========
+Corner          CFT  cf_error   Suppression  RMS, K = 32  Settling   Match
+                     (%)        (dB)         (dB)         (%)        (dB)
+=============== ==== ========== ============ ============ ========== ========
+tt              4    -0.19      9.04         14.99        0.34       0.008
+ss_cold         2    -0.01      8.35         14.26        0.31       0.010
+ff_hot          6    1.45       9.98         16.31        0.42       0.015
+ss_cold, 1.05   2    -0.01      7.76         13.54
+ff_hot, 0.95    6    1.45                                 0.48       0.011
+ss_hot          2    -0.07      10.60        15.59 (K 8)  0.51       0.009
+ff_cold_low     6    1.50       7.72         12.59 (K 8)  0.22       0.008
+sf              4    -0.19      9.20         14.06 (K 8)  0.37       0.009
+fs              4    -0.19      8.88         13.79 (K 8)  0.32       0.008
+tt_wcs          2    -0.04      8.96         13.82 (K 8)  0.34       0.007
+tt_bcs          6    1.47       9.09         14.01 (K 8)  0.33       0.009
+=============== ==== ========== ============ ============ ========== ========
+
+With 32 landing times the least suppression is 9.08, 8.39 and 10.03 dB at
+tt, ss_cold and ff_hot, within 0.05 dB of the eight-landing figures, so the
+landing at the reset opening is the worst one with either count. The RMS
+stretch row (13.1 dB) is met at the locked corners, with 32 landings and
+with the eight of the sign-off run (13.18 dB at ss_cold, ``.ci/run`` at
+commit 453e890, whose binding figures equal those of the table within
+0.01 dB). Every binding row is met
+at every corner and crossing, both IBIAS rows at their corners, and the
+stretch row at every crossing but ff_cold_low (12.59 dB over eight
+landings). The tt_wcs crossing first failed its operating point, which led
+to the node guess described below, and its figures come from the rerun
+at commit 453e890.
+
+The conventional channel's largest error is 185 to 190 mV for the 0.1 V step,
+against 0.1 V times CD over CF (188 mV), and the conventional channel's touch
+signal is 25.6 to 28.8 mV, against 0.06 pF times VDD over CF (25.7 to
+28.4 mV at the target CF of 2.66 pF, before the CF error that the trim
+leaves).
+
+Crosstalk
+---------
+
+A touch reaches the channels after it along the scan direction as a signal of
+the opposite sign. The coefficients below are the signal at T of an untouched
+valid channel n places after the touched one, in per cent of the touched
+channel's own signal, from the touch runs at T = 2.6 us (first subframe; the
+second gives the same figures mirrored within 0.05 points). The rows for n of
+1 to 6 come from the touch on channel 8, those for n of 7 to 13 from the
+touch on channel 1.
+
+====== ======= ======= ======= ======= ======= ======= =======
+n      1       2       3       4       5       6       7
+====== ======= ======= ======= ======= ======= ======= =======
+tt     -2.19   -5.33   -8.99   -12.00  -13.56  -13.14  -12.02
+ss     -1.94   -4.80   -8.27   -11.28  -13.02  -12.91  -12.09
+ff     -2.54   -6.05   -9.95   -12.93  -14.18  -13.32  -11.82
+====== ======= ======= ======= ======= ======= ======= =======
+
+====== ======= ======= ======= ======= ======= =======
+n      8       9       10      11      12      13
+====== ======= ======= ======= ======= ======= =======
+tt     -9.90   -7.59   -5.46   -3.72   -2.41   -1.46
+ss     -10.19  -8.00   -5.90   -4.12   -2.74   -1.70
+ff     -9.42   -6.98   -4.85   -3.19   -1.99   -1.16
+====== ======= ======= ======= ======= ======= =======
+
+A touch on a channel reaches the channel before it through the lines'
+coupling only, +0.16 to +0.21 %, and the channels further back by less than
+0.03 %. The host removes the crosstalk by a lower-triangular deconvolution
+along the scan direction: with the coefficients c(n) of the table, the
+touch of channel k is the reading of channel k less the sum over the earlier
+channels j of c(k - j) times their touches, taken in scan order.
+
+Hand checks
+-----------
+
+Command: ``tclsh checks/chain_hand.tcl`` on the committed runs of
+``tests/cases/chain_hand`` (see its README), which ``tests/chain_hand.test``
+runs. The runs hold every line at 1 Ohm and drop the coupling, where a chain
+of identical single-pole loops is exact. tau is 395.7 ns from the tau deck
+on the same lumped line at tt and code 4, and the integrate loop's phase
+margin there is 91.1 degrees.
+
+=========================== ========== ========== ===================
+Figure                      Bench      Hand       Limit
+=========================== ========== ========== ===================
+suppression, channel 8      9.06 dB    9.14 dB    within 2 dB
+crosstalk, n = 3            -7.05 %    -6.68 %    within 1.7 times
+crosstalk, n = 4            -11.26 %   -10.95 %   within 1.7 times
+crosstalk, n = 5            -14.42 %   -14.36 %   within 1.7 times
+=========================== ========== ========== ===================
+
+The suppression hand value is 20 log10(P(1, x)/P(8, x)), with P the
+regularised lower incomplete gamma function and x the time from the middle
+of the step's edge at the reset opening to the sample, over tau (x = 6.65).
+The crosstalk hand value is (x^n/n!) e^-x / (1 - e^-x), with x counted from
+the middle of the TX edge (x = 6.56).
+
+Operating point and step control
+--------------------------------
+
+The fifteen slices' operating point failed in gmin and source stepping in
+three runs of the study (ss_cold with the fixture's reset closed, the lumped
+panel at tt, and the tt_wcs crossing). The fixture now keeps its reset open
+throughout, ``benches/chain.sp`` puts 1 TOhm from every node to ground and
+starts every line and output at VREF with a node guess, and each bench stops
+with an error when a transient ends early. A failed run had read as a
+suppression of 0 dB before that guard. The shunt draws about 0.65 pA at
+VREF, against tens of pA of gate leakage.
+
+The samples are breakpoints of marker sources, and the step is limited to
+100 ns between them. At commit 421818f (tt, T = 3.4 us, first subframe) the
+least suppression was 4.5981 dB with this limit and 4.6002 dB with a 5 ns
+limit, and the conventional error 185.62 and 185.75 mV, while the run took
+91 s against 278 s on one thread. The KLU solver is used.
+
+Not run
+-------
+
+* Any chain run on an extracted netlist, because the slice has no layout.
+* The window at the crossings; only T = 2.6 us was run there.
+* The noise bench with the TX drive running; the steps are measured alone.
