@@ -322,6 +322,13 @@ test noise-2.2 {a conventional error under 10 mV stops the run before any figure
     list $status [errors_of $output] [llength [values $output suppression_db]]
 } -result {1 {{Error: the conventional channel moved by only 9.9 mV}} 0}
 
+# a transient cut short, as a failed operating point or step leaves it, must
+# stop the deck; the copies of noise-2.3 and touch-4.7 run to half their end
+test noise-2.3 {a noise transient that ends early stops the run before any figure} -body {
+    lassign [noise_run short {} [list {tran $&t_step $&t_stop 0 $&t_max} "let half_stop = t_stop/2\ntran \$&t_step \$&half_stop 0 \$&t_max"]] status output
+    list $status [errors_of $output] [llength [values $output suppression_db]]
+} -result {1 {{Error: the transient did not reach its end}} 0}
+
 # common electrode of the noise deck, with the committed scan timing of
 # benches/chain.sp. The Bce line reads time from a swept source, so that its
 # waveform is evaluated exactly on the 5 ns grid and a period past the run.
@@ -510,6 +517,12 @@ test touch-4.6 {a reference under 5 mV stops the run before any figure} -body {
     lassign [touch_run weak {1,0,1 {-4.5e-3 -4.9e-3}}] status output
     list $status [errors_of $output] [llength [values $output settling_pct]]
 } -result {1 {{Error: the conventional channels touch signal is only 4.9 mV}} 0}
+
+test touch-4.7 {a touch transient that ends early stops the run before any figure} -body {
+    lassign [simulate [prepare short_touch touch [touch_outputs {}] {} \
+        [list {tran $&t_step $&t_stop 0 $&t_max} "let half_stop = t_stop/2\ntran \$&t_step \$&half_stop 0 \$&t_max"]]] status output
+    list $status [errors_of $output] [llength [values $output settling_pct]]
+} -result {1 {{Error: the transient did not reach its end}} 0}
 
 # TXU of the touch deck over a transient of each subframe, without and with
 # the touches
