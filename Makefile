@@ -88,6 +88,10 @@ test: all
 	$(PYTHON) checks/rings.py build/gds/*.gds </dev/null || status=1
 
 	echo
+	echo "matched surroundings: $(PYTHON) checks/surroundings.py"
+	$(PYTHON) checks/surroundings.py --cases $(CASES) --gds build/gds </dev/null || status=1
+
+	echo
 	echo "kit LVS deck: tclsh checks/klayout_lvs.tcl run"
 	tclsh checks/klayout_lvs.tcl run </dev/null || status=1
 

@@ -17,7 +17,7 @@ proc quasi_diff::klayout_lvs::fail {message} {
 # xschem calls each kit device as a subcircuit, which the kit's deck takes for
 # a call of an undefined cell and not for a device, so every X line of a known
 # model becomes an M line, or a C line for a capacitor
-proc quasi_diff::klayout_lvs::convert {source target} {
+proc quasi_diff::klayout_lvs::convert {source target {extra {}}} {
     variable models
     variable capacitors
     if {![file isfile $source]} {
@@ -56,7 +56,7 @@ proc quasi_diff::klayout_lvs::convert {source target} {
         lappend output [join [list $prefix[string range [lindex $words 0] 1 end] {*}[lrange $words 1 end]]]
         incr devices
     }
-    lappend output .ends
+    lappend output {*}$extra .ends
     if {$devices == 0} {
         fail "$source: $cell holds no device"
     }
@@ -88,13 +88,37 @@ proc quasi_diff::klayout_lvs::device_cells {cases build} {
     return $cells
 }
 
+# the end dummies and filler units of a mirror or pair row have gate, source
+# and drain on the row's source but their bulk on the ring, and the kit's deck
+# keeps such a device, so the netlist for the deck names them as one device
+proc quasi_diff::klayout_lvs::dummies {case} {
+    set generator [dict get $case generator]
+    if {$generator ni {mirror pair}} {
+        return {}
+    }
+    set checked [quasi_diff::params $generator [dict get $case options]]
+    dict with checked {}
+    set fingers [expr {2 * $rows * $dummies}]
+    if {$generator eq "mirror"} {
+        incr fingers [expr {2 * $spare}]
+    }
+    set net [expr {$generator eq "mirror" ? "RAIL" : "TAIL"}]
+    set width [quasi_diff::token [expr {$fingers * $w}] .]u
+    set length [quasi_diff::token $l .]u
+    return [list "Mdummy $net $net $net BULK sg13_lv_${type}mos w=$width l=$length ng=$fingers m=1"]
+}
+
 proc quasi_diff::klayout_lvs::netlists {cases build} {
     set cells [device_cells $cases $build]
     set folder [file join $build netlist_klayout]
-    foreach cell $cells {
+    foreach case $cases {
+        set cell [quasi_diff::cellname [dict get $case generator] [dict get $case options]]
+        if {$cell ni $cells} {
+            continue
+        }
         set target [file join $folder $cell.cir]
         file delete $target
-        convert [file join $build netlist $cell.spice] $target
+        convert [file join $build netlist $cell.spice] $target [dummies $case]
     }
     return $cells
 }

@@ -367,3 +367,48 @@ rows are held on the schematic until the layout exists.
        offset at tt. The offset bench prints the offset at code 8 over 40
        samples at the three corners.
      - exists on the schematic
+
+Review of the layout change
+---------------------------
+
+The review of the layout change (findings L1 to L5) was made when the slice was
+planned as one column of dense cells. Cases L4 and L5 bind the mirror and pair
+generators and are covered as follows. The size figures are those of
+``doc/sizes.rst``, which names the commit that measured them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 34 30
+
+   * - Finding
+     - Failing case
+     - Design and run
+     - Status
+   * - L4
+     - The area estimate counted MIM plate, not footprint. The first mirror and
+       pair generators drew the slice's pair and four mirrors in 25,950 um2,
+       with 9.5 % of the bias mirror's box and 20.5 % of the pair's as active
+       gate.
+     - The mirror and the pair draw shared-diffusion rows with one dummy
+       finger at each row end, rails only for a row's own nets and straps to
+       one side. ``python3 doc/sizes.py`` measures box, aspect ratio, drawn and
+       active gate and MIM plate on the built GDS, and prints the project's
+       goals (35 % active gate, 8,000 um2 for the five cells of the slice,
+       aspect ratio at most 4). ``tests/test_sizes.py`` checks the
+       measurement against hand-computed layouts.
+     - exists for the primitives: the five cells of the slice measure
+       7,776 um2 together. Missed goals stand in ``signoff/pending``. The
+       area figures of ``rx_amp`` and ``rx_channel`` wait for their layouts
+   * - L5
+     - The extraction gives the models no diffusion length or well proximity,
+       so a pair without dummies passes ``pair_offset`` and ``mirror_ratio``.
+     - ``checks/surroundings.py`` on the built GDS of every mirror and pair
+       case: each active gate has a gate on both sides at the row's spacing,
+       the same diffusion beside and beyond it as every other active gate of
+       its cell, and for PMOS the same distance to the NWell edge (1 um or
+       more counts as far). Full dummy rows stay the default below
+       L = 1 um.
+     - exists: run by ``make test``. ``tests/test_surroundings.py`` removes
+       one end dummy from a copy of the built ``pair_n_rx`` layout and draws
+       unequal distances in both orders, a cell with no matched group and a
+       missing and a garbled GDS, and each must fail

@@ -1,48 +1,68 @@
 Primitive generators
 ====================
 
-The library draws every primitive from single-finger kit devices (``sg13_lv_nmos`` and
-``sg13_lv_pmos`` through ``magic::gencell``) placed in rows. Rows alternate between
-facing up (gate contact on top) and facing down, so each pair of rows has its gates in one
-channel and neighbouring pairs meet at their drains and sources. Every active row has
-dummies at both ends, and a full row of dummies lies below and above the array. All
-terminals of a dummy are tied to the ring.
+The mirror and the pair are drawn as shared-diffusion rows, painted directly on the
+kit's layers. The kit's device generator gives each device its own source and drain, so
+it cannot share diffusion between units of different drains. A unit is two fingers
+around its own drain strip, and neighbouring units share the source strip between them,
+so a row reads S G D G S G D G S along one continuous Activ. The strips are 0.38 um wide
+between two gates and 0.34 um at a row end, with one column of contacts each. Below
+0.3 um of width the strips widen to 0.3 um around their contacts (dogbone), and the
+strip between two gates is then 0.44 um.
 
-The mirror takes a ``rows`` parameter of 1 or an even number. Its units are written as one
-common-centroid sequence, which is symmetric about its middle, and the sequence is folded
-into rows of equal length from the bottom. The array is then symmetric about its centre
-point, so the input and every output have their centroid at the array centre in both axes.
-The pair repeats its ABBA row ``rows`` times, or alternates AB and BA rows for ABAB, which
-needs an even row count. A row count that does not divide the units into rows of equal
-length is refused.
+Every row has ``dummies`` dummy fingers at each end (1 by default). A dummy's gate is
+tied to the row's source through a poly head and Metal1 on its source side, and its
+outer strip is tied to the source as well, so the dummy is a device with gate, source
+and drain on one net. Full dummy rows above and below the array are an option
+(``-dummyrows 0`` or ``1``). The default is 1 below L = 1 um and 0 from 1 um on, and the
+value is part of the cell name (``_dr0``, ``_dr1``). A dummy row has the pitch and finger
+count of the active rows, and all its terminals are tied to the ring.
 
-A tap strip runs halfway up every gap between two active rows and joins the ring at both
-ends, so that no device of a tall array is farther from a tie than the kit's latch-up rules
-(LU.a and LU.b, 20 um) allow. Straps and buses cross the strips on Metal2 and Metal3.
+The ``fingers`` of a mirror's input and of each side of a pair must be even, because two
+fingers share each drain. The mirror's units (fingers/2 for its input, and ratio times
+that for each output) are written as one common-centroid sequence, which is symmetric
+about its middle, and the sequence is folded into ``rows`` rows of equal length from the
+bottom. Units of a device with an odd count stand together at the centre, the input (the
+first of them) in the middle. With one odd device the array is symmetric about its centre
+point in both axes. The trim mirror (units 1, 1, 2, 4, 8, 8) and the bias mirror (1, 9,
+22, 1) have more than one, and each odd device beyond the input is then off the centre
+by one unit at most. Where the units do not fill the rows, pairs of dummy units (filler
+units, tied like the end dummies) complete them, as long as they make less than one row.
+The pair repeats its ABBA row of units ``rows`` times, or alternates AB and BA rows for
+ABAB, which needs an even row count.
+
+Rows alternate between facing their gates down and up, so that rows pair off with their
+drains facing and then with their gates facing. In a mirror the gates of a row are one
+net, and a poly bar joins them over the gate side. When two facing rows of L = 1 um or
+more hold no filler units, their bars merge into one 0.56 um channel with the shared IN
+rail over it. A tap strip crosses the middle channel of an array whose ties would
+otherwise stand more than 38 um apart in both directions, to stay within the kit's
+latch-up distance (LU.a and LU.b, 20 um). The ring stands 0.3 um from the rows' diffusion
+and 0.22 um from their outermost Metal1.
 
 Wiring
 ------
 
-The kit's gate contact is kept and its via pads are switched off, because at the
-smallest size they break the Metal1, Metal2 and Via1 spacing rules. The kit's D, S and G
-labels are kept only in the probe device that the generator measures, because in a placed
-device they would become extra pins of the flattened cell. Each terminal is extended on
-Metal1 to a Via1 landing just outside the device. Gates leave on the side of the gate
-contact and drains and sources on the other side. Vertical Metal2 straps run from the
-landings to horizontal Metal3 buses, with one bus per net in each bus group. The drains and
-sources of the bottom row go to buses below the ring, those of a top row facing down go
-above it, and the gates of a single row facing up go above it. The gates of a pair of rows
-share the buses of their gate channel. In a channel where two pairs of rows meet, the lower
-row's drains and sources take the lower buses and the upper row's take the upper ones, so
-the straps of the two rows never overlap. Every gate channel has the height of the widest
-one, and likewise every drain channel, so the rows lie symmetrically about the array centre.
-A net with buses in several groups (the mirror's IN, a mirror's RAIL across channels) is
-joined by a Metal2 strap in a channel on the left. Gate landings sit 0.3 um off the gate's
-centre line, to the left in a row facing up and to the right in a row facing down, so
-facing rows never share a strap column.
+Every strip carries Metal1 over its contacts. The source and drain rails run on Metal2
+over the row itself as far as its width holds them (one rail per 0.48 um, two in a 1 um
+row), and the rest run in the channel beside the row, where each strip's Metal1 reaches
+down to its own rail. A row carries rails only for the nets of its own strips. Two rows
+whose drains face share the channel rail of one net that both run outside, placed in the
+middle of the channel. Gate contacts sit on the unit's bar over its drain strip, or over
+its first gate in a merged channel, and reach the gate rails of their channel. Every
+rail leaves the ring to the left on Metal2. A net with more than one rail (the mirror's
+IN and RAIL, the pair's TAIL) is joined by a Metal3 strap left of the ring, so that the
+wiring grows with the rows and not with the rows times the outputs.
 
-Every port is labelled in the top cell on its Metal3 bus, and the ring's net (BULK, or
-VSS and VDD in a transmission gate) on the ring's Metal1.
+The transmission gate still places single-finger kit devices (``sg13_lv_nmos`` and
+``sg13_lv_pmos`` through ``magic::gencell``) in one row each, with the kit's gate contact
+and its via pads switched off, because at the smallest size they break the Metal1, Metal2
+and Via1 spacing rules. Each terminal is extended on Metal1 to a Via1 landing just
+outside the device, and Metal2 straps run to Metal3 buses.
+
+Every port is labelled in the top cell outside the ring, on its Metal2 rail or Metal3
+strap (Metal3 buses in a transmission gate), and the ring's net (BULK, or VSS and VDD in a
+transmission gate) on the ring's Metal1.
 
 .. list-table::
    :header-rows: 1
@@ -259,13 +279,12 @@ capacitor unit must meet the kit's MIM rules (at least 1.14 um wide and 1.3 um2,
 MIM.f), lie in the 2 to 30 um that the kit's Magic generator draws, and be at least 3 um
 wide and long, the generator's own smallest unit (see below). An array holds at most 256
 units. A
-mirror's input holds ``fingers`` units and output k holds ``ratio_k`` times as many. A
-common-centroid row can hold at most one device with an odd unit count, which takes the
-centre slot, so other counts are refused. With more than one row every count must be even.
-A pair needs an even finger count in each ABBA row, and a whole number of fingers per side
-in each ABAB row. The symbols carry the row count as ``ROWS``, which changes no device of
-the schematic. The cell name holds every parameter, for example
-``qd_mirror_n_w2_l10_f2_r1x2_rows2_d1`` or ``qd_ring_ptap_0_0_60_40_w0p5``.
+mirror's input holds ``fingers``/2 units of two fingers and output k holds ``ratio_k``
+times as many, and a row count that these units and fewer than one row of filler units
+cannot fill is refused. A pair needs an even number of units a side in each ABBA row and a
+whole number in each ABAB row. The symbols carry the row count as ``ROWS``, which changes
+no device of the schematic. The cell name holds every parameter, for example
+``qd_mirror_n_w2_l10_f2_r1x2_rows4_d1_dr0`` or ``qd_ring_ptap_0_0_60_40_w0p5``.
 
 The schematics draw one kit device per unit with ``ng`` equal to the finger count and
 leave the dummies out. A capacitor array's arity schematic (``cap1``, ``cap4`` or ``cap5``) draws one
@@ -278,14 +297,21 @@ the shorted dummies.
 Size cases
 ----------
 
-The table gives the bounding box of each size case in the built GDS, its aspect ratio
-(long side over short side) and its active gate area. The gate area is the sum of W
-times L over the circuit's own devices, without the dummies. A mirror holds fingers times
-(1 + the sum of its ratios) units and a pair holds 2 times fingers units, each w by l. A
-guard ring holds no device. The table is written by ``python3 doc/sizes.py`` from the GDS
-that ``make layout`` leaves in ``build/gds``, and a unit test fails when it no longer
-lists the size cases. A transmission gate's gate area is (wn + wp) times l. A capacitor
-array holds no transistor.
+The table is written by ``python3 doc/sizes.py`` from the GDS that ``make layout``
+leaves in ``build/gds``, and its first line names the commit that made it. Every figure
+is measured on the built layout. Drawn gate is GatPoly over the device Activ, a dummy is
+a gate whose gate, source and drain are one net (``checks/gates.py``), and active gate is
+the drawn gate without the dummies. The MIM plate of a capacitor array is split into
+active units (the top plate on TOP and the bottom plate on another net) and dummy units.
+A unit test fails when the table no longer lists the size cases. The goals below the
+table are the project's own figures, not rows of the specification, and a goal that is
+missed stands in ``signoff/pending``.
+
+The case list keeps every earlier size. A pair needs at least two units a side, so the
+smallest pair has four fingers a side, and the L = 10 um pairs of 4 um a side (cases
+``pair_n_amp`` and ``pair_n_amp_abba``) are drawn as four 1 um fingers. Row counts were
+chosen for the new rows, because the number of units per row now sets both the width and
+the dummy share.
 
 .. include:: sizes.rst
 
@@ -303,6 +329,19 @@ project's ring check (checks/rings.py) runs on every built cell in their place.
 
 The kit's KLayout LVS deck is run on every mirror, pair, transmission-gate and capacitor
 array case by ``make lvs-klayout`` in flat mode, as a second view beside the sign-off's Magic and netgen LVS.
+The deck drops a dummy only when all four of its terminals are on one net, and the end
+dummies and filler units of a row have their bulk on the ring. The netlist written for the
+deck therefore names them as one device (``Mdummy`` on RAIL or TAIL, with the total width of
+those fingers), computed from the case's parameters by ``checks/klayout_lvs.tcl``.
+
+The matched surroundings of every mirror and pair case are checked on the built GDS by
+``checks/surroundings.py`` (design review case L5). The active gates of a cell form one
+group. Each must have a gate (active or dummy) on both sides in its row at one common
+spacing, the same diffusion beside it and the same Activ beyond its width ends, and for
+PMOS the same distance to the NWell edge, where 1 um or more counts as far. The 1 um is
+the project's layout rule, because the extraction passes the kit's models no well
+proximity. The check fails a cell with no active gate, with NMOS and PMOS in one group,
+or whose GDS is missing or unreadable.
 
 ``signoff run signoff/primitives.toml`` at commit 27550fb met all three rows at the three
 corners. DRC and extraction passed on all 36 cells and LVS on every cell with a device.

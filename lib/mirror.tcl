@@ -1,5 +1,5 @@
-# current mirror: the input unit and every output unit in a common-centroid
-# array of one or more rows, each unit being `fingers` single-finger devices
+# current mirror: the input and every output as two-finger units of
+# shared-diffusion rows in a common-centroid order
 
 proc quasi_diff::mirror {args} {
     set checked [params mirror $args]
@@ -12,9 +12,15 @@ proc quasi_diff::mirror {args} {
     for {set index 1} {$index <= [llength $ratios]} {incr index} {
         lappend nets OUT$index
     }
-    set grid {}
-    foreach order [centroid_grid $counts $rows] {
-        lappend grid [lmap device $order {list IN [lindex $nets $device] RAIL}]
+    set devices $counts
+    if {$spare} {
+        lappend devices $spare
     }
-    return [draw_array $cell $type $w $l $dummies $grid [ports mirror $args]]
+    set grid {}
+    foreach order [centroid_grid $devices $rows] {
+        lappend grid [lmap device $order {
+            expr {$device < [llength $nets] ? [list IN [lindex $nets $device] RAIL] : "dummy"}
+        }]
+    }
+    return [draw_dense $cell $type $w $l $dummies $dummyrows $grid [ports mirror $args]]
 }

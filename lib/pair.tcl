@@ -1,5 +1,6 @@
-# differential pair: device A (INP, DP) and device B (INN, DN) on one tail,
-# in ABBA rows or alternating AB and BA rows
+# differential pair: device A (INP, DP) and device B (INN, DN) as two-finger
+# units of shared-diffusion rows on one tail, in ABBA rows or alternating AB
+# and BA rows
 
 proc quasi_diff::pair {args} {
     set checked [params pair $args]
@@ -10,8 +11,8 @@ proc quasi_diff::pair {args} {
     dict with checked {}
     set sides {{INP DP TAIL} {INN DN TAIL}}
     set grid {}
-    foreach order [pair_rows $pattern $fingers $rows] {
+    foreach order [pair_rows $pattern [lindex $counts 0] $rows] {
         lappend grid [lmap device $order {lindex $sides $device}]
     }
-    return [draw_array $cell $type $w $l $dummies $grid [ports pair $args]]
+    return [draw_dense $cell $type $w $l $dummies $dummyrows $grid [ports pair $args] 1]
 }

@@ -19,8 +19,8 @@ namespace eval quasi_diff {
 
     variable defaults
     array set defaults {
-        mirror {type n w {} l {} fingers 1 ratios {} rows 1 dummies 1 kit ihp-sg13g2}
-        pair {type n w {} l {} fingers 2 pattern ABBA rows 1 dummies 1 kit ihp-sg13g2}
+        mirror {type n w {} l {} fingers 2 ratios {} rows 1 dummies 1 dummyrows auto kit ihp-sg13g2}
+        pair {type n w {} l {} fingers 4 pattern ABBA rows 1 dummies 1 dummyrows auto kit ihp-sg13g2}
         guardring {type ptap box {} width {} kit ihp-sg13g2}
         tgate {wn {} wp {} l {} fingers 1 kit ihp-sg13g2}
         caparray {w {} l {} weights {} ring 1 kit ihp-sg13g2}
@@ -103,13 +103,21 @@ proc quasi_diff::check_mos {generator given} {
     if {$l < [nm lmin $lmin]} {
         fail "$generator: l [dict get $given l] um is below the kit's minimum of $lmin um"
     }
-    set fingers [count fingers [dict get $given fingers] 1]
-    set rows [count rows [dict get $given rows] 1]
-    if {$rows > 1 && $rows % 2} {
-        fail "$generator: $rows rows, expected 1 or an even number, because rows are placed in facing pairs"
+    set fingers [count fingers [dict get $given fingers] 2]
+    if {$fingers % 2} {
+        fail "$generator: $fingers fingers, expected an even number, because two fingers share each drain"
     }
+    set rows [count rows [dict get $given rows] 1]
     set dummies [count dummies [dict get $given dummies] 1]
-    return [dict create type $type w $w l $l fingers $fingers rows $rows dummies $dummies]
+
+    # full dummy rows by default only for short channels
+    set spares [dict get $given dummyrows]
+    if {$spares eq "auto"} {
+        set spares [expr {$l < 1000}]
+    } elseif {$spares ni {0 1}} {
+        fail "$generator: dummyrows must be auto, 0 or 1, got '$spares'"
+    }
+    return [dict create type $type w $w l $l fingers $fingers rows $rows dummies $dummies dummyrows $spares]
 }
 
 # checked parameters of a mirror: lengths in nm, unit counts of IN and each output
@@ -122,19 +130,31 @@ proc quasi_diff::mirror_params {arguments} {
         fail "mirror: ratios must be a list of one or more whole numbers, got '$ratios'"
     }
     set ratios [lmap ratio $ratios {count ratio $ratio 1}]
-    set fingers [dict get $checked fingers]
-    set counts [list $fingers]
+    set units [expr {[dict get $checked fingers] / 2}]
+    set counts [list $units]
     foreach ratio $ratios {
-        lappend counts [expr {$ratio * $fingers}]
+        lappend counts [expr {$ratio * $units}]
     }
-    check_counts mirror $counts
     set total [tcl::mathop::+ {*}$counts]
+    if {2 * $total > $maxunits} {
+        fail "mirror: [expr {2 * $total}] fingers exceed the generator's limit of $maxunits"
+    }
+
+    # dummy units, in pairs, fill the rows to equal length
     set rows [dict get $checked rows]
-    if {$total % $rows} {
-        fail "mirror: $total units do not fill $rows rows of equal length"
+    set spare 0
+    while {($total + $spare) % $rows} {
+        incr spare 2
+        if {$spare > 2 * $rows} {
+            fail "mirror: $total units do not fill $rows rows of equal length"
+        }
+    }
+    if {$spare && $spare >= ($total + $spare) / $rows} {
+        fail "mirror: $total units fill $rows rows only with $spare dummy units, a row or more of them"
     }
     dict set checked ratios $ratios
     dict set checked counts $counts
+    dict set checked spare $spare
     return $checked
 }
 
@@ -146,16 +166,17 @@ proc quasi_diff::pair_params {arguments} {
         fail "pair: unknown pattern '[dict get $given pattern]', expected ABBA or ABAB"
     }
     set fingers [dict get $checked fingers]
+    set units [expr {$fingers / 2}]
     set rows [dict get $checked rows]
     if {$pattern eq "ABAB" && $rows % 2} {
         fail "pair: the ABAB pattern needs an even number of rows, got $rows"
     }
-    if {$fingers % $rows || ($pattern eq "ABBA" && ($fingers / $rows) % 2)} {
+    if {$units % $rows || ($pattern eq "ABBA" && ($units / $rows) % 2)} {
         fail "pair: $fingers fingers per side do not fill $rows rows of the $pattern pattern"
     }
     check_counts pair [list $fingers $fingers]
     dict set checked pattern $pattern
-    dict set checked counts [list $fingers $fingers]
+    dict set checked counts [list $units $units]
     return $checked
 }
 
@@ -305,10 +326,10 @@ proc quasi_diff::cellname {generator arguments} {
     dict with checked {}
     switch -- $generator {
         mirror {
-            return "qd_mirror_${type}_w[token $w]_l[token $l]_f${fingers}_r[join $ratios x]_rows${rows}_d${dummies}"
+            return "qd_mirror_${type}_w[token $w]_l[token $l]_f${fingers}_r[join $ratios x]_rows${rows}_d${dummies}_dr${dummyrows}"
         }
         pair {
-            return "qd_pair_${type}_w[token $w]_l[token $l]_f${fingers}_[string tolower $pattern]_rows${rows}_d${dummies}"
+            return "qd_pair_${type}_w[token $w]_l[token $l]_f${fingers}_[string tolower $pattern]_rows${rows}_d${dummies}_dr${dummyrows}"
         }
         guardring {
             lassign $box x0 y0 x1 y1
@@ -350,12 +371,12 @@ proc quasi_diff::ports {generator arguments} {
 # device's mean position is the row centre
 proc quasi_diff::centroid_row {counts} {
     set half {}
-    set centre {}
+    set odd {}
     set left {}
     set index 0
     foreach count $counts {
         if {$count % 2} {
-            set centre $index
+            lappend odd $index
         }
         lappend left [expr {$count / 2}]
         incr index
@@ -383,7 +404,23 @@ proc quasi_diff::centroid_row {counts} {
         lappend half $best
         lset placed $best [expr {[lindex $placed $best] + 1}]
     }
-    return [concat $half $centre [lreverse $half]]
+
+    # the odd units stand together at the centre, the first of them (the
+    # lowest index) in the middle, so only a device with an odd count beyond
+    # the first is off the centre, by one unit at most on each side
+    set middle {}
+    foreach device [lrange $odd 1 end] side [lsearch -all [lrange $odd 1 end] *] {
+        if {$side % 2} {
+            lappend middle $device
+        } else {
+            set middle [linsert $middle 0 $device]
+        }
+    }
+    if {[llength $odd]} {
+        set at [expr {([llength $middle] + 1) / 2}]
+        set middle [linsert $middle $at [lindex $odd 0]]
+    }
+    return [concat $half $middle [lreverse $half]]
 }
 
 # a common-centroid row folded into rows of equal length, listed from the

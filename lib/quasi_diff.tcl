@@ -3,7 +3,7 @@ source [file join $quasi_diff_home params.tcl]
 
 # the generators draw only inside magic with the kit's magicrc
 if {[info commands magic::gencell] ne ""} {
-    foreach part {geometry mirror pair guardring tgate caparray} {
+    foreach part {geometry rows mirror pair guardring tgate caparray} {
         source [file join $quasi_diff_home $part.tcl]
     }
 }

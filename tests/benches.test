@@ -17,9 +17,9 @@ set standins {
     {name source generator mirror options {-type p -w 1 -l 1 -fingers 2 -ratios {1 2}} current 1e-6}
     {name open generator mirror options {-type n -w 3 -l 1 -fingers 2 -ratios {1 2}} current 1e-6}
     {name absent generator mirror options {-type n -w 4 -l 1 -fingers 2 -ratios {1 2}} current 1e-6}
-    {name plus generator pair options {-type n -w 1 -l 1 -fingers 2} current 10e-6}
-    {name minus generator pair options {-type n -w 2 -l 1 -fingers 2} current 10e-6}
-    {name small generator pair options {-type p -w 1 -l 1 -fingers 2} current 10e-6}
+    {name plus generator pair options {-type n -w 1 -l 1 -fingers 4} current 10e-6}
+    {name minus generator pair options {-type n -w 2 -l 1 -fingers 4} current 10e-6}
+    {name small generator pair options {-type p -w 1 -l 1 -fingers 4} current 10e-6}
     {name heavy generator caparray options {-w 3 -l 3 -weights {4 2}}}
     {name light generator caparray options {-w 3 -l 3 -weights {2 4}}}
     {name even generator caparray options {-w 3 -l 3 -weights {2 2}}}

@@ -115,6 +115,23 @@ test lvs-klayout-1.10 {guard rings are left out and every other case keeps its c
     list [expr {$cells eq $expected}] [llength [lsearch -all -inline $cells qd_ring_*]]
 } -result {1 0}
 
+test lvs-klayout-1.11 {end dummies and filler units become one device on the row's source, per case} -body {
+    list [quasi_diff::klayout_lvs::dummies {generator pair options {-type n -w 8 -l 10 -fingers 4 -pattern ABAB -rows 2}}] \
+        [quasi_diff::klayout_lvs::dummies {generator pair options {-type n -w 8 -l 10 -fingers 4 -pattern ABAB -rows 2 -dummies 2}}] \
+        [quasi_diff::klayout_lvs::dummies {generator mirror options {-type p -w 0.15 -l 0.13 -fingers 2 -ratios {9 22 1} -rows 5}}] \
+        [quasi_diff::klayout_lvs::dummies {generator tgate options {-wn 4 -wp 8 -l 0.13 -fingers 2}}]
+} -result [list {{Mdummy TAIL TAIL TAIL BULK sg13_lv_nmos w=32u l=10u ng=4 m=1}} \
+    {{Mdummy TAIL TAIL TAIL BULK sg13_lv_nmos w=64u l=10u ng=8 m=1}} \
+    {{Mdummy RAIL RAIL RAIL BULK sg13_lv_pmos w=2.1u l=0.13u ng=14 m=1}} {}]
+
+test lvs-klayout-1.12 {the dummy device is written before .ends} -body {
+    set source [write qd_pair_n_w8_l10_f4_abab_rows2_d1_dr0.spice \
+        ".subckt qd_pair_n_w8_l10_f4_abab_rows2_d1_dr0 INP INN DP DN TAIL BULK\nXM1 DP INP TAIL BULK sg13_lv_nmos w=32u l=10u ng=4 m=1\n.ends\n"]
+    set target [file join $scratch dummy.cir]
+    quasi_diff::klayout_lvs::convert $source $target {{Mdummy TAIL TAIL TAIL BULK sg13_lv_nmos w=32u l=10u ng=4 m=1}}
+    lrange [split [string trim [read_file $target]] \n] end-1 end
+} -result {{Mdummy TAIL TAIL TAIL BULK sg13_lv_nmos w=32u l=10u ng=4 m=1} .ends}
+
 # verdict on the deck's output
 
 set match [read_file [file join $planted match.out]]

@@ -20,11 +20,11 @@ proc mirror_row {fingers ratios} {
     quasi_diff::centroid_row [dict get $checked counts]
 }
 
-# common-centroid patterns
+# common-centroid patterns, in units of two fingers
 
-test centroid-mirror {every device of a supported mirror shares the row centre} -body {
+test centroid-mirror {every device of a mirror with at most one odd unit count shares the row centre} -body {
     set spread {}
-    foreach {fingers ratios} {2 {1 2} 2 {1 2 4 8 8} 1 {2} 2 {1} 1 {2 4} 3 {2} 4 {1 2} 2 {8 4 2 1 1}} {
+    foreach {fingers ratios} {4 {1 2} 2 {2 4} 2 {2} 4 {1} 2 {4 2} 6 {2} 4 {1 2 4 8 8} 4 {8 4 2 1 1}} {
         lappend spread [llength [centres [list [mirror_row $fingers $ratios]]]]
     }
     set spread
@@ -33,35 +33,45 @@ test centroid-mirror {every device of a supported mirror shares the row centre} 
 test centroid-counts {each device holds exactly its units} -body {
     set row [mirror_row 2 {1 2 4 8 8}]
     lmap device {0 1 2 3 4 5} {llength [lsearch -all $row $device]}
-} -result {2 2 4 8 16 16}
+} -result {1 1 2 4 8 8}
 
 test centroid-odd-centre {a single odd device takes the middle slot} -body {
-    set row [mirror_row 1 {2 4}]
+    set row [mirror_row 2 {2 4}]
     list [llength $row] [lindex $row [expr {[llength $row] / 2}]]
 } -result {7 0}
 
+test centroid-odd-several {several odd devices stand together at the centre, the first in the middle} -body {
+    set trim [mirror_row 2 {1 2 4 8 8}]
+    set bias [mirror_row 2 {9 22 1}]
+    list [lrange $trim 11 12] [dict get [quasi_diff::centroids [list $trim]] 0] \
+        [lrange $bias 15 17] [dict get [quasi_diff::centroids [list $bias]] 0] \
+        [dict get [quasi_diff::centroids [list $bias]] 2]
+} -result {{1 0} {12.0 0.0} {1 0 3} {16.0 0.0} {16.0 0.0}}
+
 test centroid-unequal-orders {unequal ratios in both orders are placed with one centre} -body {
-    list [centres [list [mirror_row 2 {1 3}]]] [centres [list [mirror_row 2 {3 1}]]]
+    list [centres [list [mirror_row 4 {1 3}]]] [centres [list [mirror_row 4 {3 1}]]]
 } -result {{{4.5 0.0}} {{4.5 0.0}}}
 
 test centroid-unequal-mirrored {swapping two outputs swaps their slots} -body {
-    set forward [mirror_row 2 {1 3}]
-    set backward [mirror_row 2 {3 1}]
+    set forward [mirror_row 4 {1 3}]
+    set backward [mirror_row 4 {3 1}]
     set swapped [lmap device $backward {expr {$device == 1 ? 2 : ($device == 2 ? 1 : $device)}}]
     expr {$forward eq $swapped}
 } -result 1
 
-test centroid-odd-refused {two odd unit counts are refused in both orders} -body {
-    list [rejects mirror {-type n -w 1 -l 1 -fingers 1 -ratios {1 2}}] \
-        [rejects mirror {-type n -w 1 -l 1 -fingers 1 -ratios {2 1}}]
+test fingers-even {two fingers share each drain, so an odd finger count fails} -body {
+    list [rejects mirror {-type n -w 1 -l 1 -fingers 3 -ratios {1 2}}] \
+        [rejects mirror {-type n -w 1 -l 1 -fingers 2 -ratios {1 2}}] \
+        [rejects pair {-type n -w 1 -l 1 -fingers 5}] \
+        [rejects pair {-type n -w 1 -l 1 -fingers 4}]
 } -result [list \
-    "mirror: unit counts {1 1 2} do not fit a common-centroid row, at most one may be odd" \
-    "mirror: unit counts {1 2 1} do not fit a common-centroid row, at most one may be odd"]
+    "mirror: 3 fingers, expected an even number, because two fingers share each drain" accepted \
+    "pair: 5 fingers, expected an even number, because two fingers share each drain" accepted]
 
 test centroid-pair {both pair patterns put A and B on one centre} -body {
     set spread {}
-    foreach {pattern rows fingers} {ABBA 1 2 ABBA 1 4 ABBA 2 4 ABBA 4 8 ABAB 2 2 ABAB 2 6 ABAB 4 4 ABAB 6 12} {
-        lappend spread [llength [centres [quasi_diff::pair_rows $pattern $fingers $rows]]]
+    foreach {pattern rows units} {ABBA 1 2 ABBA 1 4 ABBA 2 4 ABBA 4 8 ABAB 2 2 ABAB 2 6 ABAB 4 4 ABAB 6 12} {
+        lappend spread [llength [centres [quasi_diff::pair_rows $pattern $units $rows]]]
     }
     set spread
 } -result {1 1 1 1 1 1 1 1}
@@ -71,89 +81,105 @@ test centroid-pair-rows {ABAB puts each device in every row, ABBA repeats its ro
 } -result {{{0 1 0 1} {1 0 1 0}} {{0 1} {1 0} {0 1} {1 0}} {{0 1 1 0} {0 1 1 0}}}
 
 test pair-odd-fingers {a finger count that does not fill the pattern's rows fails} -body {
-    list [rejects pair {-type n -w 1 -l 1 -fingers 3 -pattern ABBA}] \
-        [rejects pair {-type n -w 1 -l 1 -fingers 2 -pattern ABBA}] \
-        [rejects pair {-type n -w 1 -l 1 -fingers 2 -pattern ABBA -rows 2}] \
+    list [rejects pair {-type n -w 1 -l 1 -fingers 2 -pattern ABBA}] \
+        [rejects pair {-type n -w 1 -l 1 -fingers 4 -pattern ABBA}] \
         [rejects pair {-type n -w 1 -l 1 -fingers 4 -pattern ABBA -rows 2}] \
-        [rejects pair {-type n -w 1 -l 1 -fingers 2 -pattern ABAB -rows 4}] \
-        [rejects pair {-type n -w 1 -l 1 -fingers 4 -pattern ABAB -rows 4}]
+        [rejects pair {-type n -w 1 -l 1 -fingers 8 -pattern ABBA -rows 2}] \
+        [rejects pair {-type n -w 1 -l 1 -fingers 4 -pattern ABAB -rows 4}] \
+        [rejects pair {-type n -w 1 -l 1 -fingers 8 -pattern ABAB -rows 4}]
 } -result [list \
-    "pair: 3 fingers per side do not fill 1 rows of the ABBA pattern" accepted \
-    "pair: 2 fingers per side do not fill 2 rows of the ABBA pattern" accepted \
-    "pair: 2 fingers per side do not fill 4 rows of the ABAB pattern" accepted]
+    "pair: 2 fingers per side do not fill 1 rows of the ABBA pattern" accepted \
+    "pair: 4 fingers per side do not fill 2 rows of the ABBA pattern" accepted \
+    "pair: 4 fingers per side do not fill 4 rows of the ABAB pattern" accepted]
 
 test pair-abab-rows {ABAB needs an even number of rows} -body {
-    list [rejects pair {-type n -w 1 -l 1 -fingers 2 -pattern ABAB}] \
-        [rejects pair {-type n -w 1 -l 1 -fingers 2 -pattern ABAB -rows 2}]
+    list [rejects pair {-type n -w 1 -l 1 -fingers 4 -pattern ABAB}] \
+        [rejects pair {-type n -w 1 -l 1 -fingers 4 -pattern ABAB -rows 2}]
 } -result {{pair: the ABAB pattern needs an even number of rows, got 1} accepted}
 
-# two-dimensional patterns
+# two-dimensional patterns, with the dummy units that fill the rows as the
+# last device, as the generator draws them
 
 proc mirror_grid {fingers ratios rows} {
     set checked [quasi_diff::params mirror [list -type n -w 1 -l 1 -fingers $fingers -ratios $ratios -rows $rows]]
-    quasi_diff::centroid_grid [dict get $checked counts] $rows
+    set devices [dict get $checked counts]
+    if {[dict get $checked spare]} {
+        lappend devices [dict get $checked spare]
+    }
+    quasi_diff::centroid_grid $devices $rows
 }
 
-test grid-centres {every device of every supported row count and ratio list sits on the array centre in both axes} -body {
+test grid-centres {every device of every row count sits on the array centre in both axes} -body {
     set result {}
-    foreach {fingers ratios} {2 {1 2} 2 {1 2 4 8 8} 4 {1 2} 2 {8 4 2 1 1} 2 {1 3} 2 {3 1} 1 {2 4 6}} {
-        set units [expr {$fingers * (1 + [tcl::mathop::+ {*}$ratios])}]
-        foreach rows {1 2 4 6 8 12} {
-            if {$units % $rows} {
+    set built 0
+    foreach {fingers ratios} {4 {1 2} 2 {2 4} 4 {1 2 4 8 8} 4 {8 4 2 1 1} 4 {1 3} 4 {3 1} 2 {2 4 6}} {
+        foreach rows {1 2 3 4 5 6 8 12} {
+            if {[catch {mirror_grid $fingers $ratios $rows} grid]} {
                 continue
             }
-            set grid [mirror_grid $fingers $ratios $rows]
-            set columns [expr {$units / $rows}]
+            incr built
+            set columns [llength [lindex $grid 0]]
             set centre [list [expr {($columns - 1) / 2.0}] [expr {($rows - 1) / 2.0}]]
             if {[centres $grid] ne [list $centre]} {
                 lappend result "$fingers {$ratios} $rows: [quasi_diff::centroids $grid]"
             }
         }
     }
-    set result
-} -result {}
+    list $built $result
+} -result {34 {}}
 
 test grid-shape {rows of equal length holding every unit once} -body {
-    set grid [mirror_grid 2 {1 2 4 8 8} 6]
+    set grid [mirror_grid 4 {1 2 4 8 8} 6]
     set flat [concat {*}$grid]
     list [llength $grid] [lsort -unique [lmap row $grid {llength $row}]] \
         [lmap device {0 1 2 3 4 5} {llength [lsearch -all $flat $device]}]
 } -result {6 8 {2 2 4 8 16 16}}
 
+test grid-fill {dummy units in pairs fill rows that the units alone cannot, up to less than a row} -body {
+    set divider [quasi_diff::params mirror {-w 1 -l 1 -fingers 2 -ratios {1 34} -rows 8}]
+    set bias [quasi_diff::params mirror {-w 1 -l 1 -fingers 2 -ratios {9 22 1} -rows 11}]
+    set odd [quasi_diff::params mirror {-w 1 -l 1 -fingers 2 -ratios {9 22 1} -rows 5}]
+    set grid [mirror_grid 2 {1 34} 8]
+    list [dict get $divider spare] [dict get $bias spare] [dict get $odd spare] [llength [lsearch -all [concat {*}$grid] 3]] \
+        [rejects mirror {-w 1 -l 1 -fingers 2 -ratios {1 2 4 8 8} -rows 5}] \
+        [rejects mirror {-w 1 -l 1 -fingers 2 -ratios {1 2 4 8 8} -rows 7}]
+} -result [list 4 0 2 4 "mirror: 24 units fill 5 rows only with 6 dummy units, a row or more of them" \
+    "mirror: 24 units fill 7 rows only with 4 dummy units, a row or more of them"]
+
 test grid-point-symmetry {each unit faces one of its own device through the array centre} -body {
-    set grid [mirror_grid 2 {1 2 4 8 8} 4]
+    set grid [mirror_grid 4 {1 2 4 8 8} 4]
     set turned [lreverse [lmap row $grid {lreverse $row}]]
     expr {$grid eq $turned}
 } -result 1
 
 test grid-unequal-orders {unequal ratios in both orders give one centre in both axes} -body {
-    list [centres [mirror_grid 2 {1 3} 2]] [centres [mirror_grid 2 {3 1} 2]] \
-        [centres [mirror_grid 2 {1 2 4} 2]] [centres [mirror_grid 2 {4 2 1} 2]]
+    list [centres [mirror_grid 4 {1 3} 2]] [centres [mirror_grid 4 {3 1} 2]] \
+        [centres [mirror_grid 4 {1 2 4} 2]] [centres [mirror_grid 4 {4 2 1} 2]]
 } -result {{{2.0 0.5}} {{2.0 0.5}} {{3.5 0.5}} {{3.5 0.5}}}
 
 test grid-unequal-mirrored {swapping two outputs swaps their places} -body {
-    set forward [concat {*}[mirror_grid 4 {1 3} 4]]
-    set backward [concat {*}[mirror_grid 4 {3 1} 4]]
+    set forward [concat {*}[mirror_grid 8 {1 3} 4]]
+    set backward [concat {*}[mirror_grid 8 {3 1} 4]]
     set swapped [lmap device $backward {expr {$device == 1 ? 2 : ($device == 2 ? 1 : $device)}}]
     expr {$forward eq $swapped}
 } -result 1
 
-test grid-rows-refused {a row count that cannot hold the units is refused} -body {
-    list [rejects mirror {-w 1 -l 1 -fingers 2 -ratios {1 2} -rows 8}] \
-        [rejects mirror {-w 1 -l 1 -fingers 2 -ratios {1 2} -rows 16}] \
-        [rejects mirror {-w 1 -l 1 -fingers 2 -ratios {1 2 4 8 8} -rows 5}] \
-        [rejects mirror {-w 1 -l 1 -fingers 2 -ratios {1 2 4 8 8} -rows 10}] \
-        [rejects mirror {-w 1 -l 1 -fingers 1 -ratios {2 4} -rows 2}]
+test grid-rows-refused {a row count that no pairs of dummy units can fill is refused} -body {
+    list [rejects mirror {-w 1 -l 1 -fingers 2 -ratios {9 22 1} -rows 11}] \
+        [rejects mirror {-w 1 -l 1 -fingers 2 -ratios {9 22 1} -rows 2}] \
+        [rejects mirror {-w 1 -l 1 -fingers 2 -ratios {9 22 1} -rows 16}] \
+        [rejects mirror {-w 1 -l 1 -fingers 2 -ratios {1 2 4 8 8} -rows 8}] \
+        [rejects mirror {-w 1 -l 1 -fingers 2 -ratios {9 22 1} -rows 4}]
 } -result [list accepted \
-    "mirror: 8 units do not fill 16 rows of equal length" \
-    "mirror: 5 rows, expected 1 or an even number, because rows are placed in facing pairs" \
-    "mirror: 48 units do not fill 10 rows of equal length" \
-    "mirror: 7 units do not fill 2 rows of equal length"]
+    "mirror: 33 units do not fill 2 rows of equal length" \
+    "mirror: 33 units do not fill 16 rows of equal length" accepted \
+    "mirror: 33 units do not fill 4 rows of equal length"]
 
-test grid-rows-limits {one row passes, none fails, three fails, two and four pass} -body {
-    lmap rows {0 1 2 3 4} {rejects mirror [list -w 1 -l 1 -fingers 4 -ratios {1 3} -rows $rows]}
-} -result [list "rows must be at least 1, got 0" accepted accepted \
-    "mirror: 3 rows, expected 1 or an even number, because rows are placed in facing pairs" accepted]
+test grid-rows-limits {no row fails, odd row counts pass for an odd unit count and even ones fail} -body {
+    lmap rows {0 1 2 3 4 5} {rejects mirror [list -w 1 -l 1 -fingers 2 -ratios {2 4} -rows $rows]}
+} -result [list "rows must be at least 1, got 0" accepted \
+    "mirror: 7 units do not fill 2 rows of equal length" accepted \
+    "mirror: 7 units do not fill 4 rows of equal length" "mirror: 7 units fill 5 rows only with 8 dummy units, a row or more of them"]
 
 test grid-rows-garbled {garbled or missing row counts fail} -body {
     list [rejects mirror {-w 1 -l 1 -ratios 2 -rows x}] [rejects mirror {-w 1 -l 1 -ratios 2 -rows 1.5}] \
@@ -163,10 +189,19 @@ test grid-rows-garbled {garbled or missing row counts fail} -body {
     "mirror: option -rows is missing" "rows must be at least 1, got -2" \
     1 "4 units do not fill 3 rows of equal length"]
 
-test name-rows {the row count is part of every mirror and pair name} -body {
+test dummy-rows {full dummy rows follow the length unless given, and only 0 or 1 is taken} -body {
+    list [dict get [quasi_diff::params mirror {-w 1 -l 0.995 -ratios 1}] dummyrows] \
+        [dict get [quasi_diff::params mirror {-w 1 -l 1 -ratios 1}] dummyrows] \
+        [dict get [quasi_diff::params pair {-w 1 -l 0.13 -dummyrows 0}] dummyrows] \
+        [dict get [quasi_diff::params pair {-w 1 -l 10 -dummyrows 1}] dummyrows] \
+        [rejects pair {-w 1 -l 10 -dummyrows 2}] [rejects mirror {-w 1 -l 10 -ratios 1 -dummyrows yes}]
+} -result [list 1 0 0 1 "pair: dummyrows must be auto, 0 or 1, got '2'" \
+    "mirror: dummyrows must be auto, 0 or 1, got 'yes'"]
+
+test name-rows {the row count and the dummy rows are part of every mirror and pair name} -body {
     list [quasi_diff::cellname mirror {-w 1 -l 10 -fingers 2 -ratios {1 2 4 8 8} -rows 6}] \
-        [quasi_diff::cellname pair {-w 2 -l 10 -fingers 4 -pattern ABAB -rows 4}]
-} -result {qd_mirror_n_w1_l10_f2_r1x2x4x8x8_rows6_d1 qd_pair_n_w2_l10_f4_abab_rows4_d1}
+        [quasi_diff::cellname pair {-w 2 -l 10 -fingers 8 -pattern ABAB -rows 4 -dummyrows 1}]
+} -result {qd_mirror_n_w1_l10_f2_r1x2x4x8x8_rows6_d1_dr0 qd_pair_n_w2_l10_f8_abab_rows4_d1_dr1}
 
 test dummies-row-ends {dummies stand at both ends of every active row and fill the outer rows} -body {
     set all [quasi_diff::array_rows [list {a b b a} {b a a b}] 2]
@@ -190,7 +225,7 @@ test dummies-unequal-rows {rows of unequal length are refused} -body {
 test name-equal {equal parameters written differently give one name} -body {
     list [quasi_diff::cellname mirror {-type n -w 0.15 -l 0.13 -fingers 2 -ratios {1 2}}] \
         [quasi_diff::cellname mirror {-ratios {1 2} -l 0.130 -w 1.5e-1 -fingers 02 -type n -rows 01 -dummies 1}]
-} -result {qd_mirror_n_w0p15_l0p13_f2_r1x2_rows1_d1 qd_mirror_n_w0p15_l0p13_f2_r1x2_rows1_d1}
+} -result {qd_mirror_n_w0p15_l0p13_f2_r1x2_rows1_d1_dr1 qd_mirror_n_w0p15_l0p13_f2_r1x2_rows1_d1_dr1}
 
 test name-distinct {different parameters never share a name} -body {
     set seen [dict create]
@@ -212,7 +247,7 @@ test name-distinct {different parameters never share a name} -body {
         }
     }
     foreach {pattern rows} {ABBA 1 ABAB 2} {
-        foreach fingers {2 4} {
+        foreach fingers {4 8} {
             set name [quasi_diff::cellname pair [list -w 2 -l 10 -fingers $fingers -pattern $pattern -rows $rows]]
             if {[dict exists $seen $name]} {
                 lappend clashes $name
@@ -243,24 +278,24 @@ test limit-width {a width one grid step under the kit's minimum fails, the minim
 } -result {{mirror: w 0.145 um is below the kit's minimum of 0.15 um} accepted}
 
 test limit-length {a length one grid step under the kit's minimum fails, the minimum passes} -body {
-    list [rejects pair {-w 1 -l 0.125 -fingers 2}] [rejects pair {-w 1 -l 0.13 -fingers 2}]
+    list [rejects pair {-w 1 -l 0.125 -fingers 4}] [rejects pair {-w 1 -l 0.13 -fingers 4}]
 } -result {{pair: l 0.125 um is below the kit's minimum of 0.13 um} accepted}
 
 test limit-ring {a ring one grid step narrower than its minimum fails, the minimum passes} -body {
     list [rejects guardring {-box {0 0 1 1} -width 0.295}] [rejects guardring {-box {0 0 1 1} -width 0.3}]
 } -result {{guardring: width 0.295 um is below the ring's minimum of 0.3 um} accepted}
 
-test limit-fingers {a finger count below one fails, one passes} -body {
-    list [rejects mirror {-w 1 -l 1 -fingers 0 -ratios 2}] [rejects mirror {-w 1 -l 1 -fingers 1 -ratios 2}]
-} -result {{fingers must be at least 1, got 0} accepted}
+test limit-fingers {a finger count below two fails, two passes} -body {
+    list [rejects mirror {-w 1 -l 1 -fingers 1 -ratios 2}] [rejects mirror {-w 1 -l 1 -fingers 2 -ratios 2}]
+} -result {{fingers must be at least 2, got 1} accepted}
 
 test limit-dummies {a dummy count below one fails, one passes} -body {
     list [rejects pair {-w 1 -l 1 -dummies 0}] [rejects pair {-w 1 -l 1 -dummies 1}]
 } -result {{dummies must be at least 1, got 0} accepted}
 
 test limit-units {the generator's unit limit passes and one more fails} -body {
-    list [rejects mirror {-w 1 -l 1 -fingers 2 -ratios 199}] [rejects mirror {-w 1 -l 1 -fingers 1 -ratios {200 200}}]
-} -result {accepted {mirror: 401 units exceed the generator's limit of 400}}
+    list [rejects mirror {-w 1 -l 1 -fingers 2 -ratios 199}] [rejects mirror {-w 1 -l 1 -fingers 2 -ratios {100 100}}]
+} -result {accepted {mirror: 402 fingers exceed the generator's limit of 400}}
 
 test limit-kit {a kit other than ihp-sg13g2 stops every generator} -body {
     list [rejects mirror {-w 1 -l 1 -ratios 1 -kit nokit}] [rejects pair {-w 1 -l 1 -kit nokit}] \
@@ -364,6 +399,6 @@ test cases-signoff {the sign-off configuration lists exactly one cell for each s
     regexp {cells = \[([^\]]*)\]} $text -> listed
     set listed [lsort [regexp -all -inline {qd_\w+} $listed]]
     list [llength $wanted] [llength [lsort -unique $wanted]] [expr {$wanted eq $listed}]
-} -result {36 36 1}
+} -result {41 41 1}
 
 cleanupTests

@@ -15,16 +15,34 @@ spec = importlib.util.spec_from_file_location("sizes", SIZES)
 sizes = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(sizes)
 
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
+METAL1 = (8, 0)
+OUTLINE = (189, 4)
+
 MIRROR = ("{name trim generator mirror arity mirror5_n options "
           "{-type n -w 1 -l 10 -fingers 2 -ratios {1 2 4 8 8} -dummies 1}}")
-PAIR = ("{name amp generator pair arity pair_n options "
-        "{-type n -w 2 -l 10 -fingers 2 -pattern ABBA -dummies 1}}")
 RING = ("{name small generator guardring arity ring_ptap options "
         "{-type ptap -box {0 0 1 1} -width 0.3}}")
-TGATE = ("{name switch generator tgate arity tgate options "
-         "{-wn 8 -wp 16 -l 0.13 -fingers 4}}")
 CAPS = ("{name cf generator caparray arity cap5 options "
         "{-w 6.3 -l 6.3 -weights {36 2 4 8 10}}}")
+
+# the slice's cases under their own names. Only the names matter here, so
+# the options are kept to what the library accepts before and after the
+# change to even finger counts
+SLICE_CASES = [
+    "{name pair_n_rx generator pair arity pair_n options "
+    "{-type n -w 8 -l 10 -fingers 4 -pattern ABAB -rows 2 -dummies 1}}",
+    "{name mirror1_p_load generator mirror arity mirror1_p options "
+    "{-type p -w 7.5 -l 2 -fingers 4 -ratios {1} -rows 2 -dummies 1}}",
+    "{name mirror3_n_bias generator mirror arity mirror3_n options "
+    "{-type n -w 1 -l 20 -fingers 2 -ratios {9 22 1} -rows 1 -dummies 1}}",
+    "{name mirror2_p_divider generator mirror arity mirror2_p options "
+    "{-type p -w 0.5 -l 5 -fingers 2 -ratios {1 34} -rows 8 -dummies 1}}",
+    "{name mirror5_n_trim_rx generator mirror arity mirror5_n options "
+    "{-type n -w 0.3 -l 10 -fingers 2 -ratios {1 2 4 8 8} -rows 8 -dummies 1}}",
+]
 
 
 def write_cases(folder, *cases):
@@ -33,30 +51,121 @@ def write_cases(folder, *cases):
     return path
 
 
-def draw(folder, name, boxes, child=None):
-    layout = kdb.Layout()
-    layout.dbu = 0.001
-    top = layout.create_cell(name)
-    for layer, box in boxes:
-        top.shapes(layout.layer(*layer)).insert(kdb.DBox(*box))
-    if child is not None:
-        (layer, box), (x, y) = child
-        cell = layout.create_cell(f"{name}_child")
-        cell.shapes(layout.layer(*layer)).insert(kdb.DBox(*box))
-        top.insert(kdb.DCellInstArray(cell.cell_index(), kdb.DTrans(x, y)))
+def write(layout, folder, name):
     path = Path(folder) / f"{name}.gds"
     layout.write(str(path))
     return path
 
 
-def read_table(path):
-    table = []
+def draw(folder, name, boxes, child=None, texts=(), turn=False):
+    layout = kdb.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(name)
+    for layer, box in boxes:
+        top.shapes(layout.layer(*layer)).insert(kdb.DBox(*box))
+    for layer, text, x, y in texts:
+        top.shapes(layout.layer(*layer)).insert(kdb.DText(text, x, y))
+    if child is not None:
+        (layer, box), (x, y) = child
+        cell = layout.create_cell(f"{name}_child")
+        cell.shapes(layout.layer(*layer)).insert(kdb.DBox(*box))
+        top.insert(kdb.DCellInstArray(cell.cell_index(), kdb.DTrans(x, y)))
+    if turn:
+        top.transform(kdb.Trans(kdb.Trans.R90))
+    return write(layout, folder, name)
+
+
+def contact(x, y):
+    return [(CONT, (x - 0.08, y - 0.08, x + 0.08, y + 0.08))]
+
+
+def transistors(folder, name, w=2, l=10, dummy_l=5, turn=False):
+    # one row of nmos fingers: a dummy, two gates on G between VSS and D,
+    # a dummy. Every diffusion but D and the dummies' gates go to VSS below
+    diffusion = 1
+    lengths = [dummy_l, l, l, dummy_l]
+    edges = [0]
+    for length in lengths:
+        edges += [edges[-1] + diffusion, edges[-1] + diffusion + length]
+    right = edges[-1] + diffusion
+    middle = w / 2
+    boxes = [(ACTIV, (0, 0, right, w)), (OUTLINE, (-1, -3, right + 1, w + 2.5)),
+             (METAL1, (0, -2.5, right, -2))]
+
+    for number, left in enumerate(edges[0::2]):
+        centre = left + diffusion / 2
+        boxes += contact(centre, middle)
+        if number == 2:
+            boxes.append((METAL1, (centre - 0.2, middle - 0.2, centre + 0.2, middle + 0.2)))
+        else:
+            boxes.append((METAL1, (centre - 0.2, -2.5, centre + 0.2, middle + 0.2)))
+
+    for number, length in enumerate(lengths):
+        left = edges[2 * number + 1]
+        centre = left + length / 2
+        if number in (0, 3):
+            boxes.append((GATPOLY, (left, -1.5, left + length, w + 0.3)))
+            boxes += contact(centre, -1.3)
+            boxes.append((METAL1, (centre - 0.2, -2.5, centre + 0.2, -1.1)))
+        else:
+            boxes.append((GATPOLY, (left, -0.3, left + length, w + 1.5)))
+            boxes += contact(centre, w + 1.2)
+    first, second = (edges[3] + l / 2, edges[5] + l / 2)
+    boxes.append((METAL1, (first - 0.2, w + 0.9, second + 0.2, w + 1.5)))
+    return draw(folder, name, boxes, turn=turn)
+
+
+def capacitors(folder, name, label=True, bottoms=True):
+    # two 4 um units on TOP, a 2 um unit with both plates on its own net,
+    # a 2 um unit on TOP with its plates shorted and a 2 um unit left open
+    boxes = []
+
+    def unit(x, size):
+        boxes.append((sizes.MIM, (x, 0, x + size, size)))
+        if bottoms:
+            boxes.append((sizes.METAL5, (x - 0.6, -0.6, x + size + 0.6, size + 0.6)))
+
+    def short(x, size):
+        boxes.append((sizes.TOPVIA1, (x + size + 0.1, 0.5, x + size + 0.4, 1.5)))
+
+    for x in (0, 10):
+        unit(x, 4)
+        boxes.append((sizes.VMIM, (x + 1, 1, x + 3, 3)))
+    boxes.append((sizes.TOPMETAL1, (0.2, 0.2, 13.8, 3.8)))
+
+    unit(20, 2)
+    boxes += [(sizes.VMIM, (20.5, 0.5, 21.5, 1.5)), (sizes.TOPMETAL1, (20.2, 0.2, 22.5, 1.8))]
+    short(20, 2)
+
+    unit(30, 2)
+    boxes += [(sizes.VMIM, (30.5, 0.5, 31.5, 1.5)), (sizes.TOPMETAL1, (30.2, 0.2, 32.5, 3.8)),
+              (sizes.TOPMETAL1, (13, 3, 30.8, 3.8))]
+    short(30, 2)
+
+    unit(40, 2)
+    texts = [(sizes.TOPMETAL1_LABEL, "TOP", 7, 2)] if label else []
+    return draw(folder, name, boxes, texts=texts)
+
+
+def read_tables(path):
+    tables = []
     for line in Path(path).read_text().splitlines():
-        if line.startswith("   * - "):
-            table.append([line[7:]])
+        if line.startswith(".. list-table::"):
+            tables.append([])
+        elif line.startswith("   * - "):
+            tables[-1].append([line[7:]])
         elif line.startswith("     - "):
-            table[-1].append(line[7:])
-    return [[cell.strip("`") for cell in row] for row in table[1:]]
+            tables[-1][-1].append(line[7:])
+    return [[[cell.strip("`") for cell in row] for row in table[1:]] for table in tables]
+
+
+def case(name="qd_test", generator="guardring", cell=None):
+    return sizes.Case(name, generator, cell or name)
+
+
+def size(name="amp", generator="pair", width=20, height=20, active=140, unit_w=1):
+    return sizes.Size(case(name, generator), Decimal(width), Decimal(height),
+                      drawn=Decimal(active) * 2, active=Decimal(active), unit_w=Decimal(unit_w))
 
 
 # bounding box
@@ -65,31 +174,32 @@ def test_box_of_drawn_cell(tmp_path):
     path = draw(tmp_path, "qd_test",
                 [((1, 0), (0, 0, 10, 6)), ((31, 0), (-0.31, -0.31, 3, 2))],
                 child=(((8, 0), (0, 0, 1, 1)), (12.005, 7)))
-    assert sizes.measure(path, "qd_test") == (Decimal("13.315"), Decimal("8.31"))
+    measured = sizes.measure(path, case())
+    assert (measured.width, measured.height) == (Decimal("13.315"), Decimal("8.31"))
 
 
 @pytest.mark.parametrize("box", [(0, 0, 4, 2), (0, 0, 2, 4)], ids=["wide", "tall"])
 def test_aspect_ratio_is_long_over_short(tmp_path, box):
     path = draw(tmp_path, "qd_test", [((1, 0), box)])
-    assert sizes.aspect(*sizes.measure(path, "qd_test")) == Decimal("2.00")
+    assert sizes.measure(path, case()).aspect == Decimal(2)
 
 
 def test_aspect_ratio_rounds_to_two_places():
-    assert str(sizes.aspect(Decimal("13.315"), Decimal("8.31"))) == "1.60"
-    assert str(sizes.aspect(Decimal("1"), Decimal("3"))) == "3.00"
-    assert str(sizes.aspect(Decimal("3"), Decimal("2"))) == "1.50"
+    assert sizes.row(size(width="13.315", height="8.31"))[4] == "1.60"
+    assert sizes.row(size(width=1, height=3))[4] == "3.00"
+    assert sizes.row(size(width=3, height=2))[4] == "1.50"
 
 
 def test_missing_gds_fails(tmp_path):
     with pytest.raises(sizes.SizeError, match="no such file"):
-        sizes.measure(tmp_path / "absent.gds", "absent")
+        sizes.measure(tmp_path / "absent.gds", case("absent"))
 
 
 def test_garbled_gds_fails(tmp_path):
     path = tmp_path / "qd_test.gds"
     path.write_bytes(random.Random(1).randbytes(4096))
     with pytest.raises(sizes.SizeError, match="cannot read"):
-        sizes.measure(path, "qd_test")
+        sizes.measure(path, case())
 
 
 def test_truncated_gds_fails(tmp_path):
@@ -97,40 +207,193 @@ def test_truncated_gds_fails(tmp_path):
     data = path.read_bytes()
     path.write_bytes(data[: len(data) // 2])
     with pytest.raises(sizes.SizeError, match="cannot read"):
-        sizes.measure(path, "qd_test")
+        sizes.measure(path, case())
 
 
 def test_other_top_cell_fails(tmp_path):
     path = draw(tmp_path, "qd_other", [((1, 0), (0, 0, 4, 2))])
     with pytest.raises(sizes.SizeError, match="expected qd_test"):
-        sizes.measure(path, "qd_test")
+        sizes.measure(path, case())
 
 
 def test_empty_cell_fails(tmp_path):
     path = draw(tmp_path, "qd_test", [])
     with pytest.raises(sizes.SizeError, match="empty"):
-        sizes.measure(path, "qd_test")
+        sizes.measure(path, case())
 
 
-# gate area from the size cases
+# gates
 
-def test_gate_area_by_hand(tmp_path):
-    mirror, pair, ring = sizes.read_cases(write_cases(tmp_path, MIRROR, PAIR, RING))
-    assert mirror.gate_area() == Decimal(480)
-    assert pair.gate_area() == Decimal(80)
-    assert ring.gate_area() is None
+@pytest.mark.parametrize("turn", [False, True], ids=["across", "along"])
+def test_gate_areas_by_hand(tmp_path, turn):
+    path = transistors(tmp_path, "qd_test", w=2, l=10, dummy_l=5, turn=turn)
+    measured = sizes.measure(path, case(generator="mirror"))
+
+    # 2 x 10 um twice, 2 x 5 um twice, box 37 x 7.5 um
+    assert float(measured.drawn) == pytest.approx(60, abs=1e-6)
+    assert float(measured.active) == pytest.approx(40, abs=1e-6)
+    assert float(measured.dummy_share) == pytest.approx(100 * 20 / 60, abs=1e-6)
+    assert float(measured.box) == pytest.approx(37 * 7.5, abs=1e-6)
+    assert float(measured.active_share) == pytest.approx(100 * 40 / 277.5, abs=1e-6)
+    assert measured.unit_w == Decimal(2)
+    assert sizes.row(measured)[5:] == ["60", "40", "33.3", "14.4", "none", "none"]
 
 
-def test_tgate_gate_area_by_hand(tmp_path):
-    (switch,) = sizes.read_cases(write_cases(tmp_path, TGATE))
-    assert (switch.w, switch.l, switch.fingers) == (24000, 130, 4)
-    assert switch.gate_area() == Decimal("3.12")
+def test_unit_w_is_the_narrowest_active_gate(tmp_path):
+    path = transistors(tmp_path, "qd_test", w=0.5, l=2, dummy_l=0.13)
+    assert sizes.measure(path, case(generator="pair")).unit_w == Decimal("0.5")
+
+
+@pytest.mark.parametrize("gate", [True, False], ids=["shorted_dummy", "no_gate"])
+def test_cell_without_active_gate_fails(tmp_path, gate):
+    boxes = [(ACTIV, (0, 0, 3, 2)), (METAL1, (0.3, 0.8, 2.7, 3))]
+    boxes += contact(0.5, 1) + contact(2.5, 1)
+    if gate:
+        boxes += [(GATPOLY, (1, -0.3, 2, 3.2))] + contact(1.5, 2.8)
+    path = draw(tmp_path, "qd_test", boxes)
+    with pytest.raises(sizes.SizeError, match="no active gate"):
+        sizes.measure(path, case(generator="pair"))
+
+
+def test_ring_has_no_gate_figures(tmp_path):
+    path = draw(tmp_path, "qd_test", [(ACTIV, (0, 0, 4, 2))])
+    assert sizes.row(sizes.measure(path, case()))[5:] == ["none"] * 6
+
+
+# capacitor arrays
+
+def test_plate_areas_by_hand(tmp_path):
+    path = capacitors(tmp_path, "qd_test")
+    measured = sizes.measure(path, case(generator="caparray"))
+    assert float(measured.plate_active) == pytest.approx(2 * 4 * 4, abs=1e-6)
+    assert float(measured.plate_dummy) == pytest.approx(3 * 2 * 2, abs=1e-6)
+    assert sizes.row(measured)[5:] == ["none"] * 4 + ["32", "12"]
+
+
+def test_array_without_top_label_fails(tmp_path):
+    path = capacitors(tmp_path, "qd_test", label=False)
+    with pytest.raises(sizes.SizeError, match="no TOP label"):
+        sizes.measure(path, case(generator="caparray"))
+
+
+def test_unit_without_bottom_plate_fails(tmp_path):
+    path = capacitors(tmp_path, "qd_test", bottoms=False)
+    with pytest.raises(sizes.SizeError, match="no Metal5 bottom plate"):
+        sizes.measure(path, case(generator="caparray"))
+
+
+def test_array_without_mim_fails(tmp_path):
+    path = draw(tmp_path, "qd_test", [(sizes.TOPMETAL1, (0, 0, 4, 4))],
+                texts=[(sizes.TOPMETAL1_LABEL, "TOP", 2, 2)])
+    with pytest.raises(sizes.SizeError, match="no MIM"):
+        sizes.measure(path, case(generator="caparray"))
+
+
+# goals
+
+def slice_sizes(box=1600):
+    return [size(name, "mirror", width=40, height=Decimal(box) / 40, active=1)
+            for name in sizes.SLICE]
+
+
+def worst(goal):
+    return goal.measured.split(", missed by")[0]
+
+
+@pytest.mark.parametrize("active, met, shown", [
+    ("140", True, "35.0"), ("139.6", False, "34.9"), ("139.99", False, "34.9")])
+def test_share_goal_at_limit(active, met, shown):
+    goal = sizes.share_goal([size(active=active)])
+    assert (goal.met, worst(goal)) == (met, f"{shown} % (``amp``)")
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["least_first", "least_last"])
+def test_share_goal_takes_least(order):
+    cases = [size("wide", active=200), size("narrow", "mirror", active=120)][::order]
+    goal = sizes.share_goal(cases)
+    assert (goal.met, goal.measured) == (False, "30.0 % (``narrow``), missed by 1 of 2: ``narrow`` 30.0 %")
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["worse_first", "worse_last"])
+def test_share_goal_lists_every_miss(order):
+    cases = [size("wide", active=200), size("narrow", "mirror", active=120),
+             size("middle", "mirror", active=130)][::order]
+    listed = sizes.share_goal(cases).measured.split(": ")[1].split(", ")
+    assert sorted(listed) == ["``middle`` 32.5 %", "``narrow`` 30.0 %"]
+
+
+@pytest.mark.parametrize("unit_w, active, counted", [
+    ("1", "100.001", True), ("0.999", "100.001", False), ("1", "100", False)])
+def test_share_goal_selection_limits(unit_w, active, counted):
+    cases = [size("big", active=400), size("small", unit_w=unit_w, active=active)]
+    assert worst(sizes.share_goal(cases)).endswith("(``small``)") == counted
+
+
+def test_share_goal_leaves_out_other_generators():
+    cases = [size("big", active=400), size("switch", "tgate", active=120)]
+    assert sizes.share_goal(cases).measured == "100.0 % (``big``)"
+
+
+def test_share_goal_without_case_fails():
+    with pytest.raises(sizes.SizeError, match="large enough"):
+        sizes.share_goal([size(unit_w="0.5")])
+
+
+@pytest.mark.parametrize("box, met, shown", [("1600", True, "8000.0"), ("1600.1", False, "8000.1"),
+                                             ("1600.01", False, "8000.1")])
+def test_slice_goal_at_limit(box, met, shown):
+    cases = slice_sizes()
+    cases[2] = slice_sizes(box)[2]
+    goal = sizes.slice_goal(cases + [size("other", width=500, height=500)])
+    assert (goal.met, goal.measured) == (met, f"{shown} um²")
+
+
+def test_slice_goal_without_slice_case_fails():
+    with pytest.raises(sizes.SizeError, match="mirror3_n_bias"):
+        sizes.slice_goal([case for case in slice_sizes() if case.case.name != "mirror3_n_bias"])
+
+
+@pytest.mark.parametrize("width, height, met, shown", [
+    (40, 10, True, "4.00"), (10, 40, True, "4.00"), ("40.1", 10, False, "4.01"),
+    (10, "40.1", False, "4.01"), ("40.001", 10, False, "4.01")])
+def test_aspect_goal_at_limit(width, height, met, shown):
+    goal = sizes.aspect_goal([size("square"), size("long", width=width, height=height)])
+    assert (goal.met, worst(goal)) == (met, f"{shown} (``long``)")
+    assert ("missed by 1 of 2" in goal.measured) != met
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["worst_first", "worst_last"])
+def test_aspect_goal_takes_worst(order):
+    cases = [size("long", width=45, height=10), size("longer", width=10, height=50)][::order]
+    assert sizes.aspect_goal(cases).measured == "5.00 (``longer``), missed by 2 of 2: " + \
+        ", ".join(["``long`` 4.50", "``longer`` 5.00"][::order])
+
+
+# the size cases
+
+def test_cases_read_through_the_library(tmp_path):
+    found = sizes.read_cases(write_cases(tmp_path, MIRROR, RING, CAPS))
+    assert [(item.name, item.generator) for item in found] == [
+        ("trim", "mirror"), ("small", "guardring"), ("cf", "caparray")]
+    assert found[0].cell.startswith("qd_mirror_n_w1_l10_f2_r1x2x4x8x8_rows1_d1")
+    assert found[1].cell == "qd_ring_ptap_0_0_1_1_w0p3"
+    assert found[2].cell == "qd_caparray_w6p3_l6p3_k36x2x4x8x10_ring1"
+
+
+@pytest.mark.parametrize("line", [
+    "{name broken generator mirror arity mirror5_n options}",
+    "{name broken arity mirror5_n options {-type n -w 1 -l 10}}",
+    "{name broken generator mirror arity mirror5_n options {-type n -w 1 -l 10",
+], ids=["odd", "no_generator", "open_brace"])
+def test_garbled_case_line_fails(tmp_path, line):
+    with pytest.raises(sizes.SizeError, match="cannot read"):
+        sizes.read_cases(write_cases(tmp_path, RING, line))
 
 
 def test_unknown_generator_fails(tmp_path):
-    case = "{name cap generator capacitor arity cap options {-w 1}}"
+    line = "{name cap generator capacitor arity cap options {-w 1}}"
     with pytest.raises(sizes.SizeError, match="unknown generator"):
-        sizes.read_cases(write_cases(tmp_path, MIRROR, case))
+        sizes.read_cases(write_cases(tmp_path, MIRROR, line))
 
 
 def test_refused_case_fails(tmp_path):
@@ -138,21 +401,9 @@ def test_refused_case_fails(tmp_path):
         sizes.read_cases(write_cases(tmp_path, MIRROR.replace("-w 1 ", "-w 0.1 ")))
 
 
-def test_case_without_gate_area_fails():
-    case = sizes.Case("cap", "capacitor", "qd_cap")
-    with pytest.raises(sizes.SizeError, match="no gate area"):
-        case.gate_area()
-
-
 def test_missing_cases_file_fails(tmp_path):
     with pytest.raises(sizes.SizeError, match="cannot read"):
         sizes.read_cases(tmp_path / "absent.tcl")
-
-
-def test_capacitor_array_has_no_gate_area(tmp_path):
-    (array,) = sizes.read_cases(write_cases(tmp_path, CAPS))
-    assert (array.generator, array.cell, array.gate_area()) == (
-        "caparray", "qd_caparray_w6p3_l6p3_k36x2x4x8x10_ring1", None)
 
 
 def test_no_cases_fails(tmp_path):
@@ -161,12 +412,11 @@ def test_no_cases_fails(tmp_path):
 
 
 @pytest.mark.parametrize("output", [
-    "case trim mirror qd_trim 1000 10000 2\ncases 1",
-    "case amp pair qd_amp 2000 10000\ncases 1",
-    "case small guardring qd_small 300\ncases 1",
-    "case switch tgate qd_switch 24000 130\ncases 1",
-    "case trim mirror qd_trim 1000 10000 two 1\ncases 1",
+    "case small guardring\ncases 1",
+    "case small guardring qd_small extra\ncases 1",
+    "case small guardring qd_small\ncases one",
     "case small guardring qd_small\nstray line\ncases 2",
+    "case small guardring qd_small\n\ncases 1",
 ])
 def test_unparsed_reader_line_fails(tmp_path, monkeypatch, output):
     monkeypatch.setattr(sizes, "READER", "".join(f"puts {{{line}}}\n" for line in output.splitlines()))
@@ -189,36 +439,117 @@ def run(*arguments):
                           capture_output=True, text=True, timeout=120)
 
 
-def test_command(tmp_path):
-    cases = write_cases(tmp_path, MIRROR, RING)
-    mirror, ring = sizes.read_cases(cases)
-    draw(tmp_path, mirror.cell, [((1, 0), (0, 0, 30, 12.5))])
-    draw(tmp_path, ring.cell, [((1, 0), (-0.33, -0.33, 1.33, 1.33))])
-    output = tmp_path / "sizes.rst"
+@pytest.fixture
+def built(tmp_path):
+    cases = write_cases(tmp_path, *SLICE_CASES, RING, CAPS)
+    found = {item.name: item for item in sizes.read_cases(cases)}
+    for name in sizes.SLICE:
+        transistors(tmp_path, found[name].cell, w=2, l=30, dummy_l=5)
+    draw(tmp_path, found["small"].cell, [(ACTIV, (-0.33, -0.33, 1.33, 1.33))])
+    capacitors(tmp_path, found["cf"].cell)
+    return cases, found, tmp_path / "sizes.rst"
 
-    done = run("--cases", cases, "--gds", tmp_path, "--output", output)
+
+def test_command(built):
+    cases, found, output = built
+    done = run("--cases", cases, "--gds", cases.parent, "--output", output)
     assert done.returncode == 0, done.stdout + done.stderr
-    text = output.read_text()
-    assert text.startswith(".. generated by doc/sizes.py ")
-    assert "python3 doc/sizes.py" in text.splitlines()[0]
-    assert read_table(output) == [
-        ["trim", mirror.cell, "mirror", "30", "12.5", "2.40", "480"],
-        ["small", ring.cell, "guardring", "1.66", "1.66", "1.00", "none"],
+    assert "goal missed: Aspect ratio" in done.stdout
+
+    first = output.read_text().splitlines()[0]
+    assert first.startswith(".. generated by doc/sizes.py from the GDS in build/gds at commit ")
+    assert "python3 doc/sizes.py" in first
+
+    # transistors 77 x 7.5 um with 140 um² of gate, 120 um² of it active
+    table, goals = read_tables(output)
+    assert [row[:2] for row in table] == [[item.name, item.cell] for item in found.values()]
+    transistor = ["77", "7.5", "10.27", "140", "120", "14.3", "20.8", "none", "none"]
+    assert all(row[2:] == transistor for row in table[:5])
+    assert table[5][2:] == ["1.66", "1.66", "1.00"] + ["none"] * 6
+    assert table[6][2:] == ["43.2", "5.2", "8.31"] + ["none"] * 4 + ["32", "12"]
+    slice_cells = [item.name for item in found.values()][:5]
+    assert [row[1:] for row in goals] == [
+        ["at least 35 %", "20.7 % (``pair_n_rx``), missed by 5 of 5: "
+         + ", ".join(f"``{name}`` 20.7 %" for name in slice_cells), "missed"],
+        ["at most 8000 um²", "2887.5 um²", "met"],
+        ["at most 4", "10.27 (``pair_n_rx``), missed by 6 of 7: "
+         + ", ".join([f"``{name}`` 10.27" for name in slice_cells] + ["``cf`` 8.31"]), "missed"],
     ]
 
-    (tmp_path / f"{ring.cell}.gds").unlink()
-    failed = run("--cases", cases, "--gds", tmp_path, "--output", output)
-    assert failed.returncode != 0
-    assert "no such file" in failed.stderr
-    assert output.read_text() == text
+
+def test_check_compares_all_but_the_first_line(built):
+    cases, found, output = built
+    assert run("--cases", cases, "--gds", cases.parent, "--output", output).returncode == 0
+    text = output.read_text()
+
+    output.write_text(text.replace(" at commit ", " at commit 0000000 "))
+    checked = run("--check", "--cases", cases, "--gds", cases.parent, "--output", output)
+    assert checked.returncode == 0, checked.stderr
+
+    output.write_text(text.replace("     - 2887.5 um²", "     - 2887.4 um²"))
+    stale = run("--check", "--cases", cases, "--gds", cases.parent, "--output", output)
+    assert stale.returncode == 1
+    assert "differs" in stale.stderr
+    assert "2887.4" in output.read_text()
+
+
+def test_check_without_table_fails(built):
+    cases, found, output = built
+    checked = run("--check", "--cases", cases, "--gds", cases.parent, "--output", output)
+    assert checked.returncode == 1
+    assert "cannot read" in checked.stderr
+
+
+def garble(path):
+    path.write_bytes(random.Random(2).randbytes(2048))
+
+
+def rename(path):
+    layout = kdb.Layout()
+    layout.read(str(path))
+    layout.top_cell().name = "qd_other"
+    layout.write(str(path))
+
+
+@pytest.mark.parametrize("spoil, message", [
+    (Path.unlink, "no such file"), (garble, "cannot read"), (rename, "expected qd_")],
+    ids=["missing", "garbled", "other_top_cell"])
+def test_command_fails_on_bad_gds(built, spoil, message):
+    cases, found, output = built
+    output.write_text("kept\n")
+    spoil(cases.parent / f"{found['mirror3_n_bias'].cell}.gds")
+    failed = run("--cases", cases, "--gds", cases.parent, "--output", output)
+    assert failed.returncode == 1
+    assert message in failed.stderr
+    assert output.read_text() == "kept\n"
+
+
+def test_command_fails_on_garbled_case_line(built):
+    cases, found, output = built
+    cases.write_text(cases.read_text().replace("{name small generator guardring",
+                                               "{name small generator"))
+    failed = run("--cases", cases, "--gds", cases.parent, "--output", output)
+    assert failed.returncode == 1
+    assert "cannot read" in failed.stderr
+    assert not output.exists()
 
 
 # the committed table
 
 def test_table_lists_the_cases():
-    cases = sizes.read_cases()
-    table = read_table(ROOT / "doc" / "sizes.rst")
-    expected = [[case.name, case.cell, case.generator,
-                 "none" if case.gate_area() is None else sizes.number(case.gate_area())]
-                for case in cases]
-    assert [[row[0], row[1], row[2], row[6]] for row in table] == expected
+    table = read_tables(ROOT / "doc" / "sizes.rst")[0]
+    assert [row[:2] for row in table] == [[item.name, item.cell] for item in sizes.read_cases()]
+
+
+# the slice's pair is 2 sides of 4 fingers of 8 um by 10 um with one end dummy
+# at each end of its 2 rows: 640 um² active and 4 dummies of 80 um². Needs the
+# layouts of make layout, which the test target of the Makefile builds first
+@pytest.mark.built
+def test_built_pair_against_hand_count():
+    case = next(case for case in sizes.read_cases() if case.name == "pair_n_rx")
+    path = sizes.GDS / f"{case.cell}.gds"
+    assert path.is_file(), f"{path} is missing, run make layout before this test"
+    measured = sizes.measure(path, case)
+    assert float(measured.active) == pytest.approx(2 * 4 * 8 * 10, abs=1e-6)
+    assert float(measured.drawn) == pytest.approx(2 * 4 * 8 * 10 + 4 * 8 * 10, abs=1e-6)
+    assert measured.unit_w == Decimal(8)

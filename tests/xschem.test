@@ -15,7 +15,7 @@ set mirror {name mirror generator mirror arity mirror2_n
 set trim {name trim generator mirror arity mirror5_n
     options {-type n -w 0.15 -l 0.13 -fingers 2 -ratios {1 2 4 8 8} -rows 2 -dummies 1}}
 set pair {name pair generator pair arity pair_n
-    options {-type n -w 2 -l 10 -fingers 2 -pattern ABAB -rows 2 -dummies 1}}
+    options {-type n -w 1 -l 10 -fingers 4 -pattern ABAB -rows 2 -dummies 1}}
 set ring {name ring generator guardring arity ring_ptap
     options {-type ptap -box {0 0 1 1} -width 0.3}}
 set tgate {name tgate generator tgate arity tgate
@@ -87,7 +87,7 @@ proc terminals {devices keys} {
 
 test xschem-1.1 {mirror cell name and port order} -body {
     lindex [netlist $mirror] 0
-} -result {.subckt qd_mirror_n_w2_l10_f2_r1x2_rows2_d1 IN OUT1 OUT2 RAIL BULK}
+} -result {.subckt qd_mirror_n_w2_l10_f2_r1x2_rows2_d1_dr0 IN OUT1 OUT2 RAIL BULK}
 
 test xschem-1.2 {mirror units of NF*W = 4 um, OUT2 twice OUT1} -body {
     set devices [lindex [netlist $mirror] 1]
@@ -100,7 +100,7 @@ test xschem-1.3 {trim mirror outputs of 1 2 4 8 8 units of 0.3 um} -body {
 
 test xschem-1.3a {bias mirror outputs repeated to 9, 22 and 1 units} -body {
     set bias {name bias generator mirror arity mirror3_n
-        options {-type n -w 1 -l 30 -fingers 2 -ratios {9 22 1} -rows 22 -dummies 1}}
+        options {-type n -w 1 -l 30 -fingers 2 -ratios {9 22 1} -rows 11 -dummies 1}}
     widths [lindex [netlist $bias] 1]
 } -result {IN 2000 OUT1 18000 OUT2 44000 OUT3 2000}
 
@@ -113,11 +113,11 @@ test xschem-1.3b {pmos load mirror of one output, source on RAIL} -body {
 
 test xschem-1.4 {pair cell name and port order} -body {
     lindex [netlist $pair] 0
-} -result {.subckt qd_pair_n_w2_l10_f2_abab_rows2_d1 INP INN DP DN TAIL BULK}
+} -result {.subckt qd_pair_n_w1_l10_f4_abab_rows2_d1_dr0 INP INN DP DN TAIL BULK}
 
 test xschem-1.5 {pair devices of 4 um, A on INP and DP, B on INN and DN} -body {
     terminals [lindex [netlist $pair] 1] {d g s b model w l ng}
-} -result {{DN INN TAIL BULK sg13_lv_nmos 4u 10u 2} {DP INP TAIL BULK sg13_lv_nmos 4u 10u 2}}
+} -result {{DN INN TAIL BULK sg13_lv_nmos 4u 10u 4} {DP INP TAIL BULK sg13_lv_nmos 4u 10u 4}}
 
 test xschem-1.6 {guard ring is a .subckt of RING without devices} -body {
     netlist $ring
@@ -188,9 +188,9 @@ test xschem-2.9 {a missing schematic fails} -body {
 test xschem-2.10 {one refused case stops every case before xschem starts} -body {
     set build [file join $scratch refused]
     set failed [catch {
-        quasi_diff::netlist::build [list $pair [with_option $mirror -ratios {2}]] -build $build
+        quasi_diff::netlist::build [list $pair [with_option $mirror -ratios {3}]] -build $build
     } message]
-    list $failed [file exists [file join $build netlist]] [string match {*ratios {2}*} $message]
+    list $failed [file exists [file join $build netlist]] [string match {*ratios {3}*} $message]
 } -result {1 0 1}
 
 test xschem-2.11 {a case file that does not parse exits non-zero} -body {
@@ -219,44 +219,44 @@ proc check {text} {
     quasi_diff::netlist::check $job
 }
 
-set devices "XM1 DP INP TAIL BULK sg13_lv_nmos w=4u l=10u ng=2 m=1
-XM2 DN INN TAIL BULK sg13_lv_nmos w=4u l=10u ng=2 m=1
+set devices "XM1 DP INP TAIL BULK sg13_lv_nmos w=4u l=10u ng=4 m=1
+XM2 DN INN TAIL BULK sg13_lv_nmos w=4u l=10u ng=4 m=1
 "
 
 test xschem-3.1 {a netlist of the expected cell passes the check} -body {
-    check ".subckt qd_pair_n_w2_l10_f2_abab_rows2_d1 INP INN DP DN TAIL BULK\n$devices.ends\n"
+    check ".subckt qd_pair_n_w1_l10_f4_abab_rows2_d1_dr0 INP INN DP DN TAIL BULK\n$devices.ends\n"
 } -result {}
 
 test xschem-3.2 {ports out of order fail} -body {
-    check ".subckt qd_pair_n_w2_l10_f2_abab_rows2_d1 INN INP DP DN TAIL BULK\n$devices.ends\n"
-} -returnCodes error -match glob -result {*expected '.subckt qd_pair_n_w2_l10_f2_abab_rows2_d1 INP INN DP DN TAIL BULK'}
+    check ".subckt qd_pair_n_w1_l10_f4_abab_rows2_d1_dr0 INN INP DP DN TAIL BULK\n$devices.ends\n"
+} -returnCodes error -match glob -result {*expected '.subckt qd_pair_n_w1_l10_f4_abab_rows2_d1_dr0 INP INN DP DN TAIL BULK'}
 
 test xschem-3.3 {a netlist without .subckt line fails} -body {
     check "$devices.end\n"
 } -returnCodes error -match glob -result {*before the .subckt line}
 
 test xschem-3.4 {a parameter expression fails} -body {
-    check ".subckt qd_pair_n_w2_l10_f2_abab_rows2_d1 INP INN DP DN TAIL BULK
-XM1 DP INP TAIL BULK sg13_lv_nmos w='NF*W*1u' l=10u ng=2 m=1
-XM2 DN INN TAIL BULK sg13_lv_nmos w=4u l=10u ng=2 m=1
+    check ".subckt qd_pair_n_w1_l10_f4_abab_rows2_d1_dr0 INP INN DP DN TAIL BULK
+XM1 DP INP TAIL BULK sg13_lv_nmos w='NF*W*1u' l=10u ng=4 m=1
+XM2 DN INN TAIL BULK sg13_lv_nmos w=4u l=10u ng=4 m=1
 .ends
 "
-} -returnCodes error -match glob -result {*is not a sg13_lv_nmos device of w=4u l=10u ng=2 m=1}
+} -returnCodes error -match glob -result {*is not a sg13_lv_nmos device of w=4u l=10u ng=4 m=1}
 
 test xschem-3.5 {an ideal element fails} -body {
-    check ".subckt qd_pair_n_w2_l10_f2_abab_rows2_d1 INP INN DP DN TAIL BULK\n${devices}R1 DP DN 1k\n.ends\n"
+    check ".subckt qd_pair_n_w1_l10_f4_abab_rows2_d1_dr0 INP INN DP DN TAIL BULK\n${devices}R1 DP DN 1k\n.ends\n"
 } -returnCodes error -match glob -result {*'R1 DP DN 1k' is not a sg13_lv_nmos device*}
 
 test xschem-3.6 {swapped gates fail} -body {
-    check ".subckt qd_pair_n_w2_l10_f2_abab_rows2_d1 INP INN DP DN TAIL BULK
-XM1 DP INN TAIL BULK sg13_lv_nmos w=4u l=10u ng=2 m=1
-XM2 DN INP TAIL BULK sg13_lv_nmos w=4u l=10u ng=2 m=1
+    check ".subckt qd_pair_n_w1_l10_f4_abab_rows2_d1_dr0 INP INN DP DN TAIL BULK
+XM1 DP INN TAIL BULK sg13_lv_nmos w=4u l=10u ng=4 m=1
+XM2 DN INP TAIL BULK sg13_lv_nmos w=4u l=10u ng=4 m=1
 .ends
 "
 } -returnCodes error -match glob -result {*devices (terminals and model)*}
 
 test xschem-3.7 {a missing .ends fails} -body {
-    check ".subckt qd_pair_n_w2_l10_f2_abab_rows2_d1 INP INN DP DN TAIL BULK\n$devices"
+    check ".subckt qd_pair_n_w1_l10_f4_abab_rows2_d1_dr0 INP INN DP DN TAIL BULK\n$devices"
 } -returnCodes error -match glob -result {*no .ends line}
 
 test xschem-3.8 {a missing netlist fails} -body {

@@ -22,32 +22,32 @@ C {iopin.sym} -1000 -180 0 0 {name=p15 lab=CFT0}
 C {iopin.sym} -1000 -150 0 0 {name=p16 lab=CFTB2}
 C {iopin.sym} -1000 -120 0 0 {name=p17 lab=CFTB1}
 C {iopin.sym} -1000 -90 0 0 {name=p18 lab=CFTB0}
-C {pair_n.sym} 0 0 0 0 {name=xpair cell=qd_pair_n_w8_l10_f4_abab_rows2_d1}
+C {pair_n.sym} 0 0 0 0 {name=xpair cell=qd_pair_n_w8_l10_f4_abab_rows2_d1_dr0}
 C {lab_pin.sym} -80 -10 0 0 {name=l1 sig_type=std_logic lab=INP}
 C {lab_pin.sym} -80 10 0 0 {name=l2 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 80 -10 0 1 {name=l3 sig_type=std_logic lab=X}
 C {lab_pin.sym} 80 10 0 1 {name=l4 sig_type=std_logic lab=D}
 C {lab_pin.sym} -20 60 0 0 {name=l5 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 20 60 0 1 {name=l6 sig_type=std_logic lab=VSS}
-C {mirror1_p.sym} 0 -300 0 0 {name=xload cell=qd_mirror_p_w7p5_l2_f4_r1_rows2_d1}
+C {mirror1_p.sym} 0 -300 0 0 {name=xload cell=qd_mirror_p_w7p5_l2_f4_r1_rows1_d1_dr0}
 C {lab_pin.sym} -80 -300 0 0 {name=l7 sig_type=std_logic lab=D}
 C {lab_pin.sym} 80 -300 0 1 {name=l8 sig_type=std_logic lab=X}
 C {lab_pin.sym} -20 -360 0 0 {name=l9 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 -360 0 1 {name=l10 sig_type=std_logic lab=VDD}
-C {mirror3_n.sym} 0 300 0 0 {name=xbias cell=qd_mirror_n_w1_l20_f2_r9x22x1_rows22_d1}
+C {mirror3_n.sym} 0 300 0 0 {name=xbias cell=qd_mirror_n_w1_l20_f2_r9x22x1_rows11_d1_dr0}
 C {lab_pin.sym} -80 300 0 0 {name=l11 sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} 80 290 0 1 {name=l12 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 80 310 0 1 {name=l13 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 80 330 0 1 {name=l14 sig_type=std_logic lab=DIVIDER}
 C {lab_pin.sym} -20 360 0 0 {name=l15 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 360 0 1 {name=l16 sig_type=std_logic lab=VSS}
-C {mirror2_p.sym} 400 -300 0 0 {name=xdivider cell=qd_mirror_p_w0p5_l5_f2_r1x34_rows8_d1}
+C {mirror2_p.sym} 400 -300 0 0 {name=xdivider cell=qd_mirror_p_w0p5_l5_f2_r1x34_rows12_d1_dr0}
 C {lab_pin.sym} 320 -300 0 0 {name=l17 sig_type=std_logic lab=DIVIDER}
 C {lab_pin.sym} 480 -310 0 1 {name=l18 sig_type=std_logic lab=TRIMREF}
 C {lab_pin.sym} 480 -290 0 1 {name=l19 sig_type=std_logic lab=DIVIDER}
 C {lab_pin.sym} 380 -360 0 0 {name=l20 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 420 -360 0 1 {name=l21 sig_type=std_logic lab=VDD}
-C {mirror5_n.sym} 400 300 0 0 {name=xtrim cell=qd_mirror_n_w0p3_l10_f2_r1x2x4x8x8_rows8_d1}
+C {mirror5_n.sym} 400 300 0 0 {name=xtrim cell=qd_mirror_n_w0p3_l10_f2_r1x2x4x8x8_rows12_d1_dr0}
 C {lab_pin.sym} 320 300 0 0 {name=l22 sig_type=std_logic lab=TRIMREF}
 C {lab_pin.sym} 480 260 0 1 {name=l23 sig_type=std_logic lab=TRIM0}
 C {lab_pin.sym} 480 280 0 1 {name=l24 sig_type=std_logic lab=TRIM1}

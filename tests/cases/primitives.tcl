@@ -7,39 +7,49 @@ set cases {
     {name mirror2_n_min generator mirror arity mirror2_n
         options {-type n -w 0.15 -l 0.13 -fingers 2 -ratios {1 2} -rows 1 -dummies 1} current 1e-6}
     {name mirror2_n_bias generator mirror arity mirror2_n
-        options {-type n -w 2 -l 10 -fingers 2 -ratios {1 2} -rows 2 -dummies 1} current 1e-6}
+        options {-type n -w 2 -l 10 -fingers 2 -ratios {1 2} -rows 4 -dummies 1} current 1e-6}
     {name mirror2_n_large generator mirror arity mirror2_n
         options {-type n -w 5 -l 20 -fingers 4 -ratios {1 2} -rows 4 -dummies 1} current 10e-6}
+    {name mirror2_n_bare_min generator mirror arity mirror2_n
+        options {-type n -w 0.15 -l 0.13 -fingers 2 -ratios {1 2} -rows 1 -dummies 1 -dummyrows 0} current 1e-6}
     {name mirror2_p_min generator mirror arity mirror2_p
         options {-type p -w 0.15 -l 0.13 -fingers 2 -ratios {1 2} -rows 1 -dummies 1} current 1e-6}
     {name mirror2_p_load generator mirror arity mirror2_p
         options {-type p -w 4 -l 3 -fingers 4 -ratios {1 2} -rows 2 -dummies 1} current 5.5e-6}
     {name mirror2_p_large generator mirror arity mirror2_p
-        options {-type p -w 10 -l 10 -fingers 4 -ratios {1 2} -rows 2 -dummies 1} current 20e-6}
+        options {-type p -w 10 -l 10 -fingers 4 -ratios {1 2} -rows 4 -dummies 1} current 20e-6}
     {name mirror2_p_divider generator mirror arity mirror2_p
-        options {-type p -w 0.5 -l 5 -fingers 2 -ratios {1 34} -rows 8 -dummies 1} current 29e-9}
+        options {-type p -w 0.5 -l 5 -fingers 2 -ratios {1 34} -rows 12 -dummies 1} current 29e-9}
+    {name mirror2_p_spare_large generator mirror arity mirror2_p
+        options {-type p -w 10 -l 10 -fingers 4 -ratios {1 2} -rows 2 -dummies 2 -dummyrows 1} current 20e-6}
     {name mirror1_p_load generator mirror arity mirror1_p
-        options {-type p -w 7.5 -l 2 -fingers 4 -ratios {1} -rows 2 -dummies 1} current 4.9e-6}
+        options {-type p -w 7.5 -l 2 -fingers 4 -ratios {1} -rows 1 -dummies 1} current 4.9e-6}
     {name mirror3_n_bias generator mirror arity mirror3_n
-        options {-type n -w 1 -l 20 -fingers 2 -ratios {9 22 1} -rows 22 -dummies 1} current 1e-6}
+        options {-type n -w 1 -l 20 -fingers 2 -ratios {9 22 1} -rows 11 -dummies 1} current 1e-6}
+    {name mirror3_n_fill_min generator mirror arity mirror3_n
+        options {-type n -w 0.15 -l 0.13 -fingers 2 -ratios {9 22 1} -rows 5 -dummies 1} current 0.2e-6}
     {name mirror5_n_min generator mirror arity mirror5_n
-        options {-type n -w 0.15 -l 0.13 -fingers 2 -ratios {1 2 4 8 8} -rows 2 -dummies 1} current 0.2e-6}
+        options {-type n -w 0.15 -l 0.13 -fingers 2 -ratios {1 2 4 8 8} -rows 4 -dummies 1} current 0.2e-6}
     {name mirror5_n_trim generator mirror arity mirror5_n
-        options {-type n -w 1 -l 10 -fingers 2 -ratios {1 2 4 8 8} -rows 6 -dummies 1} current 0.1e-6}
+        options {-type n -w 1 -l 10 -fingers 2 -ratios {1 2 4 8 8} -rows 8 -dummies 1} current 0.1e-6}
     {name mirror5_n_trim_rx generator mirror arity mirror5_n
-        options {-type n -w 0.3 -l 10 -fingers 2 -ratios {1 2 4 8 8} -rows 8 -dummies 1} current 29e-9}
+        options {-type n -w 0.3 -l 10 -fingers 2 -ratios {1 2 4 8 8} -rows 12 -dummies 1} current 29e-9}
     {name mirror5_n_large generator mirror arity mirror5_n
-        options {-type n -w 4 -l 20 -fingers 2 -ratios {1 2 4 8 8} -rows 8 -dummies 1} current 1e-6}
+        options {-type n -w 4 -l 20 -fingers 2 -ratios {1 2 4 8 8} -rows 12 -dummies 1} current 1e-6}
     {name pair_n_min generator pair arity pair_n
-        options {-type n -w 0.15 -l 0.13 -fingers 2 -pattern ABBA -rows 1 -dummies 1} current 1e-6}
+        options {-type n -w 0.15 -l 0.13 -fingers 4 -pattern ABBA -rows 1 -dummies 1} current 1e-6}
     {name pair_n_amp generator pair arity pair_n
-        options {-type n -w 2 -l 10 -fingers 2 -pattern ABAB -rows 2 -dummies 1} current 11e-6}
+        options {-type n -w 1 -l 10 -fingers 4 -pattern ABAB -rows 2 -dummies 1} current 11e-6}
     {name pair_n_amp_abba generator pair arity pair_n
-        options {-type n -w 1 -l 10 -fingers 4 -pattern ABBA -rows 2 -dummies 1} current 11e-6}
+        options {-type n -w 1 -l 10 -fingers 4 -pattern ABBA -rows 1 -dummies 1} current 11e-6}
     {name pair_n_large generator pair arity pair_n
-        options {-type n -w 5 -l 20 -fingers 4 -pattern ABAB -rows 4 -dummies 1} current 40e-6}
+        options {-type n -w 5 -l 20 -fingers 4 -pattern ABAB -rows 2 -dummies 1} current 40e-6}
     {name pair_n_rx generator pair arity pair_n
         options {-type n -w 8 -l 10 -fingers 4 -pattern ABAB -rows 2 -dummies 1} current 9e-6}
+    {name pair_n_ends_min generator pair arity pair_n
+        options {-type n -w 0.15 -l 0.13 -fingers 4 -pattern ABBA -rows 1 -dummies 2} current 1e-6}
+    {name pair_n_spare_large generator pair arity pair_n
+        options {-type n -w 8 -l 10 -fingers 4 -pattern ABAB -rows 2 -dummies 2 -dummyrows 1} current 9e-6}
     {name ring_ptap_min generator guardring arity ring_ptap
         options {-type ptap -box {0 0 1 1} -width 0.3}}
     {name ring_ptap_amp generator guardring arity ring_ptap
