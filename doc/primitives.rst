@@ -343,9 +343,10 @@ the project's layout rule, because the extraction passes the kit's models no wel
 proximity. The check fails a cell with no active gate, with NMOS and PMOS in one group,
 or whose GDS is missing or unreadable.
 
-``signoff run signoff/primitives.toml`` at commit 27550fb met all three rows at the three
-corners. DRC and extraction passed on all 36 cells and LVS on every cell with a device.
-The worst values are given below.
+``signoff run signoff/primitives.toml`` at commit 4c6b54a, the first with the
+shared-diffusion mirror and pair, met all three rows at the three corners. DRC and
+extraction passed on all 41 cells and LVS on every cell with a device. The worst values
+are given below.
 
 .. list-table::
    :header-rows: 1
@@ -355,32 +356,34 @@ The worst values are given below.
      - Worst pair_offset (mV)
      - Worst cap_ratio (%)
    * - tt
-     - 0.19
-     - 0.0052
+     - 0.15
+     - 0.042
      - 0.79
    * - ss_cold
-     - 0.16
-     - 0.0052
+     - 0.090
+     - 0.042
      - 0.72
    * - ff_hot
-     - 0.69
-     - 0.0052
+     - 0.66
+     - 0.042
      - 0.87
 
 Seven cases are the sizes that the slice uses: ``pair_n_rx``, ``mirror1_p_load``,
 ``mirror3_n_bias``, ``mirror2_p_divider``, ``mirror5_n_trim_rx``, ``cap4_cc`` (the Miller
 capacitor with its CF-coded trims) and ``cap1_reset`` (the reset-only Miller branch). The
-worst mirror error is now that of ``mirror3_n_bias`` at ff_hot, and it sets the bias
-mirror's unit. The error is the same on every output and is also seen on the schematic,
-so it is a property of the devices at 1 uA and 85 degC, not of the routing. Units of 2 um
-by 30 um read 1.58 % and units of 2 um by 20 um 0.66 % on the schematic, so the slice
-uses the shorter unit. The trim mirror's units of 0.6 um by 40 um read 2.15 % in the same
-way at 33 nA and were replaced by 0.6 um by 10 um (0.18 %). Magic's resistance extraction
-of the 66-finger bias mirror takes about five minutes, the longest of the library.
+worst mirror error is that of ``mirror3_n_bias`` at ff_hot, and it sets the bias
+mirror's unit. The error is nearly the same on every output and is also seen on the
+schematic, so it is a property of the devices at 1 uA and 85 degC, not of the routing.
+Units of 2 um by 30 um read 1.58 % and units of 2 um by 20 um 0.66 % on the schematic, so
+the slice uses the shorter unit. The trim mirror's units of 0.6 um by 40 um read 2.15 % in
+the same way at 33 nA and were replaced by 0.6 um by 10 um (0.18 %). With the
+shared-diffusion rows, the extraction of every cell takes seconds.
 
-The worst pair offset
-is that of ``pair_n_amp_abba`` at every corner, where the two devices' straps and buses are
-not mirror images of each other. The other pair cases read 0.12 uV or less. The worst
+The worst pair offset is that of ``pair_n_amp_abba`` at every corner. Its single ABBA row
+takes TAIL from the left end of its rail, so the A units at the row ends and the B units
+in the middle see different drops along the rail. At tt the two smallest ABBA rows read
+2.7 and 3.2 uV, the ABAB cases, which put each side at both ends of the rows, 0.03 uV or
+less, and the slice's ``pair_n_rx`` 0.007 uV. The worst
 capacitor error is that of ``cap5_min`` at every corner.
 
 The earlier run at commit 1559c96, before the slice's cases, read 0.30 % for the worst
@@ -396,8 +399,7 @@ Corner crossings
 
 The mirror and pair benches were run once on the extracted netlists at the crossings
 that the operating range allows, with ``signoff sim doc/crossings.toml BENCH --corner
-CORNER`` at commit bc0b648, whose layouts and netlists equal those of f21f7e4. Every case
-met both rows.
+CORNER`` at commit 4c6b54a. Every case met both rows.
 
 .. list-table::
    :header-rows: 1
@@ -406,23 +408,27 @@ met both rows.
      - Worst mirror_ratio (%)
      - Worst pair_offset (mV)
    * - ss, 1.14 V, 85 degC
-     - 0.091
-     - 0.0052
+     - 0.076
+     - 0.042
    * - ff, 1.14 V, -40 degC
-     - 0.14
-     - 0.0051
+     - 0.25
+     - 0.042
    * - sf, 1.2 V, 27 degC
-     - 0.10
-     - 0.0052
+     - 0.11
+     - 0.042
    * - fs, 1.2 V, 27 degC
-     - 0.13
-     - 0.0052
+     - 0.25
+     - 0.042
    * - tt with wcs passives
-     - 0.076
-     - 0.0052
+     - 0.15
+     - 0.042
    * - tt with bcs passives
-     - 0.076
-     - 0.0052
+     - 0.15
+     - 0.042
+
+The worst mirror is ``mirror3_n_bias`` at every crossing. At fs its schematic reads
+0.248 % on every output (``signoff sim ... --schematic`` at the same commit), so the
+layout adds less than 0.01 %.
 
 The wcs and bcs passives give the same figures. The cells hold no resistor or capacitor
 device, and the extracted wire resistance and capacitance do not follow the passive corner.
