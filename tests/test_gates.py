@@ -1,32 +1,15 @@
-import importlib.util
 import os
 from pathlib import Path
 
 import klayout.db as kdb
 import pytest
 
-GATES = Path(__file__).resolve().parent.parent / "checks" / "gates.py"
+import drawing
 
-spec = importlib.util.spec_from_file_location("gates", GATES)
-gates = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(gates)
-
-CONTACT = 0.16
+gates = drawing.gates
 
 
-class Drawing:
-    def __init__(self, name="qd_pair_test"):
-        self.layout = kdb.Layout()
-        self.layout.dbu = 0.001
-        self.cell = self.layout.create_cell(name)
-
-    def box(self, layer, x0, y0, x1, y1):
-        self.cell.shapes(self.layout.layer(*layer)).insert(kdb.DBox(x0, y0, x1, y1))
-
-    def contact(self, x, y):
-        self.box(gates.CONT, x - CONTACT / 2, y - CONTACT / 2, x + CONTACT / 2, y + CONTACT / 2)
-        self.box(gates.METAL1, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-
+class Drawing(drawing.Drawing):
     # one gate of length 0.5 um at x = 1 on Activ 1 um wide, with a contact on
     # each side and on the poly head above
     def device(self, left=True, right=True):
@@ -38,10 +21,6 @@ class Drawing:
             self.contact(1.75, 0.5)
         self.contact(1.25, 1.4)
 
-    def write(self, folder):
-        path = Path(folder) / f"{self.cell.name}.gds"
-        self.layout.write(str(path))
-        return path
 
 
 def test_active_gate(tmp_path):

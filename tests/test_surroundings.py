@@ -7,6 +7,8 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
+import drawing
+
 CHECKS = Path(__file__).resolve().parent.parent / "checks"
 SURROUNDINGS = CHECKS / "surroundings.py"
 
@@ -15,23 +17,10 @@ surroundings = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(surroundings)
 gates = sys.modules["gates"]
 
-CONTACT = 0.16
 FAR = surroundings.WELL_FAR_UM
 
 
-class Drawing:
-    def __init__(self, name="qd_pair_test"):
-        self.layout = kdb.Layout()
-        self.layout.dbu = 0.001
-        self.cell = self.layout.create_cell(name)
-
-    def box(self, layer, x0, y0, x1, y1):
-        self.cell.shapes(self.layout.layer(*layer)).insert(kdb.DBox(x0, y0, x1, y1))
-
-    def contact(self, x, y):
-        self.box(gates.CONT, x - CONTACT / 2, y - CONTACT / 2, x + CONTACT / 2, y + CONTACT / 2)
-        self.box(gates.METAL1, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-
+class Drawing(drawing.Drawing):
     # a shared-diffusion row along x, one letter a gate: d a dummy tied to
     # the diffusion on both sides, a an active gate, t and b active gates
     # whose poly stops 0.1 um short of the top or the bottom of the Activ.
@@ -83,10 +72,6 @@ class Drawing:
             well -= kdb.Region(notch.to_itype(self.layout.dbu))
         self.cell.shapes(self.layout.layer(*gates.NWELL)).insert(well)
 
-    def write(self, folder):
-        path = Path(folder) / f"{self.cell.name}.gds"
-        self.layout.write(str(path))
-        return path
 
 
 def check(drawing, folder):
