@@ -406,8 +406,8 @@ proc quasi_diff::centroid_row {counts} {
     }
 
     # the odd units stand together at the centre, the first of them (the
-    # lowest index) in the middle, so only a device with an odd count beyond
-    # the first is off the centre, by one unit at most on each side
+    # lowest index) in the middle and the others alternately left and right
+    # of it, so only the odd devices after the first are off the centre
     set middle {}
     foreach device [lrange $odd 1 end] side [lsearch -all [lrange $odd 1 end] *] {
         if {$side % 2} {
