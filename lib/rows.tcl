@@ -254,6 +254,12 @@ proc quasi_diff::draw_dense {cell type w l dummies spares grid ports {balanced 0
         if {$strip % 2 == 0} {
             set below [expr {max([lindex $sd_reach $strip], $dummy_reach)}]
             set above [expr {max([lindex $sd_reach $strip+1], $dummy_reach)}]
+
+            # a rail shared across the strip would take Metal1 over it
+            if {[lindex $common $strip] ne ""} {
+                lset common $strip {}
+                lset common $strip+1 {}
+            }
         } else {
             set below [lindex $gate_reach $strip]
             set above [lindex $gate_reach $strip+1]
