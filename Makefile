@@ -109,8 +109,10 @@ test: all
 	done
 
 	echo
-	echo "capacitor hand calculation: tclsh checks/cap_hand.tcl (CF array, tt)"
-	tclsh checks/cap_hand.tcl build/signoff/primitives/spec/caparray/tt/run.log cap5_cf </dev/null || status=1
+	echo "capacitor hand calculation: tclsh checks/cap_hand.tcl (the slice's CF array and the earlier one, tt)"
+	for name in cap5_cf_dense cap5_cf; do \
+	    tclsh checks/cap_hand.tcl build/signoff/primitives/spec/caparray/tt/run.log $$name </dev/null || status=1; \
+	done
 
 	echo
 	echo "offset hand calculation: tclsh checks/offset_hand.tcl (tt samples)"

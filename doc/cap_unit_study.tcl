@@ -7,11 +7,11 @@ namespace eval cap_study {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable build build/study/cap
     variable name cap_unit_study
-    variable sizes {2 2.5 3}
+    variable sizes {3 3.5 4}
     variable weight_lists {{2 1 2 4 2} {4 1 2 4 2} {8 1 2 4 2} {14 1 2 4 2} {10 1 2 4 8} {20 2 4 8 10}}
     variable corners {tt ss_cold ff_hot}
     variable limit 1.0
-    variable capmin 2
+    variable capmin 3
     variable jobs 2
     variable timeout 600
     variable running {}

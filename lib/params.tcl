@@ -14,7 +14,7 @@ namespace eval quasi_diff {
     variable mimwidth 1.14
     variable mimarea 1.3
     variable mimdrawn {2 30}
-    variable capmin 3
+    variable capmin 4
     variable maxcaps 256
 
     variable defaults
@@ -23,7 +23,7 @@ namespace eval quasi_diff {
         pair {type n w {} l {} fingers 4 pattern ABBA rows 1 dummies 1 dummyrows auto kit ihp-sg13g2}
         guardring {type ptap box {} width {} kit ihp-sg13g2}
         tgate {wn {} wp {} l {} fingers 1 kit ihp-sg13g2}
-        caparray {w {} l {} weights {} ring 1 kit ihp-sg13g2}
+        caparray {w {} l {} weights {} ring 1 top north bottom west kit ihp-sg13g2}
     }
 }
 
@@ -206,14 +206,15 @@ proc quasi_diff::guardring_params {arguments} {
 # a pattern holds every device's units symmetrically about the row centre
 # (the array centre for capacitors), so at most one device may have an odd
 # count, and it takes the centre
-proc quasi_diff::check_counts {generator counts {what "unit counts"} {pattern row} {limit {}}} {
+proc quasi_diff::check_counts {generator counts {what "unit counts"} {pattern row} {limit {}} {odd_allowed 1}} {
     variable maxunits
     if {$limit eq {}} {
         set limit $maxunits
     }
     set odd [llength [lsearch -all -exact [lmap count $counts {expr {$count % 2}}] 1]]
-    if {$odd > 1} {
-        fail "$generator: $what {$counts} do not fit a common-centroid $pattern, at most one may be odd"
+    if {$odd > $odd_allowed} {
+        set most [lindex {none one two} $odd_allowed]
+        fail "$generator: $what {$counts} do not fit a common-centroid $pattern, at most $most may be odd"
     }
     set total [tcl::mathop::+ {*}$counts]
     if {$total > $limit} {
@@ -292,9 +293,23 @@ proc quasi_diff::caparray_params {arguments} {
         fail "caparray: weights must be a list of one or more whole numbers, got '$weights'"
     }
     set weights [lmap weight $weights {count weight $weight 1}]
-    check_counts caparray $weights weights array $maxcaps
-    set ring [count ring [dict get $given ring] 1]
-    return [dict create w $w l $l weights $weights ring $ring]
+    check_counts caparray $weights weights array $maxcaps 2
+    set ring [count ring [dict get $given ring] 0]
+    if {$ring > 1} {
+        fail "caparray: ring must be 0 or 1, got $ring"
+    }
+
+    # the bottom-plate buses run along the south side, so the top plate
+    # leaves at one of the other three
+    set top [dict get $given top]
+    if {$top ni {north east west}} {
+        fail "caparray: top must be north, east or west, got '$top'"
+    }
+    set bottom [dict get $given bottom]
+    if {$bottom ni {west east}} {
+        fail "caparray: bottom must be west or east, got '$bottom'"
+    }
+    return [dict create w $w l $l weights $weights ring $ring top $top bottom $bottom]
 }
 
 proc quasi_diff::params {generator arguments} {
@@ -339,7 +354,7 @@ proc quasi_diff::cellname {generator arguments} {
             return "qd_tgate_wn[token $wn]_wp[token $wp]_l[token $l]_f${fingers}"
         }
         caparray {
-            return "qd_caparray_w[token $w]_l[token $l]_k[join $weights x]_ring${ring}"
+            return "qd_caparray_w[token $w]_l[token $l]_k[join $weights x]_ring${ring}_t[string index $top 0]_b[string index $bottom 0]"
         }
     }
 }
@@ -362,7 +377,10 @@ proc quasi_diff::ports {generator arguments} {
             for {set index 0} {$index < [llength [dict get $checked weights]]} {incr index} {
                 lappend ports BOT$index
             }
-            return [concat $ports VSS]
+            if {[dict get $checked ring]} {
+                lappend ports VSS
+            }
+            return $ports
         }
     }
 }
@@ -507,8 +525,9 @@ proc quasi_diff::centroids {rows} {
 
 
 # shape of a common-centroid capacitor array: columns and rows of the active
-# units with the fewest spare cells. At most one group may have an odd count,
-# and it takes the centre cell, so an odd total needs odd columns and rows.
+# units with the fewest spare cells. One odd group takes the centre cell, so
+# an odd total needs odd columns and rows; two odd groups share the innermost
+# pair of cells.
 # Spares come in pairs at the edge. Shapes longer than twice their width are
 # not used.
 proc quasi_diff::cap_shape {weights} {
@@ -522,7 +541,7 @@ proc quasi_diff::cap_shape {weights} {
                 continue
             }
             set spare [expr {$columns * $rows - $total}]
-            if {$odd > 1 || $spare % 2} {
+            if {$odd > 2 || $spare % 2} {
                 continue
             }
             set score [list $spare [expr {abs($columns - $rows)}] [expr {-$columns}]]
@@ -603,6 +622,24 @@ proc quasi_diff::cap_grid {weights} {
         lset grid [expr {$cells - 1 - $cell}] spare
     }
 
+    # two odd items split the innermost pair, so each centroid misses the
+    # centre by that cell's distance over its count
+    set odd {}
+    foreach item $items {
+        if {[dict get $counts [lindex $item 0]] % 2} {
+            lappend odd [lindex $item 0]
+        }
+    }
+    if {[llength $odd] == 2} {
+        set cell [lindex $half 0]
+        set half [lrange $half 1 end]
+        lset grid $cell [lindex $odd 0]
+        lset grid [expr {$cells - 1 - $cell}] [lindex $odd 1]
+        foreach item $odd {
+            dict incr counts $item -1
+        }
+    }
+
     set order [lmap item $items {lindex $item 0}]
     set want [lmap group $order {expr {[dict get $counts $group] / 2}}]
     set placed [lrepeat [llength $order] 0]
@@ -664,4 +701,53 @@ proc quasi_diff::cap_rows {active ring} {
         lappend rows [concat $ends $row $ends]
     }
     return [concat $rows [lrepeat $ring $full]]
+}
+
+# each column of the left half sorted so that every group stands in one run,
+# which its bottom-plate track then serves; the facing column on the right
+# takes the same order reversed, so the grid stays point-symmetric. Spares
+# keep their place at the column ends, and so does the innermost pair that
+# two odd groups share
+proc quasi_diff::cap_columns {grid} {
+    set rows [llength $grid]
+    set columns [llength [lindex $grid 0]]
+    for {set column 0} {$column < $columns - 1 - $column} {incr column} {
+        set mirror [expr {$columns - 1 - $column}]
+        set cells {}
+        for {set row 0} {$row < $rows} {incr row} {
+            set own [lindex $grid $row $column]
+            set facing [lindex $grid [expr {$rows - 1 - $row}] $mirror]
+            lappend cells [list $own $facing]
+        }
+        set low 0
+        while {$low < $rows && [lindex $cells $low 0] eq "spare"} {
+            incr low
+        }
+        set high [expr {$rows - 1}]
+        while {$high >= $low && [lindex $cells $high 0] eq "spare"} {
+            incr high -1
+        }
+        set split {}
+        for {set row $low} {$row <= $high} {incr row} {
+            lassign [lindex $cells $row] own facing
+            if {$own ne $facing} {
+                set split $row
+            }
+        }
+        set middle [lrange $cells $low $high]
+        if {$split ne {}} {
+            set middle [lreplace $middle [expr {$split - $low}] [expr {$split - $low}]]
+        }
+        set middle [lsort -integer -index 0 $middle]
+        if {$split ne {}} {
+            set middle [linsert $middle [expr {$split - $low}] [lindex $cells $split]]
+        }
+        set cells [lreplace $cells $low $high {*}$middle]
+        for {set row 0} {$row < $rows} {incr row} {
+            lassign [lindex $cells $row] own facing
+            lset grid $row $column $own
+            lset grid [expr {$rows - 1 - $row}] $mirror $facing
+        }
+    }
+    return $grid
 }

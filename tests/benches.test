@@ -20,10 +20,10 @@ set standins {
     {name plus generator pair options {-type n -w 1 -l 1 -fingers 4} current 10e-6}
     {name minus generator pair options {-type n -w 2 -l 1 -fingers 4} current 10e-6}
     {name small generator pair options {-type p -w 1 -l 1 -fingers 4} current 10e-6}
-    {name heavy generator caparray options {-w 3 -l 3 -weights {4 2}}}
-    {name light generator caparray options {-w 3 -l 3 -weights {2 4}}}
-    {name even generator caparray options {-w 3 -l 3 -weights {2 2}}}
-    {name single generator caparray options {-w 3 -l 3 -weights {6}}}
+    {name heavy generator caparray options {-w 4 -l 4 -weights {4 2}}}
+    {name light generator caparray options {-w 4 -l 4 -weights {2 4}}}
+    {name even generator caparray options {-w 4 -l 4 -weights {2 2}}}
+    {name single generator caparray options {-w 4 -l 4 -weights {6}}}
     {name fixed generator tgate options {-wn 1 -wp 1 -l 1}}
     {name driven generator tgate options {-wn 2 -wp 1 -l 1}}
     {name level generator tgate options {-wn 3 -wp 1 -l 1}}

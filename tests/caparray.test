@@ -92,35 +92,65 @@ test cap-orders-counts {both orders keep each weight with its own group} -body {
     list [lmap group {0 1 2 3} {units $forward $group}] [lmap group {0 1 2 3} {units $backward $group}]
 } -result {{1 2 4 8} {8 4 2 1}}
 
-test cap-ring {the dummy ring is complete, one or two units deep} -body {
+test cap-columns-runs {a column holds one run a group except beside the split pair or in an odd middle column, and the grid stays point-symmetric} -body {
     set result {}
-    foreach ring {1 2} {
-        set rows [quasi_diff::cap_rows [quasi_diff::cap_grid {8 1 2 4 2}] $ring]
-        set columns [llength [lindex $rows 0]]
-        set count [llength $rows]
-        set missing 0
-        for {set y 0} {$y < $count} {incr y} {
-            for {set x 0} {$x < $columns} {incr x} {
-                set outer [expr {$x < $ring || $y < $ring || $x >= $columns - $ring || $y >= $count - $ring}]
-                set dummy [expr {[lindex $rows $y $x] eq "dummy"}]
-                incr missing [expr {$outer != $dummy}]
-            }
+    foreach weights {{36 2 4 8 10} {18 1 2 4 5} {17 1 2 4} {12 1 2 4 6}} {
+        set grid [quasi_diff::cap_columns [quasi_diff::cap_grid $weights]]
+        set columns [llength [lindex $grid 0]]
+        set split 0
+        set cells [concat {*}$grid]
+        foreach cell $cells facing [lreverse $cells] {
+            incr split [expr {$cell ne $facing}]
         }
-        lappend result $columns $count $missing
+        set runs 0
+        set groups 0
+        for {set x 0} {$x < $columns} {incr x} {
+            set column [lmap row $grid {lindex $row $x}]
+            set previous {}
+            foreach cell $column {
+                incr runs [expr {$cell ne $previous}]
+                set previous $cell
+            }
+            incr groups [llength [lsort -unique $column]]
+        }
+        lappend result [expr {$runs - $groups}] $split
     }
     set result
-} -result {7 7 0 9 9 0}
+} -result {0 0 2 2 1 2 1 0}
+
+test cap-columns-centroids {sorting keeps every even group's centroid on the centre and the split pair in place} -body {
+    set grid [quasi_diff::cap_columns [quasi_diff::cap_grid {18 1 2 4 5}]]
+    list [worst_offset [lmap row $grid {lmap cell $row {expr {$cell in {1 4} ? 0 : $cell}}}]] \
+        [lindex $grid 2 2] [lindex $grid 2 3] [lmap group {0 1 2 3 4} {units $grid $group}]
+} -result {0.0 4 1 {18 1 2 4 5}}
+
+test cap-two-odd {two odd groups share the innermost pair, so each centroid misses the centre by that cell over its count} -body {
+    set grid [quasi_diff::cap_grid {17 1 2 4}]
+    set points [quasi_diff::centroids $grid]
+    lassign [centre $grid] cx cy
+    lmap group {0 1} {
+        lassign [dict get $points $group] x y
+        format %.3f [expr {hypot($x - $cx, $y - $cy)}]
+    }
+} -result {0.042 0.707}
 
 # parameters
 
-test cap-name {the name holds unit size, weights and ring depth} -body {
+test cap-name {the name holds unit size, weights, ring and the sides the plates leave by} -body {
     list [quasi_diff::cellname caparray {-w 6.3 -l 6.3 -weights {36 2 4 8 10}}] \
-        [quasi_diff::cellname caparray {-w 3 -l 4.5 -weights 1 -ring 2}] \
-        [quasi_diff::ports caparray {-w 3 -l 3 -weights {4 2}}]
-} -result {qd_caparray_w6p3_l6p3_k36x2x4x8x10_ring1 qd_caparray_w3_l4p5_k1_ring2 {TOP BOT0 BOT1 VSS}}
+        [quasi_diff::cellname caparray {-w 4 -l 4.5 -weights 1 -ring 0 -top west -bottom east}] \
+        [quasi_diff::ports caparray {-w 4 -l 4 -weights {4 2}}] \
+        [quasi_diff::ports caparray {-w 4 -l 4 -weights {4 2} -ring 0}]
+} -result {qd_caparray_w6p3_l6p3_k36x2x4x8x10_ring1_tn_bw qd_caparray_w4_l4p5_k1_ring0_tw_be {TOP BOT0 BOT1 VSS} {TOP BOT0 BOT1}}
+
+test cap-sides {the top plate leaves north, east or west, the bottom plates west or east, anything else fails} -body {
+    list [rejects {-w 4 -l 4 -weights 1 -top east}] [rejects {-w 4 -l 4 -weights 1 -top south}] \
+        [rejects {-w 4 -l 4 -weights 1 -bottom east}] [rejects {-w 4 -l 4 -weights 1 -bottom north}] \
+        [rejects {-w 4 -l 4 -weights 1 -top {}}]
+} -result {accepted {caparray: top must be north, east or west, got 'south'} accepted {caparray: bottom must be west or east, got 'north'} {caparray: option -top is missing}}
 
 test cap-limit-kit-width {a unit one grid step under the kit's minimum MIM width fails} -body {
-    list [rejects {-w 1.135 -l 3 -weights 1}] [rejects {-w 3 -l 1.135 -weights 1}]
+    list [rejects {-w 1.135 -l 4 -weights 1}] [rejects {-w 4 -l 1.135 -weights 1}]
 } -result {{caparray: w 1.135 um is below the kit's minimum MIM width of 1.14 um} {caparray: l 1.135 um is below the kit's minimum MIM width of 1.14 um}}
 
 test cap-limit-kit-area {a unit of the kit's minimum width but under its minimum area fails} -body {
@@ -128,28 +158,31 @@ test cap-limit-kit-area {a unit of the kit's minimum width but under its minimum
 } -result {caparray: a unit of 1.2996 um2 is below the kit's minimum MIM area of 1.3 um2}
 
 test cap-limit-drawn {units outside the kit's magic generator's range fail, its ends pass that check} -body {
-    list [rejects {-w 1.995 -l 3 -weights 1}] [rejects {-w 30.005 -l 3 -weights 1}] [rejects {-w 30 -l 30 -weights 1}]
+    list [rejects {-w 1.995 -l 4 -weights 1}] [rejects {-w 30.005 -l 4 -weights 1}] [rejects {-w 30 -l 30 -weights 1}]
 } -result {{caparray: w 1.995 um is below the 2 um that the kit's magic generator draws} {caparray: w 30.005 um is above the 30 um that the kit's magic generator draws} accepted}
 
 test cap-limit-smallest {a unit one grid step under the generator's smallest fails, the smallest passes} -body {
-    list [rejects {-w 2.995 -l 3 -weights 1}] [rejects {-w 3 -l 2.995 -weights 1}] [rejects {-w 3 -l 3 -weights 1}]
-} -result {{caparray: w 2.995 um is below the generator's smallest unit of 3 um, the smallest for which cap_ratio holds} {caparray: l 2.995 um is below the generator's smallest unit of 3 um, the smallest for which cap_ratio holds} accepted}
+    list [rejects {-w 3.995 -l 4 -weights 1}] [rejects {-w 4 -l 3.995 -weights 1}] [rejects {-w 4 -l 4 -weights 1}]
+} -result {{caparray: w 3.995 um is below the generator's smallest unit of 4 um, the smallest for which cap_ratio holds} {caparray: l 3.995 um is below the generator's smallest unit of 4 um, the smallest for which cap_ratio holds} accepted}
 
 test cap-limit-units {the unit limit passes and one more fails} -body {
-    list [rejects {-w 3 -l 3 -weights {128 128}}] [rejects {-w 3 -l 3 -weights {128 129}}]
+    list [rejects {-w 4 -l 4 -weights {128 128}}] [rejects {-w 4 -l 4 -weights {128 129}}]
 } -result {accepted {caparray: 257 units exceed the generator's limit of 256}}
 
-test cap-limit-ring {a ring below one unit fails, one passes} -body {
-    list [rejects {-w 3 -l 3 -weights 1 -ring 0}] [rejects {-w 3 -l 3 -weights 1 -ring 1}]
-} -result {{ring must be at least 1, got 0} accepted}
+test cap-limit-ring {a ring of 0 or 1 passes, -1 and 2 fail} -body {
+    list [rejects {-w 4 -l 4 -weights 1 -ring 0}] [rejects {-w 4 -l 4 -weights 1 -ring 1}] \
+        [rejects {-w 4 -l 4 -weights 1 -ring -1}] [rejects {-w 4 -l 4 -weights 1 -ring 2}] \
+        [rejects {-w 4 -l 4 -weights 1 -ring yes}]
+} -result {accepted accepted {ring must be at least 0, got -1} {caparray: ring must be 0 or 1, got 2} {ring must be a whole number, got 'yes'}}
 
-test cap-odd-refused {two odd weights are refused in both orders} -body {
-    list [rejects {-w 3 -l 3 -weights {1 3}}] [rejects {-w 3 -l 3 -weights {3 1}}]
-} -result {{caparray: weights {1 3} do not fit a common-centroid array, at most one may be odd} {caparray: weights {3 1} do not fit a common-centroid array, at most one may be odd}}
+test cap-odd-refused {two odd weights pass and three fail, in both orders} -body {
+    list [rejects {-w 4 -l 4 -weights {1 3}}] [rejects {-w 4 -l 4 -weights {3 1}}] \
+        [rejects {-w 4 -l 4 -weights {1 3 5}}] [rejects {-w 4 -l 4 -weights {5 3 1}}]
+} -result {accepted accepted {caparray: weights {1 3 5} do not fit a common-centroid array, at most two may be odd} {caparray: weights {5 3 1} do not fit a common-centroid array, at most two may be odd}}
 
 test cap-weights-garbled {an empty, missing or garbled weight list fails} -body {
-    list [rejects {-w 3 -l 3 -weights {}}] [rejects {-w 3 -l 3}] [rejects {-w 3 -l 3 -weights {4 x}}] \
-        [rejects {-w 3 -l 3 -weights {4 0}}] [rejects {-w 3 -l 3 -weights 2.5}] [rejects {-w 3 -l 3 -weights "\{4"}]
+    list [rejects {-w 4 -l 4 -weights {}}] [rejects {-w 4 -l 4}] [rejects {-w 4 -l 4 -weights {4 x}}] \
+        [rejects {-w 4 -l 4 -weights {4 0}}] [rejects {-w 4 -l 4 -weights 2.5}] [rejects {-w 4 -l 4 -weights "\{4"}]
 } -result [list \
     "caparray: option -weights is missing" \
     "caparray: option -weights is missing" \
@@ -159,11 +192,11 @@ test cap-weights-garbled {an empty, missing or garbled weight list fails} -body 
     "caparray: weights must be a list of one or more whole numbers, got '\{4'"]
 
 test cap-kit {a kit other than ihp-sg13g2 fails} -body {
-    rejects {-w 3 -l 3 -weights 1 -kit nokit}
+    rejects {-w 4 -l 4 -weights 1 -kit nokit}
 } -result {kit 'nokit' is not supported, only ihp-sg13g2}
 
 test cap-garbled-size {a size off the grid or not a number fails} -body {
-    list [rejects {-w 3.001 -l 3 -weights 1}] [rejects {-w three -l 3 -weights 1}]
-} -result {{w 3.001 um is off the kit's 0.005 um grid} {w must be a number in um, got 'three'}}
+    list [rejects {-w 4.001 -l 4 -weights 1}] [rejects {-w three -l 4 -weights 1}]
+} -result {{w 4.001 um is off the kit's 0.005 um grid} {w must be a number in um, got 'three'}}
 
 cleanupTests

@@ -270,7 +270,7 @@ test xschem-3.8 {a missing netlist fails} -body {
 set cf {name cf generator caparray arity cap5
     options {-w 6.3 -l 6.3 -weights {36 2 4 8 10} -ring 1}}
 set miller {name miller generator caparray arity cap1
-    options {-w 3 -l 3.5 -weights {6} -ring 1}}
+    options {-w 4 -l 4.5 -weights {6} -ring 1}}
 
 # units of each bottom net, and the distinct sizes and models used
 proc capacitors {case} {
@@ -297,17 +297,17 @@ proc capacitors {case} {
 
 test xschem-5.1 {the CF array holds each group's weight in units between TOP and its bottom net} -body {
     capacitors $cf
-} -result {{.subckt qd_caparray_w6p3_l6p3_k36x2x4x8x10_ring1 TOP BOT0 BOT1 BOT2 BOT3 BOT4 VSS} {TOP/BOT0 36 TOP/BOT1 2 TOP/BOT2 4 TOP/BOT3 8 TOP/BOT4 10} {{cap_cmim w=6.3u l=6.3u m=1}}}
+} -result {{.subckt qd_caparray_w6p3_l6p3_k36x2x4x8x10_ring1_tn_bw TOP BOT0 BOT1 BOT2 BOT3 BOT4 VSS} {TOP/BOT0 36 TOP/BOT1 2 TOP/BOT2 4 TOP/BOT3 8 TOP/BOT4 10} {{cap_cmim w=6.3u l=6.3u m=1}}}
 
 test xschem-5.2 {a one-group array repeats its unit, width and length kept apart} -body {
     capacitors $miller
-} -result {{.subckt qd_caparray_w3_l3p5_k6_ring1 TOP BOT0 VSS} {TOP/BOT0 6} {{cap_cmim w=3u l=3.5u m=1}}}
+} -result {{.subckt qd_caparray_w4_l4p5_k6_ring1_tn_bw TOP BOT0 VSS} {TOP/BOT0 6} {{cap_cmim w=4u l=4.5u m=1}}}
 
 test xschem-5.3 {a weight list that the arity does not draw is refused} -body {
     quasi_diff::netlist::job [with_option $cf -weights {36 2 4 8}] [file join $root xschem] $scratch
 } -returnCodes error -result {case cf: 4 weights {36 2 4 8} do not match arity cap5, which draws 5 groups}
 
-set units "XC1 TOP BOT0 cap_cmim w=3u l=3.5u m=1\nXC2 TOP BOT0 cap_cmim w=3u l=3.5u m=1\n"
+set units "XC1 TOP BOT0 cap_cmim w=4u l=4.5u m=1\nXC2 TOP BOT0 cap_cmim w=4u l=4.5u m=1\n"
 
 proc cap_check {text} {
     set job [quasi_diff::netlist::job [with_option $::miller -weights {2}] [file join $::root xschem] $::scratch]
@@ -316,19 +316,19 @@ proc cap_check {text} {
 }
 
 test xschem-5.4 {a netlist of the expected array passes the check} -body {
-    cap_check ".subckt qd_caparray_w3_l3p5_k2_ring1 TOP BOT0 VSS\n$units.ends\n"
+    cap_check ".subckt qd_caparray_w4_l4p5_k2_ring1_tn_bw TOP BOT0 VSS\n$units.ends\n"
 } -result {}
 
 test xschem-5.5 {a unit of the wrong size fails} -body {
-    cap_check ".subckt qd_caparray_w3_l3p5_k2_ring1 TOP BOT0 VSS\n[string map {l=3.5u l=3u} $units].ends\n"
-} -returnCodes error -match glob -result {*is not a cap_cmim device of w=3u l=3.5u m=1}
+    cap_check ".subckt qd_caparray_w4_l4p5_k2_ring1_tn_bw TOP BOT0 VSS\n[string map {l=4.5u l=4u} $units].ends\n"
+} -returnCodes error -match glob -result {*is not a cap_cmim device of w=4u l=4.5u m=1}
 
 test xschem-5.6 {plates the wrong way round fail} -body {
-    cap_check ".subckt qd_caparray_w3_l3p5_k2_ring1 TOP BOT0 VSS\n[string map {{TOP BOT0} {BOT0 TOP}} $units].ends\n"
+    cap_check ".subckt qd_caparray_w4_l4p5_k2_ring1_tn_bw TOP BOT0 VSS\n[string map {{TOP BOT0} {BOT0 TOP}} $units].ends\n"
 } -returnCodes error -match glob -result {*devices (terminals and model)*}
 
 test xschem-5.7 {a missing unit fails} -body {
-    cap_check ".subckt qd_caparray_w3_l3p5_k2_ring1 TOP BOT0 VSS\nXC1 TOP BOT0 cap_cmim w=3u l=3.5u m=1\n.ends\n"
+    cap_check ".subckt qd_caparray_w4_l4p5_k2_ring1_tn_bw TOP BOT0 VSS\nXC1 TOP BOT0 cap_cmim w=4u l=4.5u m=1\n.ends\n"
 } -returnCodes error -match glob -result {*expected {{TOP BOT0 cap_cmim} {TOP BOT0 cap_cmim}}}
 proc check_tgate {devices} {
     set job [quasi_diff::netlist::job $::tgate [file join $::root xschem] $::scratch]

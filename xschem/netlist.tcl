@@ -15,9 +15,11 @@ namespace eval quasi_diff::netlist {
         pair_n {generator pair type n}
         ring_ptap {generator guardring type ptap}
         ring_ntap {generator guardring type ntap}
-        cap1 {generator caparray groups 1}
-        cap4 {generator caparray groups 4}
-        cap5 {generator caparray groups 5}
+        cap1 {generator caparray groups 1 ring 1}
+        cap1_bare {generator caparray groups 1 ring 0}
+        cap4 {generator caparray groups 4 ring 1}
+        cap5 {generator caparray groups 5 ring 1}
+        cap5_bare {generator caparray groups 5 ring 0}
         tgate {generator tgate}
     }
 
@@ -112,6 +114,9 @@ proc quasi_diff::netlist::job {case schematics build} {
     }
     if {[dict exists $drawn groups] && [llength [dict get $checked weights]] != [dict get $drawn groups]} {
         fail "case $name: [llength [dict get $checked weights]] weights {[dict get $checked weights]} do not match arity $arity, which draws [dict get $drawn groups] groups"
+    }
+    if {[dict exists $drawn ring] && [dict get $checked ring] != [dict get $drawn ring]} {
+        fail "case $name: ring [dict get $checked ring] does not match arity $arity, which draws [expr {[dict get $drawn ring] ? {a VSS pin for the dummy ring} : {no VSS pin}}]"
     }
     if {[dict exists $drawn outputs] && [llength [dict get $checked ratios]] != [dict get $drawn outputs]} {
         fail "case $name: [llength [dict get $checked ratios]] ratios {[dict get $checked ratios]} do not match arity $arity, which draws [dict get $drawn outputs] outputs"

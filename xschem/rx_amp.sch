@@ -89,7 +89,7 @@ C {lab_pin.sym} 820 -100 0 1 {name=l53 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/rppd.sym} 1000 -100 0 0 {name=RZ w=0.5e-6 l=27e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 -130 0 0 {name=l54 sig_type=std_logic lab=X}
 C {lab_pin.sym} 1000 -70 0 0 {name=l55 sig_type=std_logic lab=ZC}
-C {cap4.sym} 1200 -100 0 0 {name=xcc cell=qd_caparray_w6p3_l6p3_k34x2x4x8_ring1}
+C {cap4.sym} 1200 -100 0 0 {name=xcc cell=qd_caparray_w8p79_l8p79_k17x1x2x4_ring1_tw_bw}
 C {lab_pin.sym} 1120 -100 0 0 {name=l56 sig_type=std_logic lab=ZC}
 C {lab_pin.sym} 1280 -140 0 1 {name=l57 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 1280 -120 0 1 {name=l58 sig_type=std_logic lab=MILLER0}
@@ -127,7 +127,6 @@ C {lab_pin.sym} 820 -440 0 1 {name=l85 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 1000 -500 0 0 {name=RZR w=0.5e-6 l=52e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 -530 0 0 {name=l86 sig_type=std_logic lab=XR}
 C {lab_pin.sym} 1000 -470 0 0 {name=l87 sig_type=std_logic lab=ZR}
-C {cap1.sym} 1200 -500 0 0 {name=xcr cell=qd_caparray_w10_l10_k26_ring1}
+C {cap1_bare.sym} 1200 -500 0 0 {name=xcr cell=qd_caparray_w25p5_l25p5_k4_ring0_tw_bw}
 C {lab_pin.sym} 1120 -500 0 0 {name=l88 sig_type=std_logic lab=ZR}
 C {lab_pin.sym} 1280 -500 0 1 {name=l89 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 1200 -440 0 0 {name=l90 sig_type=std_logic lab=VSS}

@@ -63,7 +63,7 @@ set cases {
     {name ring_ntap_large generator guardring arity ring_ntap
         options {-type ntap -box {0 0 200 120} -width 1}}
     {name cap1_min generator caparray arity cap1
-        options {-w 3 -l 3 -weights {1} -ring 1}}
+        options {-w 4 -l 4 -weights {1} -ring 1}}
     {name cap1_miller generator caparray arity cap1
         options {-w 6.3 -l 6.3 -weights {28} -ring 1}}
     {name cap1_reset generator caparray arity cap1
@@ -71,11 +71,25 @@ set cases {
     {name cap4_cc generator caparray arity cap4
         options {-w 6.3 -l 6.3 -weights {34 2 4 8} -ring 1}}
     {name cap5_min generator caparray arity cap5
-        options {-w 3 -l 3 -weights {2 1 2 4 2} -ring 1}}
+        options {-w 4 -l 4 -weights {2 1 2 4 2} -ring 1}}
     {name cap5_cf generator caparray arity cap5
         options {-w 6.3 -l 6.3 -weights {36 2 4 8 10} -ring 1}}
     {name cap5_large generator caparray arity cap5
         options {-w 20 -l 20 -weights {12 1 2 4 6} -ring 1}}
+    {name cap1_bare_min generator caparray arity cap1_bare
+        options {-w 4 -l 4 -weights {1} -ring 0}}
+    {name cap1_reset_bare generator caparray arity cap1_bare
+        options {-w 25.5 -l 25.5 -weights {4} -ring 0 -top west}}
+    {name cap5_bare_large generator caparray arity cap5_bare
+        options {-w 20 -l 20 -weights {12 1 2 4 6} -ring 0 -top east -bottom east}}
+    {name cap1_west_min generator caparray arity cap1
+        options {-w 4 -l 6.1 -weights {1} -ring 1 -top west -bottom east}}
+    {name cap4_cc_dense generator caparray arity cap4
+        options {-w 8.79 -l 8.79 -weights {17 1 2 4} -ring 1 -top west}}
+    {name cap5_cf_dense generator caparray arity cap5
+        options {-w 8.79 -l 8.79 -weights {18 1 2 4 5} -ring 1 -top north}}
+    {name cap5_large_east generator caparray arity cap5
+        options {-w 20 -l 20 -weights {12 1 2 4 6} -ring 1 -top east -bottom east}}
     {name tgate_min generator tgate arity tgate
         options {-wn 0.15 -wp 0.15 -l 0.13 -fingers 1}}
     {name tgate_mux generator tgate arity tgate
