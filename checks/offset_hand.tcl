@@ -2,11 +2,12 @@
 package require Tcl 8.6
 
 namespace eval quasi_diff::offset_hand {
-    # share of an lsb by which each trim step between code 8 and the kept
-    # code may differ from the lsb printed around the kept code; the step at
-    # the MSB change carries the branches' mismatch, so a flat bound does not
-    # hold
-    variable tolerance 0.25
+    # the trim search leaves the offset within about half an lsb of zero, and
+    # the hand value misses it by the steps' mismatch, mostly that of the MSB
+    # step, which carries the branches' mismatch (up to 0.50 lsb in the
+    # committed tt samples). the bound does not grow with the steps, because a
+    # code written one step too far would then widen its own bound.
+    variable tolerance 0.55
     variable least_steps 2
 }
 
@@ -44,39 +45,60 @@ proc quasi_diff::offset_hand::figures {file} {
     return $figures
 }
 
+proc quasi_diff::offset_hand::steps {figures} {
+    return [expr {abs(round([dict get $figures code]) - 8)}]
+}
+
 # the trimmed offset from the untrimmed one and the lsb: the search moves the
 # offset toward zero by one lsb for each code away from 8
 proc quasi_diff::offset_hand::hand {figures} {
-    set steps [expr {abs(round([dict get $figures code]) - 8)}]
-    return [expr {abs([dict get $figures untrimmed_mv] - $steps * [dict get $figures lsb_mv])}]
+    return [expr {abs([dict get $figures untrimmed_mv] - [steps $figures] * [dict get $figures lsb_mv])}]
 }
 
-# the first sample log, in the order given, whose code lies at least two
-# steps from 8, compared with the hand value
+# every sample log whose code lies at least two steps from 8, compared with
+# its hand value
 proc quasi_diff::offset_hand::check {files} {
     variable tolerance
     variable least_steps
     if {![llength $files]} {
         fail "no run logs given"
     }
+
+    set judged 0
+    set past 0
+    set worst {}
     foreach file $files {
         set figures [figures $file]
-        if {abs(round([dict get $figures code]) - 8) < $least_steps} {
+        if {[steps $figures] < $least_steps} {
             continue
         }
+        incr judged
         set hand [hand $figures]
+        set lsb [dict get $figures lsb_mv]
         set difference [expr {abs([dict get $figures trimmed_mv] - $hand)}]
-        set steps [expr {abs(round([dict get $figures code]) - 8)}]
-        set allowed [expr {$tolerance * $steps * [dict get $figures lsb_mv]}]
-        set line [format "%s: code %d, untrimmed %.4f mV, lsb %.4f mV, trimmed %.4f mV, by hand %.4f mV" \
-            $file [expr {round([dict get $figures code])}] [dict get $figures untrimmed_mv] \
-            [dict get $figures lsb_mv] [dict get $figures trimmed_mv] $hand]
-        if {$difference > $allowed} {
-            fail "$line, apart by [format %.4f $difference] mV, more than [format %.4f $allowed] mV"
+        set share [expr {$difference / $lsb}]
+        if {$share > $tolerance} {
+            incr past
         }
-        return $line
+        if {$worst eq {} || $share > [dict get $worst share]} {
+            set line [format "%s: code %d, untrimmed %.4f mV, lsb %.4f mV, trimmed %.4f mV, by hand %.4f mV" \
+                $file [expr {round([dict get $figures code])}] [dict get $figures untrimmed_mv] \
+                $lsb [dict get $figures trimmed_mv] $hand]
+            set worst [dict create share $share line $line difference $difference allowed [expr {$tolerance * $lsb}]]
+        }
     }
-    fail "no sample of [llength $files] has a code $least_steps or more steps from 8"
+    if {!$judged} {
+        fail "no sample of [llength $files] has a code $least_steps or more steps from 8"
+    }
+
+    set summary [format "worst %s, apart by %.4f mV (%.3f lsb)" [dict get $worst line] \
+        [dict get $worst difference] [dict get $worst share]]
+    if {$past} {
+        fail [format "%d of %d far samples more than %.2f lsb from the hand value, %s, more than %.4f mV" \
+            $past $judged $tolerance $summary [dict get $worst allowed]]
+    }
+    return [format "%d of %d samples far from code 8, all within %.2f lsb of the hand value, %s" \
+        $judged [llength $files] $tolerance $summary]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
