@@ -156,44 +156,70 @@ Capacitor arrays
 ----------------
 
 ``caparray`` places kit ``cap_cmim`` units of one size (``-w``, ``-l``) for a list of
-weights (``-weights``), one group of units for each weight, inside a ring of dummy units
-``-ring`` units deep. The groups share the top plate (TOP) and each group has its own
-bottom plate (BOT0 for the first weight, and so on). In the slice the top plate is the
-amplifier's input, where the bottom plate's larger parasitic to the substrate would hurt.
+weights (``-weights``), one group of units for each weight. The groups share the top
+plate (TOP) and each group has its own bottom plate (BOT0 for the first weight, and so
+on). In the slice the top plate is the amplifier's input, where the bottom plate's larger
+parasitic to the substrate would hurt. ``-ring 1`` (the default) surrounds the array with
+dummy units and adds the VSS port; ``-ring 0`` leaves them out for an array whose value
+need not match anything, such as the reset-only Miller branch. ``-top`` names the side
+where the top plate leaves on TopMetal1 (``north``, ``east`` or ``west``) and ``-bottom``
+the side where the bottom-plate buses end (``west`` or ``east``).
 
 The active units fill a grid of columns and rows no more than twice as long as it is
 wide, with the fewest spare cells. Every cell faces a cell of the same group through the
-array centre, so every group's centroid is the centre. At most one weight may be odd, and
-its group then takes the centre cell. Spare cells come in pairs, take the cells furthest
-from the centre and are tied off like dummies. The other cells are filled from the centre
-outwards, each pair of cells going to the group furthest behind its even share, so every
-group spreads over the whole array. The larger weight goes first on a tie, so the same
-weights in another order give the same pattern with the groups exchanged.
+array centre, so every group's centroid is the centre. One odd weight takes the centre
+cell. Two odd weights share the innermost pair of cells, so that the slice can use units
+of twice the area with a one-unit LSB; each of the two centroids then misses the centre
+by that cell's distance over its unit count (0.71 pitch for a one-unit group). Spare
+cells come in pairs and take the cells furthest from the centre. The cells are first
+filled from the centre outwards, each pair going to the group furthest behind its even
+share. The units of each column of the left half are then sorted by group, and the
+facing column on the right takes the same order reversed, which keeps every cell facing
+its own group and leaves one run of each group in a column (the split pair and the
+middle column of an odd count keep their places).
 
-Top plates are joined on TopMetal1. Every active unit carries TopMetal1 arms over its
-plate margin on all four sides, straps run up each column of active units, and one bar
-across the top active row joins the columns. Bottom plates are joined on Metal5 tracks in
-a channel left of every column, one track place for each group. A unit reaches its track
-through a Metal4 jumper, because the tracks of other groups lie between. The tracks run
-down to Metal4 buses under the bottom row of dummies, which leave the array on the left
-and carry the BOT labels. Dummy and spare units have both plates tied to a Metal5 ring
-(VSS) through Metal5 bridges and TopMetal1 tabs, with a TopVia1 next to the ring. VSS
+Bottom plates stay on Metal5. The units of one run are joined by narrow Metal5 bridges,
+and each run has one stub from its lowest unit to its own track in the channel right of
+the column, the track of a higher run lying further out, so no track crosses another.
+A channel is only as wide as its column's runs need. The tracks run down past the south
+dummies to buses along the south side. A track drops on Metal4 under the buses of the
+groups listed before its own, and every bus runs to the chosen side, where it carries
+its BOT label. A bus is sized for its group charging by 1.2 V in 10 ns (the TX edge) at
+1 mA per um of Metal5, and is never narrower than 0.5 um, which the slice's groups
+(at most 0.26 mA) do not exceed. Without a ring, the lowest run of each column leaves
+straight down and needs no track.
+
+Top plates are joined on TopMetal1 by a strap up each column and a bar across the upper
+part of the highest row without a spare, where no track passes. The top plate leaves
+north through the middle channel, or east or west along the bar, on a 1.64 um wire. The
+dummy units beside the wire are shortened so that it keeps 0.6 um from their MIM (MIM.e)
+and 1.64 um from their TopMetal1. An east or west exit therefore needs units at least
+6.1 um long in an array with a ring.
+
+Metal5 next to a plate more than 10 um long must keep 0.6 um (M5.f), so units of the
+slice are 8.79 um square (a 9.99 um plate) and keep 0.24 um spacing, while larger units
+keep 0.6 um.
+
+The dummy ring is one narrow unit (2.1 um) beside every outer row and column, at the
+spacing of the array. The plates of the west, north and east dummies merge into Metal5
+strips, and the top plates of all dummies into a TopMetal1 loop that TopVia1s tie to the
+strips at the four corners. The south dummies stand between the tracks, so each has its
+own TopVia1 below its MIM. A spare unit joins the strip at its end of the column. VSS
 must be tied to ground at the level above, because the dummies' plates must not float.
 
-Each group's capacitance includes the TopMetal1 that lies over its own bottom plates and
-tracks. The arms give every unit the same top-plate metal over its own margin. The bar
-lies in the highest row without a spare, and each unit's jumper sits 0.4 um above the
-bottom edge of its plate, so that no track ends under the arms or the bar of its own row.
-Tracks of units above the bar still pass under it, which is why arrays with spares in
-their top row (the bar then lies lower) read the largest errors.
+Each group's capacitance includes the TopMetal1 that lies over its own plate margins and
+tracks. A unit inside a column has the strap over its upper and lower margins, a unit at
+a column end over one of them, and the units of the bar's row carry the bar over their
+side margins, which is what sets the smallest unit below.
 
 Smallest unit
 ~~~~~~~~~~~~~
 
-The generator refuses units under 3 um, the smallest size for which cap_ratio held on
-every array of the unit-size study. ``tclsh doc/cap_unit_study.tcl`` builds each array,
-extracts it and runs the caparray bench at the three corners. The table gives the worst
-group error (%) of its run at commit 4a720a5.
+The generator refuses units under 4 um, the smallest size for which cap_ratio held on
+every array of the unit-size study with this layout (it was 3 um with the earlier
+layout, whose arms covered every unit's margins alike). ``tclsh doc/cap_unit_study.tcl``
+builds each array with a ring, extracts it and runs the caparray bench at the three
+corners. The table gives the worst group error (%) of its run at commit ffda550.
 
 .. list-table::
    :header-rows: 1
@@ -203,72 +229,102 @@ group error (%) of its run at commit 4a720a5.
      - tt
      - ss_cold
      - ff_hot
-   * - 2
-     - 2 1 2 4 2
-     - 1.709
-     - 1.572
-     - 1.872
-   * - 2
-     - 4 1 2 4 2
-     - 1.532
-     - 1.409
-     - 1.678
-   * - 2
-     - 8 1 2 4 2
-     - 0.886
-     - 0.815
-     - 0.972
-   * - 2
-     - 10 1 2 4 8
-     - 0.515
-     - 0.473
-     - 0.565
-   * - 2.5
-     - 2 1 2 4 2
-     - 1.098
-     - 1.007
-     - 1.207
-   * - 2.5
-     - 4 1 2 4 2
-     - 0.995
-     - 0.913
-     - 1.094
-   * - 2.5
-     - 8 1 2 4 2
-     - 0.592
-     - 0.543
-     - 0.651
-   * - 2.5
-     - 10 1 2 4 8
-     - 0.285
-     - 0.262
-     - 0.314
    * - 3
      - 2 1 2 4 2
-     - 0.790
-     - 0.723
-     - 0.870
+     - 1.302
+     - 1.192
+     - 1.435
    * - 3
      - 4 1 2 4 2
-     - 0.726
-     - 0.665
-     - 0.800
+     - 1.302
+     - 1.192
+     - 1.435
    * - 3
      - 8 1 2 4 2
-     - 0.423
-     - 0.387
-     - 0.466
+     - 1.504
+     - 1.377
+     - 1.658
+   * - 3
+     - 14 1 2 4 2
+     - 1.010
+     - 0.924
+     - 1.115
    * - 3
      - 10 1 2 4 8
-     - 0.167
-     - 0.153
-     - 0.184
+     - 0.131
+     - 0.120
+     - 0.144
+   * - 3
+     - 20 2 4 8 10
+     - 0.191
+     - 0.174
+     - 0.210
+   * - 3.5
+     - 2 1 2 4 2
+     - 0.984
+     - 0.900
+     - 1.086
+   * - 3.5
+     - 4 1 2 4 2
+     - 0.984
+     - 0.900
+     - 1.086
+   * - 3.5
+     - 8 1 2 4 2
+     - 1.087
+     - 0.994
+     - 1.199
+   * - 3.5
+     - 14 1 2 4 2
+     - 0.784
+     - 0.716
+     - 0.865
+   * - 3.5
+     - 10 1 2 4 8
+     - 0.093
+     - 0.085
+     - 0.103
+   * - 3.5
+     - 20 2 4 8 10
+     - 0.148
+     - 0.135
+     - 0.163
+   * - 4
+     - 2 1 2 4 2
+     - 0.780
+     - 0.712
+     - 0.861
+   * - 4
+     - 4 1 2 4 2
+     - 0.780
+     - 0.712
+     - 0.861
+   * - 4
+     - 8 1 2 4 2
+     - 0.830
+     - 0.758
+     - 0.917
+   * - 4
+     - 14 1 2 4 2
+     - 0.629
+     - 0.574
+     - 0.695
+   * - 4
+     - 10 1 2 4 8
+     - 0.071
+     - 0.065
+     - 0.079
+   * - 4
+     - 20 2 4 8 10
+     - 0.117
+     - 0.107
+     - 0.130
 
-The same run measured {14 1 2 4 2} and {20 2 4 8 10}, which stayed under 0.58 % at every
-size. The small arrays with spares set the limit. ff_hot, where the kit's cap_cmim is at
-its lowest, is the worst corner in every row, because the routing's share of each group
-is then largest. A larger array, or one without spares, can hold at a smaller unit, but
-the generator does not try to decide that.
+The small arrays with spares set the limit, because their bar lies in the middle row and
+covers the side margins of the units there, among them the one-unit group that is the
+reference. ff_hot, where the kit's cap_cmim is at its lowest, is the worst corner in every
+row. The two arrays without spares ({10 1 2 4 8} and {20 2 4 8 10}) hold at 3 um, but the
+generator does not try to decide that.
 
 Parameters and names
 --------------------
@@ -276,7 +332,7 @@ Parameters and names
 Widths and lengths are in um on the kit's 5 nm grid. The kit's minima (0.15 um wide and
 0.13 um long) are the generators' minima, and a ring must be at least 0.3 um wide. A
 capacitor unit must meet the kit's MIM rules (at least 1.14 um wide and 1.3 um2, MIM.a and
-MIM.f), lie in the 2 to 30 um that the kit's Magic generator draws, and be at least 3 um
+MIM.f), lie in the 2 to 30 um that the kit's Magic generator draws, and be at least 4 um
 wide and long, the generator's own smallest unit (see below). An array holds at most 256
 units. A
 mirror's input holds ``fingers``/2 units of two fingers and output k holds ``ratio_k``
@@ -284,10 +340,12 @@ times as many, and a row count that these units and fewer than one row of filler
 cannot fill is refused. A pair needs an even number of units a side in each ABBA row and a
 whole number in each ABAB row. The symbols carry the row count as ``ROWS``, which changes
 no device of the schematic. The cell name holds every parameter, for example
-``qd_mirror_n_w2_l10_f2_r1x2_rows4_d1_dr0`` or ``qd_ring_ptap_0_0_60_40_w0p5``.
+``qd_mirror_n_w2_l10_f2_r1x2_rows4_d1_dr0``, ``qd_ring_ptap_0_0_60_40_w0p5`` or
+``qd_caparray_w8p79_l8p79_k18x1x2x4x5_ring1_tn_bw`` (ring, top plate north, buses west).
 
 The schematics draw one kit device per unit with ``ng`` equal to the finger count and
-leave the dummies out. A capacitor array's arity schematic (``cap1``, ``cap4`` or ``cap5``) draws one
+leave the dummies out. A capacitor array's arity schematic (``cap1``, ``cap4`` or ``cap5``, and
+``cap1_bare`` or ``cap5_bare`` without the VSS pin for an array without a ring) draws one
 unit for each group, and the netlist build repeats it to the group's weight. A mirror's
 arity schematic (``mirror1_p``, ``mirror2_n``, ``mirror2_p``, ``mirror3_n``, ``mirror5_n``)
 draws the input and one unit of each output, and the netlist build repeats each output's
