@@ -68,13 +68,16 @@ proc bench::amperes {value} {
     return [format %g $value]
 }
 
-proc bench::instance {generator case nets} {
+proc bench::instance {generator case nets {cell {}}} {
     set options [dict get $case options]
     set line X[dict get $case name]
     foreach port [quasi_diff::ports $generator $options] {
         append line " " [dict get $nets $port]
     }
-    return "$line [quasi_diff::cellname $generator $options]"
+    if {$cell eq ""} {
+        set cell [quasi_diff::cellname $generator $options]
+    }
+    return "$line $cell"
 }
 
 # circuit and control lines of one mirror case
@@ -208,12 +211,13 @@ proc bench::caparray_case {case} {
     return [dict create circuit $circuit control $control]
 }
 
-# circuit and control lines of one transmission-gate case, fully on
+# circuit and control lines of one transmission-gate case, fully on. A gate
+# without rings is signed off in its fixture, so the fixture is measured
 proc bench::tgate_case {case} {
     variable switch_level
     variable switch_step
     set name [dict get $case name]
-    quasi_diff::params tgate [dict get $case options]
+    set fixture [quasi_diff::tgate_fixture [dict get $case options]]
     set supply [net $case sup]
     set a [net $case a]
     set b [net $case b]
@@ -221,7 +225,7 @@ proc bench::tgate_case {case} {
     set circuit [list "* $name" "Vsup_$name $supply 0 {vdd}" \
         "Va_$name $a 0 $switch_level" \
         "Vb_$name $b 0 [format %g [expr {$switch_level - $switch_step}]]" \
-        [instance tgate $case $nets]]
+        [instance tgate $case $nets $fixture]]
 
     # the gate's current leaves through Vb, so i(Vb) is positive
     set control [list \

@@ -71,8 +71,9 @@ proc quasi_diff::klayout_lvs::convert {source target {extra {}}} {
     return $target
 }
 
-# cells of the cases that hold devices. Guard rings have none, so the deck
-# has nothing to compare in them and they are left out
+# cells of the cases that hold devices, each ringless transmission gate
+# followed by its fixture. Guard rings have none, so the deck has nothing to
+# compare in them and they are left out
 proc quasi_diff::klayout_lvs::device_cells {cases build} {
     variable root
     set cells {}
@@ -80,6 +81,10 @@ proc quasi_diff::klayout_lvs::device_cells {cases build} {
         set job [quasi_diff::netlist::job $case [file join $root xschem] $build]
         if {[dict size [dict get $job sizes]]} {
             lappend cells [dict get $job cell]
+        }
+        set fixture [fixture $case]
+        if {$fixture ne ""} {
+            lappend cells $fixture
         }
     }
     if {![llength $cells]} {
@@ -108,6 +113,13 @@ proc quasi_diff::klayout_lvs::dummies {case} {
     return [list "Mdummy $net $net $net BULK sg13_lv_${type}mos w=$width l=$length ng=$fingers m=1"]
 }
 
+proc quasi_diff::klayout_lvs::fixture {case} {
+    if {[dict get $case generator] ne "tgate"} {
+        return {}
+    }
+    return [quasi_diff::tgate_fixture [dict get $case options]]
+}
+
 proc quasi_diff::klayout_lvs::netlists {cases build} {
     set cells [device_cells $cases $build]
     set folder [file join $build netlist_klayout]
@@ -116,9 +128,11 @@ proc quasi_diff::klayout_lvs::netlists {cases build} {
         if {$cell ni $cells} {
             continue
         }
-        set target [file join $folder $cell.cir]
-        file delete $target
-        convert [file join $build netlist $cell.spice] $target [dummies $case]
+        foreach name [concat $cell [fixture $case]] {
+            set target [file join $folder $name.cir]
+            file delete $target
+            convert [file join $build netlist $name.spice] $target [dummies $case]
+        }
     }
     return $cells
 }
@@ -275,8 +289,10 @@ proc quasi_diff::klayout_lvs::main {arguments} {
 
     if {$action eq "netlist"} {
         set cells [netlists $cases $build]
-        puts "netlist_klayout: [llength $cells] netlists in [file join $build netlist_klayout],\
-            [expr {[llength $cases] - [llength $cells]}] cases without devices left out"
+        set fixtures [llength [concat {*}[lmap case $cases {fixture $case}]]]
+        puts "netlist_klayout: [llength $cells] netlists in [file join $build netlist_klayout]\
+            ($fixtures of them fixtures), [expr {[llength $cases] - [llength $cells] + $fixtures}]\
+            cases without devices left out"
         return 0
     }
 

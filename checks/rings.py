@@ -13,6 +13,7 @@ ACTIV = (1, 0)
 GATPOLY = (5, 0)
 CONT = (6, 0)
 METAL1 = (8, 0)
+METAL1_LABEL = (8, 25)
 PSD = (14, 0)
 NWELL = (31, 0)
 MIM = (36, 0)
@@ -22,6 +23,21 @@ RING_PREFIX = "qd_ring_"
 # capacitor arrays are MIM on the top metals and hold no diffusion, so they
 # need no ring
 CAPACITOR_PREFIX = "qd_caparray_"
+
+# a transmission gate without rings of its own is judged only inside its
+# fixture, a ptap ring on VSS around it
+SWITCH_PREFIX = "qd_tgate_"
+RINGLESS_SUFFIX = "_rings0"
+FIXTURE_SUFFIX = "_fixture"
+FIXTURE_NET = "VSS"
+
+
+def is_ringless(name):
+    return name.startswith(SWITCH_PREFIX) and name.endswith(RINGLESS_SUFFIX)
+
+
+def is_fixture(name):
+    return is_ringless(name.removesuffix(FIXTURE_SUFFIX)) and name.endswith(FIXTURE_SUFFIX)
 
 
 def merged(region):
@@ -57,6 +73,11 @@ class Result:
     def line(self):
         if self.ok and self.name.startswith(CAPACITOR_PREFIX):
             return f"ring ok {self.name}: no diffusion, no ring needed"
+        if self.ok and is_ringless(self.name):
+            return f"ring ok {self.name}: no ring of its own, judged inside {self.name}{FIXTURE_SUFFIX}"
+        if self.ok and is_fixture(self.name):
+            return (f"ring ok {self.name}: {len(self.loops)} loops, {self.enclosed} devices enclosed,"
+                    f" ring on {FIXTURE_NET}")
         if self.ok:
             return f"ring ok {self.name}: {len(self.loops)} loops, {self.enclosed} devices enclosed"
         return f"ring FAIL {self.name}: {', '.join(self.problems)}"
@@ -179,6 +200,19 @@ def check_cell(layout, top, result):
             result.problems.append(f"diffusion in a capacitor array near {near(activ)}")
         return
 
+    if is_ringless(result.name):
+        result.problems.append(
+            f"no ring of its own, and its fixture {result.name}{FIXTURE_SUFFIX} was not checked")
+        return
+
+    if is_fixture(result.name):
+        ptap = [loop for loop in loops if loop.kind == "ptap"]
+        if len(loops) > 1 or (loops and not ptap):
+            result.problems.append(f"{len(ptap)} ptap and {len(loops) - len(ptap)} ntap loops"
+                                   f" in a fixture, expected one ptap loop")
+        elif ptap and not tied(layout, top, taps["ptap"], metal1, FIXTURE_NET):
+            result.problems.append(f"{ptap[0].describe()}: no {FIXTURE_NET} label on its Metal1")
+
     if result.name.startswith(RING_PREFIX):
         if len(loops) != 1:
             result.problems.append(f"{len(loops)} tap loops in a ring cell, expected one")
@@ -196,17 +230,44 @@ def check_cell(layout, top, result):
             f"{outside.count()} devices outside every loop, one near {near(outside)}")
 
 
+# a net's label on the Metal1 that covers a closed tap loop, in any cell
+def tied(layout, top, taps, metal1, net):
+    index = layout.find_layer(*METAL1_LABEL)
+    if index is None:
+        return False
+    points = kdb.Region()
+    shapes = top.begin_shapes_rec(index)
+    while not shapes.at_end():
+        shape = shapes.shape()
+        if shape.is_text() and shape.text.string == net:
+            point = kdb.Point() + shape.text.transformed(shapes.trans()).trans.disp
+            points.insert(kdb.Box(point, point).enlarged(1, 1))
+        shapes.next()
+    loops = kdb.Region([polygon for polygon in taps.each() if polygon.holes()])
+    return not metal1.interacting(loops).interacting(points).is_empty()
+
+
+# a ringless switch takes the verdict of its fixture among the same files
+def check_files(paths):
+    results = [check_file(path) for path in paths]
+    by_name = {result.name: result for result in results}
+    for result in results:
+        fixture = by_name.get(result.name + FIXTURE_SUFFIX)
+        if not is_ringless(result.name) or fixture is None:
+            continue
+        result.problems = [] if fixture.ok else [f"its fixture {fixture.name} fails"]
+    return results
+
+
 def main(arguments):
     if not arguments:
         print("usage: rings.py GDS [GDS ...]", file=sys.stderr)
         return 2
 
-    failed = False
-    for argument in arguments:
-        result = check_file(argument)
+    results = check_files(arguments)
+    for result in results:
         print(result.line(), flush=True)
-        failed = failed or not result.ok
-    return 1 if failed else 0
+    return 0 if all(result.ok for result in results) else 1
 
 
 if __name__ == "__main__":

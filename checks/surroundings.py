@@ -19,6 +19,10 @@ PARAMS = ROOT / "lib" / "params.tcl"
 CASES = ROOT / "tests" / "cases" / "primitives.tcl"
 GDS = ROOT / "build" / "gds"
 
+# a transmission gate, ringed, ringless or in its fixture, holds no matched
+# group, and the check names it without judging it
+SWITCH_PREFIX = "qd_tgate_"
+
 # the project's layout rule for matched PMOS: every gate has the same distance
 # to the NWell edge, and 1 um or more counts as far. The extraction passes the
 # kit's models no well proximity, and the kit's lv model cards take
@@ -78,12 +82,15 @@ class Result:
     problems: list = field(default_factory=list)
     count: int = 0
     pitch: float = 0.0
+    judged: bool = True
 
     @property
     def ok(self):
         return not self.problems
 
     def line(self):
+        if not self.judged:
+            return f"surroundings n/a {self.name}: a transmission gate, no matched group"
         if self.ok:
             return f"surroundings ok {self.name}: {self.count} active gates, pitch {self.pitch:g} um"
         return f"surroundings FAIL {self.name}: {', '.join(self.problems)}"
@@ -216,6 +223,8 @@ def check_extraction(extraction):
 def check_file(path, cell=None):
     try:
         layout, top = load(path, cell)
+        if top.name.startswith(SWITCH_PREFIX):
+            return Result(top.name, judged=False)
         extraction = extract(layout, top)
     except GateError as error:
         return Result(cell or str(path), problems=[str(error)])
@@ -245,10 +254,15 @@ def main(arguments):
         print("surroundings FAIL no mirror or pair case to check")
         return 1
     failed = False
+    judged = 0
     for path, cell in targets:
         result = check_file(path, cell)
         print(result.line(), flush=True)
         failed = failed or not result.ok
+        judged += result.judged
+    if not judged:
+        print("surroundings FAIL no mirror or pair among the cells given")
+        return 1
     return 1 if failed else 0
 
 

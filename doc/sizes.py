@@ -50,6 +50,8 @@ SHARE_UNIT_W = Decimal(1)
 SHARE_ACTIVE_FLOOR = Decimal(100)
 SLICE = ("pair_n_rx", "mirror1_p_load", "mirror3_n_bias", "mirror2_p_divider", "mirror5_n_trim_rx")
 SLICE_GOAL = Decimal(8000)
+SWITCHES = {"tgate_mux_bare": 6, "tgate_reset_bare": 5}
+SWITCH_GOAL = Decimal(400)
 ASPECT_GOAL = Decimal(4)
 
 HEADER = ["Case", "Cell", "Width (um)", "Height (um)", "Aspect ratio",
@@ -283,6 +285,19 @@ def slice_goal(sizes):
                 total <= SLICE_GOAL)
 
 
+def switch_goal(sizes):
+    named = {size.case.name: size for size in sizes}
+    missing = [name for name in SWITCHES if name not in named]
+    if missing:
+        raise SizeError(f"switch cases not among the size cases: {', '.join(missing)}")
+    total = sum(count * named[name].box for name, count in SWITCHES.items())
+    return Goal(f"Box area of the slice's switches together"
+                f" ({', '.join(f'{count} of ``{name}``' for name, count in SWITCHES.items())})",
+                f"at most {number(SWITCH_GOAL)} um²",
+                f"{towards(total, '0.1', ROUND_CEILING)} um²",
+                total <= SWITCH_GOAL)
+
+
 def aspect_goal(sizes):
     worst = max(sizes, key=lambda size: size.aspect)
     long = [f"``{size.case.name}`` {towards(size.aspect, '0.01', ROUND_CEILING)}"
@@ -295,7 +310,7 @@ def aspect_goal(sizes):
 
 
 def goals(sizes):
-    return [share_goal(sizes), slice_goal(sizes), aspect_goal(sizes)]
+    return [share_goal(sizes), slice_goal(sizes), switch_goal(sizes), aspect_goal(sizes)]
 
 
 def number(value):

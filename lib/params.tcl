@@ -22,7 +22,7 @@ namespace eval quasi_diff {
         mirror {type n w {} l {} fingers 2 ratios {} rows 1 dummies 1 dummyrows auto kit ihp-sg13g2}
         pair {type n w {} l {} fingers 4 pattern ABBA rows 1 dummies 1 dummyrows auto kit ihp-sg13g2}
         guardring {type ptap box {} width {} kit ihp-sg13g2}
-        tgate {wn {} wp {} l {} fingers 1 kit ihp-sg13g2}
+        tgate {wn {} wp {} l {} fingers 1 rings 1 kit ihp-sg13g2}
         caparray {w {} l {} weights {} ring 1 kit ihp-sg13g2}
     }
 }
@@ -249,7 +249,24 @@ proc quasi_diff::tgate_params {arguments} {
         fail "tgate: [expr {2 * $fingers}] devices exceed the generator's limit of $maxunits"
     }
     dict set checked l $l
+
+    # rings 0 leaves out the gate's own rings, for a switch placed inside a
+    # larger ring
+    set rings [dict get $given rings]
+    if {$rings ni {0 1}} {
+        fail "tgate: rings must be 0 or 1, got '$rings'"
+    }
+    dict set checked rings $rings
     return $checked
+}
+
+# a ringless gate is signed off inside a ring of its own fixture cell; a
+# ringed gate has no fixture
+proc quasi_diff::tgate_fixture {arguments} {
+    if {[dict get [tgate_params $arguments] rings]} {
+        return {}
+    }
+    return [cellname tgate $arguments]_fixture
 }
 
 # a cap_cmim array: unit size in nm, one count of units for each weight group
@@ -336,7 +353,7 @@ proc quasi_diff::cellname {generator arguments} {
             return "qd_ring_${type}_[token $x0]_[token $y0]_[token $x1]_[token $y1]_w[token $width]"
         }
         tgate {
-            return "qd_tgate_wn[token $wn]_wp[token $wp]_l[token $l]_f${fingers}"
+            return "qd_tgate_wn[token $wn]_wp[token $wp]_l[token $l]_f${fingers}[expr {$rings ? "" : "_rings0"}]"
         }
         caparray {
             return "qd_caparray_w[token $w]_l[token $l]_k[join $weights x]_ring${ring}"

@@ -247,6 +247,21 @@ test tgate-5.3 {the mux gate's on-resistance is near 1/(gm_n + gm_p)} -body {
     list [expr {$ratio > 0.7 && $ratio < 1.4}] [format "%.2f / %.2f kOhm" $ron $estimate]
 } -match glob -result {1 *}
 
+test tgate-5.4 {a gate without rings is measured in its fixture, a ringed gate in its own cell} -body {
+    set cases {
+        {name bare generator tgate options {-wn 4 -wp 8 -l 0.13 -fingers 2 -rings 0}}
+        {name ringed generator tgate options {-wn 4 -wp 8 -l 0.13 -fingers 2 -rings 1}}
+    }
+    lmap line [split [bench::deck tgate $cases] \n] {
+        if {![string match X* $line]} continue
+        lindex $line end
+    }
+} -result {qd_tgate_wn4_wp8_l0p13_f2_rings0_fixture qd_tgate_wn4_wp8_l0p13_f2}
+
+test tgate-5.5 {a garbled rings option stops the deck} -body {
+    bench::deck tgate {{name bare generator tgate options {-wn 4 -wp 8 -l 0.13 -rings no}}}
+} -returnCodes error -result {tgate: rings must be 0 or 1, got 'no'}
+
 # runs and lines that must not read as a figure
 
 test broken-3.1 {a mirror whose op fails} -body {
@@ -344,7 +359,7 @@ test decks-4.3 {decks bring no models or cells of their own} -body {
     set found
 } -result {}
 
-test decks-4.4 {every mirror, pair, capacitor array and tgate case is instantiated by its cell name} -body {
+test decks-4.4 {every mirror, pair, capacitor array and tgate case is instantiated by its cell name, a ringless gate by its fixture's} -body {
     source [file join $root tests cases primitives.tcl]
     set missing {}
     foreach case $cases {
@@ -354,6 +369,9 @@ test decks-4.4 {every mirror, pair, capacitor array and tgate case is instantiat
         }
         set text [bench::deck $generator $cases]
         set cell [quasi_diff::cellname $generator [dict get $case options]]
+        if {$generator eq "tgate" && [quasi_diff::tgate_fixture [dict get $case options]] ne ""} {
+            set cell [quasi_diff::tgate_fixture [dict get $case options]]
+        }
         if {![regexp -line "^X[dict get $case name] .* $cell\$" $text]} {
             lappend missing [dict get $case name]
         }

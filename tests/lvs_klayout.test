@@ -105,15 +105,46 @@ test lvs-klayout-1.9 {an ideal element fails} -body {
     convert_text [string map {.ends "R1 OUT MID 1k\n.ends"} $small]
 } -match glob -result {1 0 {*'R1 OUT MID 1k' is not a device call*}}
 
-test lvs-klayout-1.10 {guard rings are left out and every other case keeps its cell} -body {
+test lvs-klayout-1.10 {guard rings are left out, every other case keeps its cell and a ringless gate adds its fixture} -body {
     set cases [quasi_diff::netlist::load_cases [file join $root tests cases primitives.tcl]]
-    set expected [lmap case $cases {
-        if {[dict get $case generator] eq "guardring"} continue
-        quasi_diff::cellname [dict get $case generator] [dict get $case options]
-    }]
+    set expected {}
+    foreach case $cases {
+        set generator [dict get $case generator]
+        if {$generator eq "guardring"} continue
+        lappend expected [quasi_diff::cellname $generator [dict get $case options]]
+        if {$generator eq "tgate" && [quasi_diff::tgate_fixture [dict get $case options]] ne ""} {
+            lappend expected [quasi_diff::tgate_fixture [dict get $case options]]
+        }
+    }
     set cells [quasi_diff::klayout_lvs::device_cells $cases [file join $scratch cells]]
-    list [expr {$cells eq $expected}] [llength [lsearch -all -inline $cells qd_ring_*]]
-} -result {1 0}
+    list [expr {$cells eq $expected}] [llength [lsearch -all -inline $cells qd_ring_*]] \
+        [llength [lsearch -all -inline $cells *_fixture]]
+} -result {1 0 4}
+
+test lvs-klayout-1.13 {a fixture's netlist for the deck is the gate's under the fixture's name} -body {
+    set case {name bare generator tgate arity tgate options {-wn 4 -wp 8 -l 0.13 -fingers 2 -rings 0}}
+    set build [file join $scratch fixture]
+    file mkdir [file join $build netlist]
+    set gate [file join $build netlist qd_tgate_wn4_wp8_l0p13_f2_rings0.spice]
+    set channel [open $gate w]
+    puts $channel ".subckt qd_tgate_wn4_wp8_l0p13_f2_rings0 A B EN ENB VDD VSS\nXM1 A EN B VSS sg13_lv_nmos w=4u l=0.13u ng=2 m=1\nXM2 A ENB B VDD sg13_lv_pmos w=8u l=0.13u ng=2 m=1\n.ends"
+    close $channel
+    quasi_diff::netlist::fixtures [list $case] [dict create bare $gate]
+    quasi_diff::klayout_lvs::netlists [list $case] $build
+    set channel [open [file join $build netlist_klayout qd_tgate_wn4_wp8_l0p13_f2_rings0_fixture.cir]]
+    set text [read $channel]
+    close $channel
+    set text
+} -result ".subckt qd_tgate_wn4_wp8_l0p13_f2_rings0_fixture A B EN ENB VDD VSS\nMM1 A EN B VSS sg13_lv_nmos w=4u l=0.13u ng=2 m=1\nMM2 A ENB B VDD sg13_lv_pmos w=8u l=0.13u ng=2 m=1\n.ends\n"
+
+test lvs-klayout-1.14 {a gate netlist without its .subckt line gives no fixture} -body {
+    set case {name bare generator tgate arity tgate options {-wn 4 -wp 8 -l 0.13 -fingers 2 -rings 0}}
+    set gate [file join $scratch fixture_garbled.spice]
+    set channel [open $gate w]
+    puts $channel ".subckt qd_other A B EN ENB VDD VSS\n.ends"
+    close $channel
+    quasi_diff::netlist::fixtures [list $case] [dict create bare $gate]
+} -returnCodes error -match glob -result {*no .subckt line of qd_tgate_wn4_wp8_l0p13_f2_rings0}
 
 test lvs-klayout-1.11 {end dummies and filler units become one device on the row's source, per case} -body {
     list [quasi_diff::klayout_lvs::dummies {generator pair options {-type n -w 8 -l 10 -fingers 4 -pattern ABAB -rows 2}}] \

@@ -345,7 +345,26 @@ test tgate-name {a transmission gate is named by both widths, the length and the
 
 test tgate-checked {widths and length come back in nm} -body {
     quasi_diff::params tgate {-wn 8 -wp 16 -l 0.13 -fingers 4}
-} -result {fingers 4 wn 8000 wp 16000 l 130}
+} -result {fingers 4 wn 8000 wp 16000 l 130 rings 1}
+
+test tgate-rings-name {only a gate without rings gains a suffix, and only it has a fixture} -body {
+    set ringed {-wn 4 -wp 8 -l 0.13 -fingers 2}
+    set bare {-wn 4 -wp 8 -l 0.13 -fingers 2 -rings 0}
+    list [quasi_diff::cellname tgate $ringed] [quasi_diff::cellname tgate [concat $ringed -rings 1]] \
+        [quasi_diff::cellname tgate $bare] [quasi_diff::tgate_fixture $ringed] \
+        [quasi_diff::tgate_fixture $bare] [quasi_diff::ports tgate $bare]
+} -result {qd_tgate_wn4_wp8_l0p13_f2 qd_tgate_wn4_wp8_l0p13_f2 qd_tgate_wn4_wp8_l0p13_f2_rings0 {} qd_tgate_wn4_wp8_l0p13_f2_rings0_fixture {A B EN ENB VDD VSS}}
+
+test tgate-rings-limits {rings past 0 and 1 fail, garbled or empty values fail} -body {
+    lmap value {-1 2 01 yes 0.5 {}} {rejects tgate [list -wn 4 -wp 8 -l 0.13 -rings $value]}
+} -result [list \
+    "tgate: rings must be 0 or 1, got '-1'" "tgate: rings must be 0 or 1, got '2'" \
+    "tgate: rings must be 0 or 1, got '01'" "tgate: rings must be 0 or 1, got 'yes'" \
+    "tgate: rings must be 0 or 1, got '0.5'" "tgate: option -rings is missing"]
+
+test tgate-fixture-garbled {the fixture name of a garbled gate fails like its parameters} -body {
+    list [catch {quasi_diff::tgate_fixture {-wn 4 -l 0.13 -rings 0}} message] $message
+} -result {1 {tgate: option -wp is missing}}
 
 test tgate-finger-width {a finger one grid step narrower than the kit's minimum fails, the minimum passes} -body {
     list [rejects tgate {-wn 0.29 -wp 1 -l 0.13 -fingers 2}] [rejects tgate {-wn 0.3 -wp 1 -l 0.13 -fingers 2}] \
@@ -390,15 +409,31 @@ test tgate-garbled {garbled, missing and unknown options fail} -body {
 
 # size cases
 
-test cases-signoff {the sign-off configuration lists exactly one cell for each size case} -body {
+test cases-signoff {the sign-off configuration lists exactly one cell for each size case, the fixture for a ringless gate} -body {
     source [file join $::root tests cases primitives.tcl]
-    set wanted [lsort [lmap case $cases {quasi_diff::cellname [dict get $case generator] [dict get $case options]}]]
+    set wanted [lsort [lmap case $cases {
+        set generator [dict get $case generator]
+        set options [dict get $case options]
+        if {$generator eq "tgate" && [quasi_diff::tgate_fixture $options] ne ""} {
+            quasi_diff::tgate_fixture $options
+        } else {
+            quasi_diff::cellname $generator $options
+        }
+    }]]
     set channel [open [file join $::root signoff primitives.toml]]
     set text [read $channel]
     close $channel
     regexp {cells = \[([^\]]*)\]} $text -> listed
     set listed [lsort [regexp -all -inline {qd_\w+} $listed]]
     list [llength $wanted] [llength [lsort -unique $wanted]] [expr {$wanted eq $listed}]
-} -result {41 41 1}
+} -result {45 45 1}
+
+test cases-ringless {the ringless gates are the smallest, the large one and the slice's two sizes} -body {
+    source [file join $::root tests cases primitives.tcl]
+    lmap case $cases {
+        if {[dict get $case generator] ne "tgate" || [quasi_diff::tgate_fixture [dict get $case options]] eq ""} continue
+        quasi_diff::cellname tgate [dict get $case options]
+    }
+} -result {qd_tgate_wn0p15_wp0p15_l0p13_f1_rings0 qd_tgate_wn4_wp8_l0p13_f2_rings0 qd_tgate_wn8_wp16_l0p13_f4_rings0 qd_tgate_wn40_wp80_l0p13_f8_rings0}
 
 cleanupTests

@@ -105,6 +105,24 @@ class Drawing:
         if well:
             self.box(rings.PSD, x - 0.03, y - 0.03, x + 1.03, y + 0.53)
 
+    def label(self, text, x, y):
+        index = self.layout.layer(*rings.METAL1_LABEL)
+        self.cell.shapes(index).insert(kdb.DText(text, kdb.DTrans(x, y)))
+
+    # a ringless switch as the generator draws it: NMOS over a ptap strip,
+    # PMOS in an NWell under an ntap strip, no loop
+    def switch(self):
+        self.box(rings.ACTIV, 0.5, 0, 4.5, 0.3)
+        self.box(rings.PSD, 0.47, -0.03, 4.53, 0.33)
+        self.box(rings.METAL1, 0.5, 0, 4.5, 0.3)
+        self.contact_row(0.6, 4.4, 0.15)
+        self.device(2, 1.5)
+        self.box(rings.NWELL, 0.5, 2.7, 4.5, 5.6)
+        self.device(2, 3.5, well=True)
+        self.box(rings.ACTIV, 0.74, 5.0, 4.26, 5.3)
+        self.box(rings.METAL1, 0.5, 5.0, 4.5, 5.3)
+        self.contact_row(0.8, 4.2, 5.15)
+
     def write(self, folder):
         path = Path(folder) / f"{self.cell.name}.gds"
         self.layout.write(str(path))
@@ -113,6 +131,53 @@ class Drawing:
 
 def check(drawing, folder):
     return rings.check_file(drawing.write(folder))
+
+
+RINGLESS = "qd_tgate_test_rings0"
+FIXTURE = RINGLESS + "_fixture"
+
+
+# the switch in a ptap ring whose left side carries the VSS label
+def fixture(label="VSS", label_x=-0.75, leave_out=None):
+    drawing = Drawing(FIXTURE)
+    drawing.switch()
+    drawing.ring(-0.5, -1, 5.5, 6.5, leave_out=leave_out)
+    if label:
+        drawing.label(label, label_x, 3)
+    return drawing
+
+
+def ringless():
+    drawing = Drawing(RINGLESS)
+    drawing.switch()
+    return drawing
+
+
+# a copy of a fixture without its ring: every closed tap loop is cut out of
+# the top cell's diffusion, implant, contacts and Metal1
+def remove_ring(path, folder):
+    layout = kdb.Layout()
+    layout.read(str(path))
+    top = layout.top_cells()[0]
+    top.flatten(True)
+
+    def region(layer):
+        index = layout.find_layer(*layer)
+        return kdb.Region() if index is None else kdb.Region(top.shapes(index))
+
+    taps = rings.merged((region(rings.ACTIV) & region(rings.PSD)) - region(rings.NWELL))
+    loops = kdb.Region([polygon for polygon in taps.each() if polygon.holes()])
+    assert not loops.is_empty(), f"{path}: no ring to remove"
+    cut = loops.sized(int(0.05 / layout.dbu))
+    for layer in (rings.ACTIV, rings.PSD, rings.CONT, rings.METAL1):
+        shapes = top.shapes(layout.layer(*layer))
+        kept = kdb.Region(shapes) - cut
+        shapes.clear()
+        shapes.insert(kept)
+    copy = Path(folder) / "removed" / path.name
+    copy.parent.mkdir(exist_ok=True)
+    layout.write(str(copy))
+    return copy
 
 
 def test_closed_ring_passes(tmp_path):
@@ -367,6 +432,89 @@ def test_device_in_nwell_outside_its_loop_fails(tmp_path):
     assert "1 devices outside every loop" in result.line()
 
 
+def test_fixture_with_ring_on_vss_passes(tmp_path):
+    result = check(fixture(), tmp_path)
+    assert result.line() == f"ring ok {FIXTURE}: 1 loops, 2 devices enclosed, ring on VSS"
+
+
+def test_fixture_with_ring_removed_fails(tmp_path):
+    path = fixture().write(tmp_path)
+    assert rings.check_file(path).ok
+    result = rings.check_file(remove_ring(path, tmp_path))
+    assert not result.ok
+    assert "no closed tap loop" in result.line()
+    assert "2 devices outside every loop" in result.line()
+
+
+@pytest.mark.parametrize("side", ["bottom", "right"])
+def test_fixture_with_open_ring_fails(tmp_path, side):
+    result = check(fixture(leave_out=side), tmp_path)
+    assert not result.ok
+    assert "no closed tap loop" in result.line()
+
+
+@pytest.mark.parametrize("label, label_x", [(None, 0), ("VDD", -0.75), ("VSS", -0.1)],
+                         ids=["no_label", "other_net", "off_the_ring"])
+def test_fixture_ring_not_on_vss_fails(tmp_path, label, label_x):
+    drawing = fixture(label, label_x)
+    drawing.box(rings.METAL1, -0.2, 2.8, 0.1, 3.2)
+    result = check(drawing, tmp_path)
+    assert not result.ok
+    assert result.line().endswith("no VSS label on its Metal1")
+
+
+def test_fixture_with_second_loop_fails(tmp_path):
+    drawing = fixture()
+    drawing.ring(0.5, 2.7, 4.5, 4.6, width=0.2, kind="ntap")
+    result = check(drawing, tmp_path)
+    assert not result.ok
+    assert "1 ptap and 1 ntap loops in a fixture" in result.line()
+
+
+def test_ringless_switch_alone_fails(tmp_path):
+    result = check(ringless(), tmp_path)
+    assert result.line() == (f"ring FAIL {RINGLESS}: no ring of its own,"
+                             f" and its fixture {FIXTURE} was not checked")
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["switch_first", "fixture_first"])
+def test_ringless_switch_takes_its_fixture_verdict(tmp_path, order):
+    switch = ringless().write(tmp_path)
+    good = fixture().write(tmp_path)
+    results = {result.name: result for result in rings.check_files([switch, good][::order])}
+    assert results[RINGLESS].line() == f"ring ok {RINGLESS}: no ring of its own, judged inside {FIXTURE}"
+
+    results = {result.name: result for result in
+               rings.check_files([switch, remove_ring(good, tmp_path)][::order])}
+    assert results[RINGLESS].line() == f"ring FAIL {RINGLESS}: its fixture {FIXTURE} fails"
+    assert not results[FIXTURE].ok
+
+
+def test_ringless_switch_beside_another_fixture_fails(tmp_path):
+    other = fixture()
+    other.cell.name = "qd_tgate_other_rings0_fixture"
+    results = rings.check_files([ringless().write(tmp_path), other.write(tmp_path)])
+    assert [result.ok for result in results] == [False, True]
+
+
+BUILT = Path(__file__).resolve().parent.parent / "build" / "gds"
+
+
+# needs the layouts of make layout, which the test target of the Makefile
+# builds first
+@pytest.mark.built
+def test_built_fixtures(tmp_path):
+    fixtures = sorted(BUILT.glob("qd_tgate_*_rings0_fixture.gds"))
+    assert fixtures, f"no fixture in {BUILT}, run make layout before this test"
+    for path in fixtures:
+        switch = path.with_name(path.name.replace("_fixture", ""))
+        assert rings.check_file(path).ok, rings.check_file(path).line()
+        assert [result.ok for result in rings.check_files([switch, path])] == [True, True]
+        assert not rings.check_file(switch).ok
+        removed = rings.check_file(remove_ring(path, tmp_path))
+        assert "no closed tap loop" in removed.line()
+
+
 def test_empty_gds_fails(tmp_path):
     path = tmp_path / "empty.gds"
     kdb.Layout().write(str(path))
@@ -441,3 +589,11 @@ def test_command(tmp_path):
     assert lines[2].startswith("ring FAIL ") and "no such file" in lines[2]
 
     assert run().returncode != 0
+
+    switch = ringless().write(tmp_path)
+    alone = run(switch)
+    assert alone.returncode != 0
+    assert alone.stdout.startswith(f"ring FAIL {RINGLESS}: ")
+    together = run(switch, fixture().write(tmp_path))
+    assert together.returncode == 0, together.stdout
+    assert together.stdout.splitlines()[0].startswith(f"ring ok {RINGLESS}: ")

@@ -44,6 +44,13 @@ SLICE_CASES = [
     "{-type n -w 0.3 -l 10 -fingers 2 -ratios {1 2 4 8 8} -rows 8 -dummies 1}}",
 ]
 
+SWITCH_CASES = [
+    "{name tgate_mux_bare generator tgate arity tgate options "
+    "{-wn 4 -wp 8 -l 0.13 -fingers 2 -rings 0}}",
+    "{name tgate_reset_bare generator tgate arity tgate options "
+    "{-wn 8 -wp 16 -l 0.13 -fingers 4 -rings 0}}",
+]
+
 
 def write_cases(folder, *cases):
     path = Path(folder) / "cases.tcl"
@@ -353,6 +360,29 @@ def test_slice_goal_without_slice_case_fails():
         sizes.slice_goal([case for case in slice_sizes() if case.case.name != "mirror3_n_bias"])
 
 
+def switch_sizes(mux=20, reset=56):
+    return [size("tgate_mux_bare", "tgate", width=2, height=Decimal(mux) / 2, active=1),
+            size("tgate_reset_bare", "tgate", width=4, height=Decimal(reset) / 4, active=1)]
+
+
+@pytest.mark.parametrize("mux, reset, met, shown", [
+    ("20", "56", True, "400.0"), ("20.02", "56", False, "400.2"), ("20", "56.02", False, "400.1"),
+    ("20.001", "56", False, "400.1")])
+def test_switch_goal_at_limit(mux, reset, met, shown):
+    goal = sizes.switch_goal(switch_sizes(mux, reset) + [size("other", width=500, height=500)])
+    assert (goal.met, goal.measured) == (met, f"{shown} um²")
+
+
+def test_switch_goal_counts_each_size_by_its_own_number():
+    assert sizes.switch_goal(switch_sizes(10, 0.01)).measured == "60.1 um²"
+    assert sizes.switch_goal(switch_sizes(0.01, 10)).measured == "50.1 um²"
+
+
+def test_switch_goal_without_switch_case_fails():
+    with pytest.raises(sizes.SizeError, match="tgate_reset_bare"):
+        sizes.switch_goal(switch_sizes()[:1])
+
+
 @pytest.mark.parametrize("width, height, met, shown", [
     (40, 10, True, "4.00"), (10, 40, True, "4.00"), ("40.1", 10, False, "4.01"),
     (10, "40.1", False, "4.01"), ("40.001", 10, False, "4.01")])
@@ -441,10 +471,12 @@ def run(*arguments):
 
 @pytest.fixture
 def built(tmp_path):
-    cases = write_cases(tmp_path, *SLICE_CASES, RING, CAPS)
+    cases = write_cases(tmp_path, *SLICE_CASES, *SWITCH_CASES, RING, CAPS)
     found = {item.name: item for item in sizes.read_cases(cases)}
     for name in sizes.SLICE:
         transistors(tmp_path, found[name].cell, w=2, l=30, dummy_l=5)
+    for name in sizes.SWITCHES:
+        transistors(tmp_path, found[name].cell, w=2, l=1, dummy_l=1)
     draw(tmp_path, found["small"].cell, [(ACTIV, (-0.33, -0.33, 1.33, 1.33))])
     capacitors(tmp_path, found["cf"].cell)
     return cases, found, tmp_path / "sizes.rst"
@@ -465,14 +497,19 @@ def test_command(built):
     assert [row[:2] for row in table] == [[item.name, item.cell] for item in found.values()]
     transistor = ["77", "7.5", "10.27", "140", "120", "14.3", "20.8", "none", "none"]
     assert all(row[2:] == transistor for row in table[:5])
-    assert table[5][2:] == ["1.66", "1.66", "1.00"] + ["none"] * 6
-    assert table[6][2:] == ["43.2", "5.2", "8.31"] + ["none"] * 4 + ["32", "12"]
+
+    # switches 11 x 7.5 um with 8 um² of gate, 4 um² of it active
+    switch = ["11", "7.5", "1.47", "8", "4", "50.0", "4.8", "none", "none"]
+    assert all(row[2:] == switch for row in table[5:7])
+    assert table[7][2:] == ["1.66", "1.66", "1.00"] + ["none"] * 6
+    assert table[8][2:] == ["43.2", "5.2", "8.31"] + ["none"] * 4 + ["32", "12"]
     slice_cells = [item.name for item in found.values()][:5]
     assert [row[1:] for row in goals] == [
         ["at least 35 %", "20.7 % (``pair_n_rx``), missed by 5 of 5: "
          + ", ".join(f"``{name}`` 20.7 %" for name in slice_cells), "missed"],
         ["at most 8000 um²", "2887.5 um²", "met"],
-        ["at most 4", "10.27 (``pair_n_rx``), missed by 6 of 7: "
+        ["at most 400 um²", "907.5 um²", "missed"],
+        ["at most 4", "10.27 (``pair_n_rx``), missed by 6 of 9: "
          + ", ".join([f"``{name}`` 10.27" for name in slice_cells] + ["``cf`` 8.31"]), "missed"],
     ]
 

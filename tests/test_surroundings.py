@@ -221,11 +221,42 @@ def test_ring_fails(tmp_path):
 
 
 def test_nmos_and_pmos_fail(tmp_path):
-    drawing = Drawing("qd_tgate_test")
+    drawing = Drawing("qd_mirror_test")
     drawing.row("daad")
     drawing.nwell(drawing.row("daad", y0=10, pmos=True))
     result = check(drawing, tmp_path)
-    assert result.line() == "surroundings FAIL qd_tgate_test: no matched group (NMOS and PMOS gates)"
+    assert result.line() == "surroundings FAIL qd_mirror_test: no matched group (NMOS and PMOS gates)"
+
+
+RINGLESS = "qd_tgate_wn4_wp8_l0p13_f2_rings0"
+FIXTURE = RINGLESS + "_fixture"
+
+
+# a transmission gate as two rows, NMOS below and PMOS in its well above,
+# inside a ptap ring when ringed
+def switch(name, ring=True):
+    drawing = Drawing(name)
+    drawing.row("aa")
+    drawing.nwell(drawing.row("aa", y0=3, pmos=True), margin=0.5)
+    if ring:
+        loop = kdb.Region(kdb.Box(-1500, -1500, 5500, 6500)) - kdb.Region(kdb.Box(-1000, -1000, 5000, 6000))
+        for layer in (gates.ACTIV, gates.METAL1, gates.PSD):
+            drawing.cell.shapes(drawing.layout.layer(*layer)).insert(loop)
+    return drawing
+
+
+@pytest.mark.parametrize("name, ring", [(FIXTURE, True), (FIXTURE, False), (RINGLESS, False)],
+                         ids=["fixture", "fixture_ring_removed", "ringless_alone"])
+def test_transmission_gate_is_not_judged(tmp_path, name, ring):
+    result = check(switch(name, ring), tmp_path)
+    assert result.ok and not result.judged
+    assert result.line() == f"surroundings n/a {name}: a transmission gate, no matched group"
+
+
+def test_missing_fixture_fails(tmp_path):
+    result = surroundings.check_file(tmp_path / "absent.gds", FIXTURE)
+    assert not result.ok
+    assert "no such file" in result.line()
 
 
 def test_wrong_top_cell_fails(tmp_path):
@@ -299,6 +330,45 @@ def test_command_on_cases(tmp_path):
     failed = run("--cases", cases, "--gds", tmp_path / "absent")
     assert failed.returncode == 1
     assert failed.stdout.startswith(f"surroundings FAIL {cell}: ")
+
+
+def test_command_given_only_a_fixture_fails(tmp_path):
+    fixture = switch(FIXTURE).write(tmp_path)
+    pair = Drawing("qd_pair_good")
+    pair.row("daad")
+    alone = run(fixture, FIXTURE)
+    assert alone.returncode == 1
+    assert alone.stdout.splitlines() == [
+        f"surroundings n/a {FIXTURE}: a transmission gate, no matched group",
+        "surroundings FAIL no mirror or pair among the cells given"]
+    together = run(fixture, FIXTURE, pair.write(tmp_path), "qd_pair_good")
+    assert together.returncode == 0, together.stdout
+
+
+# the cases hold a ringless gate beside the pair, and the folder its cell
+# and fixture, with and without the fixture's ring; only the pair is judged
+@pytest.mark.parametrize("present", ["fixture", "ring_removed", "ringless_alone"])
+def test_command_on_cases_with_fixture(tmp_path, present):
+    cases = tmp_path / "cases.tcl"
+    cases.write_text("set cases {\n"
+                     "    {name pair_test generator pair arity pair_n\n"
+                     "        options {-type n -w 8 -l 10 -fingers 4 -pattern ABAB -rows 2 -dummies 1}}\n"
+                     "    {name tgate_test generator tgate arity tgate\n"
+                     "        options {-wn 4 -wp 8 -l 0.13 -fingers 2 -rings 0}}\n"
+                     "}\n")
+    cell = surroundings.read_cases(cases)["pair_test"]
+    assert list(surroundings.read_cases(cases)) == ["pair_test"]
+    drawing = Drawing(cell)
+    drawing.row("daaaad")
+    drawing.row("daaaad", y0=4)
+    drawing.write(tmp_path)
+    switch(RINGLESS, ring=False).write(tmp_path)
+    if present != "ringless_alone":
+        switch(FIXTURE, ring=present == "fixture").write(tmp_path)
+
+    passed = run("--cases", cases, "--gds", tmp_path)
+    assert passed.returncode == 0, passed.stdout + passed.stderr
+    assert passed.stdout == f"surroundings ok {cell}: 8 active gates, pitch 1.1 um\n"
 
 
 def test_command_without_cases_fails(tmp_path):

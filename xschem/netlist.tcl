@@ -507,6 +507,36 @@ proc quasi_diff::netlist::top {name cells build} {
     return $netlist
 }
 
+# the fixture of a ringless transmission gate holds the gate and a ring with no
+# device, so its netlist is the gate's under the fixture's name
+proc quasi_diff::netlist::fixtures {cases netlists} {
+    set written [dict create]
+    foreach case $cases {
+        if {[dict get $case generator] ne "tgate"} {
+            continue
+        }
+        set options [dict get $case options]
+        set fixture [quasi_diff::tgate_fixture $options]
+        if {$fixture eq ""} {
+            continue
+        }
+        set cell [quasi_diff::cellname tgate $options]
+        set source [dict get $netlists [dict get $case name]]
+        set channel [open $source r]
+        set text [read $channel]
+        close $channel
+        if {[regsub -line "^\\.subckt $cell " $text ".subckt $fixture " text] != 1} {
+            fail "$source: no .subckt line of $cell"
+        }
+        set target [file join [file dirname $source] $fixture.spice]
+        set channel [open $target w]
+        puts -nonewline $channel $text
+        close $channel
+        dict set written [dict get $case name] $target
+    }
+    return $written
+}
+
 proc quasi_diff::netlist::load_cases {file} {
     if {![file isfile $file]} {
         fail "case file $file is missing"
@@ -576,7 +606,11 @@ proc quasi_diff::netlist::main {arguments} {
     dict for {name file} $netlists {
         puts "netlist: $name -> $file"
     }
-    puts "netlist: [dict size $netlists] netlists written"
+    set fixtures [fixtures $cases $netlists]
+    dict for {name file} $fixtures {
+        puts "netlist: $name fixture -> $file"
+    }
+    puts "netlist: [dict size $netlists] netlists and [dict size $fixtures] fixtures written"
 
     # the slice needs every case, so it is only written by a full build
     if {[llength $names]} {

@@ -96,28 +96,28 @@ C {lab_pin.sym} 1280 -120 0 1 {name=l58 sig_type=std_logic lab=MILLER0}
 C {lab_pin.sym} 1280 -100 0 1 {name=l59 sig_type=std_logic lab=MILLER1}
 C {lab_pin.sym} 1280 -80 0 1 {name=l60 sig_type=std_logic lab=MILLER2}
 C {lab_pin.sym} 1200 0 0 0 {name=l61 sig_type=std_logic lab=VSS}
-C {tgate.sym} 1500 -100 0 0 {name=xmillersw0 cell=qd_tgate_wn4_wp8_l0p13_f2}
+C {tgate.sym} 1500 -100 0 0 {name=xmillersw0 cell=qd_tgate_wn4_wp8_l0p13_f2_rings0}
 C {lab_pin.sym} 1420 -100 0 0 {name=l62 sig_type=std_logic lab=MILLER0}
 C {lab_pin.sym} 1580 -100 0 1 {name=l63 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 1480 -160 0 0 {name=l64 sig_type=std_logic lab=CFT0}
 C {lab_pin.sym} 1520 -160 0 1 {name=l65 sig_type=std_logic lab=CFTB0}
 C {lab_pin.sym} 1480 -40 0 0 {name=l66 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1520 -40 0 1 {name=l67 sig_type=std_logic lab=VSS}
-C {tgate.sym} 1800 -100 0 0 {name=xmillersw1 cell=qd_tgate_wn4_wp8_l0p13_f2}
+C {tgate.sym} 1800 -100 0 0 {name=xmillersw1 cell=qd_tgate_wn4_wp8_l0p13_f2_rings0}
 C {lab_pin.sym} 1720 -100 0 0 {name=l68 sig_type=std_logic lab=MILLER1}
 C {lab_pin.sym} 1880 -100 0 1 {name=l69 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 1780 -160 0 0 {name=l70 sig_type=std_logic lab=CFT1}
 C {lab_pin.sym} 1820 -160 0 1 {name=l71 sig_type=std_logic lab=CFTB1}
 C {lab_pin.sym} 1780 -40 0 0 {name=l72 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1820 -40 0 1 {name=l73 sig_type=std_logic lab=VSS}
-C {tgate.sym} 2100 -100 0 0 {name=xmillersw2 cell=qd_tgate_wn4_wp8_l0p13_f2}
+C {tgate.sym} 2100 -100 0 0 {name=xmillersw2 cell=qd_tgate_wn4_wp8_l0p13_f2_rings0}
 C {lab_pin.sym} 2020 -100 0 0 {name=l74 sig_type=std_logic lab=MILLER2}
 C {lab_pin.sym} 2180 -100 0 1 {name=l75 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 2080 -160 0 0 {name=l76 sig_type=std_logic lab=CFT2}
 C {lab_pin.sym} 2120 -160 0 1 {name=l77 sig_type=std_logic lab=CFTB2}
 C {lab_pin.sym} 2080 -40 0 0 {name=l78 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2120 -40 0 1 {name=l79 sig_type=std_logic lab=VSS}
-C {tgate.sym} 800 -500 0 0 {name=xresetsw cell=qd_tgate_wn8_wp16_l0p13_f4}
+C {tgate.sym} 800 -500 0 0 {name=xresetsw cell=qd_tgate_wn8_wp16_l0p13_f4_rings0}
 C {lab_pin.sym} 720 -500 0 0 {name=l80 sig_type=std_logic lab=X}
 C {lab_pin.sym} 880 -500 0 1 {name=l81 sig_type=std_logic lab=XR}
 C {lab_pin.sym} 780 -560 0 0 {name=l82 sig_type=std_logic lab=RST}

@@ -50,49 +50,49 @@ C {lab_pin.sym} 80 -400 0 1 {name=l22 sig_type=std_logic lab=CF1}
 C {lab_pin.sym} 80 -380 0 1 {name=l23 sig_type=std_logic lab=CF2}
 C {lab_pin.sym} 80 -360 0 1 {name=l24 sig_type=std_logic lab=TXB}
 C {lab_pin.sym} 0 -300 0 0 {name=l25 sig_type=std_logic lab=VSS}
-C {tgate.sym} 400 -400 0 0 {name=xcft0 cell=qd_tgate_wn4_wp8_l0p13_f2}
+C {tgate.sym} 400 -400 0 0 {name=xcft0 cell=qd_tgate_wn4_wp8_l0p13_f2_rings0}
 C {lab_pin.sym} 320 -400 0 0 {name=l26 sig_type=std_logic lab=CF0}
 C {lab_pin.sym} 480 -400 0 1 {name=l27 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 380 -460 0 0 {name=l28 sig_type=std_logic lab=CFT0}
 C {lab_pin.sym} 420 -460 0 1 {name=l29 sig_type=std_logic lab=CFTB0}
 C {lab_pin.sym} 380 -340 0 0 {name=l30 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 420 -340 0 1 {name=l31 sig_type=std_logic lab=VSS}
-C {tgate.sym} 700 -400 0 0 {name=xcft1 cell=qd_tgate_wn4_wp8_l0p13_f2}
+C {tgate.sym} 700 -400 0 0 {name=xcft1 cell=qd_tgate_wn4_wp8_l0p13_f2_rings0}
 C {lab_pin.sym} 620 -400 0 0 {name=l32 sig_type=std_logic lab=CF1}
 C {lab_pin.sym} 780 -400 0 1 {name=l33 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 680 -460 0 0 {name=l34 sig_type=std_logic lab=CFT1}
 C {lab_pin.sym} 720 -460 0 1 {name=l35 sig_type=std_logic lab=CFTB1}
 C {lab_pin.sym} 680 -340 0 0 {name=l36 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 720 -340 0 1 {name=l37 sig_type=std_logic lab=VSS}
-C {tgate.sym} 1000 -400 0 0 {name=xcft2 cell=qd_tgate_wn4_wp8_l0p13_f2}
+C {tgate.sym} 1000 -400 0 0 {name=xcft2 cell=qd_tgate_wn4_wp8_l0p13_f2_rings0}
 C {lab_pin.sym} 920 -400 0 0 {name=l38 sig_type=std_logic lab=CF2}
 C {lab_pin.sym} 1080 -400 0 1 {name=l39 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 980 -460 0 0 {name=l40 sig_type=std_logic lab=CFT2}
 C {lab_pin.sym} 1020 -460 0 1 {name=l41 sig_type=std_logic lab=CFTB2}
 C {lab_pin.sym} 980 -340 0 0 {name=l42 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1020 -340 0 1 {name=l43 sig_type=std_logic lab=VSS}
-C {tgate.sym} 400 -700 0 0 {name=xreset cell=qd_tgate_wn8_wp16_l0p13_f4}
+C {tgate.sym} 400 -700 0 0 {name=xreset cell=qd_tgate_wn8_wp16_l0p13_f4_rings0}
 C {lab_pin.sym} 320 -700 0 0 {name=l44 sig_type=std_logic lab=RX}
 C {lab_pin.sym} 480 -700 0 1 {name=l45 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 380 -760 0 0 {name=l46 sig_type=std_logic lab=RST}
 C {lab_pin.sym} 420 -760 0 1 {name=l47 sig_type=std_logic lab=RSTB}
 C {lab_pin.sym} 380 -640 0 0 {name=l48 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 420 -640 0 1 {name=l49 sig_type=std_logic lab=VSS}
-C {tgate.sym} -600 -400 0 0 {name=xmuxvref cell=qd_tgate_wn8_wp16_l0p13_f4}
+C {tgate.sym} -600 -400 0 0 {name=xmuxvref cell=qd_tgate_wn8_wp16_l0p13_f4_rings0}
 C {lab_pin.sym} -680 -400 0 0 {name=l50 sig_type=std_logic lab=VREF}
 C {lab_pin.sym} -520 -400 0 1 {name=l51 sig_type=std_logic lab=INP}
 C {lab_pin.sym} -620 -460 0 0 {name=l52 sig_type=std_logic lab=ENV}
 C {lab_pin.sym} -580 -460 0 1 {name=l53 sig_type=std_logic lab=ENVB}
 C {lab_pin.sym} -620 -340 0 0 {name=l54 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -580 -340 0 1 {name=l55 sig_type=std_logic lab=VSS}
-C {tgate.sym} -600 -200 0 0 {name=xmuxrxl cell=qd_tgate_wn8_wp16_l0p13_f4}
+C {tgate.sym} -600 -200 0 0 {name=xmuxrxl cell=qd_tgate_wn8_wp16_l0p13_f4_rings0}
 C {lab_pin.sym} -680 -200 0 0 {name=l56 sig_type=std_logic lab=RXL}
 C {lab_pin.sym} -520 -200 0 1 {name=l57 sig_type=std_logic lab=INP}
 C {lab_pin.sym} -620 -260 0 0 {name=l58 sig_type=std_logic lab=ENL}
 C {lab_pin.sym} -580 -260 0 1 {name=l59 sig_type=std_logic lab=ENLB}
 C {lab_pin.sym} -620 -140 0 0 {name=l60 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -580 -140 0 1 {name=l61 sig_type=std_logic lab=VSS}
-C {tgate.sym} -600 0 0 0 {name=xmuxrxr cell=qd_tgate_wn8_wp16_l0p13_f4}
+C {tgate.sym} -600 0 0 0 {name=xmuxrxr cell=qd_tgate_wn8_wp16_l0p13_f4_rings0}
 C {lab_pin.sym} -680 0 0 0 {name=l62 sig_type=std_logic lab=RXR}
 C {lab_pin.sym} -520 0 0 1 {name=l63 sig_type=std_logic lab=INP}
 C {lab_pin.sym} -620 -60 0 0 {name=l64 sig_type=std_logic lab=ENR}

@@ -86,4 +86,12 @@ set cases {
         options {-wn 1 -wp 2 -l 0.13 -fingers 1}}
     {name tgate_large generator tgate arity tgate
         options {-wn 40 -wp 80 -l 0.13 -fingers 8}}
+    {name tgate_min_bare generator tgate arity tgate
+        options {-wn 0.15 -wp 0.15 -l 0.13 -fingers 1 -rings 0}}
+    {name tgate_mux_bare generator tgate arity tgate
+        options {-wn 4 -wp 8 -l 0.13 -fingers 2 -rings 0}}
+    {name tgate_reset_bare generator tgate arity tgate
+        options {-wn 8 -wp 16 -l 0.13 -fingers 4 -rings 0}}
+    {name tgate_large_bare generator tgate arity tgate
+        options {-wn 40 -wp 80 -l 0.13 -fingers 8 -rings 0}}
 }
