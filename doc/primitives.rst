@@ -54,7 +54,7 @@ rail leaves the ring to the left on Metal2. A net with more than one rail (the m
 IN and RAIL, the pair's TAIL) is joined by a Metal3 strap left of the ring, so that the
 wiring grows with the rows and not with the rows times the outputs.
 
-The transmission gate still places single-finger kit devices (``sg13_lv_nmos`` and
+The ringed transmission gate still places single-finger kit devices (``sg13_lv_nmos`` and
 ``sg13_lv_pmos`` through ``magic::gencell``) in one row each, with the kit's gate contact
 and its via pads switched off, because at the smallest size they break the Metal1, Metal2
 and Via1 spacing rules. Each terminal is extended on Metal1 to a Via1 landing just
@@ -62,7 +62,8 @@ outside the device, and Metal2 straps run to Metal3 buses.
 
 Every port is labelled in the top cell outside the ring, on its Metal2 rail or Metal3
 strap (Metal3 buses in a transmission gate), and the ring's net (BULK, or VSS and VDD in a
-transmission gate) on the ring's Metal1.
+transmission gate) on the ring's Metal1. A transmission gate without rings has its ports
+at the cell's edges instead (see below).
 
 .. list-table::
    :header-rows: 1
@@ -84,7 +85,8 @@ transmission gate) on the ring's Metal1.
      - the ring alone
    * - ``tgate``
      - A, B, EN, ENB, VDD, VSS
-     - ptap (VSS) around the NMOS, ntap in an n-well (VDD) around the PMOS
+     - ptap (VSS) around the NMOS, ntap in an n-well (VDD) around the PMOS, or none
+       with ``-rings 0``
 
 Transmission gate
 -----------------
@@ -107,11 +109,51 @@ also with an odd finger count.
 The width of each device must split into the fingers on the 5 nm grid, and each finger
 must be at least the kit's 0.15 um wide.
 
+Without rings
+~~~~~~~~~~~~~
+
+Switches that are placed inside a larger ring of the slice share that ring, and
+``-rings 0`` draws them without rings of their own. The cell name then ends in
+``_rings0``, and the default (``-rings 1``) keeps the earlier names. The slice's eleven
+switches (six of ``tgate_mux_bare`` and five of ``tgate_reset_bare``) took 1,124 um² of
+box with their rings. Without rings the eleven meet the switch goal under the size
+table.
+
+The ringless gate is drawn like a standard cell. The NMOS row lies at the bottom with
+its gates facing down and the PMOS row above it in its n-well with its gates facing up.
+Each row is one shared-diffusion Activ of ``fingers`` gates, painted on the kit's layers
+as the mirror's rows are, and its source and drain strips alternate between A and B from
+the left. Both rows take one pitch, that of the dogbone strips when either row is under
+0.3 um wide, so the strips stand in columns, and each A or B strip runs on Metal1
+straight from the NMOS to the PMOS. The well edge lies halfway between the rows, 0.31 um from each (NW.c, NW.d).
+In that gap a Metal2 bar joins the A strips and leaves at the left edge, and a second bar
+joins the B strips and leaves at the right edge.
+
+A poly bar beyond each row's gate ends holds one contact over every gate, so a single
+finger has its contact too, and a Metal1 bus (EN below the NMOS, ENB above the PMOS)
+crosses the cell's whole width over the contacts. Below the EN bus a ptap strip with
+Metal1 on VSS runs along the cell's lower edge, and above the ENB bus an ntap strip on VDD
+runs along its upper edge inside the n-well. These body ties keep every device within
+11 um of a tie in the largest case, well inside the kit's 20 um (LU.a). The ports are
+labelled at the left edge (A on Metal2, EN, ENB, VDD and VSS on Metal1) and at the right
+edge (B on Metal2).
+
+A ringless gate alone is not a layout that can be signed off, because nothing around it
+closes a guard ring. Each one is therefore built a second time in a fixture
+(``layout/fixture.tcl``, cell ``<gate>_fixture``), which places the gate and a 0.3 um ptap
+ring from the ``guardring`` generator 0.35 um off the gate's box. Two Metal1 straps tie the
+ends of the VSS rail to the ring. The ring is flattened into the fixture without its RING
+label, because the kit's LVS deck names a net with two labels ``RING,VSS`` and refuses the
+port. The fixture's ports are labelled again in its own top cell, and its schematic
+netlist is the gate's netlist under the fixture's name. The sign-off, the tgate bench and
+the kit's LVS deck take the fixture, and ``doc/sizes.py`` measures the bare gate.
+
 The on-resistance is simulated by benches/tgate.sp with EN and VDD at the supply, ENB
 and VSS at 0 V, A held at 0.6 V and B at 0.59 V. The bench prints ``ron_kohm``, the drop over A and
 B divided by the current that leaves through B. No spec row reads it, and it is run with
 ``signoff sim signoff/primitives.toml tgate --corner CORNER``. On the extracted netlists
-of the size cases at commit 9a6f349 it gave the following values (kOhm).
+of the size cases at commit 9a6f349 it gave the following values (kOhm). The ringless
+cases were measured in their fixtures at commit d9740ee.
 
 .. list-table::
    :header-rows: 1
@@ -140,9 +182,27 @@ of the size cases at commit 9a6f349 it gave the following values (kOhm).
      - 0.109
      - 0.772
      - 0.0498
+   * - ``tgate_min_bare``
+     - 27.5
+     - 764
+     - 9.12
+   * - ``tgate_mux_bare``
+     - 1.19
+     - 9.20
+     - 0.490
+   * - ``tgate_reset_bare``
+     - 0.594
+     - 4.60
+     - 0.247
+   * - ``tgate_large_bare``
+     - 0.108
+     - 0.769
+     - 0.0494
 
 Note that at ss_cold (1.14 V, -40 degC) a node at 0.6 V leaves both devices close to
-threshold, and the on-resistance rises by a factor of 7 to 28 over tt.
+threshold, and the on-resistance rises by a factor of 7 to 28 over tt. Each ringless gate
+reads within 1 % of its ringed size at every corner, so the shared-diffusion rows add no
+resistance that matters.
 
 The bench's figure is checked against a hand estimate in ``tgate-5.3`` of
 tests/benches.test. The estimate is 1/(gm_n + gm_p), with each device's gm read from an
@@ -328,11 +388,21 @@ ring cases stand on signoff/pending with a reason that starts with ``tool:``. Th
 project's ring check (checks/rings.py) runs on every built cell in their place.
 
 The kit's KLayout LVS deck is run on every mirror, pair, transmission-gate and capacitor
-array case by ``make lvs-klayout`` in flat mode, as a second view beside the sign-off's Magic and netgen LVS.
+array case, and on every fixture, by ``make lvs-klayout`` in flat mode, as a second view beside the sign-off's Magic and netgen LVS.
 The deck drops a dummy only when all four of its terminals are on one net, and the end
 dummies and filler units of a row have their bulk on the ring. The netlist written for the
 deck therefore names them as one device (``Mdummy`` on RAIL or TAIL, with the total width of
 those fingers), computed from the case's parameters by ``checks/klayout_lvs.tcl``.
+
+signoff/primitives.toml lists each ringless gate's fixture in place of the bare cell. At
+commit d9740ee the run held 45 cells, and DRC, LVS with pins and extraction passed on all
+four fixtures. The bare ringless gates pass DRC and LVS on their own as well, and the kit's
+deck matches both the bare gates and the fixtures.
+The ring check (checks/rings.py) judges a ringless gate only inside its fixture. A fixture
+passes when exactly one closed ptap loop with Metal1 and contacts over its whole length
+holds every device and carries a VSS label on its Metal1, so a fixture whose ring is
+missing or open fails. A bare ringless gate passes only when its fixture is checked in the
+same run and passes, and checked alone it fails.
 
 The matched surroundings of every mirror and pair case are checked on the built GDS by
 ``checks/surroundings.py`` (design review case L5). The active gates of a cell form one
@@ -341,7 +411,8 @@ spacing, the same diffusion beside it and the same Activ beyond its width ends, 
 PMOS the same distance to the NWell edge, where 1 um or more counts as far. The 1 um is
 the project's layout rule, because the extraction passes the kit's models no well
 proximity. The check fails a cell with no active gate, with NMOS and PMOS in one group,
-or whose GDS is missing or unreadable.
+or whose GDS is missing or unreadable. It reads only the mirror and pair cases, and a
+transmission gate or fixture given to it by name is reported as n/a.
 
 ``signoff run signoff/primitives.toml`` at commit 4c6b54a, the first with the
 shared-diffusion mirror and pair, met all three rows at the three corners. DRC and
