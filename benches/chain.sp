@@ -16,10 +16,13 @@
 .param t_max=100n
 .options klu
 
-* 1 TOhm from every node to ground, about 0.65 pA at VREF. Without it the
-* operating point of the fifteen slices failed in gmin and source stepping at
-* some corners and IBIAS scales (report "Fourteen-slice chain study").
-.options rshunt=1e12
+* 100 GOhm from every node to ground, about 6.5 pA at VREF. Without a shunt
+* the operating point of the fifteen slices failed in gmin and source stepping
+* at some corners and IBIAS scales (report "Fourteen-slice chain study"), and
+* with 1 TOhm it failed again under KLU at tt and ss_cold once the capacitor
+* arrays took 8.79 um units, while the default solver converged. Moving an
+* output by about 3 uV, 100 GOhm converged at every corner and scale
+.options rshunt=1e11
 
 * every line and output starts at VREF, where reset holds them; without this
 * guess the operating point failed at the tt_wcs crossing

@@ -562,8 +562,9 @@ layout adds less than 0.01 %.
 The wcs and bcs passives give the same figures. The cells hold no resistor or capacitor
 device, and the extracted wire resistance and capacitance do not follow the passive corner.
 
-The caparray bench was run the same way at commit c9696e5. Its worst group is that of
-``cap5_min`` at every crossing, and cap_ratio was met everywhere.
+The caparray bench was run the same way at commit dd3915c, with the capacitor arrays of
+this layout. Its worst group is that of ``cap5_min`` (4 um units) at every crossing, and
+cap_ratio was met everywhere.
 
 .. list-table::
    :header-rows: 1
@@ -571,17 +572,17 @@ The caparray bench was run the same way at commit c9696e5. Its worst group is th
    * - Corner
      - Worst cap_ratio (%)
    * - ss, 1.14 V, 85 degC
-     - 0.72
+     - 0.712
    * - ff, 1.14 V, -40 degC
-     - 0.87
+     - 0.862
    * - sf, 1.2 V, 27 degC
-     - 0.79
+     - 0.780
    * - fs, 1.2 V, 27 degC
-     - 0.79
+     - 0.780
    * - tt with wcs passives
-     - 0.72
+     - 0.712
    * - tt with bcs passives
-     - 0.87
+     - 0.862
 
 The capacitor figures follow the passive corner only. The bcs corner lowers the kit's MIM
 capacitance, so the routing's share and the error grow.

@@ -35,11 +35,11 @@ make test
 make lvs-klayout
 ```
 
-`make` builds every layout (`build/gds/<cell>.gds`, from `tclsh layout/primitives.tcl`, which runs Magic once for each case) and every schematic netlist (`build/netlist/<cell>.spice`, from `xschem/netlist.tcl`) for the size cases in `tests/cases/primitives.tcl`. A transmission gate without rings of its own (`-rings 0`, cell name ending in `_rings0`) is built a second time inside its fixture, a ptap guard ring on VSS (`build/gds/<cell>_fixture.gds`, from `layout/fixture.tcl`), and the fixture's netlist is the gate's under the fixture's name. The size cases of the ringless gates are `tgate_min_bare`, `tgate_mux_bare`, `tgate_reset_bare` and `tgate_large_bare`, and `signoff/primitives.toml` lists their fixtures in place of the bare cells. The two run in parallel, and their logs are written to `build/log/`. The netlist step also writes each mirror, pair, transmission-gate (fixtures included) and capacitor-array netlist again in the form that the kit's KLayout LVS deck reads (`build/netlist_klayout/<cell>.cir`, from `tclsh checks/klayout_lvs.tcl netlist`), with the kit's transistors as M lines and its MIM capacitors as C lines, and the end dummies and filler units of a mirror or pair row as one more M line on the row's source (the deck keeps them, because their bulk is on the ring). Guard rings hold no device and get none.
+`make` builds every layout (`build/gds/<cell>.gds`, from `tclsh layout/primitives.tcl`, which runs Magic once for each case) and every schematic netlist (`build/netlist/<cell>.spice`, from `xschem/netlist.tcl`) for the size cases in `tests/cases/primitives.tcl`. A transmission gate without rings of its own (`-rings 0`, cell name ending in `_rings0`) is built a second time inside its fixture, a ptap guard ring on VSS (`build/gds/<cell>_fixture.gds`, from `layout/fixture.tcl`), and the fixture's netlist is the gate's under the fixture's name. A capacitor array without a dummy ring (`-ring 0`) has no VSS pin and is drawn by the arity schematics `cap1_bare` and `cap5_bare`. The size cases of the ringless gates are `tgate_min_bare`, `tgate_mux_bare`, `tgate_reset_bare` and `tgate_large_bare`, and `signoff/primitives.toml` lists their fixtures in place of the bare cells. The two run in parallel, and their logs are written to `build/log/`. The netlist step also writes each mirror, pair, transmission-gate (fixtures included) and capacitor-array netlist again in the form that the kit's KLayout LVS deck reads (`build/netlist_klayout/<cell>.cir`, from `tclsh checks/klayout_lvs.tcl netlist`), with the kit's transistors as M lines and its MIM capacitors as C lines, and the end dummies and filler units of a mirror or pair row as one more M line on the row's source (the deck keeps them, because their bulk is on the ring). Guard rings hold no device and get none.
 
 `make lvs-klayout` builds first, then runs the kit's deck (`run_lvs.py`, flat mode) on each of these cells, two at a time, through `tclsh checks/klayout_lvs.tcl run`. Each cell has its own run folder `build/lvs_klayout/<cell>/`, which also keeps the deck's output in `run_lvs.out`. A cell passes only when the deck exits 0 and states that the netlists match. Any other outcome prints the reason, and for a mismatch the unmatched devices and nets read from the deck's database by `checks/lvsdb.py`. signoff's own LVS runs Magic and netgen instead (see `signoff/pending`).
 
-`make test` builds first, then runs the unit tests (`tclsh tests/all.tcl`, then `python3 -m pytest tests`), the guard-ring check on every built cell (`checks/rings.py`, where a capacitor array must hold MIM and no diffusion and needs no ring), the check of matched surroundings on every mirror and pair case (`checks/surroundings.py`: every active gate has a gate on both sides at one spacing, equal diffusion around it and, for PMOS, an equal distance to the NWell edge, 1 um or more counting as far), the kit's LVS deck as in `make lvs-klayout`, `signoff run signoff/primitives.toml` and `signoff run signoff/rx_channel.toml`, compares the CF array's group capacitances at tt with a hand calculation (`tclsh checks/cap_hand.tcl`, unit count times the kit's 1.5 fF/um2 and 0.04 fF/um of edge, within 3 %), compares the trimmed offset of every tt Monte Carlo sample whose code lies two or more steps from 8 with the untrimmed offset less one printed LSB for each step (`tclsh checks/offset_hand.tcl`, within 0.55 of the sample's printed LSB, whatever the number of steps), and prints `signoff/pending`. The wall time of each sign-off run is printed after its output. `make clean` removes `build/`.
+`make test` builds first, then runs the unit tests (`tclsh tests/all.tcl`, then `python3 -m pytest tests`), the guard-ring check on every built cell (`checks/rings.py`, where a capacitor array must hold MIM and no diffusion and needs no ring), the check of matched surroundings on every mirror and pair case (`checks/surroundings.py`: every active gate has a gate on both sides at one spacing, equal diffusion around it and, for PMOS, an equal distance to the NWell edge, 1 um or more counting as far), the kit's LVS deck as in `make lvs-klayout`, `signoff run signoff/primitives.toml` and `signoff run signoff/rx_channel.toml`, compares the group capacitances of the slice's CF array (`cap5_cf_dense`) and of the earlier `cap5_cf` at tt with a hand calculation (`tclsh checks/cap_hand.tcl`, unit count times the kit's 1.5 fF/um2 and 0.04 fF/um of edge, within 3 %), compares the trimmed offset of every tt Monte Carlo sample whose code lies two or more steps from 8 with the untrimmed offset less one printed LSB for each step (`tclsh checks/offset_hand.tcl`, within 0.55 of the sample's printed LSB, whatever the number of steps), and prints `signoff/pending`. The wall time of each sign-off run is printed after its output. `make clean` removes `build/`.
 
 The ring check judges a ringless gate only inside its fixture. The fixture must hold exactly one closed ptap loop around every device, with a VSS label on the loop's Metal1, and the bare gate passes only when its fixture is checked in the same run and passes. The surroundings check reports a transmission gate or fixture given to it by name as n/a, because it holds no matched group.
 
