@@ -275,41 +275,30 @@ def share_goal(sizes):
                 least.active_share >= SHARE_GOAL)
 
 
-def slice_goal(sizes):
+def area_goal(sizes, counts, limit, what):
     named = {size.case.name: size for size in sizes}
-    missing = [name for name in SLICE if name not in named]
+    missing = [name for name in counts if name not in named]
     if missing:
-        raise SizeError(f"slice cases not among the size cases: {', '.join(missing)}")
-    total = sum(named[name].box for name in SLICE)
-    return Goal(f"Box area of the slice's cells together ({', '.join(f'``{name}``' for name in SLICE)})",
-                f"at most {number(SLICE_GOAL)} um²",
+        raise SizeError(f"{what} cases not among the size cases: {', '.join(missing)}")
+    total = sum(count * named[name].box for name, count in counts.items())
+    listed = ", ".join(f"``{name}``" if count == 1 else f"{count} of ``{name}``"
+                       for name, count in counts.items())
+    return Goal(f"Box area of the slice's {what} together ({listed})",
+                f"at most {number(limit)} um²",
                 f"{towards(total, '0.1', ROUND_CEILING)} um²",
-                total <= SLICE_GOAL)
+                total <= limit)
+
+
+def slice_goal(sizes):
+    return area_goal(sizes, dict.fromkeys(SLICE, 1), SLICE_GOAL, "cells")
 
 
 def switch_goal(sizes):
-    named = {size.case.name: size for size in sizes}
-    missing = [name for name in SWITCHES if name not in named]
-    if missing:
-        raise SizeError(f"switch cases not among the size cases: {', '.join(missing)}")
-    total = sum(count * named[name].box for name, count in SWITCHES.items())
-    return Goal(f"Box area of the slice's switches together"
-                f" ({', '.join(f'{count} of ``{name}``' for name, count in SWITCHES.items())})",
-                f"at most {number(SWITCH_GOAL)} um²",
-                f"{towards(total, '0.1', ROUND_CEILING)} um²",
-                total <= SWITCH_GOAL)
+    return area_goal(sizes, SWITCHES, SWITCH_GOAL, "switches")
 
 
 def array_goal(sizes):
-    named = {size.case.name: size for size in sizes}
-    missing = [name for name in ARRAYS if name not in named]
-    if missing:
-        raise SizeError(f"capacitor array cases not among the size cases: {', '.join(missing)}")
-    total = sum(named[name].box for name in ARRAYS)
-    return Goal(f"Box area of the slice's MIM arrays together ({', '.join(f'``{name}``' for name in ARRAYS)})",
-                f"at most {number(ARRAY_GOAL)} um²",
-                f"{towards(total, '0.1', ROUND_CEILING)} um²",
-                total <= ARRAY_GOAL)
+    return area_goal(sizes, dict.fromkeys(ARRAYS, 1), ARRAY_GOAL, "MIM arrays")
 
 
 def aspect_goal(sizes):
