@@ -586,3 +586,46 @@ cap_ratio was met everywhere.
 
 The capacitor figures follow the passive corner only. The bcs corner lowers the kit's MIM
 capacitance, so the routing's share and the error grow.
+
+The tgate bench was run the same way on the ringless gates in their fixtures at commit
+575c157 (kOhm). No spec row reads it. The mux switch's row of the slice (mux_ron, at most
+2 kOhm at VREF) is judged by the slice's own bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``tgate_min_bare``
+     - ``tgate_mux_bare``
+     - ``tgate_reset_bare``
+     - ``tgate_large_bare``
+   * - ss, 1.14 V, 85 degC
+     - 106
+     - 2.42
+     - 1.21
+     - 0.218
+   * - ff, 1.14 V, -40 degC
+     - 19.1
+     - 1.11
+     - 0.559
+     - 0.106
+   * - sf, 1.2 V, 27 degC
+     - 29.2
+     - 1.16
+     - 0.580
+     - 0.108
+   * - fs, 1.2 V, 27 degC
+     - 23.1
+     - 1.15
+     - 0.579
+     - 0.104
+   * - tt with wcs passives
+     - 27.5
+     - 1.19
+     - 0.594
+     - 0.108
+   * - tt with bcs passives
+     - 27.5
+     - 1.19
+     - 0.594
+     - 0.108
