@@ -58,6 +58,17 @@ primitives.
      - 4 um by 8 um transmission gates
      - ``tgate_mux``
 
+The figures of this report were made with the arrays and switches above. The slice now
+uses 8.79 um units with the same capacitance per trim step to within 3.5 %: the Miller
+capacitor as 17 fixed units and 1, 2 and 4 switched (``cap4_cc_dense``), CF and CC as 18
+fixed units, trims of 1, 2 and 4 and CC of 5 (``cap5_cf_dense``), the reset-only branch as
+4 units of 25.5 um without a dummy ring (``cap1_reset_bare``), and the switches without
+rings of their own (``tgate_reset_bare``, ``tgate_mux_bare``). With them,
+``signoff run signoff/rx_channel.toml`` at commit 7a11845 met every single-slice and
+chain row on the schematic at the three corners (phase margin 65.1 deg and unity-gain
+frequency 6.25 MHz at ff_hot, reset peaking 0.397 dB at ss_cold). The crossings of this
+report were not rerun.
+
 The output device's width sets its gate at the load's diode voltage at the
 design currents, so the offset at code 8 is 0.07 to 0.12 mV at the three
 corners and 0.12 mV at most at the crossings (``cal/calibrate.tcl``, below). The nulling resistor is the
