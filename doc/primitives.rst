@@ -140,7 +140,7 @@ edge (B on Metal2).
 
 A ringless gate alone is not a layout that can be signed off, because nothing around it
 closes a guard ring. Each one is therefore built a second time in a fixture
-(``layout/fixture.tcl``, cell ``<gate>_fixture``), which places the gate and a 0.3 um ptap
+(``layout/case.tcl`` with ``QD_FIXTURE`` set, cell ``<gate>_fixture``), which places the gate and a 0.3 um ptap
 ring from the ``guardring`` generator 0.35 um off the gate's box. Two Metal1 straps tie the
 ends of the VSS rail to the ring. The ring is flattened into the fixture without its RING
 label, because the kit's LVS deck names a net with two labels ``RING,VSS`` and refuses the

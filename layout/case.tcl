@@ -1,4 +1,5 @@
-# one size case to build/gds/<cell>.gds, named by the environment's QD_CASE
+# one size case to build/gds/<cell>.gds, named by the environment's QD_CASE,
+# or the fixture of a ringless case where QD_FIXTURE is set
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root lib]
@@ -12,8 +13,11 @@ foreach case $cases {
     if {[dict get $case name] ne $env(QD_CASE)} {
         continue
     }
-    set generator [dict get $case generator]
-    if {[catch {quasi_diff::$generator {*}[dict get $case options]} cell]} {
+    set build quasi_diff::[dict get $case generator]
+    if {[info exists env(QD_FIXTURE)]} {
+        set build quasi_diff::switch_fixture
+    }
+    if {[catch {$build {*}[dict get $case options]} cell]} {
         puts stderr "$env(QD_CASE): $cell"
         break
     }

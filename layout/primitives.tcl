@@ -11,12 +11,14 @@ file mkdir [file join $root build gds] [file join $root build log]
 
 proc start {job} {
     global root rc running
-    lassign $job script name
+    lassign $job fixture name
     set log [file join $root build log layout_$name.log]
-    if {$script eq "fixture.tcl"} {
+    set variables "QD_CASE=$name"
+    if {$fixture} {
         set log [file join $root build log layout_${name}_fixture.log]
+        append variables " QD_FIXTURE=1"
     }
-    set command "QD_CASE=$name timeout 600 magic -dnull -noconsole -rcfile $rc [file join $root layout $script] > $log 2>&1 < /dev/null"
+    set command "$variables timeout 600 magic -dnull -noconsole -rcfile $rc [file join $root layout case.tcl] > $log 2>&1 < /dev/null"
     set channel [open |[list sh -c $command] r]
     fconfigure $channel -blocking 0
     fileevent $channel readable [list finish $channel $name $log]
@@ -48,12 +50,12 @@ set running [dict create]
 set failed {}
 set queue {}
 foreach case $cases {
-    lappend queue [list case.tcl [dict get $case name]]
+    lappend queue [list 0 [dict get $case name]]
 }
 foreach case $cases {
     if {[dict get $case generator] eq "tgate"
             && [quasi_diff::tgate_fixture [dict get $case options]] ne ""} {
-        lappend queue [list fixture.tcl [dict get $case name]]
+        lappend queue [list 1 [dict get $case name]]
     }
 }
 while {[llength $queue] || [dict size $running]} {

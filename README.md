@@ -35,7 +35,7 @@ make test
 make lvs-klayout
 ```
 
-`make` builds every layout (`build/gds/<cell>.gds`, from `tclsh layout/primitives.tcl`, which runs Magic once for each case) and every schematic netlist (`build/netlist/<cell>.spice`, from `xschem/netlist.tcl`) for the size cases in `tests/cases/primitives.tcl`. A transmission gate without rings of its own (`-rings 0`, cell name ending in `_rings0`) is built a second time inside its fixture, a ptap guard ring on VSS (`build/gds/<cell>_fixture.gds`, from `layout/fixture.tcl`), and the fixture's netlist is the gate's under the fixture's name. A capacitor array without a dummy ring (`-ring 0`) has no VSS pin and is drawn by the arity schematics `cap1_bare` and `cap5_bare`. The size cases of the ringless gates are `tgate_min_bare`, `tgate_mux_bare`, `tgate_reset_bare` and `tgate_large_bare`, and `signoff/primitives.toml` lists their fixtures in place of the bare cells. The two run in parallel, and their logs are written to `build/log/`. The netlist step also writes each mirror, pair, transmission-gate (fixtures included) and capacitor-array netlist again in the form that the kit's KLayout LVS deck reads (`build/netlist_klayout/<cell>.cir`, from `tclsh checks/klayout_lvs.tcl netlist`), with the kit's transistors as M lines and its MIM capacitors as C lines, and the end dummies and filler units of a mirror or pair row as one more M line on the row's source (the deck keeps them, because their bulk is on the ring). Guard rings hold no device and get none.
+`make` builds every layout (`build/gds/<cell>.gds`, from `tclsh layout/primitives.tcl`, which runs Magic once for each case) and every schematic netlist (`build/netlist/<cell>.spice`, from `xschem/netlist.tcl`) for the size cases in `tests/cases/primitives.tcl`. A transmission gate without rings of its own (`-rings 0`, cell name ending in `_rings0`) is built a second time inside its fixture, a ptap guard ring on VSS (`build/gds/<cell>_fixture.gds`, from `layout/case.tcl` with `QD_FIXTURE` set), and the fixture's netlist is the gate's under the fixture's name. A capacitor array without a dummy ring (`-ring 0`) has no VSS pin and is drawn by the arity schematics `cap1_bare` and `cap5_bare`. The size cases of the ringless gates are `tgate_min_bare`, `tgate_mux_bare`, `tgate_reset_bare` and `tgate_large_bare`, and `signoff/primitives.toml` lists their fixtures in place of the bare cells. The two run in parallel, and their logs are written to `build/log/`. The netlist step also writes each mirror, pair, transmission-gate (fixtures included) and capacitor-array netlist again in the form that the kit's KLayout LVS deck reads (`build/netlist_klayout/<cell>.cir`, from `tclsh checks/klayout_lvs.tcl netlist`), with the kit's transistors as M lines and its MIM capacitors as C lines, and the end dummies and filler units of a mirror or pair row as one more M line on the row's source (the deck keeps them, because their bulk is on the ring). Guard rings hold no device and get none.
 
 `make lvs-klayout` builds first, then runs the kit's deck (`run_lvs.py`, flat mode) on each of these cells, two at a time, through `tclsh checks/klayout_lvs.tcl run`. Each cell has its own run folder `build/lvs_klayout/<cell>/`, which also keeps the deck's output in `run_lvs.out`. A cell passes only when the deck exits 0 and states that the netlists match. Any other outcome prints the reason, and for a mismatch the unmatched devices and nets read from the deck's database by `checks/lvsdb.py`. signoff's own LVS runs Magic and netgen instead (see `signoff/pending`).
 
