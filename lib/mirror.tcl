@@ -8,19 +8,6 @@ proc quasi_diff::mirror {args} {
         return $cell
     }
     dict with checked {}
-    set nets [list IN]
-    for {set index 1} {$index <= [llength $ratios]} {incr index} {
-        lappend nets OUT$index
-    }
-    set devices $counts
-    if {$spare} {
-        lappend devices $spare
-    }
-    set grid {}
-    foreach order [centroid_grid $devices $rows] {
-        lappend grid [lmap device $order {
-            expr {$device < [llength $nets] ? [list IN [lindex $nets $device] RAIL] : "dummy"}
-        }]
-    }
+    set grid [unit_grid mirror $args]
     return [draw_dense $cell $type $w $l $dummies $dummyrows $grid [ports mirror $args]]
 }

@@ -9,10 +9,6 @@ proc quasi_diff::pair {args} {
         return $cell
     }
     dict with checked {}
-    set sides {{INP DP TAIL} {INN DN TAIL}}
-    set grid {}
-    foreach order [pair_rows $pattern [lindex $counts 0] $rows] {
-        lappend grid [lmap device $order {lindex $sides $device}]
-    }
+    set grid [unit_grid pair $args]
     return [draw_dense $cell $type $w $l $dummies $dummyrows $grid [ports pair $args] 1]
 }

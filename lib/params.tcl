@@ -402,6 +402,41 @@ proc quasi_diff::ports {generator arguments} {
     }
 }
 
+# the units of a mirror or pair as the generator places them, rows listed
+# from the bottom: each unit {gate drain source}, or dummy for a filler unit
+proc quasi_diff::unit_grid {generator arguments} {
+    set checked [params $generator $arguments]
+    dict with checked {}
+    switch -- $generator {
+        mirror {
+            set nets [list IN]
+            for {set index 1} {$index <= [llength $ratios]} {incr index} {
+                lappend nets OUT$index
+            }
+            set devices $counts
+            if {$spare} {
+                lappend devices $spare
+            }
+            set grid {}
+            foreach order [centroid_grid $devices $rows] {
+                lappend grid [lmap device $order {
+                    expr {$device < [llength $nets] ? [list IN [lindex $nets $device] RAIL] : "dummy"}
+                }]
+            }
+            return $grid
+        }
+        pair {
+            set sides {{INP DP TAIL} {INN DN TAIL}}
+            set grid {}
+            foreach order [pair_rows $pattern [lindex $counts 0] $rows] {
+                lappend grid [lmap device $order {lindex $sides $device}]
+            }
+            return $grid
+        }
+    }
+    fail "$generator: no unit grid, only mirrors and pairs have one"
+}
+
 # one row of device indices; device i appears counts(i) times and every
 # device's mean position is the row centre
 proc quasi_diff::centroid_row {counts} {

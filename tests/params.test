@@ -437,3 +437,13 @@ test cases-ringless {the ringless gates are the smallest, the large one and the 
 } -result {qd_tgate_wn0p15_wp0p15_l0p13_f1_rings0 qd_tgate_wn4_wp8_l0p13_f2_rings0 qd_tgate_wn8_wp16_l0p13_f4_rings0 qd_tgate_wn40_wp80_l0p13_f8_rings0}
 
 cleanupTests
+
+test unit-grid {the units as placed: nets of each unit, fillers as dummy, other generators refused} -body {
+    set mirror [quasi_diff::unit_grid mirror {-w 1 -l 1 -fingers 2 -ratios {1 34} -rows 8}]
+    set pair [quasi_diff::unit_grid pair {-w 1 -l 1 -fingers 4 -pattern ABAB -rows 2}]
+    set flat [concat {*}$mirror]
+    list [llength $mirror] [llength [lsearch -all -exact $flat dummy]] \
+        [llength [lsearch -all -exact $flat {IN OUT2 RAIL}]] [lindex $flat 0] $pair \
+        [catch {quasi_diff::unit_grid caparray {-w 4 -l 4 -weights 1}} message] $message
+} -result [list 8 4 34 {IN OUT2 RAIL} {{{INP DP TAIL} {INN DN TAIL}} {{INN DN TAIL} {INP DP TAIL}}} \
+    1 "caparray: no unit grid, only mirrors and pairs have one"]
