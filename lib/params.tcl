@@ -140,17 +140,36 @@ proc quasi_diff::mirror_params {arguments} {
         fail "mirror: [expr {2 * $total}] fingers exceed the generator's limit of $maxunits"
     }
 
-    # dummy units, in pairs, fill the rows to equal length
+    # filler units complete the rows, fewer than a row of them; a device of
+    # odd unit count stands in the centre column, so such a cell needs an odd
+    # column count and a row for each odd device
     set rows [dict get $checked rows]
-    set spare 0
-    while {($total + $spare) % $rows} {
-        incr spare 2
-        if {$spare > 2 * $rows} {
-            fail "mirror: $total units do not fill $rows rows of equal length"
+    set odd [llength [lsearch -all -exact [lmap count $counts {expr {$count % 2}}] 1]]
+    set spare {}
+    set plain {}
+    for {set extra 0} {$extra <= $total + 2 * $rows} {incr extra} {
+        if {($total + $extra) % $rows} {
+            continue
         }
+        set columns [expr {($total + $extra) / $rows}]
+        if {$extra && $extra >= $columns} {
+            break
+        }
+        if {$plain eq {}} {
+            set plain $extra
+        }
+        set items [expr {$odd + $extra % 2}]
+        if {$items && ($columns % 2 == 0 || $items > $rows)} {
+            continue
+        }
+        set spare $extra
+        break
     }
-    if {$spare && $spare >= ($total + $spare) / $rows} {
-        fail "mirror: $total units fill $rows rows only with $spare dummy units, a row or more of them"
+    if {$plain eq {}} {
+        fail "mirror: $total units fill $rows rows only with $extra dummy units, a row or more of them"
+    }
+    if {$spare eq {}} {
+        fail "mirror: unit counts {$counts} in $rows rows leave no centre column for the odd counts, which need an odd number of columns and a row each"
     }
     dict set checked ratios $ratios
     dict set checked counts $counts
@@ -418,7 +437,7 @@ proc quasi_diff::unit_grid {generator arguments} {
                 lappend devices $spare
             }
             set grid {}
-            foreach order [centroid_grid $devices $rows] {
+            foreach order [centroid_grid $devices $rows [expr {$spare ? [llength $counts] : -1}]] {
                 lappend grid [lmap device $order {
                     expr {$device < [llength $nets] ? [list IN [lindex $nets $device] RAIL] : "dummy"}
                 }]
@@ -437,76 +456,120 @@ proc quasi_diff::unit_grid {generator arguments} {
     fail "$generator: no unit grid, only mirrors and pairs have one"
 }
 
-# one row of device indices; device i appears counts(i) times and every
-# device's mean position is the row centre
-proc quasi_diff::centroid_row {counts} {
-    set half {}
-    set odd {}
-    set left {}
-    set index 0
-    foreach count $counts {
-        if {$count % 2} {
-            lappend odd $index
-        }
-        lappend left [expr {$count / 2}]
-        incr index
+# units of a mirror, rows listed from the bottom, each cell a device index.
+# Every cell faces a cell of its own device through the array centre, so each
+# device's centroid is the centre, except for devices of odd unit count: one
+# unit of each stands in the centre column, the input (device 0) in the middle
+# row and the others one row apart around it, fewest units nearest, the filler
+# device last. The input's other units take the cells nearest the centre, and
+# the rest are spread over the lower half in reading order, the next pair of
+# cells going to the device furthest behind its even share, the larger count
+# and then the lower index first on a tie.
+proc quasi_diff::centroid_grid {counts rows {filler -1}} {
+    set total [tcl::mathop::+ {*}$counts]
+    set columns [expr {$total / $rows}]
+    if {$columns * $rows != $total} {
+        fail "$total units do not fill $rows rows of equal length"
     }
-    set total [tcl::mathop::+ {*}$left]
+    set cells [expr {$rows * $columns}]
+    set grid [lrepeat $cells {}]
+    set left [lmap count $counts {expr {$count / 2}}]
 
-    # spread each device over the half row: the next unit goes to the device
-    # that is furthest behind its even share, lowest index first on a tie
+    # odd units, stacked in the centre column
+    set odd {}
+    foreach count $counts device [lsearch -all $counts *] {
+        if {$count % 2 && $device != 0 && $device != $filler} {
+            lappend odd [list $device $count]
+        }
+    }
+    set odd [lmap entry [lsort -integer -index 1 [lsort -integer -index 0 $odd]] {lindex $entry 0}]
+    if {[lindex $counts 0] % 2} {
+        set odd [linsert $odd 0 0]
+    }
+    if {$filler >= 0 && [lindex $counts $filler] % 2} {
+        lappend odd $filler
+    }
+    if {[llength $odd]} {
+        if {$columns % 2 == 0} {
+            fail "units {$counts} in $rows rows give $columns columns, and odd unit counts need a centre column"
+        }
+        if {[llength $odd] > $rows} {
+            fail "units {$counts} have [llength $odd] odd counts for a centre column of $rows rows"
+        }
+
+        # rows alternate facing, and the channel above an odd row holds the
+        # shared gate rail, which is narrower than a drain channel, so the
+        # first neighbour of the middle row goes across it
+        set centre [expr {($columns - 1) / 2}]
+        if {$rows % 2} {
+            set middle [expr {($rows - 1) / 2}]
+            set near [expr {$middle % 2 ? 1 : -1}]
+            set slots [list $middle]
+            for {set step 1} {[llength $slots] < [llength $odd]} {incr step} {
+                lappend slots [expr {$middle + $near * $step}] [expr {$middle - $near * $step}]
+            }
+        } else {
+            set middle [expr {$rows / 2}]
+            set slots {}
+            for {set step 0} {[llength $slots] < [llength $odd]} {incr step} {
+                lappend slots [expr {$middle + $step}] [expr {$middle - 1 - $step}]
+            }
+        }
+        foreach device $odd row $slots {
+            lset grid [expr {$row * $columns + $centre}] $device
+        }
+    }
+
+    # free cells of the lower half, each standing for itself and its partner
+    set free {}
+    for {set cell 0} {$cell < $cells / 2} {incr cell} {
+        if {[lindex $grid $cell] eq {} && [lindex $grid [expr {$cells - 1 - $cell}]] eq {}} {
+            lappend free $cell
+        }
+    }
+
+    # the input nearest the centre, in the centre column first
+    set cx [expr {($columns - 1) / 2.0}]
+    set cy [expr {($rows - 1) / 2.0}]
+    set inner [lsort -real -index 1 [lsort -real -index 2 [lmap cell $free {
+        list $cell [expr {abs($cell % $columns - $cx)}] [expr {abs($cell / $columns - $cy)}]
+    }]]]
+    set taken {}
+    foreach entry [lrange $inner 0 [expr {[lindex $left 0] - 1}]] {
+        set cell [lindex $entry 0]
+        lset grid $cell 0
+        lset grid [expr {$cells - 1 - $cell}] 0
+        lappend taken $cell
+    }
+    lset left 0 0
+    set free [lmap cell $free {expr {$cell in $taken ? [continue] : $cell}}]
+
+    set total [tcl::mathop::+ {*}$left]
     set placed [lrepeat [llength $counts] 0]
-    for {set slot 0} {$slot < $total} {incr slot} {
+    foreach cell $free slot [lsearch -all $free *] {
         set best -1
         set lag 0
-        for {set index 0} {$index < [llength $counts]} {incr index} {
-            set want [lindex $left $index]
-            set have [lindex $placed $index]
+        foreach want $left have $placed device [lsearch -all $left *] {
             if {$have >= $want} {
                 continue
             }
             set behind [expr {double($slot + 1) * $want / $total - $have}]
-            if {$best < 0 || $behind > $lag + 1e-9} {
-                set best $index
+            if {$best < 0 || $behind > $lag + 1e-9
+                    || ($behind > $lag - 1e-9 && $want > [lindex $left $best])} {
+                set best $device
                 set lag $behind
             }
         }
-        lappend half $best
         lset placed $best [expr {[lindex $placed $best] + 1}]
+        lset grid $cell $best
+        lset grid [expr {$cells - 1 - $cell}] $best
     }
 
-    # the odd units stand together at the centre, the first of them (the
-    # lowest index) in the middle and the others alternately left and right
-    # of it, so only the odd devices after the first are off the centre
-    set middle {}
-    foreach device [lrange $odd 1 end] side [lsearch -all [lrange $odd 1 end] *] {
-        if {$side % 2} {
-            lappend middle $device
-        } else {
-            set middle [linsert $middle 0 $device]
-        }
+    set result {}
+    for {set row 0} {$row < $rows} {incr row} {
+        lappend result [lrange $grid [expr {$row * $columns}] [expr {($row + 1) * $columns - 1}]]
     }
-    if {[llength $odd]} {
-        set at [expr {([llength $middle] + 1) / 2}]
-        set middle [linsert $middle $at [lindex $odd 0]]
-    }
-    return [concat $half $middle [lreverse $half]]
-}
-
-# a common-centroid row folded into rows of equal length, listed from the
-# bottom; the row is symmetric, so the array is symmetric about its centre
-# point and every device's centroid is the array centre in both axes
-proc quasi_diff::centroid_grid {counts rows} {
-    set row [centroid_row $counts]
-    set columns [expr {[llength $row] / $rows}]
-    if {$columns * $rows != [llength $row]} {
-        fail "[llength $row] units do not fill $rows rows of equal length"
-    }
-    set grid {}
-    for {set index 0} {$index < $rows} {incr index} {
-        lappend grid [lrange $row [expr {$index * $columns}] [expr {($index + 1) * $columns - 1}]]
-    }
-    return $grid
+    return $result
 }
 
 # rows of the pair, A is 0 and B is 1, listed from the bottom: ABBA repeats

@@ -173,11 +173,16 @@ proc quasi_diff::draw_dense {cell type w l dummies spares grid ports {balanced 0
     set room [expr {$ay1 - $ay0 - 2 * ($via_half + $metal_overlap + 4)}]
     set most [expr {$room < 0 ? 0 : $room / $rail_pitch + 1}]
 
-    # a pair's drains must see the same wiring, so when they do not both fit
-    # over the row they both run in the channel
-    set overs [lmap nets $sd_nets {
-        expr {$balanced && [llength $nets] > $most ? min(1, $most) : $most}
-    }]
+    # every row takes as many rails over its gates as the row of fewest nets,
+    # so that each unit of the group lies under the same metal, and a pair's
+    # drains must see the same wiring, so when they do not both fit over the
+    # row they both run in the channel
+    set counts [lmap nets $sd_nets {llength $nets}]
+    set over [expr {min($most, [tcl::mathfunc::min {*}$counts])}]
+    if {$balanced && $over < [tcl::mathfunc::max {*}$counts]} {
+        set over [expr {min(1, $over)}]
+    }
+    set overs [lrepeat $count $over]
     set outside [lmap nets $sd_nets over $overs {expr {max(0, [llength $nets] - $over)}}]
 
     # two rows whose drains face share the channel rail of one net that both
@@ -362,10 +367,15 @@ proc quasi_diff::draw_dense {cell type w l dummies spares grid ports {balanced 0
                 paint_box via1 [expr {$centre - $via_half}] [expr {$level - $via_half}] \
                     [expr {$centre + $via_half}] [expr {$level + $via_half}]
             }
+            # a rail over the row runs its whole length
+            set reach [tcl::mathfunc::max {*}$users]
+            if {$position < $over} {
+                set reach [lindex $centres end]
+            }
             if {$middle} {
-                widen_rail rails $net $level [tcl::mathfunc::max {*}$users]
+                widen_rail rails $net $level $reach
             } else {
-                dict lappend rails $net [list $level [tcl::mathfunc::max {*}$users]]
+                dict lappend rails $net [list $level $reach]
             }
         }
 

@@ -12,11 +12,11 @@ file mkdir $scratch
 
 # stand-in cases, named so that their cells are those of tests/cases/bench_*.sp
 set standins {
-    {name high generator mirror options {-type n -w 1 -l 1 -fingers 2 -ratios {1 2}} current 1e-6}
-    {name low generator mirror options {-type n -w 2 -l 1 -fingers 2 -ratios {1 2}} current 1e-6}
-    {name source generator mirror options {-type p -w 1 -l 1 -fingers 2 -ratios {1 2}} current 1e-6}
-    {name open generator mirror options {-type n -w 3 -l 1 -fingers 2 -ratios {1 2}} current 1e-6}
-    {name absent generator mirror options {-type n -w 4 -l 1 -fingers 2 -ratios {1 2}} current 1e-6}
+    {name high generator mirror options {-type n -w 1 -l 1 -fingers 2 -ratios {1 2} -rows 4} current 1e-6}
+    {name low generator mirror options {-type n -w 2 -l 1 -fingers 2 -ratios {1 2} -rows 4} current 1e-6}
+    {name source generator mirror options {-type p -w 1 -l 1 -fingers 2 -ratios {1 2} -rows 4} current 1e-6}
+    {name open generator mirror options {-type n -w 3 -l 1 -fingers 2 -ratios {1 2} -rows 4} current 1e-6}
+    {name absent generator mirror options {-type n -w 4 -l 1 -fingers 2 -ratios {1 2} -rows 4} current 1e-6}
     {name plus generator pair options {-type n -w 1 -l 1 -fingers 4} current 10e-6}
     {name minus generator pair options {-type n -w 2 -l 1 -fingers 4} current 10e-6}
     {name small generator pair options {-type p -w 1 -l 1 -fingers 4} current 10e-6}

@@ -15,53 +15,9 @@ proc centres {rows} {
     lsort -unique [dict values [quasi_diff::centroids $rows]]
 }
 
-proc mirror_row {fingers ratios} {
-    set checked [quasi_diff::params mirror [list -type n -w 1 -l 1 -fingers $fingers -ratios $ratios]]
-    quasi_diff::centroid_row [dict get $checked counts]
-}
-
-# common-centroid patterns, in units of two fingers
-
-test centroid-mirror {every device of a mirror with at most one odd unit count shares the row centre} -body {
-    set spread {}
-    foreach {fingers ratios} {4 {1 2} 2 {2 4} 2 {2} 4 {1} 2 {4 2} 6 {2} 4 {1 2 4 8 8} 4 {8 4 2 1 1}} {
-        lappend spread [llength [centres [list [mirror_row $fingers $ratios]]]]
-    }
-    set spread
-} -result {1 1 1 1 1 1 1 1}
-
-test centroid-counts {each device holds exactly its units} -body {
-    set row [mirror_row 2 {1 2 4 8 8}]
-    lmap device {0 1 2 3 4 5} {llength [lsearch -all $row $device]}
-} -result {1 1 2 4 8 8}
-
-test centroid-odd-centre {a single odd device takes the middle slot} -body {
-    set row [mirror_row 2 {2 4}]
-    list [llength $row] [lindex $row [expr {[llength $row] / 2}]]
-} -result {7 0}
-
-test centroid-odd-several {several odd devices stand together at the centre, the first in the middle} -body {
-    set trim [mirror_row 2 {1 2 4 8 8}]
-    set bias [mirror_row 2 {9 22 1}]
-    list [lrange $trim 11 12] [dict get [quasi_diff::centroids [list $trim]] 0] \
-        [lrange $bias 15 17] [dict get [quasi_diff::centroids [list $bias]] 0] \
-        [dict get [quasi_diff::centroids [list $bias]] 2]
-} -result {{1 0} {12.0 0.0} {1 0 3} {16.0 0.0} {16.0 0.0}}
-
-test centroid-unequal-orders {unequal ratios in both orders are placed with one centre} -body {
-    list [centres [list [mirror_row 4 {1 3}]]] [centres [list [mirror_row 4 {3 1}]]]
-} -result {{{4.5 0.0}} {{4.5 0.0}}}
-
-test centroid-unequal-mirrored {swapping two outputs swaps their slots} -body {
-    set forward [mirror_row 4 {1 3}]
-    set backward [mirror_row 4 {3 1}]
-    set swapped [lmap device $backward {expr {$device == 1 ? 2 : ($device == 2 ? 1 : $device)}}]
-    expr {$forward eq $swapped}
-} -result 1
-
 test fingers-even {two fingers share each drain, so an odd finger count fails} -body {
     list [rejects mirror {-type n -w 1 -l 1 -fingers 3 -ratios {1 2}}] \
-        [rejects mirror {-type n -w 1 -l 1 -fingers 2 -ratios {1 2}}] \
+        [rejects mirror {-type n -w 1 -l 1 -fingers 2 -ratios {1 2} -rows 4}] \
         [rejects pair {-type n -w 1 -l 1 -fingers 5}] \
         [rejects pair {-type n -w 1 -l 1 -fingers 4}]
 } -result [list \
@@ -97,36 +53,80 @@ test pair-abab-rows {ABAB needs an even number of rows} -body {
         [rejects pair {-type n -w 1 -l 1 -fingers 4 -pattern ABAB -rows 2}]
 } -result {{pair: the ABAB pattern needs an even number of rows, got 1} accepted}
 
-# two-dimensional patterns, with the dummy units that fill the rows as the
-# last device, as the generator draws them
+# two-dimensional patterns, with the filler units as the last device, as the
+# generator draws them
 
 proc mirror_grid {fingers ratios rows} {
     set checked [quasi_diff::params mirror [list -type n -w 1 -l 1 -fingers $fingers -ratios $ratios -rows $rows]]
     set devices [dict get $checked counts]
+    set filler -1
     if {[dict get $checked spare]} {
+        set filler [llength $devices]
         lappend devices [dict get $checked spare]
     }
-    quasi_diff::centroid_grid $devices $rows
+    quasi_diff::centroid_grid $devices $rows $filler
 }
 
-test grid-centres {every device of every row count sits on the array centre in both axes} -body {
+# where each device's units stand: {column row} of every unit
+proc places {grid device} {
+    set found {}
+    foreach row $grid y [lsearch -all $grid *] {
+        foreach cell $row x [lsearch -all $row *] {
+            if {$cell == $device} {
+                lappend found [list $x $y]
+            }
+        }
+    }
+    return $found
+}
+
+test grid-centres {even devices sit on the array centre, odd ones in the centre column, the input in the middle} -body {
     set result {}
     set built 0
-    foreach {fingers ratios} {4 {1 2} 2 {2 4} 4 {1 2 4 8 8} 4 {8 4 2 1 1} 4 {1 3} 4 {3 1} 2 {2 4 6}} {
-        foreach rows {1 2 3 4 5 6 8 12} {
+    foreach {fingers ratios} {4 {1 2} 2 {2 4} 2 {1 2 4 8 8} 4 {8 4 2 1 1} 4 {1 3} 4 {3 1} 2 {2 4 6} 2 {9 22 1} 2 {1 34}} {
+        foreach rows {1 2 3 4 5 6 8 11 12} {
             if {[catch {mirror_grid $fingers $ratios $rows} grid]} {
                 continue
             }
             incr built
             set columns [llength [lindex $grid 0]]
-            set centre [list [expr {($columns - 1) / 2.0}] [expr {($rows - 1) / 2.0}]]
-            if {[centres $grid] ne [list $centre]} {
-                lappend result "$fingers {$ratios} $rows: [quasi_diff::centroids $grid]"
+            set cx [expr {($columns - 1) / 2.0}]
+            set cy [expr {($rows - 1) / 2.0}]
+            set counts [lmap device [lsort -integer -unique [concat {*}$grid]] {llength [places $grid $device]}]
+            dict for {device point} [quasi_diff::centroids $grid] {
+                lassign $point x y
+                set odd [expr {[lindex $counts $device] % 2}]
+                if {$x != $cx || (!$odd && $y != $cy) || ($device == 0 && abs($y - $cy) > 0.5)} {
+                    lappend result "$fingers {$ratios} $rows: device $device at $point"
+                }
             }
         }
     }
     list $built $result
-} -result {34 {}}
+} -result {44 {}}
+
+test grid-odd-stack {odd units stack in the centre column one row apart, fewest units nearest the input} -body {
+    set bias [mirror_grid 2 {9 22 1} 11]
+    set turned [mirror_grid 2 {1 22 9} 11]
+    set column {}
+    foreach grid [list $bias $turned] {
+        lappend column [lmap row [lrange $grid 3 7] {lindex $row 1}]
+    }
+    set column
+} -result {{2 1 0 3 2} {2 3 0 1 2}}
+
+test grid-odd-near {the first neighbour of the middle row stands across the gate channel} -body {
+    list [lmap row [lrange [mirror_grid 2 {9 22 1} 11] 4 6] {lindex $row 1}] \
+        [lmap row [lrange [mirror_grid 2 {9 22 1} 5] 1 3] {lindex $row 3}]
+} -result {{1 0 3} {3 0 1}}
+
+test grid-odd-even-rows {with an even row count the input takes the upper middle row} -body {
+    lmap row [lrange [mirror_grid 2 {1 2 4 8 8} 8] 3 4] {lindex $row 1}
+} -result {1 0}
+
+test grid-input-inner {an input of even unit count takes the cells nearest the centre} -body {
+    list [mirror_grid 4 {1 2} 4] [mirror_grid 4 1 1]
+} -result {{{2 1} {0 2} {2 0} {1 2}} {{1 0 0 1}}}
 
 test grid-shape {rows of equal length holding every unit once} -body {
     set grid [mirror_grid 4 {1 2 4 8 8} 6]
@@ -135,51 +135,73 @@ test grid-shape {rows of equal length holding every unit once} -body {
         [lmap device {0 1 2 3 4 5} {llength [lsearch -all $flat $device]}]
 } -result {6 8 {2 2 4 8 16 16}}
 
-test grid-fill {dummy units in pairs fill rows that the units alone cannot, up to less than a row} -body {
+test grid-fill {filler units fill rows that the units alone cannot, fewer than a row of them} -body {
     set divider [quasi_diff::params mirror {-w 1 -l 1 -fingers 2 -ratios {1 34} -rows 8}]
     set bias [quasi_diff::params mirror {-w 1 -l 1 -fingers 2 -ratios {9 22 1} -rows 11}]
     set odd [quasi_diff::params mirror {-w 1 -l 1 -fingers 2 -ratios {9 22 1} -rows 5}]
+    set trim [quasi_diff::params mirror {-w 1 -l 1 -fingers 2 -ratios {1 2 4 8 8} -rows 5}]
     set grid [mirror_grid 2 {1 34} 8]
-    list [dict get $divider spare] [dict get $bias spare] [dict get $odd spare] [llength [lsearch -all [concat {*}$grid] 3]] \
-        [rejects mirror {-w 1 -l 1 -fingers 2 -ratios {1 2 4 8 8} -rows 5}] \
+    list [dict get $divider spare] [dict get $bias spare] [dict get $odd spare] [dict get $trim spare] \
+        [llength [lsearch -all [concat {*}$grid] 3]] \
         [rejects mirror {-w 1 -l 1 -fingers 2 -ratios {1 2 4 8 8} -rows 7}]
-} -result [list 4 0 2 4 "mirror: 24 units fill 5 rows only with 6 dummy units, a row or more of them" \
-    "mirror: 24 units fill 7 rows only with 4 dummy units, a row or more of them"]
+} -result [list 4 0 2 1 4 "mirror: 24 units fill 7 rows only with 4 dummy units, a row or more of them"]
 
-test grid-point-symmetry {each unit faces one of its own device through the array centre} -body {
+test grid-filler-last {an odd filler count stands in the centre column beyond the odd devices} -body {
+    lmap row [lrange [mirror_grid 2 {1 2 4 8 8} 5] 1 3] {lindex $row 2}
+} -result {1 0 6}
+
+test grid-point-symmetry {each unit of an even device faces one of its own through the array centre} -body {
     set grid [mirror_grid 4 {1 2 4 8 8} 4]
     set turned [lreverse [lmap row $grid {lreverse $row}]]
-    expr {$grid eq $turned}
-} -result 1
+    set odd [mirror_grid 2 {9 22 1} 11]
+    set other [lreverse [lmap row $odd {lreverse $row}]]
+    set faced 1
+    foreach row $odd back $other {
+        foreach cell $row partner $back {
+            if {$cell != $partner && $cell ni {0 1 3}} {
+                set faced 0
+            }
+        }
+    }
+    list [expr {$grid eq $turned}] $faced
+} -result {1 1}
 
 test grid-unequal-orders {unequal ratios in both orders give one centre in both axes} -body {
     list [centres [mirror_grid 4 {1 3} 2]] [centres [mirror_grid 4 {3 1} 2]] \
         [centres [mirror_grid 4 {1 2 4} 2]] [centres [mirror_grid 4 {4 2 1} 2]]
 } -result {{{2.0 0.5}} {{2.0 0.5}} {{3.5 0.5}} {{3.5 0.5}}}
 
-test grid-unequal-mirrored {swapping two outputs swaps their places} -body {
+test grid-unequal-mirrored {swapping two outputs of unequal counts swaps their places} -body {
     set forward [concat {*}[mirror_grid 8 {1 3} 4]]
     set backward [concat {*}[mirror_grid 8 {3 1} 4]]
     set swapped [lmap device $backward {expr {$device == 1 ? 2 : ($device == 2 ? 1 : $device)}}]
     expr {$forward eq $swapped}
 } -result 1
 
-test grid-rows-refused {a row count that no pairs of dummy units can fill is refused} -body {
+test grid-rows-refused {row counts that leave no centre column or need a row of fillers are refused} -body {
     list [rejects mirror {-w 1 -l 1 -fingers 2 -ratios {9 22 1} -rows 11}] \
         [rejects mirror {-w 1 -l 1 -fingers 2 -ratios {9 22 1} -rows 2}] \
         [rejects mirror {-w 1 -l 1 -fingers 2 -ratios {9 22 1} -rows 16}] \
         [rejects mirror {-w 1 -l 1 -fingers 2 -ratios {1 2 4 8 8} -rows 8}] \
-        [rejects mirror {-w 1 -l 1 -fingers 2 -ratios {9 22 1} -rows 4}]
+        [rejects mirror {-w 1 -l 1 -fingers 2 -ratios {1 2 4 8 8} -rows 12}] \
+        [rejects mirror {-w 1 -l 1 -fingers 2 -ratios {1 2} -rows 1}]
 } -result [list accepted \
-    "mirror: 33 units do not fill 2 rows of equal length" \
-    "mirror: 33 units do not fill 16 rows of equal length" accepted \
-    "mirror: 33 units do not fill 4 rows of equal length"]
+    "mirror: unit counts {1 9 22 1} in 2 rows leave no centre column for the odd counts, which need an odd number of columns and a row each" \
+    "mirror: 33 units fill 16 rows only with 15 dummy units, a row or more of them" accepted \
+    "mirror: unit counts {1 1 2 4 8 8} in 12 rows leave no centre column for the odd counts, which need an odd number of columns and a row each" \
+    "mirror: unit counts {1 1 2} in 1 rows leave no centre column for the odd counts, which need an odd number of columns and a row each"]
 
-test grid-rows-limits {no row fails, odd row counts pass for an odd unit count and even ones fail} -body {
+test grid-rows-limits {no row fails; one unit count in odd columns passes, and a row of fillers fails} -body {
     lmap rows {0 1 2 3 4 5} {rejects mirror [list -w 1 -l 1 -fingers 2 -ratios {2 4} -rows $rows]}
-} -result [list "rows must be at least 1, got 0" accepted \
-    "mirror: 7 units do not fill 2 rows of equal length" accepted \
-    "mirror: 7 units do not fill 4 rows of equal length" "mirror: 7 units fill 5 rows only with 8 dummy units, a row or more of them"]
+} -result [list "rows must be at least 1, got 0" accepted accepted accepted \
+    "mirror: unit counts {1 2 4} in 4 rows leave no centre column for the odd counts, which need an odd number of columns and a row each" \
+    "mirror: 7 units fill 5 rows only with 3 dummy units, a row or more of them"]
+
+test grid-centre-refused {the pattern itself refuses an even column count for odd counts and too short a centre column} -body {
+    list [catch {quasi_diff::centroid_grid {1 1 2} 1} message] $message \
+        [catch {quasi_diff::centroid_grid {1 1 1} 1} message] $message
+} -result [list 1 "units {1 1 2} in 1 rows give 4 columns, and odd unit counts need a centre column" \
+    1 "units {1 1 1} have 3 odd counts for a centre column of 1 rows"]
 
 test grid-rows-garbled {garbled or missing row counts fail} -body {
     list [rejects mirror {-w 1 -l 1 -ratios 2 -rows x}] [rejects mirror {-w 1 -l 1 -ratios 2 -rows 1.5}] \
@@ -190,8 +212,8 @@ test grid-rows-garbled {garbled or missing row counts fail} -body {
     1 "4 units do not fill 3 rows of equal length"]
 
 test dummy-rows {full dummy rows follow the length unless given, and only 0 or 1 is taken} -body {
-    list [dict get [quasi_diff::params mirror {-w 1 -l 0.995 -ratios 1}] dummyrows] \
-        [dict get [quasi_diff::params mirror {-w 1 -l 1 -ratios 1}] dummyrows] \
+    list [dict get [quasi_diff::params mirror {-w 1 -l 0.995 -ratios 1 -rows 2}] dummyrows] \
+        [dict get [quasi_diff::params mirror {-w 1 -l 1 -ratios 1 -rows 2}] dummyrows] \
         [dict get [quasi_diff::params pair {-w 1 -l 0.13 -dummyrows 0}] dummyrows] \
         [dict get [quasi_diff::params pair {-w 1 -l 10 -dummyrows 1}] dummyrows] \
         [rejects pair {-w 1 -l 10 -dummyrows 2}] [rejects mirror {-w 1 -l 10 -ratios 1 -dummyrows yes}]
@@ -199,9 +221,9 @@ test dummy-rows {full dummy rows follow the length unless given, and only 0 or 1
     "mirror: dummyrows must be auto, 0 or 1, got 'yes'"]
 
 test name-rows {the row count and the dummy rows are part of every mirror and pair name} -body {
-    list [quasi_diff::cellname mirror {-w 1 -l 10 -fingers 2 -ratios {1 2 4 8 8} -rows 6}] \
+    list [quasi_diff::cellname mirror {-w 1 -l 10 -fingers 2 -ratios {1 2 4 8 8} -rows 8}] \
         [quasi_diff::cellname pair {-w 2 -l 10 -fingers 8 -pattern ABAB -rows 4 -dummyrows 1}]
-} -result {qd_mirror_n_w1_l10_f2_r1x2x4x8x8_rows6_d1_dr0 qd_pair_n_w2_l10_f8_abab_rows4_d1_dr1}
+} -result {qd_mirror_n_w1_l10_f2_r1x2x4x8x8_rows8_d1_dr0 qd_pair_n_w2_l10_f8_abab_rows4_d1_dr1}
 
 test dummies-row-ends {dummies stand at both ends of every active row and fill the outer rows} -body {
     set all [quasi_diff::array_rows [list {a b b a} {b a a b}] 2]
@@ -223,9 +245,9 @@ test dummies-unequal-rows {rows of unequal length are refused} -body {
 # cell names
 
 test name-equal {equal parameters written differently give one name} -body {
-    list [quasi_diff::cellname mirror {-type n -w 0.15 -l 0.13 -fingers 2 -ratios {1 2}}] \
-        [quasi_diff::cellname mirror {-ratios {1 2} -l 0.130 -w 1.5e-1 -fingers 02 -type n -rows 01 -dummies 1}]
-} -result {qd_mirror_n_w0p15_l0p13_f2_r1x2_rows1_d1_dr1 qd_mirror_n_w0p15_l0p13_f2_r1x2_rows1_d1_dr1}
+    list [quasi_diff::cellname mirror {-type n -w 0.15 -l 0.13 -fingers 2 -ratios {1 2} -rows 4}] \
+        [quasi_diff::cellname mirror {-ratios {1 2} -l 0.130 -w 1.5e-1 -fingers 02 -type n -rows 04 -dummies 1}]
+} -result {qd_mirror_n_w0p15_l0p13_f2_r1x2_rows4_d1_dr1 qd_mirror_n_w0p15_l0p13_f2_r1x2_rows4_d1_dr1}
 
 test name-distinct {different parameters never share a name} -body {
     set seen [dict create]
@@ -234,7 +256,7 @@ test name-distinct {different parameters never share a name} -body {
         foreach w {0.15 1.5 15 1.05 10.5} {
             foreach l {0.13 1.3 13} {
                 foreach ratios {{1 12} {11 2} {1 1 2} {11 12} {1 2}} {
-                    foreach fingers {2 12} {
+                    foreach fingers {4 12} {
                         set options [list -type $type -w $w -l $l -fingers $fingers -ratios $ratios]
                         set name [quasi_diff::cellname mirror $options]
                         if {[dict exists $seen $name]} {
@@ -274,7 +296,7 @@ test name-token {lengths are written in um with p for the point and m for minus}
 # parameter limits
 
 test limit-width {a width one grid step under the kit's minimum fails, the minimum passes} -body {
-    list [rejects mirror {-w 0.145 -l 1 -fingers 2 -ratios 1}] [rejects mirror {-w 0.15 -l 1 -fingers 2 -ratios 1}]
+    list [rejects mirror {-w 0.145 -l 1 -fingers 2 -ratios 1 -rows 2}] [rejects mirror {-w 0.15 -l 1 -fingers 2 -ratios 1 -rows 2}]
 } -result {{mirror: w 0.145 um is below the kit's minimum of 0.15 um} accepted}
 
 test limit-length {a length one grid step under the kit's minimum fails, the minimum passes} -body {
@@ -294,7 +316,7 @@ test limit-dummies {a dummy count below one fails, one passes} -body {
 } -result {{dummies must be at least 1, got 0} accepted}
 
 test limit-units {the generator's unit limit passes and one more fails} -body {
-    list [rejects mirror {-w 1 -l 1 -fingers 2 -ratios 199}] [rejects mirror {-w 1 -l 1 -fingers 2 -ratios {100 100}}]
+    list [rejects mirror {-w 1 -l 1 -fingers 2 -ratios 199 -rows 2}] [rejects mirror {-w 1 -l 1 -fingers 2 -ratios {100 100}}]
 } -result {accepted {mirror: 402 fingers exceed the generator's limit of 400}}
 
 test limit-kit {a kit other than ihp-sg13g2 stops every generator} -body {

@@ -5,15 +5,15 @@
 
 set cases {
     {name mirror2_n_min generator mirror arity mirror2_n
-        options {-type n -w 0.15 -l 0.13 -fingers 2 -ratios {1 2} -rows 1 -dummies 1} current 1e-6}
+        options {-type n -w 0.15 -l 0.13 -fingers 2 -ratios {1 2} -rows 4 -dummies 1} current 1e-6}
     {name mirror2_n_bias generator mirror arity mirror2_n
         options {-type n -w 2 -l 10 -fingers 2 -ratios {1 2} -rows 4 -dummies 1} current 1e-6}
     {name mirror2_n_large generator mirror arity mirror2_n
         options {-type n -w 5 -l 20 -fingers 4 -ratios {1 2} -rows 4 -dummies 1} current 10e-6}
     {name mirror2_n_bare_min generator mirror arity mirror2_n
-        options {-type n -w 0.15 -l 0.13 -fingers 2 -ratios {1 2} -rows 1 -dummies 1 -dummyrows 0} current 1e-6}
+        options {-type n -w 0.15 -l 0.13 -fingers 2 -ratios {1 2} -rows 4 -dummies 1 -dummyrows 0} current 1e-6}
     {name mirror2_p_min generator mirror arity mirror2_p
-        options {-type p -w 0.15 -l 0.13 -fingers 2 -ratios {1 2} -rows 1 -dummies 1} current 1e-6}
+        options {-type p -w 0.15 -l 0.13 -fingers 2 -ratios {1 2} -rows 4 -dummies 1} current 1e-6}
     {name mirror2_p_load generator mirror arity mirror2_p
         options {-type p -w 4 -l 3 -fingers 4 -ratios {1 2} -rows 2 -dummies 1} current 5.5e-6}
     {name mirror2_p_large generator mirror arity mirror2_p
@@ -29,13 +29,13 @@ set cases {
     {name mirror3_n_fill_min generator mirror arity mirror3_n
         options {-type n -w 0.15 -l 0.13 -fingers 2 -ratios {9 22 1} -rows 5 -dummies 1} current 0.2e-6}
     {name mirror5_n_min generator mirror arity mirror5_n
-        options {-type n -w 0.15 -l 0.13 -fingers 2 -ratios {1 2 4 8 8} -rows 4 -dummies 1} current 0.2e-6}
+        options {-type n -w 0.15 -l 0.13 -fingers 2 -ratios {1 2 4 8 8} -rows 8 -dummies 1} current 0.2e-6}
     {name mirror5_n_trim generator mirror arity mirror5_n
         options {-type n -w 1 -l 10 -fingers 2 -ratios {1 2 4 8 8} -rows 8 -dummies 1} current 0.1e-6}
     {name mirror5_n_trim_rx generator mirror arity mirror5_n
-        options {-type n -w 0.3 -l 10 -fingers 2 -ratios {1 2 4 8 8} -rows 12 -dummies 1} current 29e-9}
+        options {-type n -w 0.3 -l 10 -fingers 2 -ratios {1 2 4 8 8} -rows 8 -dummies 1} current 29e-9}
     {name mirror5_n_large generator mirror arity mirror5_n
-        options {-type n -w 4 -l 20 -fingers 2 -ratios {1 2 4 8 8} -rows 12 -dummies 1} current 1e-6}
+        options {-type n -w 4 -l 20 -fingers 2 -ratios {1 2 4 8 8} -rows 8 -dummies 1} current 1e-6}
     {name pair_n_min generator pair arity pair_n
         options {-type n -w 0.15 -l 0.13 -fingers 4 -pattern ABBA -rows 1 -dummies 1} current 1e-6}
     {name pair_n_amp generator pair arity pair_n
