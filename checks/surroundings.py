@@ -3,6 +3,7 @@
 import argparse
 import math
 import os
+import re
 import subprocess
 import sys
 from collections import Counter
@@ -30,16 +31,33 @@ SWITCH_PREFIX = "qd_tgate_"
 WELL_FAR_UM = 1.0
 
 # tclsh goes on after an error in a script read from standard input, so the
-# reader catches every error and exits with status 1 itself
+# reader catches every error and exits with status 1 itself. The rows of a
+# case are printed bottom row first, one letter for each unit (u active, f
+# filler)
 READER = r"""
 if {[catch {
     source $env(QD_PARAMS)
     source $env(QD_CASES)
     foreach case $cases {
         set generator [dict get $case generator]
-        if {$generator in {mirror pair}} {
-            puts [list case [dict get $case name] [quasi_diff::cellname $generator [dict get $case options]]]
+        if {$generator ni {mirror pair}} {
+            continue
         }
+        set options [dict get $case options]
+        set checked [quasi_diff::params $generator $options]
+        set rows [lmap units [quasi_diff::unit_grid $generator $options] {
+            join [lmap unit $units {
+                if {$unit eq "dummy"} {
+                    string cat f
+                } elseif {[llength $unit] == 3} {
+                    string cat u
+                } else {
+                    error "[dict get $case name]: unit '$unit' is neither a device nor dummy"
+                }
+            }] ""
+        }]
+        puts [list case [dict get $case name] [quasi_diff::cellname $generator $options] \
+            [dict get $checked dummies] [dict get $checked dummyrows] {*}$rows]
     }
     puts end
 } message]} {
@@ -49,8 +67,35 @@ if {[catch {
 """
 
 
+# name, cell, end dummies, resolved dummyrows and the rows
+CASE_LINE = re.compile(r"case (\S+) (\S+) ([1-9][0-9]*) ([01])((?: [uf]+)+)")
+
+
 class CaseError(Exception):
     pass
+
+
+@dataclass
+class Case:
+    name: str
+    cell: str
+    dummies: int
+    dummyrows: int
+    rows: list
+
+    @property
+    def full_rows(self):
+        return 2 if self.dummyrows == 1 else 0
+
+    # filler units at the left and the right end of a row
+    @staticmethod
+    def end_fillers(row):
+        return len(row) - len(row.lstrip("f")), len(row) - len(row.rstrip("f"))
+
+    @property
+    def dummy_gates(self):
+        length = 2 * self.dummies + 2 * len(self.rows[0])
+        return sum(2 * self.dummies + 2 * row.count("f") for row in self.rows) + self.full_rows * length
 
 
 def read_cases(cases=CASES, params=PARAMS):
@@ -69,10 +114,12 @@ def read_cases(cases=CASES, params=PARAMS):
         raise CaseError(f"case reader for {cases} stopped early")
     found = {}
     for line in lines[:-1]:
-        words = line.split()
-        if len(words) != 3 or words[0] != "case":
+        match = CASE_LINE.fullmatch(line)
+        rows = match.group(5).split() if match else []
+        if not match or len({len(row) for row in rows}) != 1:
             raise CaseError(f"unparsed line from the case reader: '{line}'")
-        found[words[1]] = words[2]
+        name, cell, dummies, dummyrows = match.groups()[:4]
+        found[name] = Case(name, cell, int(dummies), int(dummyrows), rows)
     return found
 
 
@@ -82,18 +129,30 @@ class Result:
     problems: list = field(default_factory=list)
     count: int = 0
     pitch: float = 0.0
+    dummies: int = 0
     judged: bool = True
+    without_case: bool = False
 
     @property
     def ok(self):
-        return not self.problems
+        return not self.problems and not self.without_case
 
     def line(self):
         if not self.judged:
             return f"surroundings n/a {self.name}: a transmission gate, no matched group"
         if self.ok:
-            return f"surroundings ok {self.name}: {self.count} active gates, pitch {self.pitch:g} um"
-        return f"surroundings FAIL {self.name}: {', '.join(self.problems)}"
+            return (f"surroundings ok {self.name}: {self.count} active gates, pitch {self.pitch:g} um,"
+                    f" {self.dummies} dummy gates")
+        problems = list(self.problems)
+        if self.without_case:
+            if not problems:
+                problems.append(f"{self.count} active gates, pitch {self.pitch:g} um")
+            problems.append("dummy count not compared as no case names this cell")
+        return f"surroundings FAIL {self.name}: {', '.join(problems)}"
+
+
+def counted(number, one, many=None):
+    return f"{number} {one if number == 1 else many or one + 's'}"
 
 
 def um(value, dbu):
@@ -150,11 +209,9 @@ def well_distance(box, nwell):
     return 0 if nearest == math.inf else round(nearest)
 
 
-def check_extraction(extraction):
-    dbu = extraction.dbu
-    result = Result(extraction.name)
-    every = extraction.gates
-    active = sorted((gate for gate in every if not gate.dummy),
+def check_extraction(extraction, case=None):
+    result = Result(extraction.name, without_case=case is None)
+    active = sorted((gate for gate in extraction.gates if not gate.dummy),
                     key=lambda gate: (gate.box.bottom, gate.box.left))
 
     if not active:
@@ -164,6 +221,15 @@ def check_extraction(extraction):
         result.problems.append("no matched group (NMOS and PMOS gates)")
         return result
     result.count = len(active)
+    check_geometry(extraction, active, result)
+    if case is not None:
+        check_dummies(extraction, case, result)
+    return result
+
+
+def check_geometry(extraction, active, result):
+    dbu = extraction.dbu
+    every = extraction.gates
 
     # gates beside each active gate
     spacings = []
@@ -175,7 +241,7 @@ def check_extraction(extraction):
         if left is None or right is None:
             side = "left" if left is None else "right"
             result.problems.append(f"no gate beside on the {side} {where(gate, dbu)}")
-            return result
+            return
         spacings += [(gate, gate.box.left - left), (gate, right - gate.box.right)]
 
     odd = odd_one(spacings)
@@ -217,10 +283,53 @@ def check_extraction(extraction):
 
             result.problems.append(
                 f"NWell edge at {text(value)} against {text(reference)} {where(gate, dbu)}")
-    return result
 
 
-def check_file(path, cell=None):
+# each diffusion island is one row, and its end dummies are counted from
+# each end up to the first active gate, so a filler unit at the end counts
+# with them
+def check_dummies(extraction, case, result):
+    dbu = extraction.dbu
+    islands = {}
+    for gate in extraction.gates:
+        islands.setdefault(gate.island, []).append(gate)
+    rows = sorted((sorted(gates, key=lambda gate: gate.box.left) for gates in islands.values()),
+                  key=lambda gates: (extraction.islands[gates[0].island].bbox().bottom, gates[0].box.left))
+    active = [row for row in rows if not all(gate.dummy for gate in row)]
+    full = len(rows) - len(active)
+    result.dummies = sum(gate.dummy for gate in extraction.gates)
+
+    # row ends, bottom row first
+    if len(active) != len(case.rows):
+        result.problems.append(f"{counted(len(active), 'active row')} against {len(case.rows)}")
+    else:
+        problem = row_ends(active, case, dbu)
+        if problem:
+            result.problems.append(problem)
+
+    if full != case.full_rows:
+        result.problems.append(f"{counted(full, 'full dummy row')} against {case.full_rows}")
+    if result.dummies != case.dummy_gates:
+        result.problems.append(f"{counted(result.dummies, 'dummy gate')} against {case.dummy_gates}")
+
+
+def row_ends(active, case, dbu):
+    for number, (gates, units) in enumerate(zip(active, case.rows), 1):
+        for side, ordered, fillers in zip(("left", "right"), (gates, gates[::-1]), Case.end_fillers(units)):
+            found = next(index for index, gate in enumerate(ordered) if not gate.dummy)
+            expected = case.dummies + 2 * fillers
+            if found == expected:
+                continue
+            parts = ""
+            if fillers:
+                parts = f", {counted(case.dummies, 'end dummy', 'end dummies')} beyond {counted(fillers, 'filler unit')}"
+            centre = ordered[0].box.center()
+            return (f"{counted(found, 'dummy gate')} at the {side} end of row {number} from the bottom"
+                    f" against {expected}{parts} (outermost gate at {um(centre.x, dbu)}, {um(centre.y, dbu)} um)")
+    return None
+
+
+def check_file(path, cell=None, case=None):
     try:
         layout, top = load(path, cell)
         if top.name.startswith(SWITCH_PREFIX):
@@ -228,7 +337,7 @@ def check_file(path, cell=None):
         extraction = extract(layout, top)
     except GateError as error:
         return Result(cell or str(path), problems=[str(error)])
-    return check_extraction(extraction)
+    return check_extraction(extraction, case)
 
 
 def main(arguments):
@@ -240,23 +349,29 @@ def main(arguments):
     if len(options.pairs) % 2:
         parser.error("explicit cells are given as GDS CELL pairs")
 
+    try:
+        cases = list(read_cases(options.cases).values())
+    except CaseError as error:
+        print(f"surroundings FAIL {error}")
+        return 1
+
+    # an explicit cell takes the figures of the case that names it; one
+    # without a case is judged on its geometry and fails, because its dummy
+    # count stays undecided
     if options.pairs:
-        targets = list(zip(options.pairs[0::2], options.pairs[1::2]))
+        named = {case.cell: case for case in cases}
+        targets = [(Path(path), cell, named.get(cell))
+                   for path, cell in zip(options.pairs[0::2], options.pairs[1::2])]
     else:
-        try:
-            cells = read_cases(options.cases).values()
-        except CaseError as error:
-            print(f"surroundings FAIL {error}")
-            return 1
-        targets = [(options.gds / f"{cell}.gds", cell) for cell in cells]
+        targets = [(options.gds / f"{case.cell}.gds", case.cell, case) for case in cases]
 
     if not targets:
         print("surroundings FAIL no mirror or pair case to check")
         return 1
     failed = False
     judged = 0
-    for path, cell in targets:
-        result = check_file(path, cell)
+    for path, cell, case in targets:
+        result = check_file(path, cell, case)
         print(result.line(), flush=True)
         failed = failed or not result.ok
         judged += result.judged

@@ -1,5 +1,6 @@
 import importlib.util
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -21,12 +22,17 @@ FAR = surroundings.WELL_FAR_UM
 
 
 class Drawing(drawing.Drawing):
+    def __init__(self, name="qd_pair_test"):
+        super().__init__(name)
+        self.patterns = []
+
     # a shared-diffusion row along x, one letter a gate: d a dummy tied to
     # the diffusion on both sides, a an active gate, t and b active gates
     # whose poly stops 0.1 um short of the top or the bottom of the Activ.
     # Returns the gate boxes
     def row(self, pattern, x0=0.0, y0=0.0, w=1.0, l=0.5, spacing=0.6, ends=0.4,
             gaps=None, pmos=False, dogbone=False):
+        self.patterns.append(pattern)
         gaps = list(gaps or [spacing] * (len(pattern) - 1))
         top = y0 + w
         boxes = []
@@ -74,15 +80,22 @@ class Drawing(drawing.Drawing):
 
 
 
+# a case asking for one end dummy and no full dummy rows, with a row of
+# units for each active row drawn, so that these tests judge the geometry
+def drawn_case(drawing):
+    rows = ["u" * max(1, len(pattern.strip("d")) // 2) for pattern in drawing.patterns if pattern.strip("d")]
+    return surroundings.Case("test", drawing.cell.name, 1, 0, rows or ["u"])
+
+
 def check(drawing, folder):
-    return surroundings.check_file(drawing.write(folder), drawing.cell.name)
+    return surroundings.check_file(drawing.write(folder), drawing.cell.name, drawn_case(drawing))
 
 
 def test_row_passes(tmp_path):
     drawing = Drawing()
     drawing.row("daaaad")
     result = check(drawing, tmp_path)
-    assert result.line() == "surroundings ok qd_pair_test: 4 active gates, pitch 1.1 um"
+    assert result.line() == "surroundings ok qd_pair_test: 4 active gates, pitch 1.1 um, 2 dummy gates"
 
 
 def test_two_rows_pass(tmp_path):
@@ -90,14 +103,14 @@ def test_two_rows_pass(tmp_path):
     drawing.row("daaad")
     drawing.row("daaad", y0=4)
     result = check(drawing, tmp_path)
-    assert result.line() == "surroundings ok qd_mirror_test: 6 active gates, pitch 1.1 um"
+    assert result.line() == "surroundings ok qd_mirror_test: 6 active gates, pitch 1.1 um, 4 dummy gates"
 
 
 def test_dogbone_row_passes(tmp_path):
     drawing = Drawing()
     drawing.row("daaad", w=0.15, l=0.13, spacing=0.44)
     result = check(drawing, tmp_path)
-    assert result.line() == "surroundings ok qd_pair_test: 3 active gates, pitch 0.57 um"
+    assert result.line() == "surroundings ok qd_pair_test: 3 active gates, pitch 0.57 um, 2 dummy gates"
 
 
 def test_pmos_row_far_from_well_edge_passes(tmp_path):
@@ -193,7 +206,7 @@ def test_well_distances_past_far_pass(tmp_path, order):
     boxes = drawing.row("daaaad", spacing=1.0, pmos=True)
     drawing.nwell(boxes, margin=4.0, notches=[(boxes[1], order[0]), (boxes[-2], order[1])])
     result = check(drawing, tmp_path)
-    assert result.line() == "surroundings ok qd_mirror_test: 4 active gates, pitch 1.5 um"
+    assert result.line() == "surroundings ok qd_mirror_test: 4 active gates, pitch 1.5 um, 2 dummy gates"
 
 
 def test_nmos_ignores_well(tmp_path):
@@ -286,6 +299,42 @@ def run(*arguments):
                           capture_output=True, text=True, timeout=120)
 
 
+PAIR = ("{name pair_test generator pair arity pair_n\n"
+        "    options {-type n -w 8 -l 10 -fingers 4 -pattern ABAB -rows 2 -dummies %d -dummyrows %d}}")
+TGATE = ("{name tgate_test generator tgate arity tgate\n"
+         "    options {-wn 4 -wp 8 -l 0.13 -fingers 2 -rings 0}}")
+RING = ("{name ring_test generator guardring arity ring_ptap\n"
+        "    options {-type ptap -box {0 0 1 1} -width 0.3}}")
+
+# unit rows u u f u / f u u f / u f u u from the bottom, fillers at row ends
+MIRROR = ("{name mirror_test generator mirror arity mirror2_n\n"
+          "    options {-type n -w 1 -l 1 -fingers 4 -ratios {1 3} -rows 3 -dummies 1 -dummyrows 0}}")
+
+
+def write_cases(folder, *entries, before=""):
+    path = Path(folder) / "cases.tcl"
+    path.write_text(before + "set cases {\n" + "\n".join(entries) + "\n}\n")
+    return path
+
+
+def pair_case(folder, dummies=1, dummyrows=0):
+    return surroundings.read_cases(write_cases(folder, PAIR % (dummies, dummyrows)))["pair_test"]
+
+
+# active and full dummy rows from the bottom, 4 um apart; returns the gate
+# boxes of each row
+def draw_rows(cell, patterns):
+    drawing = Drawing(cell)
+    boxes = [drawing.row(pattern, y0=4.0 * index) for index, pattern in enumerate(patterns)]
+    return drawing, boxes
+
+
+# a row of the case as drawn: end dummies, then two gates for each unit
+def unit_pattern(case, units):
+    ends = "d" * case.dummies
+    return ends + "".join("dd" if unit == "f" else "aa" for unit in units) + ends
+
+
 def test_command(tmp_path):
     good = Drawing("qd_pair_good")
     good.row("daad")
@@ -294,54 +343,80 @@ def test_command(tmp_path):
     good_path = good.write(tmp_path)
     bad_path = bad.write(tmp_path)
 
-    passed = run(good_path, "qd_pair_good")
-    assert passed.returncode == 0, passed.stdout + passed.stderr
-    assert passed.stdout == "surroundings ok qd_pair_good: 2 active gates, pitch 1.1 um\n"
-
     failed = run(good_path, "qd_pair_good", bad_path, "qd_pair_bad", tmp_path / "absent.gds", "qd_pair_absent")
     assert failed.returncode == 1
     lines = failed.stdout.splitlines()
     assert len(lines) == 3
-    assert lines[0].startswith("surroundings ok qd_pair_good")
+    assert lines[0].startswith("surroundings FAIL qd_pair_good")
     assert lines[1].startswith("surroundings FAIL qd_pair_bad: no gate beside on the left")
     assert lines[2].startswith("surroundings FAIL qd_pair_absent: ") and "no such file" in lines[2]
 
     assert run(good_path).returncode == 2
 
 
+# a cell that no case names keeps its geometry verdict, but its dummy count
+# is undecided, so it fails
+def test_explicit_cell_without_case_fails(tmp_path):
+    good = Drawing("qd_pair_good")
+    good.row("daad")
+    bad = Drawing("qd_pair_bad")
+    bad.row("aad")
+    result = run(good.write(tmp_path), "qd_pair_good", bad.write(tmp_path), "qd_pair_bad")
+    assert result.returncode == 1
+    lines = result.stdout.splitlines()
+    assert lines[0] == ("surroundings FAIL qd_pair_good: 2 active gates, pitch 1.1 um,"
+                        " dummy count not compared as no case names this cell")
+    assert lines[1].startswith("surroundings FAIL qd_pair_bad: no gate beside on the left")
+    assert lines[1].endswith(", dummy count not compared as no case names this cell")
+
+
+def test_explicit_cell_takes_its_case(tmp_path):
+    case = pair_case(tmp_path)
+    drawing, _ = draw_rows(case.cell, ["daaaad", "daaaad"])
+    path = drawing.write(tmp_path)
+    passed = run("--cases", tmp_path / "cases.tcl", path, case.cell)
+    assert passed.returncode == 0, passed.stdout + passed.stderr
+    assert passed.stdout == f"surroundings ok {case.cell}: 8 active gates, pitch 1.1 um, 4 dummy gates\n"
+
+
 def test_command_on_cases(tmp_path):
-    cases = tmp_path / "cases.tcl"
-    cases.write_text("set cases {\n"
-                     "    {name pair_test generator pair arity pair_n\n"
-                     "        options {-type n -w 8 -l 10 -fingers 4 -pattern ABAB -rows 2 -dummies 1}}\n"
-                     "    {name ring_test generator guardring arity ring_ptap\n"
-                     "        options {-type ptap -box {0 0 1 1} -width 0.3}}\n"
-                     "}\n")
-    cell = surroundings.read_cases(cases)["pair_test"]
-    drawing = Drawing(cell)
-    drawing.row("daaaad")
-    drawing.row("daaaad", y0=4)
+    case = pair_case(tmp_path)
+    drawing, _ = draw_rows(case.cell, ["daaaad", "daaaad"])
     drawing.write(tmp_path)
 
-    passed = run("--cases", cases, "--gds", tmp_path)
+    passed = run("--cases", tmp_path / "cases.tcl", "--gds", tmp_path)
     assert passed.returncode == 0, passed.stdout + passed.stderr
-    assert passed.stdout == f"surroundings ok {cell}: 8 active gates, pitch 1.1 um\n"
+    assert passed.stdout == f"surroundings ok {case.cell}: 8 active gates, pitch 1.1 um, 4 dummy gates\n"
 
-    failed = run("--cases", cases, "--gds", tmp_path / "absent")
+    failed = run("--cases", tmp_path / "cases.tcl", "--gds", tmp_path / "absent")
     assert failed.returncode == 1
-    assert failed.stdout.startswith(f"surroundings FAIL {cell}: ")
+    assert failed.stdout.startswith(f"surroundings FAIL {case.cell}: ")
+
+
+def test_case_without_gds_fails(tmp_path):
+    cases = write_cases(tmp_path, PAIR % (1, 0), MIRROR)
+    found = surroundings.read_cases(cases)
+    drawing, _ = draw_rows(found["pair_test"].cell, ["daaaad", "daaaad"])
+    drawing.write(tmp_path)
+    failed = run("--cases", cases, "--gds", tmp_path)
+    assert failed.returncode == 1
+    cell = found["mirror_test"].cell
+    assert failed.stdout.splitlines() == [
+        f"surroundings ok {found['pair_test'].cell}: 8 active gates, pitch 1.1 um, 4 dummy gates",
+        f"surroundings FAIL {cell}: {tmp_path / cell}.gds: no such file"]
 
 
 def test_command_given_only_a_fixture_fails(tmp_path):
     fixture = switch(FIXTURE).write(tmp_path)
-    pair = Drawing("qd_pair_good")
-    pair.row("daad")
     alone = run(fixture, FIXTURE)
     assert alone.returncode == 1
     assert alone.stdout.splitlines() == [
         f"surroundings n/a {FIXTURE}: a transmission gate, no matched group",
         "surroundings FAIL no mirror or pair among the cells given"]
-    together = run(fixture, FIXTURE, pair.write(tmp_path), "qd_pair_good")
+
+    case = pair_case(tmp_path)
+    drawing, _ = draw_rows(case.cell, ["daaaad", "daaaad"])
+    together = run("--cases", tmp_path / "cases.tcl", fixture, FIXTURE, drawing.write(tmp_path), case.cell)
     assert together.returncode == 0, together.stdout
 
 
@@ -349,18 +424,11 @@ def test_command_given_only_a_fixture_fails(tmp_path):
 # and fixture, with and without the fixture's ring; only the pair is judged
 @pytest.mark.parametrize("present", ["fixture", "ring_removed", "ringless_alone"])
 def test_command_on_cases_with_fixture(tmp_path, present):
-    cases = tmp_path / "cases.tcl"
-    cases.write_text("set cases {\n"
-                     "    {name pair_test generator pair arity pair_n\n"
-                     "        options {-type n -w 8 -l 10 -fingers 4 -pattern ABAB -rows 2 -dummies 1}}\n"
-                     "    {name tgate_test generator tgate arity tgate\n"
-                     "        options {-wn 4 -wp 8 -l 0.13 -fingers 2 -rings 0}}\n"
-                     "}\n")
-    cell = surroundings.read_cases(cases)["pair_test"]
-    assert list(surroundings.read_cases(cases)) == ["pair_test"]
-    drawing = Drawing(cell)
-    drawing.row("daaaad")
-    drawing.row("daaaad", y0=4)
+    cases = write_cases(tmp_path, PAIR % (1, 0), TGATE)
+    found = surroundings.read_cases(cases)
+    assert list(found) == ["pair_test"]
+    cell = found["pair_test"].cell
+    drawing, _ = draw_rows(cell, ["daaaad", "daaaad"])
     drawing.write(tmp_path)
     switch(RINGLESS, ring=False).write(tmp_path)
     if present != "ringless_alone":
@@ -368,22 +436,21 @@ def test_command_on_cases_with_fixture(tmp_path, present):
 
     passed = run("--cases", cases, "--gds", tmp_path)
     assert passed.returncode == 0, passed.stdout + passed.stderr
-    assert passed.stdout == f"surroundings ok {cell}: 8 active gates, pitch 1.1 um\n"
+    assert passed.stdout == f"surroundings ok {cell}: 8 active gates, pitch 1.1 um, 4 dummy gates\n"
 
 
 def test_command_without_cases_fails(tmp_path):
-    cases = tmp_path / "cases.tcl"
-    cases.write_text("set cases {\n"
-                     "    {name ring_test generator guardring arity ring_ptap\n"
-                     "        options {-type ptap -box {0 0 1 1} -width 0.3}}\n"
-                     "}\n")
+    cases = write_cases(tmp_path, RING)
     failed = run("--cases", cases, "--gds", tmp_path)
     assert failed.returncode == 1
     assert failed.stdout == "surroundings FAIL no mirror or pair case to check\n"
 
 
-@pytest.mark.parametrize("text", ["set cases {\n", "set cases {{name broken generator pair options {-type q}}}\n"],
-                         ids=["unclosed", "bad_options"])
+@pytest.mark.parametrize("text", ["set cases {\n",
+                                  "set cases {{name broken generator pair options {-type q}}}\n",
+                                  "set cases {{name broken generator pair options {-w 1 -l 1 -dummyrows 2}}}\n",
+                                  "set cases {{generator pair options {-w 1 -l 1}}}\n"],
+                         ids=["unclosed", "bad_options", "bad_dummyrows", "no_name"])
 def test_garbled_cases_fail(tmp_path, text):
     cases = tmp_path / "cases.tcl"
     cases.write_text(text)
@@ -394,24 +461,223 @@ def test_garbled_cases_fail(tmp_path, text):
     assert failed.stdout.startswith("surroundings FAIL cannot read")
 
 
+# a cases file that writes to standard output leaves the reader a line it
+# does not know
+def test_unparsed_reader_line_fails(tmp_path):
+    cases = write_cases(tmp_path, PAIR % (1, 0), before="puts {case pair_test qd_pair 1 0 uu ux}\n")
+    with pytest.raises(surroundings.CaseError, match="unparsed line from the case reader: 'case pair_test qd_pair 1 0 uu ux'"):
+        surroundings.read_cases(cases)
+    failed = run("--cases", cases, "--gds", tmp_path)
+    assert failed.returncode == 1
+    assert failed.stdout.startswith("surroundings FAIL unparsed line from the case reader")
+
+
+# deliberate test bug: the cases file replaces unit_grid, which the reader
+# has sourced before it, with one that returns a garbled grid
+@pytest.mark.parametrize("grid, message", [
+    ("{{IN OUT1} {IN OUT1 RAIL}}", "pair_test: unit 'IN OUT1' is neither a device nor dummy"),
+    ("{{IN OUT1 RAIL} {IN OUT1 RAIL}} {dummy}", "unparsed line from the case reader: 'case pair_test"),
+], ids=["bad_unit", "unequal_rows"])
+def test_garbled_grid_fails(tmp_path, grid, message):
+    override = f"proc quasi_diff::unit_grid {{generator arguments}} {{return {{{grid}}}}}\n"
+    cases = write_cases(tmp_path, PAIR % (1, 0), before=override)
+    with pytest.raises(surroundings.CaseError, match=re.escape(message)):
+        surroundings.read_cases(cases)
+    failed = run("--cases", cases, "--gds", tmp_path)
+    assert failed.returncode == 1
+    assert failed.stdout.startswith("surroundings FAIL ")
+
+
 def test_missing_cases_fail(tmp_path):
     with pytest.raises(surroundings.CaseError):
         surroundings.read_cases(tmp_path / "absent.tcl")
+    failed = run("--cases", tmp_path / "absent.tcl", "--gds", tmp_path)
+    assert failed.returncode == 1
+    assert failed.stdout.startswith("surroundings FAIL cannot read")
+    explicit = run("--cases", tmp_path / "absent.tcl", tmp_path / "absent.gds", "qd_pair_test")
+    assert explicit.returncode == 1
+    assert explicit.stdout.startswith("surroundings FAIL cannot read")
 
 
-def remove_end_dummy(path, cell, folder):
-    # deliberate test bug: the row of the first active gate loses its left
-    # end dummy, cut away with its outer diffusion, in a copy of the built cell
+def test_reader_gives_the_case_figures(tmp_path):
+    found = surroundings.read_cases(write_cases(tmp_path, PAIR % (2, 1), MIRROR))
+    pair, mirror = found["pair_test"], found["mirror_test"]
+    assert (pair.cell, pair.dummies, pair.dummyrows, pair.rows) == (
+        "qd_pair_n_w8_l10_f4_abab_rows2_d2_dr1", 2, 1, ["uu", "uu"])
+    assert (pair.full_rows, pair.dummy_gates) == (2, 24)
+    assert (mirror.dummies, mirror.dummyrows, mirror.full_rows) == (1, 0, 0)
+    assert mirror.dummy_gates == 3 * 2 + 2 * sum(row.count("f") for row in mirror.rows)
+
+
+# dummyrows auto resolves by the gate length: full dummy rows below 1 um
+@pytest.mark.parametrize("length, rows", [(0.995, 1), (1, 0)])
+def test_reader_resolves_auto_dummy_rows(tmp_path, length, rows):
+    entry = PAIR.replace("-l 10", f"-l {length}").replace(" -dummyrows %d", "") % 1
+    case = surroundings.read_cases(write_cases(tmp_path, entry))["pair_test"]
+    assert case.dummyrows == rows
+    assert case.full_rows == 2 * rows
+
+
+# end dummies
+
+@pytest.mark.parametrize("dummyrows", [0, 1])
+def test_dummies_as_asked_pass(tmp_path, dummyrows):
+    case = pair_case(tmp_path, dummies=2, dummyrows=dummyrows)
+    rows = ["ddaaaadd", "ddaaaadd"]
+    if dummyrows:
+        rows = ["d" * 8] + rows + ["d" * 8]
+    drawing, _ = draw_rows(case.cell, rows)
+    result = surroundings.check_file(drawing.write(tmp_path), case.cell, case)
+    assert result.line() == (f"surroundings ok {case.cell}: 8 active gates, pitch 1.1 um,"
+                             f" {8 + 16 * dummyrows} dummy gates")
+
+
+@pytest.mark.parametrize("pattern, found", [("dddaaaadd", 3), ("daaaadd", 1)], ids=["one_more", "one_less"])
+@pytest.mark.parametrize("row, side", [(0, "left"), (1, "right")], ids=["first_row_left", "last_row_right"])
+def test_end_dummies_one_off_fail(tmp_path, pattern, found, row, side):
+    case = pair_case(tmp_path, dummies=2)
+    rows = ["ddaaaadd", "ddaaaadd"]
+    rows[row] = pattern if side == "left" else pattern[::-1]
+    drawing, boxes = draw_rows(case.cell, rows)
+    result = surroundings.check_file(drawing.write(tmp_path), case.cell, case)
+    outer = boxes[row][0 if side == "left" else -1].center()
+    assert result.line() == (
+        f"surroundings FAIL {case.cell}: {found} dummy gate{'s' if found > 1 else ''} at the {side} end"
+        f" of row {row + 1} from the bottom against 2 (outermost gate at {outer.x:g}, {outer.y:g} um),"
+        f" {6 + found} dummy gates against 8")
+
+
+# one end too long and another too short leave the total as asked; the
+# lower row is reported, whichever of the two it holds
+@pytest.mark.parametrize("lower, upper", [("dddaaaadd", "ddaaaad"), ("daaaadd", "ddaaaaddd")],
+                         ids=["more_below", "less_below"])
+def test_lower_row_end_reported(tmp_path, lower, upper):
+    case = pair_case(tmp_path, dummies=2)
+    drawing, boxes = draw_rows(case.cell, [lower, upper])
+    result = surroundings.check_file(drawing.write(tmp_path), case.cell, case)
+    found = len(lower) - len(lower.lstrip("d"))
+    outer = boxes[0][0].center()
+    assert result.line() == (
+        f"surroundings FAIL {case.cell}: {found} dummy gate{'s' if found > 1 else ''} at the left end"
+        f" of row 1 from the bottom against 2 (outermost gate at {outer.x:g}, {outer.y:g} um)")
+
+
+def test_filler_inside_row_counted(tmp_path):
+    case = pair_case(tmp_path, dummies=2)
+    drawing, _ = draw_rows(case.cell, ["ddaaddaadd", "ddaaaadd"])
+    result = surroundings.check_file(drawing.write(tmp_path), case.cell, case)
+    assert result.line() == f"surroundings FAIL {case.cell}: 10 dummy gates against 8"
+
+
+def test_active_row_missing_fails(tmp_path):
+    case = pair_case(tmp_path)
+    drawing, _ = draw_rows(case.cell, ["daaaad"])
+    result = surroundings.check_file(drawing.write(tmp_path), case.cell, case)
+    assert result.line() == f"surroundings FAIL {case.cell}: 1 active row against 2, 2 dummy gates against 4"
+
+
+# full dummy rows
+
+@pytest.mark.parametrize("missing", [0, -1], ids=["below", "above"])
+def test_full_dummy_row_missing_fails(tmp_path, missing):
+    case = pair_case(tmp_path, dummies=2, dummyrows=1)
+    rows = ["d" * 8, "ddaaaadd", "ddaaaadd", "d" * 8]
+    del rows[missing]
+    drawing, _ = draw_rows(case.cell, rows)
+    result = surroundings.check_file(drawing.write(tmp_path), case.cell, case)
+    assert result.line() == f"surroundings FAIL {case.cell}: 1 full dummy row against 2, 16 dummy gates against 24"
+
+
+@pytest.mark.parametrize("extra", [0, 4], ids=["below", "above"])
+def test_full_dummy_row_extra_fails(tmp_path, extra):
+    case = pair_case(tmp_path, dummies=2, dummyrows=1)
+    rows = ["d" * 8, "ddaaaadd", "ddaaaadd", "d" * 8]
+    rows.insert(extra, "d" * 8)
+    drawing, _ = draw_rows(case.cell, rows)
+    result = surroundings.check_file(drawing.write(tmp_path), case.cell, case)
+    assert result.line() == f"surroundings FAIL {case.cell}: 3 full dummy rows against 2, 32 dummy gates against 24"
+
+
+@pytest.mark.parametrize("extra", [0, 2], ids=["below", "above"])
+def test_full_dummy_row_unasked_fails(tmp_path, extra):
+    case = pair_case(tmp_path)
+    rows = ["daaaad", "daaaad"]
+    rows.insert(extra, "d" * 6)
+    drawing, _ = draw_rows(case.cell, rows)
+    result = surroundings.check_file(drawing.write(tmp_path), case.cell, case)
+    assert result.line() == f"surroundings FAIL {case.cell}: 1 full dummy row against 0, 10 dummy gates against 4"
+
+
+# filler units at row ends, in the rows that unit_grid gives
+
+def mirror_case(folder, dummies):
+    entry = MIRROR.replace("-dummies 1", f"-dummies {dummies}")
+    case = surroundings.read_cases(write_cases(folder, entry))["mirror_test"]
+    ends = [(number, side, fillers) for number, row in enumerate(case.rows)
+            for side, fillers in zip(("left", "right"), case.end_fillers(row)) if fillers]
+    assert ends, f"no filler unit at a row end in {case.rows}, the test needs another case"
+    return case, ends[0]
+
+
+@pytest.mark.parametrize("dummies", [1, 2])
+def test_filler_at_row_end_passes(tmp_path, dummies):
+    case, _ = mirror_case(tmp_path, dummies)
+    drawing, _ = draw_rows(case.cell, [unit_pattern(case, row) for row in case.rows])
+    result = surroundings.check_file(drawing.write(tmp_path), case.cell, case)
+    active = 2 * sum(row.count("u") for row in case.rows)
+    assert result.line() == (f"surroundings ok {case.cell}: {active} active gates, pitch 1.1 um,"
+                             f" {case.dummy_gates} dummy gates")
+
+
+@pytest.mark.parametrize("change", [1, -1], ids=["one_more", "one_less"])
+@pytest.mark.parametrize("dummies, ends", [(1, "1 end dummy"), (2, "2 end dummies")])
+def test_filler_end_one_off_fails(tmp_path, change, dummies, ends):
+    case, (number, side, fillers) = mirror_case(tmp_path, dummies)
+    rows = [unit_pattern(case, row) for row in case.rows]
+    if side == "left":
+        rows[number] = rows[number][1:] if change < 0 else "d" + rows[number]
+    else:
+        rows[number] = rows[number][:-1] if change < 0 else rows[number] + "d"
+    drawing, boxes = draw_rows(case.cell, rows)
+    result = surroundings.check_file(drawing.write(tmp_path), case.cell, case)
+    expected = case.dummies + 2 * fillers
+    outer = boxes[number][0 if side == "left" else -1].center()
+    units = "1 filler unit" if fillers == 1 else f"{fillers} filler units"
+    assert result.line() == (
+        f"surroundings FAIL {case.cell}: {expected + change} dummy gates at the {side} end of row {number + 1}"
+        f" from the bottom against {expected}, {ends} beyond {units}"
+        f" (outermost gate at {outer.x:g}, {outer.y:g} um), {case.dummy_gates + change} dummy gates"
+        f" against {case.dummy_gates}")
+
+
+# built cells
+
+def built(name):
+    case = surroundings.read_cases()[name]
+    path = surroundings.GDS / f"{case.cell}.gds"
+    assert path.is_file(), f"{path} is missing, run make layout before this test"
+    return case, path
+
+
+def remove_end_dummy(path, cell, folder, side="left"):
+    # deliberate test bug: the row of the first active gate loses its
+    # outermost gate at one end, cut away with its outer diffusion, in a
+    # copy of the built cell
     layout, top = gates.load(path, cell)
     extraction = gates.extract(layout, top)
     number = next(gate.island for gate in extraction.gates if not gate.dummy)
-    end = min((gate for gate in extraction.gates if gate.island == number), key=lambda gate: gate.box.left)
-    assert end.dummy, f"{cell}: the row does not start with a dummy"
+    row = [gate for gate in extraction.gates if gate.island == number]
     island = extraction.islands[number].bbox()
-    cut = kdb.Region(kdb.Box(island.left, island.bottom, end.box.right, island.top))
+    if side == "left":
+        end = min(row, key=lambda gate: gate.box.left)
+        cut = kdb.Box(island.left, island.bottom, end.box.right, island.top)
+    else:
+        end = max(row, key=lambda gate: gate.box.right)
+        cut = kdb.Box(end.box.left, island.bottom, island.right, island.top)
+    assert end.dummy, f"{cell}: the row does not end in a dummy on the {side}"
     for layer in (gates.ACTIV, gates.GATPOLY):
         shapes = top.shapes(layout.layer(*layer))
-        kept = kdb.Region(shapes) - cut
+        kept = kdb.Region(shapes) - kdb.Region(cut)
         shapes.clear()
         shapes.insert(kept)
     copy = Path(folder) / f"{cell}.gds"
@@ -423,12 +689,42 @@ def remove_end_dummy(path, cell, folder):
 # builds first
 @pytest.mark.built
 def test_built_pair_without_end_dummy_fails(tmp_path):
-    cell = surroundings.read_cases()["pair_n_rx"]
-    path = surroundings.GDS / f"{cell}.gds"
-    assert path.is_file(), f"{path} is missing, run make layout before this test"
+    case, path = built("pair_n_rx")
+    built_result = surroundings.check_file(path, case.cell, case)
+    assert built_result.ok, built_result.line()
 
-    built = surroundings.check_file(path, cell)
-    assert built.ok, built.line()
+    result = surroundings.check_file(remove_end_dummy(path, case.cell, tmp_path), case.cell, case)
+    assert result.line().startswith(f"surroundings FAIL {case.cell}: no gate beside on the left")
 
-    result = surroundings.check_file(remove_end_dummy(path, cell, tmp_path), cell)
-    assert result.line().startswith(f"surroundings FAIL {cell}: no gate beside on the left")
+
+# the outer of two end dummies leaves every active gate its neighbour, so
+# only the count finds it
+@pytest.mark.built
+@pytest.mark.parametrize("side", ["left", "right"])
+def test_built_pair_without_outer_end_dummy_fails(tmp_path, side):
+    case, path = built("pair_n_ends_min")
+    assert case.dummies == 2
+    built_result = surroundings.check_file(path, case.cell, case)
+    assert built_result.ok, built_result.line()
+
+    result = surroundings.check_file(remove_end_dummy(path, case.cell, tmp_path, side), case.cell, case)
+    assert result.line().startswith(
+        f"surroundings FAIL {case.cell}: 1 dummy gate at the {side} end of row 1 from the bottom against 2")
+    assert result.line().endswith(f", {case.dummy_gates - 1} dummy gates against {case.dummy_gates}")
+
+
+@pytest.mark.built
+def test_built_cell_given_explicitly_takes_its_case():
+    case, path = built("pair_n_ends_min")
+    passed = run(path, case.cell)
+    assert passed.returncode == 0, passed.stdout
+    assert passed.stdout.startswith(f"surroundings ok {case.cell}: ")
+
+
+@pytest.mark.built
+def test_built_cases_pass():
+    passed = run("--cases", surroundings.CASES, "--gds", surroundings.GDS)
+    assert passed.returncode == 0, passed.stdout + passed.stderr
+    lines = passed.stdout.splitlines()
+    assert len(lines) == len(surroundings.read_cases())
+    assert all(line.startswith("surroundings ok ") for line in lines), passed.stdout
