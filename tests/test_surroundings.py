@@ -306,7 +306,7 @@ TGATE = ("{name tgate_test generator tgate arity tgate\n"
 RING = ("{name ring_test generator guardring arity ring_ptap\n"
         "    options {-type ptap -box {0 0 1 1} -width 0.3}}")
 
-# unit rows u u f u / f u u f / u f u u from the bottom, fillers at row ends
+# a mirror with filler units, two of them at row ends in today's unit grid
 MIRROR = ("{name mirror_test generator mirror arity mirror2_n\n"
           "    options {-type n -w 1 -l 1 -fingers 4 -ratios {1 3} -rows 3 -dummies 1 -dummyrows 0}}")
 
