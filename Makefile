@@ -92,6 +92,10 @@ test: all
 	$(PYTHON) checks/surroundings.py --cases $(CASES) --gds build/gds </dev/null || status=1
 
 	echo
+	echo "gate centroids: $(PYTHON) checks/centroid.py"
+	$(PYTHON) checks/centroid.py --cases $(CASES) --gds build/gds </dev/null || status=1
+
+	echo
 	echo "kit LVS deck: tclsh checks/klayout_lvs.tcl run"
 	tclsh checks/klayout_lvs.tcl run </dev/null || status=1
 

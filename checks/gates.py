@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import klayout.db as kdb
@@ -20,6 +20,10 @@ VIA3 = (49, 0)
 METAL4 = (50, 0)
 
 METALS = [(METAL1, VIA1, METAL2), (METAL2, VIA2, METAL3), (METAL3, VIA3, METAL4)]
+
+# port labels as Magic writes them, on the text purpose of each metal
+LABELS = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25), METAL4: (50, 25)}
+
 LAYERS = [ACTIV, GATPOLY, CONT, PSD, NWELL, METAL1, VIA1, METAL2, VIA2, METAL3, VIA3, METAL4]
 
 
@@ -45,6 +49,7 @@ class Extraction:
     gates: list
     islands: list
     nwell: kdb.Region
+    labels: dict = field(default_factory=dict)
 
 
 def load(path, cell=None):
@@ -140,7 +145,25 @@ def extract(layout, top):
             island=island))
 
     gates.sort(key=lambda gate: (gate.island, gate.box.bottom, gate.box.left))
-    return Extraction(top.name, layout.dbu, gates, islands, flat_nwell)
+    return Extraction(top.name, layout.dbu, gates, islands, flat_nwell,
+                      read_labels(layout, top, l2n, layers))
+
+
+# each label's text and the nets of the metal under it, None for a label
+# that lies on no metal of its own layer
+def read_labels(layout, top, l2n, layers):
+    labels = {}
+    for metal, purpose in LABELS.items():
+        index = layout.find_layer(*purpose)
+        if index is None:
+            continue
+        for shape in top.shapes(index).each():
+            if not shape.is_text():
+                continue
+            point = kdb.Point() + shape.text.trans.disp
+            found = l2n.probe_net(layers[metal], point)
+            labels.setdefault(shape.text.string, set()).add(None if found is None else found.cluster_id)
+    return labels
 
 
 def read(path, cell=None):

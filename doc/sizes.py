@@ -17,10 +17,15 @@ CASES = ROOT / "tests" / "cases" / "primitives.tcl"
 GDS = ROOT / "build" / "gds"
 OUTPUT = ROOT / "doc" / "sizes.rst"
 GATES = ROOT / "checks" / "gates.py"
+CENTROID = ROOT / "checks" / "centroid.py"
 
 spec = importlib.util.spec_from_file_location("gates", GATES)
 gates = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(gates)
+
+spec = importlib.util.spec_from_file_location("centroid", CENTROID)
+centroid = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(centroid)
 
 COMMAND = "python3 doc/sizes.py"
 
@@ -40,6 +45,7 @@ PLATE_STACK = [MIM, VMIM, TOPMETAL1, TOPVIA1, METAL5, VIA4, METAL4]
 TOP_PORT = "TOP"
 
 TRANSISTORS = ("mirror", "pair", "tgate")
+MATCHED = ("mirror", "pair")
 CAPACITORS = ("caparray",)
 RINGS = ("guardring",)
 
@@ -58,7 +64,8 @@ ASPECT_GOAL = Decimal(4)
 
 HEADER = ["Case", "Cell", "Width (um)", "Height (um)", "Aspect ratio",
           "Drawn gate (um²)", "Active gate (um²)", "Dummy share of gate (%)",
-          "Active gate share of box (%)", "Active MIM (um²)", "Dummy MIM (um²)"]
+          "Active gate share of box (%)", "Active MIM (um²)", "Dummy MIM (um²)",
+          "Worst centroid distance (um)"]
 GOAL_HEADER = ["Goal", "Limit", "Measured", "Result"]
 
 # name, generator and cell of every case, the cell name coming from the
@@ -103,6 +110,7 @@ class Size:
     unit_w: Decimal = None
     plate_active: Decimal = None
     plate_dummy: Decimal = None
+    centroid: Decimal = None
 
     @property
     def box(self):
@@ -212,6 +220,13 @@ def measure_gates(size, path, layout, top, dbu):
 
     diffusion = region(layout, top, ACTIV) - region(layout, top, GATPOLY)
     size.unit_w = min(channel_width(gate.box, diffusion) for gate in active) * dbu
+
+    # the centroid check's own figure, so that the table and make test agree
+    if size.case.generator in MATCHED:
+        judged = centroid.check_file(path, size.case.cell)
+        if judged.error is not None:
+            raise SizeError(f"{path}: {judged.error}")
+        size.centroid = Decimal(repr(judged.worst_distance))
 
 
 def measure_plates(size, path, layout, top, dbu):
@@ -341,7 +356,8 @@ def row(size):
             number(size.height), rounded(size.aspect, "0.01"), optional(size.drawn),
             optional(size.active), optional(size.dummy_share, "0.1"),
             optional(size.active_share, "0.1"), optional(size.plate_active),
-            optional(size.plate_dummy)]
+            optional(size.plate_dummy),
+            "n/a" if size.centroid is None else rounded(size.centroid, "0.01")]
 
 
 def list_table(title, header, rows):

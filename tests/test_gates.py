@@ -156,3 +156,16 @@ def test_truncated_file_fails(tmp_path):
     path.write_bytes(data[: len(data) // 2])
     with pytest.raises(gates.GateError, match="cannot read"):
         gates.read(path)
+
+
+def test_labels_name_their_nets(tmp_path):
+    drawing = Drawing()
+    drawing.device()
+    labels = drawing.layout.layer(*gates.LABELS[gates.METAL1])
+    drawing.cell.shapes(labels).insert(kdb.DText("S", 0.5, 0.5))
+    drawing.cell.shapes(labels).insert(kdb.DText("G", 1.25, 1.4))
+    drawing.cell.shapes(labels).insert(kdb.DText("LOOSE", 5, 5))
+    layout, top = gates.load(drawing.write(tmp_path))
+    extraction = gates.extract(layout, top)
+    (gate,) = extraction.gates
+    assert extraction.labels == {"S": {gate.sides[0]}, "G": {gate.gate}, "LOOSE": {None}}

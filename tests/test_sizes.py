@@ -8,6 +8,8 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
+import drawing
+
 ROOT = Path(__file__).resolve().parent.parent
 SIZES = ROOT / "doc" / "sizes.py"
 
@@ -243,7 +245,7 @@ def test_empty_cell_fails(tmp_path):
 @pytest.mark.parametrize("turn", [False, True], ids=["across", "along"])
 def test_gate_areas_by_hand(tmp_path, turn):
     path = transistors(tmp_path, "qd_test", w=2, l=10, dummy_l=5, turn=turn)
-    measured = sizes.measure(path, case(generator="mirror"))
+    measured = sizes.measure(path, case(generator="tgate"))
 
     # 2 x 10 um twice, 2 x 5 um twice, box 37 x 7.5 um
     assert float(measured.drawn) == pytest.approx(60, abs=1e-6)
@@ -252,12 +254,12 @@ def test_gate_areas_by_hand(tmp_path, turn):
     assert float(measured.box) == pytest.approx(37 * 7.5, abs=1e-6)
     assert float(measured.active_share) == pytest.approx(100 * 40 / 277.5, abs=1e-6)
     assert measured.unit_w == Decimal(2)
-    assert sizes.row(measured)[5:] == ["60", "40", "33.3", "14.4", "none", "none"]
+    assert sizes.row(measured)[5:] == ["60", "40", "33.3", "14.4", "none", "none", "n/a"]
 
 
 def test_unit_w_is_the_narrowest_active_gate(tmp_path):
     path = transistors(tmp_path, "qd_test", w=0.5, l=2, dummy_l=0.13)
-    assert sizes.measure(path, case(generator="pair")).unit_w == Decimal("0.5")
+    assert sizes.measure(path, case(generator="tgate")).unit_w == Decimal("0.5")
 
 
 @pytest.mark.parametrize("gate", [True, False], ids=["shorted_dummy", "no_gate"])
@@ -273,7 +275,50 @@ def test_cell_without_active_gate_fails(tmp_path, gate):
 
 def test_ring_has_no_gate_figures(tmp_path):
     path = draw(tmp_path, "qd_test", [(ACTIV, (0, 0, 4, 2))])
-    assert sizes.row(sizes.measure(path, case()))[5:] == ["none"] * 6
+    assert sizes.row(sizes.measure(path, case()))[5:] == ["none"] * 6 + ["n/a"]
+
+
+# gate centroids, as the centroid check measures them
+
+def mirror(folder, rows, name="qd_test", labels=None):
+    array = drawing.Array(name)
+    for number, (pattern, shift) in enumerate(rows):
+        array.row(pattern, x0=shift, y0=6 * number)
+    return array.finish(labels).write(folder)
+
+
+@pytest.mark.parametrize("pattern", ["1i-2", "2i-1"], ids=["worst_last", "worst_first"])
+def test_centroid_distance_is_the_worst_output(tmp_path, pattern):
+    # unit pitch 2.2 um: one output a unit left of the input, the other two
+    # units right of it
+    measured = sizes.measure(mirror(tmp_path, [(pattern, 0)]), case(generator="mirror"))
+    assert float(measured.centroid) == pytest.approx(4.4)
+    assert sizes.row(measured)[-1] == "4.40"
+
+
+def test_centroid_distance_is_euclidean(tmp_path):
+    # OUT1 one row pitch of 6 um above the input and 4.5 um to the right
+    measured = sizes.measure(mirror(tmp_path, [("i", 0), ("1", 4.5)]), case(generator="mirror"))
+    assert sizes.row(measured)[-1] == "7.50"
+
+
+def test_centroid_distance_of_a_pair_is_b_against_a(tmp_path):
+    array = drawing.Array("qd_test", devices=drawing.PAIR, source="TAIL")
+    array.row("aabb")
+    path = array.finish().write(tmp_path)
+    assert sizes.row(sizes.measure(path, case(generator="pair")))[-1] == "4.40"
+
+
+def test_centroid_that_cannot_be_judged_fails(tmp_path):
+    path = mirror(tmp_path, [("1ii1", 0)], labels={"IN": "OUT1", "OUT1": "IN"})
+    with pytest.raises(sizes.SizeError, match="the diode-connected net carries OUT1, not IN"):
+        sizes.measure(path, case(generator="mirror"))
+
+
+def test_unlabelled_pair_fails(tmp_path):
+    path = transistors(tmp_path, "qd_test", w=0.5, l=2, dummy_l=0.13)
+    with pytest.raises(sizes.SizeError, match="no port labels"):
+        sizes.measure(path, case(generator="pair"))
 
 
 # capacitor arrays
@@ -283,7 +328,7 @@ def test_plate_areas_by_hand(tmp_path):
     measured = sizes.measure(path, case(generator="caparray"))
     assert float(measured.plate_active) == pytest.approx(2 * 4 * 4, abs=1e-6)
     assert float(measured.plate_dummy) == pytest.approx(3 * 2 * 2, abs=1e-6)
-    assert sizes.row(measured)[5:] == ["none"] * 4 + ["32", "12"]
+    assert sizes.row(measured)[5:] == ["none"] * 4 + ["32", "12", "n/a"]
 
 
 def test_array_without_top_label_fails(tmp_path):
@@ -507,7 +552,12 @@ def built(tmp_path):
     cases = write_cases(tmp_path, *SLICE_CASES, *SWITCH_CASES, RING, CAPS, *ARRAY_CASES)
     found = {item.name: item for item in sizes.read_cases(cases)}
     for name in sizes.SLICE:
-        transistors(tmp_path, found[name].cell, w=2, l=30, dummy_l=5)
+        pair = name.startswith("pair")
+        array = drawing.Array(found[name].cell, drawing.PAIR if pair else drawing.MIRROR,
+                              "TAIL" if pair else "RAIL", w=2, l=15, spacing=1)
+        array.row("ab" if pair else "i1")
+        array.box(OUTLINE, -6, -2, 98, 4)
+        array.finish().write(tmp_path)
     for name in sizes.SWITCHES:
         transistors(tmp_path, found[name].cell, w=2, l=1, dummy_l=1)
     draw(tmp_path, found["small"].cell, [(ACTIV, (-0.33, -0.33, 1.33, 1.33))])
@@ -527,26 +577,28 @@ def test_command(built):
     assert first.startswith(".. generated by doc/sizes.py from the GDS in build/gds at commit ")
     assert "python3 doc/sizes.py" in first
 
-    # transistors 77 x 7.5 um with 140 um² of gate, 120 um² of it active
+    # the slice's cells are one row of two units of 2 x 15 um fingers between
+    # end dummies, 104 x 6 um to their outline, with 180 um² of gate, 120 um²
+    # of it active, and the output one unit pitch of 32 um from the input
     table, goals = read_tables(output)
     assert [row[:2] for row in table] == [[item.name, item.cell] for item in found.values()]
-    transistor = ["77", "7.5", "10.27", "140", "120", "14.3", "20.8", "none", "none"]
+    transistor = ["104", "6", "17.33", "180", "120", "33.3", "19.2", "none", "none", "32.00"]
     assert all(row[2:] == transistor for row in table[:5])
 
     # switches 11 x 7.5 um with 8 um² of gate, 4 um² of it active
-    switch = ["11", "7.5", "1.47", "8", "4", "50.0", "4.8", "none", "none"]
+    switch = ["11", "7.5", "1.47", "8", "4", "50.0", "4.8", "none", "none", "n/a"]
     assert all(row[2:] == switch for row in table[5:7])
-    assert table[7][2:] == ["1.66", "1.66", "1.00"] + ["none"] * 6
-    assert table[8][2:] == ["43.2", "5.2", "8.31"] + ["none"] * 4 + ["32", "12"]
+    assert table[7][2:] == ["1.66", "1.66", "1.00"] + ["none"] * 6 + ["n/a"]
+    assert table[8][2:] == ["43.2", "5.2", "8.31"] + ["none"] * 4 + ["32", "12", "n/a"]
     slice_cells = [item.name for item in found.values()][:5]
     assert [row[1:] for row in goals] == [
-        ["at least 35 %", "20.7 % (``pair_n_rx``), missed by 5 of 5: "
-         + ", ".join(f"``{name}`` 20.7 %" for name in slice_cells), "missed"],
-        ["at most 8000 um²", "2887.5 um²", "met"],
+        ["at least 35 %", "19.2 % (``pair_n_rx``), missed by 5 of 5: "
+         + ", ".join(f"``{name}`` 19.2 %" for name in slice_cells), "missed"],
+        ["at most 8000 um²", "3120.0 um²", "met"],
         ["at most 400 um²", "907.5 um²", "missed"],
         ["at most 12000 um²", "674.0 um²", "met"],
-        ["at most 4", "10.27 (``pair_n_rx``), missed by 9 of 12: "
-         + ", ".join([f"``{name}`` 10.27" for name in slice_cells]
+        ["at most 4", "17.34 (``pair_n_rx``), missed by 9 of 12: "
+         + ", ".join([f"``{name}`` 17.34" for name in slice_cells]
                      + [f"``{name}`` 8.31" for name in ["cf", *sizes.ARRAYS]]), "missed"],
     ]
 
@@ -560,11 +612,11 @@ def test_check_compares_all_but_the_first_line(built):
     checked = run("--check", "--cases", cases, "--gds", cases.parent, "--output", output)
     assert checked.returncode == 0, checked.stderr
 
-    output.write_text(text.replace("     - 2887.5 um²", "     - 2887.4 um²"))
+    output.write_text(text.replace("     - 3120.0 um²", "     - 3119.9 um²"))
     stale = run("--check", "--cases", cases, "--gds", cases.parent, "--output", output)
     assert stale.returncode == 1
     assert "differs" in stale.stderr
-    assert "2887.4" in output.read_text()
+    assert "3119.9" in output.read_text()
 
 
 def test_check_without_table_fails(built):
