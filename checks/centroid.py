@@ -274,7 +274,7 @@ def main(arguments):
         targets = list(zip(options.pairs[0::2], options.pairs[1::2]))
     else:
         try:
-            cells = read_cases(options.cases).values()
+            cells = [case.cell for case in read_cases(options.cases).values()]
         except CaseError as error:
             print(f"centroid FAIL {error}")
             return 1

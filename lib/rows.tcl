@@ -255,7 +255,7 @@ proc quasi_diff::draw_dense {cell type w l dummies spares grid ports {balanced 0
         + ($count % 2 ? max([lindex $sd_reach end], $dummy_reach) : [lindex $gate_reach end])}]
     set strip -1
     if {$height > 7600 && $width + 2 * $tap_margin > 7600 && $count > 1} {
-        set strip [expr {($count - 1) / 2}]
+        set strip [strip_channel $grid]
         if {$strip % 2 == 0} {
             set below [expr {max([lindex $sd_reach $strip], $dummy_reach)}]
             set above [expr {max([lindex $sd_reach $strip+1], $dummy_reach)}]
@@ -457,6 +457,46 @@ proc quasi_diff::draw_dense {cell type w l dummies spares grid ports {balanced 0
     }
     label_port BULK $ports metal1 $rx0 $ry0 [expr {$rx0 + $ring_width}] [expr {$ry0 + $ring_width}]
     return $cell
+}
+
+# the channel of the tap strip: the middle one, or the nearest outside the
+# stack of odd units in the centre column, so that the strip never stands
+# between the input and a copy that is one row away
+proc quasi_diff::strip_channel {grid} {
+    set count [llength $grid]
+    set middle [expr {($count - 1) / 2}]
+    set columns [llength [lindex $grid 0]]
+    if {$columns % 2 == 0} {
+        return $middle
+    }
+
+    # a unit whose partner through the array centre belongs to another device
+    # is an odd one
+    set centre [expr {$columns / 2}]
+    set stack {}
+    foreach row $grid index [lsearch -all $grid *] {
+        set unit [lindex $row $centre]
+        set partner [lindex $grid [expr {$count - 1 - $index}] $centre]
+        if {$index == $count - 1 - $index || [lindex $unit 1] ne [lindex $partner 1]} {
+            lappend stack $index
+        }
+    }
+    if {![llength $stack]} {
+        return $middle
+    }
+    set low [tcl::mathfunc::min {*}$stack]
+    set high [tcl::mathfunc::max {*}$stack]
+    if {$middle < $low || $middle >= $high} {
+        return $middle
+    }
+    set choices [lmap channel [list [expr {$low - 1}] $high] {
+        expr {$channel >= 0 && $channel < $count - 1 ? $channel : [continue]}
+    }]
+    if {![llength $choices]} {
+        fail "no channel outside the stack of odd units holds the tap strip"
+    }
+    set half [expr {($count - 1) / 2.0}]
+    return [lindex [lsort -real -index 1 [lmap channel $choices {list $channel [expr {abs($channel - $half)}]}]] 0 0]
 }
 
 # gate contacts: one on each unit's bar, over its drain strip

@@ -458,7 +458,6 @@ test cases-ringless {the ringless gates are the smallest, the large one and the 
     }
 } -result {qd_tgate_wn0p15_wp0p15_l0p13_f1_rings0 qd_tgate_wn4_wp8_l0p13_f2_rings0 qd_tgate_wn8_wp16_l0p13_f4_rings0 qd_tgate_wn40_wp80_l0p13_f8_rings0}
 
-cleanupTests
 
 test unit-grid {the units as placed: nets of each unit, fillers as dummy, other generators refused} -body {
     set mirror [quasi_diff::unit_grid mirror {-w 1 -l 1 -fingers 2 -ratios {1 34} -rows 8}]
@@ -469,3 +468,15 @@ test unit-grid {the units as placed: nets of each unit, fillers as dummy, other 
         [catch {quasi_diff::unit_grid caparray {-w 4 -l 4 -weights 1}} message] $message
 } -result [list 8 4 34 {IN OUT2 RAIL} {{{INP DP TAIL} {INN DN TAIL}} {{INN DN TAIL} {INP DP TAIL}}} \
     1 "caparray: no unit grid, only mirrors and pairs have one"]
+
+test strip-channel {the tap strip takes the middle channel, or the nearest outside the stack of odd units} -setup {
+    source [file join $::root lib rows.tcl]
+} -body {
+    list [quasi_diff::strip_channel [quasi_diff::unit_grid mirror {-w 4 -l 20 -fingers 2 -ratios {1 2 4 8 8} -rows 8}]] \
+        [quasi_diff::strip_channel [quasi_diff::unit_grid mirror {-w 1 -l 20 -fingers 2 -ratios {9 22 1} -rows 11}]] \
+        [quasi_diff::strip_channel [quasi_diff::unit_grid mirror {-w 1 -l 20 -fingers 4 -ratios {1 2} -rows 4}]] \
+        [quasi_diff::strip_channel [quasi_diff::unit_grid pair {-w 1 -l 20 -fingers 8 -pattern ABAB -rows 4}]] \
+        [catch {quasi_diff::strip_channel [quasi_diff::unit_grid mirror {-w 1 -l 20 -fingers 2 -ratios 1 -rows 2}]} message] $message
+} -result {4 6 1 1 1 {no channel outside the stack of odd units holds the tap strip}}
+
+cleanupTests
