@@ -308,7 +308,7 @@ def test_command_on_cases(tmp_path):
                      "    {name ring_test generator guardring arity ring_ptap\n"
                      "        options {-type ptap -box {0 0 1 1} -width 0.3}}\n"
                      "}\n")
-    cell = centroid.read_cases(cases)["pair_test"]
+    cell = centroid.read_cases(cases)["pair_test"].cell
     array = drawing.Array(cell, devices=drawing.PAIR, source="TAIL")
     array.row("abab")
     array.row("baba", y0=ROW)
@@ -402,7 +402,6 @@ def test_built_mirrors_against_unit_grid():
     mirrors = mirror_grids()
     assert mirrors
     misses = []
-    off_centre = 0
     for name, cell, pitch, grid in mirrors:
         path = centroid.GDS / f"{cell}.gds"
         assert path.is_file(), f"{path} is missing, run make layout before this test"
@@ -422,9 +421,20 @@ def test_built_mirrors_against_unit_grid():
         for output, value in expected.items():
             if measured[output] != pytest.approx(value, rel=0.01, abs=0.001):
                 misses.append(f"{name} {output}: {measured[output]:g} um against {value:g} um")
-        off_centre += sum(abs(value) > 0.001 for value in expected.values())
     assert not misses, misses
 
-    # with every output on its input's column the comparison could not tell
-    # a factor of two or a swapped sense
-    assert off_centre, "no mirror case has an output off its input's column"
+
+# across the rows at one point: the bias mirror's one-unit OUT3 stands one row
+# above its one-unit input, across a merged gate channel of 0.56 um, so it is
+# w + 0.56 um = 1.56 um above, with the sign of the unit grid's row order
+@pytest.mark.built
+def test_bias_mirror_across_against_hand_calculation():
+    found = {name: (cell, grid) for name, cell, pitch, grid in mirror_grids()}
+    cell, grid = found["mirror3_n_bias"]
+    rows = {drain: [index for index, row in enumerate(grid) for unit in row if unit == drain]
+            for drain in ("IN", "OUT3")}
+    assert rows == {"IN": [5], "OUT3": [6]}
+    result = centroid.check_file(centroid.GDS / f"{cell}.gds", cell)
+    assert result.error is None, result.line()
+    across = {offset.name: float(offset.across) * result.dbu for offset in result.offsets}
+    assert across["OUT3"] == pytest.approx((rows["OUT3"][0] - rows["IN"][0]) * (1.0 + 0.56), abs=0.001)

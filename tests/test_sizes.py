@@ -24,7 +24,7 @@ METAL1 = (8, 0)
 OUTLINE = (189, 4)
 
 MIRROR = ("{name trim generator mirror arity mirror5_n options "
-          "{-type n -w 1 -l 10 -fingers 2 -ratios {1 2 4 8 8} -dummies 1}}")
+          "{-type n -w 1 -l 10 -fingers 2 -ratios {1 2 4 8 8} -rows 8 -dummies 1}}")
 RING = ("{name small generator guardring arity ring_ptap options "
         "{-type ptap -box {0 0 1 1} -width 0.3}}")
 CAPS = ("{name cf generator caparray arity cap5 options "
@@ -39,7 +39,7 @@ SLICE_CASES = [
     "{name mirror1_p_load generator mirror arity mirror1_p options "
     "{-type p -w 7.5 -l 2 -fingers 4 -ratios {1} -rows 2 -dummies 1}}",
     "{name mirror3_n_bias generator mirror arity mirror3_n options "
-    "{-type n -w 1 -l 20 -fingers 2 -ratios {9 22 1} -rows 1 -dummies 1}}",
+    "{-type n -w 1 -l 20 -fingers 2 -ratios {9 22 1} -rows 11 -dummies 1}}",
     "{name mirror2_p_divider generator mirror arity mirror2_p options "
     "{-type p -w 0.5 -l 5 -fingers 2 -ratios {1 34} -rows 8 -dummies 1}}",
     "{name mirror5_n_trim_rx generator mirror arity mirror5_n options "
@@ -459,7 +459,7 @@ def test_cases_read_through_the_library(tmp_path):
     found = sizes.read_cases(write_cases(tmp_path, MIRROR, RING, CAPS))
     assert [(item.name, item.generator) for item in found] == [
         ("trim", "mirror"), ("small", "guardring"), ("cf", "caparray")]
-    assert found[0].cell.startswith("qd_mirror_n_w1_l10_f2_r1x2x4x8x8_rows1_d1")
+    assert found[0].cell.startswith("qd_mirror_n_w1_l10_f2_r1x2x4x8x8_rows8_d1")
     assert found[1].cell == "qd_ring_ptap_0_0_1_1_w0p3"
     assert found[2].cell == "qd_caparray_w6p3_l6p3_k36x2x4x8x10_ring1_tn_bw"
 
