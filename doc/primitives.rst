@@ -20,16 +20,33 @@ count of the active rows, and all its terminals are tied to the ring.
 
 The ``fingers`` of a mirror's input and of each side of a pair must be even, because two
 fingers share each drain. The mirror's units (fingers/2 for its input, and ratio times
-that for each output) are written as one common-centroid sequence, which is symmetric
-about its middle, and the sequence is folded into ``rows`` rows of equal length from the
-bottom. Units of a device with an odd count stand together at the centre, the input (the
-first of them) in the middle. With one odd device the array is symmetric about its centre
-point in both axes. The trim mirror (units 1, 1, 2, 4, 8, 8) and the bias mirror (1, 9,
-22, 1) have more than one, and each odd device beyond the input is then off the centre
-by one unit at most. Where the units do not fill the rows, pairs of dummy units (filler
-units, tied like the end dummies) complete them, as long as they make less than one row.
-The pair repeats its ABBA row of units ``rows`` times, or alternates AB and BA rows for
-ABAB, which needs an even row count.
+that for each output) fill a grid of ``rows`` rows and an equal number of unit columns,
+listed from the bottom, in which every unit faces a unit of its own device through the
+grid's centre point. Every device of even unit count therefore has its centroid at the
+centre in both axes. A device of odd count keeps one unit in the centre column, so a
+cell that holds such a device must have an odd number of unit columns, or a single one,
+and a row for every odd device. The input stands in the middle row (the upper of the
+two middle rows when the row count is even), and the other odd units stack in the centre
+column one row apart around it, the device of fewest units nearest. Its first
+neighbour stands across the narrow merged gate channel rather than a drain channel.
+The input's remaining units take the cells nearest the centre, and the other units are
+spread over the lower half of the grid in reading order, each pair of cells going to
+the device furthest behind its even share. Where the units do not fill the rows, filler
+units (dummy units tied like the end dummies) complete them, as long as they make less
+than one row. A filler device of odd count stands in the centre column beyond the odd
+devices. A row count that leaves no centre column is refused with a message.
+
+In the slice's bias mirror (units 1, 9, 22, 1 in eleven rows of three) the input stands
+in the middle of the centre column, the one-unit divider branch one row above it and the
+nine-unit tail copy's odd unit one row below. In the trim mirror (units 1, 1, 2, 4, 8, 8
+in 24 rows of one) and the divider (units 1, 1, 34 in twelve rows of three) the input
+and the one-unit output share the two middle rows of the centre column. The trim mirror
+of the slice is one column, because its 0.3 um rows carry every rail in their channels,
+and eight rows of three measured 87.9 x 20.7 um (1,817 um2, aspect ratio 4.26) against
+46.4 x 35.1 um (1,627 um2) for 24 rows of one. Half of its drawn gate is then end
+dummies. The pair
+repeats its ABBA row of units ``rows`` times, or alternates AB and BA rows for ABAB,
+which needs an even row count.
 
 Rows alternate between facing their gates down and up, so that rows pair off with their
 drains facing and then with their gates facing. In a mirror the gates of a row are one
@@ -37,8 +54,10 @@ net, and a poly bar joins them over the gate side. When two facing rows of L = 1
 more hold no filler units, their bars merge into one 0.56 um channel with the shared IN
 rail over it. A tap strip crosses the middle channel of an array whose ties would
 otherwise stand more than 38 um apart in both directions, to stay within the kit's
-latch-up distance (LU.a and LU.b, 20 um). The ring stands 0.3 um from the rows' diffusion
-and 0.22 um from their outermost Metal1.
+latch-up distance (LU.a and LU.b, 20 um). Where the middle channel lies inside the stack
+of odd units, the strip takes the nearest channel outside it, so that it never stands
+between the input and a copy one row away (``mirror5_n_large``). The ring stands 0.3 um
+from the rows' diffusion and 0.22 um from their outermost Metal1.
 
 Wiring
 ------
@@ -46,7 +65,11 @@ Wiring
 Every strip carries Metal1 over its contacts. The source and drain rails run on Metal2
 over the row itself as far as its width holds them (one rail per 0.48 um, two in a 1 um
 row), and the rest run in the channel beside the row, where each strip's Metal1 reaches
-down to its own rail. A row carries rails only for the nets of its own strips. Two rows
+down to its own rail. Every row of a cell carries the same number of rails over its
+gates, that of the row with the fewest nets, and each of them runs the whole length of
+the row, so the gates of every unit lie under the same Metal2. In the first dense load
+mirror the OUT1 rail stopped at its last drain and covered only the left input unit's
+gates. A row carries rails only for the nets of its own strips. Two rows
 whose drains face share the channel rail of one net that both run outside, placed in the
 middle of the channel. Gate contacts sit on the unit's bar over its drain strip, or over
 its first gate in a merged channel, and reach the gate rails of their channel. Every
@@ -470,7 +493,72 @@ PMOS the same distance to the NWell edge, where 1 um or more counts as far. The 
 the project's layout rule, because the extraction passes the kit's models no well
 proximity. The check fails a cell with no active gate, with NMOS and PMOS in one group,
 or whose GDS is missing or unreadable. It reads only the mirror and pair cases, and a
-transmission gate or fixture given to it by name is reported as n/a.
+transmission gate or fixture given to it by name is reported as n/a. It also compares
+the dummies with the case: every active row must hold exactly ``-dummies`` dummy gates at
+each end beyond the filler units that ``quasi_diff::unit_grid`` places there, the cell must
+hold two full dummy rows when dummyrows is 1 and none otherwise, and the total of dummy
+gates must be the case's. Measured only to the nearest gate, a copy of
+``pair_n_ends_min`` (``-dummies 2``) without the outer of its two end dummies passed, and
+it fails now.
+
+The gate centroids of every mirror and pair case are checked on the built GDS by
+``checks/centroid.py`` (design review case F3). Each active gate is given to its device
+by its drain net, and the nets are named by the port labels in the GDS. A mirror's input
+is every unit whose drain is on the diode-connected net, which must carry the label IN.
+Each output's area-weighted gate centroid must lie within a quarter unit pitch (half a
+finger pitch) of the input's along the rows and within one row pitch across them, the
+row pitch being the mean distance between neighbouring active rows. In a cell of one row
+the across limit is one database unit. The pair's device B is judged against device A
+in the same way. The table gives the slice's mirrors, measured on the GDS of commit
+0cf32c7 (before the centre column) and of commit 2611b8c, output minus input.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Output
+     - Along, 0cf32c7 (um)
+     - Across, 0cf32c7 (um)
+     - Along, 2611b8c (um)
+     - Across, 2611b8c (um)
+     - Limits along and across (um)
+   * - ``mirror3_n_bias``
+     - OUT3 (divider branch)
+     - +40.76
+     - 0
+     - 0
+     - +1.56
+     - 10.19 and 1.87
+   * - ``mirror5_n_trim_rx``
+     - OUT1 (trim LSB)
+     - +20.76
+     - -0.86
+     - 0
+     - -0.86
+     - 5.19 and 2.55
+   * - ``mirror2_p_divider``
+     - OUT1 (TRIMREF)
+     - +21.52
+     - -1.06
+     - 0
+     - -1.06
+     - 2.69 and 1.32
+   * - ``mirror1_p_load``
+     - OUT1 (X)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 1.19 and one database unit
+
+At 0cf32c7 ten of the sixteen mirror cases failed the check. At 2611b8c every mirror and
+pair case passes it, and the largest distance in the size table is 4.56 um, the OUT1 of
+``mirror5_n_large`` across a drain channel of its 4 um rows. In the divider the diode
+group that TRIMREF copies is the input and the 34 units of OUT2, which the slice ties
+together. Its centroid lies 0.014 row above the cell centre, and TRIMREF stands half a
+row below the centre, about 0.5 row pitch from the group. The bias mirror's across offset is compared in
+``tests/test_centroid.py`` with the hand value w + 0.56 um = 1.56 um, one row across
+the merged gate channel.
 
 ``signoff run signoff/primitives.toml`` at commit 4c6b54a, the first with the
 shared-diffusion mirror and pair, met all three rows at the three corners. DRC and

@@ -47,7 +47,7 @@ C {lab_pin.sym} 480 -310 0 1 {name=l18 sig_type=std_logic lab=TRIMREF}
 C {lab_pin.sym} 480 -290 0 1 {name=l19 sig_type=std_logic lab=DIVIDER}
 C {lab_pin.sym} 380 -360 0 0 {name=l20 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 420 -360 0 1 {name=l21 sig_type=std_logic lab=VDD}
-C {mirror5_n.sym} 400 300 0 0 {name=xtrim cell=qd_mirror_n_w0p3_l10_f2_r1x2x4x8x8_rows8_d1_dr0}
+C {mirror5_n.sym} 400 300 0 0 {name=xtrim cell=qd_mirror_n_w0p3_l10_f2_r1x2x4x8x8_rows24_d1_dr0}
 C {lab_pin.sym} 320 300 0 0 {name=l22 sig_type=std_logic lab=TRIMREF}
 C {lab_pin.sym} 480 260 0 1 {name=l23 sig_type=std_logic lab=TRIM0}
 C {lab_pin.sym} 480 280 0 1 {name=l24 sig_type=std_logic lab=TRIM1}

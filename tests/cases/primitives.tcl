@@ -33,7 +33,7 @@ set cases {
     {name mirror5_n_trim generator mirror arity mirror5_n
         options {-type n -w 1 -l 10 -fingers 2 -ratios {1 2 4 8 8} -rows 8 -dummies 1} current 0.1e-6}
     {name mirror5_n_trim_rx generator mirror arity mirror5_n
-        options {-type n -w 0.3 -l 10 -fingers 2 -ratios {1 2 4 8 8} -rows 8 -dummies 1} current 29e-9}
+        options {-type n -w 0.3 -l 10 -fingers 2 -ratios {1 2 4 8 8} -rows 24 -dummies 1} current 29e-9}
     {name mirror5_n_large generator mirror arity mirror5_n
         options {-type n -w 4 -l 20 -fingers 2 -ratios {1 2 4 8 8} -rows 8 -dummies 1} current 1e-6}
     {name pair_n_min generator pair arity pair_n
