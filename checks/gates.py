@@ -18,11 +18,18 @@ METAL3 = (30, 0)
 NWELL = (31, 0)
 VIA3 = (49, 0)
 METAL4 = (50, 0)
+METAL5 = (67, 0)
+TOPMETAL1 = (126, 0)
+TOPMETAL2 = (134, 0)
 
 METALS = [(METAL1, VIA1, METAL2), (METAL2, VIA2, METAL3), (METAL3, VIA3, METAL4)]
 
 # port labels as Magic writes them, on the text purpose of each metal
 LABELS = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25), METAL4: (50, 25)}
+
+# the kit's metal stack by its layer names
+STACK = {"Metal1": METAL1, "Metal2": METAL2, "Metal3": METAL3, "Metal4": METAL4,
+         "Metal5": METAL5, "TopMetal1": TOPMETAL1, "TopMetal2": TOPMETAL2}
 
 LAYERS = [ACTIV, GATPOLY, CONT, PSD, NWELL, METAL1, VIA1, METAL2, VIA2, METAL3, VIA3, METAL4]
 
@@ -50,6 +57,7 @@ class Extraction:
     islands: list
     nwell: kdb.Region
     labels: dict = field(default_factory=dict)
+    metals: dict = field(default_factory=dict)
 
 
 def load(path, cell=None):
@@ -146,7 +154,7 @@ def extract(layout, top):
 
     gates.sort(key=lambda gate: (gate.island, gate.box.bottom, gate.box.left))
     return Extraction(top.name, layout.dbu, gates, islands, flat_nwell,
-                      read_labels(layout, top, l2n, layers))
+                      read_labels(layout, top, l2n, layers), read_metals(layout, top))
 
 
 # each label's text and the nets of the metal under it, None for a label
@@ -164,6 +172,16 @@ def read_labels(layout, top, l2n, layers):
             found = l2n.probe_net(layers[metal], point)
             labels.setdefault(shape.text.string, set()).add(None if found is None else found.cluster_id)
     return labels
+
+
+# every metal of the stack, merged, an empty region for a layer not drawn
+def read_metals(layout, top):
+    metals = {}
+    for name, layer in STACK.items():
+        index = layout.find_layer(*layer)
+        shapes = [] if index is None else top.begin_shapes_rec(index)
+        metals[name] = kdb.Region(shapes).merged()
+    return metals
 
 
 def read(path, cell=None):

@@ -8,6 +8,7 @@ import subprocess
 import sys
 from collections import Counter
 from dataclasses import dataclass, field
+from decimal import Decimal
 from pathlib import Path
 
 import klayout.db as kdb
@@ -130,6 +131,7 @@ class Result:
     count: int = 0
     pitch: float = 0.0
     dummies: int = 0
+    metal2: str = ""
     judged: bool = True
     without_case: bool = False
 
@@ -142,7 +144,7 @@ class Result:
             return f"surroundings n/a {self.name}: a transmission gate, no matched group"
         if self.ok:
             return (f"surroundings ok {self.name}: {self.count} active gates, pitch {self.pitch:g} um,"
-                    f" {self.dummies} dummy gates")
+                    f" {self.dummies} dummy gates, Metal2 over each gate {self.metal2} um2")
         problems = list(self.problems)
         if self.without_case:
             if not problems:
@@ -157,6 +159,11 @@ def counted(number, one, many=None):
 
 def um(value, dbu):
     return f"{round(value * dbu, 6):g}"
+
+
+# exact, as an area in database units squared has a finite decimal form
+def um2(value, dbu):
+    return f"{(value * Decimal(str(dbu)) ** 2).normalize():f}"
 
 
 def where(gate, dbu):
@@ -283,6 +290,18 @@ def check_geometry(extraction, active, result):
 
             result.problems.append(
                 f"NWell edge at {text(value)} against {text(reference)} {where(gate, dbu)}")
+
+    # metal over each active gate, layer by layer
+    for name, metal in extraction.metals.items():
+        areas = [(gate, (metal & kdb.Region(gate.box)).area()) for gate in active]
+        odd = odd_one(areas)
+        if odd:
+            gate, value, reference = odd
+            result.problems.append(
+                f"{name} over the gate {um2(value, dbu)} um2 against {um2(reference, dbu)} um2"
+                f" {where(gate, dbu)}")
+        if name == "Metal2":
+            result.metal2 = um2(Counter(area for _, area in areas).most_common(1)[0][0], dbu)
 
 
 # each diffusion island is one row, and its end dummies are counted from

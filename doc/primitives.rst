@@ -468,9 +468,12 @@ group. Each must have a gate (active or dummy) on both sides in its row at one c
 spacing, the same diffusion beside it and the same Activ beyond its width ends, and for
 PMOS the same distance to the NWell edge, where 1 um or more counts as far. The 1 um is
 the project's layout rule, because the extraction passes the kit's models no well
-proximity. The check fails a cell with no active gate, with NMOS and PMOS in one group,
-or whose GDS is missing or unreadable. It reads only the mirror and pair cases, and a
-transmission gate or fixture given to it by name is reported as n/a.
+proximity. Each active gate must also lie under the same area of every metal layer of the
+stack (Metal1 to TopMetal2) as the others, compared exactly in database units, and a rail
+that runs over only some units of a group fails. A passing cell is reported with its
+Metal2 area over each gate. The check fails a cell with no active gate, with NMOS and
+PMOS in one group, or whose GDS is missing or unreadable. It reads only the mirror and
+pair cases, and a transmission gate or fixture given to it by name is reported as n/a.
 
 ``signoff run signoff/primitives.toml`` at commit 4c6b54a, the first with the
 shared-diffusion mirror and pair, met all three rows at the three corners. DRC and

@@ -95,7 +95,8 @@ def test_row_passes(tmp_path):
     drawing = Drawing()
     drawing.row("daaaad")
     result = check(drawing, tmp_path)
-    assert result.line() == "surroundings ok qd_pair_test: 4 active gates, pitch 1.1 um, 2 dummy gates"
+    assert result.line() == ("surroundings ok qd_pair_test: 4 active gates, pitch 1.1 um, 2 dummy gates,"
+                             " Metal2 over each gate 0 um2")
 
 
 def test_two_rows_pass(tmp_path):
@@ -103,14 +104,16 @@ def test_two_rows_pass(tmp_path):
     drawing.row("daaad")
     drawing.row("daaad", y0=4)
     result = check(drawing, tmp_path)
-    assert result.line() == "surroundings ok qd_mirror_test: 6 active gates, pitch 1.1 um, 4 dummy gates"
+    assert result.line() == ("surroundings ok qd_mirror_test: 6 active gates, pitch 1.1 um, 4 dummy gates,"
+                             " Metal2 over each gate 0 um2")
 
 
 def test_dogbone_row_passes(tmp_path):
     drawing = Drawing()
     drawing.row("daaad", w=0.15, l=0.13, spacing=0.44)
     result = check(drawing, tmp_path)
-    assert result.line() == "surroundings ok qd_pair_test: 3 active gates, pitch 0.57 um, 2 dummy gates"
+    assert result.line() == ("surroundings ok qd_pair_test: 3 active gates, pitch 0.57 um, 2 dummy gates,"
+                             " Metal2 over each gate 0 um2")
 
 
 def test_pmos_row_far_from_well_edge_passes(tmp_path):
@@ -206,7 +209,60 @@ def test_well_distances_past_far_pass(tmp_path, order):
     boxes = drawing.row("daaaad", spacing=1.0, pmos=True)
     drawing.nwell(boxes, margin=4.0, notches=[(boxes[1], order[0]), (boxes[-2], order[1])])
     result = check(drawing, tmp_path)
-    assert result.line() == "surroundings ok qd_mirror_test: 4 active gates, pitch 1.5 um, 2 dummy gates"
+    assert result.line() == ("surroundings ok qd_mirror_test: 4 active gates, pitch 1.5 um, 2 dummy gates,"
+                             " Metal2 over each gate 0 um2")
+
+
+# metal over the gates
+
+def cover(drawing, layer, box):
+    drawing.box(layer, box.left + 0.1, 0.2, box.left + 0.4, 0.8)
+
+
+@pytest.mark.parametrize("name", ["Metal1", "Metal3", "TopMetal1"])
+@pytest.mark.parametrize("change", [1, -1], ids=["more", "less"])
+@pytest.mark.parametrize("odd", [1, -2], ids=["odd_first", "odd_last"])
+def test_metal_one_dbu2_off_fails(tmp_path, name, change, odd):
+    drawing = Drawing()
+    boxes = drawing.row("daaaad")
+    layer = gates.STACK[name]
+    for box in boxes[1:-1]:
+        if box is not boxes[odd]:
+            cover(drawing, layer, box)
+
+    # the odd gate's metal gains a separate square of one dbu, or loses one
+    # at a corner
+    piece = kdb.Region(kdb.DBox(boxes[odd].left + 0.1, 0.2, boxes[odd].left + 0.4, 0.8).to_itype(0.001))
+    corner = piece.bbox().p1
+    square = kdb.Region(kdb.Box(corner, corner + kdb.Vector(1, 1)))
+    piece = piece + square.moved(-2, -2) if change > 0 else piece - square
+    drawing.cell.shapes(drawing.layout.layer(*layer)).insert(piece)
+
+    result = check(drawing, tmp_path)
+    area = "0.180001" if change > 0 else "0.179999"
+    assert result.line() == (
+        f"surroundings FAIL qd_pair_test: {name} over the gate {area} um2 against 0.18 um2"
+        f" (first offending gate at {boxes[odd].center().x:g}, 0.5 um)")
+
+
+def test_equal_metal_passes(tmp_path):
+    drawing = Drawing()
+    boxes = drawing.row("daaaad")
+    for layer in gates.STACK.values():
+        for box in boxes[1:-1]:
+            cover(drawing, layer, box)
+    result = check(drawing, tmp_path)
+    assert result.line() == ("surroundings ok qd_pair_test: 4 active gates, pitch 1.1 um, 2 dummy gates,"
+                             " Metal2 over each gate 0.18 um2")
+
+
+@pytest.mark.parametrize("end", [0, -1], ids=["left", "right"])
+def test_metal_over_dummy_alone_passes(tmp_path, end):
+    drawing = Drawing()
+    boxes = drawing.row("daaaad")
+    cover(drawing, gates.METAL3, boxes[end])
+    result = check(drawing, tmp_path)
+    assert result.ok, result.line()
 
 
 def test_nmos_ignores_well(tmp_path):
@@ -376,7 +432,8 @@ def test_explicit_cell_takes_its_case(tmp_path):
     path = drawing.write(tmp_path)
     passed = run("--cases", tmp_path / "cases.tcl", path, case.cell)
     assert passed.returncode == 0, passed.stdout + passed.stderr
-    assert passed.stdout == f"surroundings ok {case.cell}: 8 active gates, pitch 1.1 um, 4 dummy gates\n"
+    assert passed.stdout == (f"surroundings ok {case.cell}: 8 active gates, pitch 1.1 um, 4 dummy gates,"
+                             " Metal2 over each gate 0 um2\n")
 
 
 def test_command_on_cases(tmp_path):
@@ -386,7 +443,8 @@ def test_command_on_cases(tmp_path):
 
     passed = run("--cases", tmp_path / "cases.tcl", "--gds", tmp_path)
     assert passed.returncode == 0, passed.stdout + passed.stderr
-    assert passed.stdout == f"surroundings ok {case.cell}: 8 active gates, pitch 1.1 um, 4 dummy gates\n"
+    assert passed.stdout == (f"surroundings ok {case.cell}: 8 active gates, pitch 1.1 um, 4 dummy gates,"
+                             " Metal2 over each gate 0 um2\n")
 
     failed = run("--cases", tmp_path / "cases.tcl", "--gds", tmp_path / "absent")
     assert failed.returncode == 1
@@ -402,7 +460,8 @@ def test_case_without_gds_fails(tmp_path):
     assert failed.returncode == 1
     cell = found["mirror_test"].cell
     assert failed.stdout.splitlines() == [
-        f"surroundings ok {found['pair_test'].cell}: 8 active gates, pitch 1.1 um, 4 dummy gates",
+        f"surroundings ok {found['pair_test'].cell}: 8 active gates, pitch 1.1 um, 4 dummy gates,"
+        " Metal2 over each gate 0 um2",
         f"surroundings FAIL {cell}: {tmp_path / cell}.gds: no such file"]
 
 
@@ -436,7 +495,8 @@ def test_command_on_cases_with_fixture(tmp_path, present):
 
     passed = run("--cases", cases, "--gds", tmp_path)
     assert passed.returncode == 0, passed.stdout + passed.stderr
-    assert passed.stdout == f"surroundings ok {cell}: 8 active gates, pitch 1.1 um, 4 dummy gates\n"
+    assert passed.stdout == (f"surroundings ok {cell}: 8 active gates, pitch 1.1 um, 4 dummy gates,"
+                             " Metal2 over each gate 0 um2\n")
 
 
 def test_command_without_cases_fails(tmp_path):
@@ -529,7 +589,7 @@ def test_dummies_as_asked_pass(tmp_path, dummyrows):
     drawing, _ = draw_rows(case.cell, rows)
     result = surroundings.check_file(drawing.write(tmp_path), case.cell, case)
     assert result.line() == (f"surroundings ok {case.cell}: 8 active gates, pitch 1.1 um,"
-                             f" {8 + 16 * dummyrows} dummy gates")
+                             f" {8 + 16 * dummyrows} dummy gates, Metal2 over each gate 0 um2")
 
 
 @pytest.mark.parametrize("pattern, found", [("dddaaaadd", 3), ("daaaadd", 1)], ids=["one_more", "one_less"])
@@ -626,7 +686,7 @@ def test_filler_at_row_end_passes(tmp_path, dummies):
     result = surroundings.check_file(drawing.write(tmp_path), case.cell, case)
     active = 2 * sum(row.count("u") for row in case.rows)
     assert result.line() == (f"surroundings ok {case.cell}: {active} active gates, pitch 1.1 um,"
-                             f" {case.dummy_gates} dummy gates")
+                             f" {case.dummy_gates} dummy gates, Metal2 over each gate 0 um2")
 
 
 @pytest.mark.parametrize("change", [1, -1], ids=["one_more", "one_less"])
@@ -728,3 +788,53 @@ def test_built_cases_pass():
     lines = passed.stdout.splitlines()
     assert len(lines) == len(surroundings.read_cases())
     assert all(line.startswith("surroundings ok ") for line in lines), passed.stdout
+
+
+# the generator ended a rail 0.15 um past the centre of its last via (half a
+# via and the metal overlap)
+RAIL_END = 150
+
+
+def cut_rail_to_last_user(path, cell, folder, net):
+    # deliberate test bug: the net's Metal2 rail over the row is cut back to
+    # end at its last user's via, as rails ended before they ran the whole
+    # row, in a copy of the built cell
+    layout, top = gates.load(path, cell)
+    label = next((shape.text for shape in top.shapes(layout.layer(*gates.LABELS[gates.METAL2])).each()
+                  if shape.is_text() and shape.text.string == net), None)
+    assert label is not None, f"{cell}: no {net} label on Metal2"
+    metal = top.shapes(layout.layer(*gates.METAL2))
+    point = kdb.Point() + label.trans.disp
+    rail = next(polygon for polygon in kdb.Region(metal).merged().each() if polygon.inside(point)).bbox()
+    vias = kdb.Region(top.shapes(layout.layer(*gates.VIA1))) & kdb.Region(rail)
+    end = max(via.bbox().center().x for via in vias.each()) + RAIL_END
+    assert end < rail.right, f"{cell}: the {net} rail already ends at its last via"
+
+    kept = kdb.Region(metal) - kdb.Region(kdb.Box(end, rail.bottom, rail.right, rail.top))
+    metal.clear()
+    metal.insert(kept)
+    copy = Path(folder) / f"{cell}.gds"
+    layout.write(str(copy))
+    return copy, rail
+
+
+# the slice's PMOS load mirror, one row with the OUT1 rail over it; cut
+# back, the rail leaves the last OUT1 gate bare
+@pytest.mark.built
+def test_built_mirror_rail_cut_back_fails(tmp_path):
+    case, path = built("mirror1_p_load")
+    built_result = surroundings.check_file(path, case.cell, case)
+    assert built_result.ok, built_result.line()
+
+    copy, rail = cut_rail_to_last_user(path, case.cell, tmp_path, "OUT1")
+    layout, top = gates.load(path, case.cell)
+    dbu = layout.dbu
+    active = [gate for gate in gates.extract(layout, top).gates if not gate.dummy]
+    last = max(active, key=lambda gate: gate.box.left)
+    full = (kdb.Region(top.shapes(layout.layer(*gates.METAL2))) & kdb.Region(last.box)).area()
+    bare = full - last.box.width() * rail.height()
+    centre = last.box.center()
+    result = surroundings.check_file(copy, case.cell, case)
+    assert result.line() == (
+        f"surroundings FAIL {case.cell}: Metal2 over the gate {bare * dbu * dbu:g} um2 against"
+        f" {full * dbu * dbu:g} um2 (first offending gate at {centre.x * dbu:g}, {centre.y * dbu:g} um)")

@@ -39,7 +39,7 @@ make lvs-klayout
 
 `make lvs-klayout` builds first, then runs the kit's deck (`run_lvs.py`, flat mode) on each of these cells, two at a time, through `tclsh checks/klayout_lvs.tcl run`. Each cell has its own run folder `build/lvs_klayout/<cell>/`, which also keeps the deck's output in `run_lvs.out`. A cell passes only when the deck exits 0 and states that the netlists match. Any other outcome prints the reason, and for a mismatch the unmatched devices and nets read from the deck's database by `checks/lvsdb.py`. signoff's own LVS runs Magic and netgen instead (see `signoff/pending`).
 
-`make test` builds first, then runs the unit tests (`tclsh tests/all.tcl`, then `python3 -m pytest tests`), the guard-ring check on every built cell (`checks/rings.py`, where a capacitor array must hold MIM and no diffusion and needs no ring), the check of matched surroundings on every mirror and pair case (`checks/surroundings.py`: every active gate has a gate on both sides at one spacing, equal diffusion around it and, for PMOS, an equal distance to the NWell edge, 1 um or more counting as far, and the dummy gates that the case asks for), the check of gate centroids on the same cases (`checks/centroid.py`: the area-weighted gate centroid of every mirror output, and of a pair's device B, lies within a quarter unit pitch of its input's, or device A's, along the rows and within the mean row pitch across them, one database unit in a cell of one row), the kit's LVS deck as in `make lvs-klayout`, `signoff run signoff/primitives.toml` and `signoff run signoff/rx_channel.toml`, compares the group capacitances of the slice's CF array (`cap5_cf_dense`) and of the earlier `cap5_cf` at tt with a hand calculation (`tclsh checks/cap_hand.tcl`, unit count times the kit's 1.5 fF/um2 and 0.04 fF/um of edge, within 3 %), compares the trimmed offset of every tt Monte Carlo sample whose code lies two or more steps from 8 with the untrimmed offset less one printed LSB for each step (`tclsh checks/offset_hand.tcl`, within 0.55 of the sample's printed LSB, whatever the number of steps), and prints `signoff/pending`. The wall time of each sign-off run is printed after its output. `make clean` removes `build/`.
+`make test` builds first, then runs the unit tests (`tclsh tests/all.tcl`, then `python3 -m pytest tests`), the guard-ring check on every built cell (`checks/rings.py`, where a capacitor array must hold MIM and no diffusion and needs no ring), the check of matched surroundings on every mirror and pair case (`checks/surroundings.py`: every active gate has a gate on both sides at one spacing, equal diffusion around it, the same area of each metal layer over it and, for PMOS, an equal distance to the NWell edge, 1 um or more counting as far, and the dummy gates that the case asks for), the check of gate centroids on the same cases (`checks/centroid.py`: the area-weighted gate centroid of every mirror output, and of a pair's device B, lies within a quarter unit pitch of its input's, or device A's, along the rows and within the mean row pitch across them, one database unit in a cell of one row), the kit's LVS deck as in `make lvs-klayout`, `signoff run signoff/primitives.toml` and `signoff run signoff/rx_channel.toml`, compares the group capacitances of the slice's CF array (`cap5_cf_dense`) and of the earlier `cap5_cf` at tt with a hand calculation (`tclsh checks/cap_hand.tcl`, unit count times the kit's 1.5 fF/um2 and 0.04 fF/um of edge, within 3 %), compares the trimmed offset of every tt Monte Carlo sample whose code lies two or more steps from 8 with the untrimmed offset less one printed LSB for each step (`tclsh checks/offset_hand.tcl`, within 0.55 of the sample's printed LSB, whatever the number of steps), and prints `signoff/pending`. The wall time of each sign-off run is printed after its output. `make clean` removes `build/`.
 
 The ring check judges a ringless gate only inside its fixture. The fixture must hold exactly one closed ptap loop around every device, with a VSS label on the loop's Metal1, and the bare gate passes only when its fixture is checked in the same run and passes. The surroundings check takes the dummies of each case from `quasi_diff::params` and `quasi_diff::unit_grid`. Every active row must hold exactly `-dummies` dummy gates at each end, beyond any filler units that the unit grid places there, the cell must hold two full dummy rows when the resolved dummyrows is 1 and none otherwise, and its total of dummy gates must be the case's. The check reports a transmission gate or fixture given to it by name as n/a, because it holds no matched group. A mirror or pair given by name is compared with the case of `--cases` that names its cell. A cell that no case names is judged on its geometry and fails, because its dummy count cannot be compared. The centroid check names the nets by the port labels in the GDS and fails a mirror whose diode-connected net is not labelled IN, or whose other drain nets are not each labelled OUTk.
 
