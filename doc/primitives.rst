@@ -491,9 +491,13 @@ group. Each must have a gate (active or dummy) on both sides in its row at one c
 spacing, the same diffusion beside it and the same Activ beyond its width ends, and for
 PMOS the same distance to the NWell edge, where 1 um or more counts as far. The 1 um is
 the project's layout rule, because the extraction passes the kit's models no well
-proximity. The check fails a cell with no active gate, with NMOS and PMOS in one group,
-or whose GDS is missing or unreadable. It reads only the mirror and pair cases, and a
-transmission gate or fixture given to it by name is reported as n/a. It also compares
+proximity. Each active gate must also lie under the same area of every metal layer of the
+stack (Metal1 to TopMetal2) as the others, compared exactly in database units, and a rail
+that runs over only some units of a group fails. A passing cell is reported with its
+Metal2 area over each gate. The check fails a cell with no active gate, with NMOS and
+PMOS in one group, or whose GDS is missing or unreadable. It reads only the mirror and
+pair cases, and a transmission gate or fixture given to it by name is reported as n/a.
+It also compares
 the dummies with the case: every active row must hold exactly ``-dummies`` dummy gates at
 each end beyond the filler units that ``quasi_diff::unit_grid`` places there, the cell must
 hold two full dummy rows when dummyrows is 1 and none otherwise, and the total of dummy
