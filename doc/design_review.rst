@@ -397,18 +397,68 @@ generators and are covered as follows. The size figures are those of
        aspect ratio at most 4). ``tests/test_sizes.py`` checks the
        measurement against hand-computed layouts.
      - exists for the primitives: the five cells of the slice measure
-       7,776 um2 together. Missed goals stand in ``signoff/pending``. The
-       area figures of ``rx_amp`` and ``rx_channel`` wait for their layouts
+       7,794 um2 together in the centre-column placement. Missed goals stand
+       in ``signoff/pending``. The area figures of ``rx_amp`` and
+       ``rx_channel`` wait for their layouts
    * - L5
      - The extraction gives the models no diffusion length or well proximity,
        so a pair without dummies passes ``pair_offset`` and ``mirror_ratio``.
      - ``checks/surroundings.py`` on the built GDS of every mirror and pair
        case: each active gate has a gate on both sides at the row's spacing,
        the same diffusion beside and beyond it as every other active gate of
-       its cell, and for PMOS the same distance to the NWell edge (1 um or
-       more counts as far). Full dummy rows stay the default below
-       L = 1 um.
+       its cell, for PMOS the same distance to the NWell edge (1 um or
+       more counts as far), and the same area of every metal layer over
+       it. The dummy gates at each row end, the full dummy rows and the
+       dummy total must be those of the case. Full dummy rows stay the
+       default below L = 1 um.
      - exists: run by ``make test``. ``tests/test_surroundings.py`` removes
-       one end dummy from a copy of the built ``pair_n_rx`` layout and draws
-       unequal distances in both orders, a cell with no matched group and a
-       missing and a garbled GDS, and each must fail
+       one end dummy from a copy of the built ``pair_n_rx`` layout and the
+       outer of two from a copy of ``pair_n_ends_min``, cuts a rail back
+       over part of a copy of ``mirror1_p_load``, and draws unequal
+       distances and metal in both orders, a cell with no matched group and
+       a missing and a garbled GDS, and each must fail
+
+Review of the floorplan and centroid change
+-------------------------------------------
+
+The review of the floorplan and centroid change (findings F1 to F5) followed a look at
+the built cells of the slice, which found the bias mirror wider than the column and
+three mirrors whose copies stood far from their inputs. Cases F2 and F3 bind the mirror
+generator and are covered as follows. F1 and F4 wait for the layouts of ``rx_amp`` and
+``rx_channel``, and F5 for the schematic benches with the shield's load on OUT.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 34 30
+
+   * - Finding
+     - Failing case
+     - Design and run
+     - Status
+   * - F2
+     - One unit a row is the only row of the bias mirror that fits 100 um,
+       and 33 such rows measure 85.5 x 60.7 um with 25.4 % active gate
+       against the 35 % goal.
+     - The bias mirror keeps eleven rows of three units and is turned in the
+       slice to run along the stack of arrays, so its 22 um height is its
+       width across the column. ``python3 doc/sizes.py`` measures it on the
+       built GDS.
+     - exists for the primitives: ``mirror3_n_bias`` measures 167.0 x 22.0 um
+       with 36.0 % active gate in ``doc/sizes.rst``. The slice's box waits
+       for the layout of ``rx_channel``
+   * - F3
+     - The trim mirror in twelve rows of two units had no centre column, so
+       its input and LSB stood a whole unit pitch apart, and a rule against
+       the cell's centroid passed that at its limit. Rows filled in reading
+       order put the input and the LSB two pitches apart with three columns.
+     - The mirror generator stacks the odd units in a centre column around
+       the input, refuses a row count that leaves none, and keeps the tap
+       strip out of the stack. ``checks/centroid.py`` holds each output's
+       gate centroid within a quarter unit pitch of its input's along the
+       rows and one row pitch across them, on every mirror and pair case.
+     - exists: run by ``make test``. ``tests/test_centroid.py`` draws cases
+       just past each limit in both directions, two outputs at unequal
+       distances in both orders, swapped IN and OUT1 labels and a missing,
+       garbled and wrong-top GDS, and compares the built bias mirror with a
+       hand calculation. On the GDS of commit 0cf32c7 ten of sixteen
+       mirror cases fail it, and at d04cc53 every case passes

@@ -514,7 +514,7 @@ finger pitch) of the input's along the rows and within one row pitch across them
 row pitch being the mean distance between neighbouring active rows. In a cell of one row
 the across limit is one database unit. The pair's device B is judged against device A
 in the same way. The table gives the slice's mirrors, measured on the GDS of commit
-0cf32c7 (before the centre column) and of commit 2611b8c, output minus input.
+0cf32c7 (before the centre column) and of commit d04cc53, output minus input.
 
 .. list-table::
    :header-rows: 1
@@ -523,8 +523,8 @@ in the same way. The table gives the slice's mirrors, measured on the GDS of com
      - Output
      - Along, 0cf32c7 (um)
      - Across, 0cf32c7 (um)
-     - Along, 2611b8c (um)
-     - Across, 2611b8c (um)
+     - Along, d04cc53 (um)
+     - Across, d04cc53 (um)
      - Limits along and across (um)
    * - ``mirror3_n_bias``
      - OUT3 (divider branch)
@@ -539,7 +539,7 @@ in the same way. The table gives the slice's mirrors, measured on the GDS of com
      - -0.86
      - 0
      - -0.86
-     - 5.19 and 2.55
+     - 5.19 and 1.40
    * - ``mirror2_p_divider``
      - OUT1 (TRIMREF)
      - +21.52
@@ -555,7 +555,7 @@ in the same way. The table gives the slice's mirrors, measured on the GDS of com
      - 0
      - 1.19 and one database unit
 
-At 0cf32c7 ten of the sixteen mirror cases failed the check. At 2611b8c every mirror and
+At 0cf32c7 ten of the sixteen mirror cases failed the check. At d04cc53 every mirror and
 pair case passes it, and the largest distance in the size table is 4.56 um, the OUT1 of
 ``mirror5_n_large`` across a drain channel of its 4 um rows. In the divider the diode
 group that TRIMREF copies is the input and the 34 units of OUT2, which the slice ties
@@ -588,6 +588,14 @@ are given below.
      - 0.66
      - 0.042
      - 0.87
+
+The same run at commit d04cc53, with the mirrors in their centre-column placement and
+52 cells, again met all three rows at the three corners (DRC and extraction on every cell,
+LVS on every cell with a device). The worst mirror_ratio was 0.154 % at tt, 0.090 % at
+ss_cold and 0.660 % at ff_hot, pair_offset 0.042 mV and cap_ratio 0.86 %. Against the run
+at 0cf32c7 the worst output of no mirror case moved by more than 0.04 points. The extraction carries no
+process gradient, so the rows judge only the wiring, and the placement is judged by the
+centroid check.
 
 Seven cases are the sizes that the slice uses: ``pair_n_rx``, ``mirror1_p_load``,
 ``mirror3_n_bias``, ``mirror2_p_divider``, ``mirror5_n_trim_rx``, ``cap4_cc`` (the Miller
