@@ -65,4 +65,4 @@ Rows of `signoff/pending` have the form `KEY  reason`. Keys of the form `primiti
 
 ## CI
 
-`bash .ci/run` installs the Debian packages that the build uses (make, tcl, tcllib, coreutils) and the Python packages of the tests (pytest, klayout), checks that the preinstalled tools, the PDK and its KLayout LVS deck are present, points `HOME` at `build/home` when it is unset or not writable, and runs `make test` with a limit of 60 minutes.
+`bash .ci/run` installs the Debian packages that the build uses (make, tcl, tcllib, coreutils, python3-venv). Debian's own Python accepts no pip installs, so the script creates a virtual environment `build/venv` with `python3 -m venv`, installs the Python packages of the checks and tests into it (pytest, klayout) and puts its `bin` first on `PATH`. `make test`, the fault runs of signoff and the kit's `run_lvs.py` then all use that Python. The script checks that the preinstalled tools, the PDK, its KLayout LVS deck and both Python modules are present, points `HOME` at `build/home` when it is unset or not writable, and runs `make test` with a limit of 60 minutes. To run `make test` by hand on Debian's Python, put `build/venv/bin` first on `PATH` in the same way. `make clean` removes the environment with the rest of `build/`, and the next CI run creates it again.
