@@ -659,6 +659,11 @@ The worst mirror is ``mirror3_n_bias`` at every crossing. At fs its schematic re
 0.248 % on every output (``signoff sim ... --schematic`` at the same commit), so the
 layout adds less than 0.01 %.
 
+The same runs at commit d04cc53, with the mirrors in their centre-column placement, met
+both rows at every crossing. The worst mirror_ratio was 0.078 % (ss, 85 degC), 0.250 %
+(ff, -40 degC), 0.114 % (sf), 0.256 % (fs) and 0.154 % with either set of passives, and
+the worst pair_offset 0.042 mV.
+
 The wcs and bcs passives give the same figures. The cells hold no resistor or capacitor
 device, and the extracted wire resistance and capacitance do not follow the passive corner.
 
