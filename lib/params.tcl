@@ -565,11 +565,16 @@ proc quasi_diff::centroid_grid {counts rows {filler -1}} {
         lset grid [expr {$cells - 1 - $cell}] $best
     }
 
-    set result {}
-    for {set row 0} {$row < $rows} {incr row} {
-        lappend result [lrange $grid [expr {$row * $columns}] [expr {($row + 1) * $columns - 1}]]
+    return [fold $grid $columns]
+}
+
+# a flat list of cells cut into rows of the given length
+proc quasi_diff::fold {cells columns} {
+    set rows {}
+    for {set start 0} {$start < [llength $cells]} {incr start $columns} {
+        lappend rows [lrange $cells $start [expr {$start + $columns - 1}]]
     }
-    return $result
+    return $rows
 }
 
 # rows of the pair, A is 0 and B is 1, listed from the bottom: ABBA repeats
@@ -778,10 +783,7 @@ proc quasi_diff::cap_grid {weights} {
         lset grid [expr {$cells - 1 - $cell}] $group
     }
 
-    set result {}
-    for {set y 0} {$y < $rows} {incr y} {
-        lappend result [lrange $grid [expr {$y * $columns}] [expr {($y + 1) * $columns - 1}]]
-    }
+    set result [fold $grid $columns]
     check_spares $result
     return $result
 }
