@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 
-import argparse
 import math
 import re
 import sys
@@ -12,7 +11,7 @@ import klayout.db as kdb
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from gates import GateError, extract, load
-from surroundings import CASES, GDS, CaseError, read_cases
+from surroundings import CASES, GDS, CaseError, cell_options, read_cases
 
 OUTPUT = re.compile(r"OUT[0-9]+")
 PAIR_LABELS = ("INP", "INN", "DP", "DN")
@@ -262,13 +261,7 @@ def check_file(path, cell=None):
 
 
 def main(arguments):
-    parser = argparse.ArgumentParser(description="gate centroids of mirror outputs and pair sides")
-    parser.add_argument("--cases", type=Path, default=CASES)
-    parser.add_argument("--gds", type=Path, default=GDS)
-    parser.add_argument("pairs", nargs="*", metavar="GDS CELL")
-    options = parser.parse_args(arguments)
-    if len(options.pairs) % 2:
-        parser.error("explicit cells are given as GDS CELL pairs")
+    options = cell_options("gate centroids of mirror outputs and pair sides", arguments)
 
     if options.pairs:
         targets = list(zip(options.pairs[0::2], options.pairs[1::2]))

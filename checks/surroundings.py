@@ -359,14 +359,21 @@ def check_file(path, cell=None, case=None):
     return check_extraction(extraction, case)
 
 
-def main(arguments):
-    parser = argparse.ArgumentParser(description="equal surroundings of matched gates")
+# the command line of the checks on built cells: the case file and GDS
+# folder, or explicit GDS CELL pairs
+def cell_options(description, arguments):
+    parser = argparse.ArgumentParser(description=description)
     parser.add_argument("--cases", type=Path, default=CASES)
     parser.add_argument("--gds", type=Path, default=GDS)
     parser.add_argument("pairs", nargs="*", metavar="GDS CELL")
     options = parser.parse_args(arguments)
     if len(options.pairs) % 2:
         parser.error("explicit cells are given as GDS CELL pairs")
+    return options
+
+
+def main(arguments):
+    options = cell_options("equal surroundings of matched gates", arguments)
 
     try:
         cases = list(read_cases(options.cases).values())
