@@ -17,6 +17,9 @@ Lloop out rx 1G
 Cloop rx quiet 1
 Cload out 0 2p
 
+* shield of the capacitor arrays
+Cshield out 0 0.5p
+
 * reset open, mux on vref, cft 4, ofs 8
 Xdut vdd 0 ibias vref rx quiet quiet out 0 0 0 0 high 0 0 0 high 0 0 rx_channel
 

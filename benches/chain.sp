@@ -97,6 +97,23 @@ X12 vdd 0 ibias12 vref rx12 rx11 rx13 out12 txb rst sel_right sel_left ofs3 ofs2
 X13 vdd 0 ibias13 vref rx13 rx12 rx14 out13 txb rst sel_right sel_left ofs3 ofs2 ofs1 ofs0 cft2 cft1 cft0 rx_channel
 X14 vdd 0 ibias14 vref rx14 rx13 vref out14 txb rst 0 sel_left ofs3 ofs2 ofs1 ofs0 cft2 cft1 cft0 rx_channel
 
+* shield of each slice's capacitor arrays, until the extraction holds it
+.param shield_load=0.5p
+Cshield1 out1 0 {shield_load}
+Cshield2 out2 0 {shield_load}
+Cshield3 out3 0 {shield_load}
+Cshield4 out4 0 {shield_load}
+Cshield5 out5 0 {shield_load}
+Cshield6 out6 0 {shield_load}
+Cshield7 out7 0 {shield_load}
+Cshield8 out8 0 {shield_load}
+Cshield9 out9 0 {shield_load}
+Cshield10 out10 0 {shield_load}
+Cshield11 out11 0 {shield_load}
+Cshield12 out12 0 {shield_load}
+Cshield13 out13 0 {shield_load}
+Cshield14 out14 0 {shield_load}
+
 * calibration fixture, as cal/calibrate.tcl builds it for the CF search: the
 * test capacitor from an ac source to RX, a 1 GH dc path across CF, and the
 * reset open. It stays so in the transient, because with its reset closed the
@@ -108,3 +125,4 @@ Vcaltx cal_tx 0 0 ac 1
 Ccaltest cal_tx cal_rx {cal_test}
 Lcal cal_out cal_rx 1G
 Xcal vdd 0 ibiascal vref cal_rx vref vref cal_out 0 0 0 0 ofs3 ofs2 ofs1 ofs0 cft2 cft1 cft0 rx_channel
+Cshieldcal cal_out 0 {shield_load}

@@ -19,6 +19,9 @@ Vquiet quiet 0 {vref}
 Lloop out rx 1G
 Cloop rx quiet 1
 
+* shield of the capacitor arrays
+Cshield out 0 0.5p
+
 * reset open, cft 4, ofs 8
 Vsel1 sel1 0 {vdd*floor(sel/2)}
 Vsel0 sel0 0 {vdd*(sel - 2*floor(sel/2))}

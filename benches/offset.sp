@@ -19,6 +19,9 @@ Vofs2 ofs2 0 {vdd*(floor(ofs/4) - 2*floor(ofs/8))}
 Vofs1 ofs1 0 {vdd*(floor(ofs/2) - 2*floor(ofs/4))}
 Vofs0 ofs0 0 {vdd*(ofs - 2*floor(ofs/2))}
 
+* shield of the capacitor arrays
+Cshield out 0 0.5p
+
 * reset closed, cft 4
 Xdut vdd 0 ibias vref rx quiet quiet out 0 high 0 0 ofs3 ofs2 ofs1 ofs0 high 0 0 rx_channel
 

@@ -22,6 +22,9 @@ xline rx tx ce quiet quiet 0 panel_line
 * loop closed for dc only while the reset is open
 Lloop out rx 1G
 
+* shield of the capacitor arrays
+Cshield out 0 0.5p
+
 * mux on vref, cft 4, ofs 8
 Vrst rst 0 {vdd*reset_closed}
 Xdut vdd 0 ibias vref rx quiet quiet out 0 rst 0 0 high 0 0 0 high 0 0 rx_channel

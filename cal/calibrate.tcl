@@ -11,6 +11,9 @@ namespace eval quasi_diff::calibrate {
     variable frequency 10e3
     variable vref 0.65
 
+    # the capacitor arrays' shield on OUT, until the extraction holds it
+    variable shield_load 0.5e-12
+
     # a hang guard only: the search is a dozen op and ac runs
     variable limit_seconds 1800
 
@@ -179,6 +182,7 @@ proc quasi_diff::calibrate::code_sources {parameter bits} {
 proc quasi_diff::calibrate::circuit {netlist corner} {
     variable vref
     variable test_capacitance
+    variable shield_load
     set kelvin [expr {[dict get $corner temp] + 273.15}]
     set lines [list \
         ".include $netlist" \
@@ -195,6 +199,7 @@ proc quasi_diff::calibrate::circuit {netlist corner} {
         "Vtx tx 0 0 ac 1" \
         "Ctest tx rx [format %g $test_capacitance]" \
         "Lfeedback out rx 1G" \
+        "Cshield out 0 [format %g $shield_load]" \
         "Xdut vdd 0 ibias vref rx vref vref out txb rst sel1 sel0 ofs3 ofs2 ofs1 ofs0 cft2 cft1 cft0 rx_channel"]
     return $lines
 }
