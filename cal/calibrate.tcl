@@ -5,7 +5,7 @@ namespace eval quasi_diff::calibrate {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable corner_files {signoff/rx_channel.limits.toml doc/crossings.toml}
 
-    # CF that the charge gain is trimmed back to, the array's 44 units at tt
+    # CF that the charge gain is trimmed back to
     variable cf_target 2.66e-12
     variable test_capacitance 0.6e-12
     variable frequency 10e3

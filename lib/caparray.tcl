@@ -9,8 +9,8 @@ namespace eval quasi_diff {
     variable plate_margin 120
     variable top_inset 40
 
-    # Metal5 next to a plate more than 10 um long keeps 0.6 um (M5.f),
-    # elsewhere 0.24 um (M5.e)
+    # Metal5 next to a plate more than 10 um wide in both directions keeps
+    # 0.6 um (M5.f), elsewhere 0.24 um (M5.e)
     variable metal5_space 48
     variable wide_space 120
     variable wide_plate 2000
@@ -97,7 +97,7 @@ proc quasi_diff::caparray {args} {
     set unit_y [internal $l]
     set plate_x [expr {$unit_x + 2 * $plate_margin}]
     set plate_y [expr {$unit_y + 2 * $plate_margin}]
-    set row_gap [expr {max($plate_x, $plate_y) > $wide_plate ? $wide_space : $metal5_space}]
+    set row_gap [expr {min($plate_x, $plate_y) > $wide_plate ? $wide_space : $metal5_space}]
     set pitch_y [expr {$plate_y + $row_gap}]
     set inset [expr {$plate_margin + $top_inset}]
     set half_strap [expr {$strap / 2}]

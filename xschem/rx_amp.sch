@@ -89,7 +89,7 @@ C {lab_pin.sym} 820 -100 0 1 {name=l53 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/rppd.sym} 1000 -100 0 0 {name=RZ w=0.5e-6 l=27e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 -130 0 0 {name=l54 sig_type=std_logic lab=X}
 C {lab_pin.sym} 1000 -70 0 0 {name=l55 sig_type=std_logic lab=ZC}
-C {cap4.sym} 1200 -100 0 0 {name=xcc cell=qd_caparray_w8p79_l8p79_k17x1x2x4_ring1_tw_bw}
+C {cap4.sym} 1200 -100 0 0 {name=xcc cell=qd_caparray_w8p79_l9p16_k17x1x2x4_ring1_tw_bw}
 C {lab_pin.sym} 1120 -100 0 0 {name=l56 sig_type=std_logic lab=ZC}
 C {lab_pin.sym} 1280 -140 0 1 {name=l57 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 1280 -120 0 1 {name=l58 sig_type=std_logic lab=MILLER0}

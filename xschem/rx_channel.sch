@@ -42,7 +42,7 @@ C {lab_pin.sym} 160 -60 0 1 {name=l15 sig_type=std_logic lab=CFT0}
 C {lab_pin.sym} 160 60 0 1 {name=l16 sig_type=std_logic lab=CFTB2}
 C {lab_pin.sym} 200 60 0 1 {name=l17 sig_type=std_logic lab=CFTB1}
 C {lab_pin.sym} 240 60 0 1 {name=l18 sig_type=std_logic lab=CFTB0}
-C {cap5.sym} 0 -400 0 0 {name=xcf cell=qd_caparray_w8p79_l8p79_k18x1x2x4x5_ring1_tn_bw}
+C {cap5.sym} 0 -400 0 0 {name=xcf cell=qd_caparray_w8p79_l9p16_k18x1x2x4x5_ring1_tn_bw}
 C {lab_pin.sym} -80 -400 0 0 {name=l19 sig_type=std_logic lab=RX}
 C {lab_pin.sym} 80 -440 0 1 {name=l20 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 80 -420 0 1 {name=l21 sig_type=std_logic lab=CF0}

@@ -3,8 +3,8 @@ quasi-diff rx_channel closed-loop time constant on one panel line
 .param vref=0.65
 .param ibias_scale=1
 .param cft=4
-.param cf_unit=60.5f
-.param cf={(36 + 2*cft)*cf_unit}
+.param cf_unit=122.2f
+.param cf={(18 + cft)*cf_unit}
 .param cc=0.6p
 .param t_open=1u
 .param t_edge=1.05u
@@ -37,6 +37,9 @@ Vcft0 cft0 0 {vdd*(cft - 2*floor(cft/2))}
 * reset opened just before the edge, mux on vref, ofs 8
 Vrst rst 0 pwl(0 {vdd} {t_open} {vdd} {t_open + 1n} 0)
 Xdut vdd 0 ibias vref rx quiet quiet out 0 rst 0 0 high 0 0 0 cft2 cft1 cft0 rx_channel
+
+* shield of the capacitor arrays
+Cshield out 0 0.5p
 
 .control
 set num_threads=1

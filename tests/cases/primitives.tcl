@@ -85,9 +85,9 @@ set cases {
     {name cap1_west_min generator caparray arity cap1
         options {-w 4 -l 6.1 -weights {1} -ring 1 -top west -bottom east}}
     {name cap4_cc_dense generator caparray arity cap4
-        options {-w 8.79 -l 8.79 -weights {17 1 2 4} -ring 1 -top west}}
+        options {-w 8.79 -l 9.16 -weights {17 1 2 4} -ring 1 -top west}}
     {name cap5_cf_dense generator caparray arity cap5
-        options {-w 8.79 -l 8.79 -weights {18 1 2 4 5} -ring 1 -top north}}
+        options {-w 8.79 -l 9.16 -weights {18 1 2 4 5} -ring 1 -top north}}
     {name cap5_large_east generator caparray arity cap5
         options {-w 20 -l 20 -weights {12 1 2 4 6} -ring 1 -top east -bottom east}}
     {name tgate_min generator tgate arity tgate
