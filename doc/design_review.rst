@@ -424,8 +424,8 @@ Review of the floorplan and centroid change
 The review of the floorplan and centroid change (findings F1 to F5) followed a look at
 the built cells of the slice, which found the bias mirror wider than the column and
 three mirrors whose copies stood far from their inputs. Cases F2 and F3 bind the mirror
-generator and are covered as follows. F1 and F4 wait for the layouts of ``rx_amp`` and
-``rx_channel``, and F5 for the schematic benches with the shield's load on OUT.
+generator and are covered as follows. F5 binds the schematic benches. F1 and F4 wait
+for the layouts of ``rx_amp`` and ``rx_channel``.
 
 .. list-table::
    :header-rows: 1
@@ -462,3 +462,22 @@ generator and are covered as follows. F1 and F4 wait for the layouts of ``rx_amp
        garbled and wrong-top GDS, and compares the built bias mirror with a
        hand calculation. On the GDS of commit 0cf32c7 ten of sixteen
        mirror cases fail it, and at d04cc53 every case passes
+   * - F5
+     - The bottom plates on OUT load the Metal4 shield with 0.40 to 0.51 pF,
+       which the plan had put at a third of that. It adds 8 to 10 % to the
+       load of OUT and costs about 2 degrees of phase margin at ff_cold_low.
+     - Every schematic bench of the slice (ac, dc, offset, stab, mux, the
+       chain benches for each slice and their calibration fixture,
+       ``cal/calibrate.tcl`` and the study decks) carries 0.5 pF from OUT to
+       ground until the extraction holds the shield. TXB is driven by a
+       source in every bench, so its 26 fF changes nothing there. With the
+       load the phase margin fell to 61.9 degrees at ff_cold_low, under the
+       62 degrees kept before the layout adds its own load, so the Miller
+       units were lengthened with the CF units to 8.79 by 9.16 um, which
+       gave 63.8 degrees (report "Channel slice schematic study", section
+       Shield load on OUT).
+     - exists on the schematic: the load is part of every bench that
+       ``signoff run signoff/rx_channel.toml`` runs. The test on the
+       extracted slice, its phase margin at every corner and crossing,
+       waits for the layout of ``rx_channel`` and stands in
+       ``signoff/pending``

@@ -87,6 +87,58 @@ touch in each of three segments (conventional, nearest and farthest valid
 channel), the reset held open for 4T in each segment. The touch signal is the
 difference of the two runs.
 
+CF trim range
+-------------
+
+CF is 18 fixed units with trims of 1, 2 and 4 units, and CC is 5 units of the
+same array (``cap5_cf_dense``). The units are 8.79 um by 9.16 um, 122.2 fF on
+the schematic at tt, and the target CF is 2.66 pF. The code position in the
+table is the unit count that would meet the target exactly, less the 18 fixed
+units, read from the code and cf_error_pct of the run. Commands:
+``tclsh cal/calibrate.tcl -netlist build/netlist/rx_channel.spice -corner X``
+at commit c479225 (8.79 um square units, 117.3 fF) and at commit f038fca.
+
+=========== ========================== ======================================
+Corner      Square units, c479225      8.79 x 9.16 um units, f038fca
+            CFT   cf_error (%)         CFT   cf_error (%)   Code position
+=========== ===== ==================== ===== ============== =================
+tt          5     -1.45                4     -1.11          3.76
+ss_cold     3     -1.74                2     -0.98          1.80
+ff_hot      7     +0.58                6     +0.57          6.14
+ss_hot      3     -1.80                2     -1.04          1.79
+ff_cold_low 7     +0.63                6     +0.62          6.15
+ff_hot_low  7     +0.57                6     +0.56          6.13
+sf          5     -1.45                4     -1.11          3.76
+fs          5     -1.45                4     -1.11          3.76
+tt_wcs      3     -1.77                2     -1.00          1.80
+tt_bcs      7     +0.61                6     +0.59          6.14
+=========== ===== ==================== ===== ============== =================
+
+With the square units the fast corners needed 7.1 codes and stopped at the top
+of the range. The weights alone cannot centre the range, because the array's
+point-symmetric grid holds at most two groups of odd count, and the trims of
+1 unit and CC of 5 units are already two, so the fixed part must be even. With
+18 fixed units the codes run from 2.6 to 7.2 positions, and with 20 from 0.6 to
+5.2. The unit was therefore lengthened by 4.2 %, which moves the positions to
+1.79 to 6.15. Its plate (9.99 by 10.36 um) stays narrower than the 10 um at
+which M5.f asks for 0.6 um of Metal5 spacing, so the array keeps the 0.24 um
+spacing and measures 78.2 x 65.3 um. The Miller array takes the same unit
+(report "Channel slice schematic study", section Shield load on OUT).
+
+Extraction only adds capacitance across CF, so it moves every position down.
+The estimate is the extracted array's own share from the primitives' sign-off
+run at commit 2dd4574 (its 18-unit group reads 2217.5 fF against 2199.8 fF on
+the schematic, 17.7 fF more, and each trim group 0.9 % more), the
+extracted reset switch (4.4 fF from RX to OUT in ``tgate_reset_bare``), and
+20 fF for the RX wiring beside OUT, taken as 200 um of minimum-spaced Metal2 to
+Metal4 at 0.1 fF/um for a route that the floorplan keeps within the 100 um
+column above the arrays. The sum, about 44 fF or 0.36 of a code, puts the slow
+corners at 1.44, still code 1, and they would reach code 0 only with 1.3 codes
+(160 fF) added, 3.6 times the estimate. The fast corners fall from 6.15 to
+5.8 and keep code 6. Mismatch of the 24 units (1 % over the square root of the unit area in
+um2, 0.02 % for the group) and the temperature coefficient of cap_cmim
+(0.05 % over the range) move the positions by less than 0.01 of a code.
+
 Measured window
 ---------------
 
