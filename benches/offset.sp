@@ -44,6 +44,11 @@ let trimmed_mv = 1000*abs(trim_error)
 let code = trim_code
 let lsb_mv = 1000*abs(trim_step)
 print untrimmed_mv trimmed_mv code lsb_mv
+
+* the same offsets with their sign, which tells a code below 8 from one above
+let untrimmed_signed_mv = 1000*trim_centre_error
+let trimmed_signed_mv = 1000*trim_error
+print untrimmed_signed_mv trimmed_signed_mv
 .endc
 
 .end
