@@ -2,21 +2,38 @@
 package require Tcl 8.6
 
 namespace eval quasi_diff::offset_hand {
-    # the trim search leaves the offset within about half an lsb of zero, and
-    # the hand value misses it by the steps' mismatch, mostly that of the MSB
-    # step, which carries the branches' mismatch (up to 0.50 lsb in the
-    # committed tt samples). the bound does not grow with the steps, because a
-    # code written one step too far would then widen its own bound.
-    variable tolerance 0.55
-    variable least_steps 2
+    # the hand value misses by the steps' mismatch against the printed lsb,
+    # which is the mean of the two steps around the bisection's code. far from
+    # 8 the steps always take in the MSB step, which carries the mismatch of
+    # every branch (up to 0.50 lsb in the committed tt samples). the bound does
+    # not grow with the steps, because a code written one step too far would
+    # then widen its own bound.
+    variable far_tolerance 0.55
+
+    # one code from 8 the bound follows the steps that meet in the sample:
+    # 8 to 9 is the LSB branch alone and 8 to 7 switches every bit. the sign
+    # of the trimmed offset tells the bisection's code (the code itself at or
+    # above zero, one below it otherwise), and so which steps make the lsb.
+    # the figures are in tests/cases/offset_hand/README.
+    variable near_tolerance {
+        9 {above 0.20 below 0.40}
+        7 {above 0.40 below 0.55}
+    }
+
+    # the signed figures are printed with one digit less than the magnitudes
+    variable sign_match 1e-6
+
+    variable names {untrimmed_mv trimmed_mv code lsb_mv untrimmed_signed_mv trimmed_signed_mv}
 }
 
 proc quasi_diff::offset_hand::fail {message} {
     return -code error -errorcode {QUASI_DIFF OFFSET_HAND} $message
 }
 
-# the four figures that the offset bench prints, from one run log
+# the six figures that the offset bench prints, from one run log
 proc quasi_diff::offset_hand::figures {file} {
+    variable names
+    variable sign_match
     if {![file isfile $file]} {
         fail "$file is missing"
     }
@@ -24,7 +41,7 @@ proc quasi_diff::offset_hand::figures {file} {
     set text [read $channel]
     close $channel
     set figures [dict create]
-    foreach name {untrimmed_mv trimmed_mv code lsb_mv} {
+    foreach name $names {
         set found [regexp -all -inline -line "^$name\\s*=\\s*(\\S+)\\s*$" $text]
         if {[llength $found] != 2} {
             fail "$file: [expr {[llength $found] / 2}] lines of $name, expected one"
@@ -42,63 +59,87 @@ proc quasi_diff::offset_hand::figures {file} {
     if {[dict get $figures lsb_mv] <= 0} {
         fail "$file: lsb_mv [dict get $figures lsb_mv] is not positive"
     }
+    foreach name {untrimmed trimmed} {
+        set magnitude [dict get $figures ${name}_mv]
+        set signed [dict get $figures ${name}_signed_mv]
+        if {!(abs(abs($signed) - $magnitude) <= $sign_match * $magnitude)} {
+            fail "$file: ${name}_signed_mv $signed does not match ${name}_mv $magnitude"
+        }
+    }
     return $figures
 }
 
+# signed steps from code 8; a step up pulls the offset down by one lsb
 proc quasi_diff::offset_hand::steps {figures} {
-    return [expr {abs(round([dict get $figures code]) - 8)}]
+    return [expr {round([dict get $figures code]) - 8}]
 }
 
-# the trimmed offset from the untrimmed one and the lsb: the search moves the
-# offset toward zero by one lsb for each code away from 8
 proc quasi_diff::offset_hand::hand {figures} {
-    return [expr {abs([dict get $figures untrimmed_mv] - [steps $figures] * [dict get $figures lsb_mv])}]
+    return [expr {[dict get $figures untrimmed_signed_mv] - [steps $figures] * [dict get $figures lsb_mv]}]
 }
 
-# every sample log whose code lies at least two steps from 8, compared with
-# its hand value
+proc quasi_diff::offset_hand::side {figures} {
+    return [expr {[dict get $figures trimmed_signed_mv] >= 0 ? "above" : "below"}]
+}
+
+proc quasi_diff::offset_hand::bound {figures} {
+    variable far_tolerance
+    variable near_tolerance
+    set steps [steps $figures]
+    if {abs($steps) >= 2} {
+        return $far_tolerance
+    }
+    return [dict get $near_tolerance [expr {8 + $steps}] [side $figures]]
+}
+
+# every sample log off code 8, compared with its hand value
 proc quasi_diff::offset_hand::check {files} {
-    variable tolerance
-    variable least_steps
     if {![llength $files]} {
         fail "no run logs given"
     }
 
-    set judged 0
+    set far 0
+    set near 0
     set past 0
     set worst {}
     foreach file $files {
         set figures [figures $file]
-        if {[steps $figures] < $least_steps} {
+        set steps [steps $figures]
+        if {$steps == 0} {
             continue
         }
-        incr judged
+        if {abs($steps) >= 2} {
+            incr far
+        } else {
+            incr near
+        }
         set hand [hand $figures]
+        set bound [bound $figures]
         set lsb [dict get $figures lsb_mv]
-        set difference [expr {abs([dict get $figures trimmed_mv] - $hand)}]
-        set share [expr {$difference / $lsb}]
-        if {$share > $tolerance} {
+        set trimmed [dict get $figures trimmed_signed_mv]
+        set difference [expr {$trimmed - $hand}]
+        set share [expr {abs($difference) / $lsb}]
+        if {!($share <= $bound)} {
             incr past
         }
-        if {$worst eq {} || $share > [dict get $worst share]} {
-            set line [format "%s: code %d, untrimmed %.4f mV, lsb %.4f mV, trimmed %.4f mV, by hand %.4f mV" \
-                $file [expr {round([dict get $figures code])}] [dict get $figures untrimmed_mv] \
-                $lsb [dict get $figures trimmed_mv] $hand]
-            set worst [dict create share $share line $line difference $difference allowed [expr {$tolerance * $lsb}]]
+        set rank [expr {$share / $bound}]
+        if {$worst eq {} || $rank > [dict get $worst rank]} {
+            set line [format "%s: code %d, trimmed %s zero, untrimmed %.4f mV, lsb %.4f mV, trimmed %.4f mV, by hand %.4f mV, apart by %.4f mV (%.3f lsb, bound %.2f lsb)" \
+                $file [expr {8 + $steps}] [side $figures] [dict get $figures untrimmed_signed_mv] \
+                $lsb $trimmed $hand [expr {abs($difference)}] $share $bound]
+            set worst [dict create rank $rank line $line]
         }
     }
+    set judged [expr {$far + $near}]
     if {!$judged} {
-        fail "no sample of [llength $files] has a code $least_steps or more steps from 8"
+        fail "no sample of [llength $files] has a code other than 8"
     }
 
-    set summary [format "worst %s, apart by %.4f mV (%.3f lsb)" [dict get $worst line] \
-        [dict get $worst difference] [dict get $worst share]]
+    set counts "$far two or more codes from 8, $near one code from 8"
     if {$past} {
-        fail [format "%d of %d far samples more than %.2f lsb from the hand value, %s, more than %.4f mV" \
-            $past $judged $tolerance $summary [dict get $worst allowed]]
+        fail "$past of $judged samples ($counts) past their bounds, worst [dict get $worst line]"
     }
-    return [format "%d of %d samples far from code 8, all within %.2f lsb of the hand value, %s" \
-        $judged [llength $files] $tolerance $summary]
+    return "$judged of [llength $files] samples ($counts) within their bounds, worst [dict get $worst line]"
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
