@@ -3,10 +3,20 @@ package require Tcl 8.6
 
 namespace eval quasi_diff::chain_hand {
     variable suppression_limit_db 2.0
-    variable crosstalk_ratio 1.7
     variable subframe 1
     variable touched_channel 8
+
+    # n = 3 to 5 met the closed form within 6 % on the committed lumped runs,
+    # n = 1 and 2 lay 20 % and 9 % above it and n = 6 3 % below, so only the
+    # three are bounded
+    variable crosstalk_ratio 1.1
     variable crosstalk_channels {11 12 13}
+
+    # the closed form changes by x/(n + 1) from channel n to the next, so
+    # the magnitudes of neighbouring channels must keep its order wherever
+    # that factor is this far from 1
+    variable order_channels {9 10 11 12 13 14}
+    variable order_margin 1.05
 
     # a grammar maps each heading pattern to the figures that follow it, with
     # their count (a number, or ? for at most one); the empty pattern holds
@@ -162,6 +172,8 @@ proc quasi_diff::chain_hand::check {noise_log touch_log tau_log loop_log} {
     variable subframe
     variable touched_channel
     variable crosstalk_channels
+    variable order_channels
+    variable order_margin
     variable noise_grammar
     variable touch_grammar
     variable tau_grammar
@@ -181,7 +193,7 @@ proc quasi_diff::chain_hand::check {noise_log touch_log tau_log loop_log} {
     }
     set suppression_db [figure $noise $noise_log "subframe $subframe channel $touched_channel" suppression_db]
     set crosstalk_pct [dict create]
-    foreach channel $crosstalk_channels {
+    foreach channel [lsort -integer -unique [concat $crosstalk_channels $order_channels]] {
         dict set crosstalk_pct $channel [figure $touch $touch_log \
             "subframe $subframe touch on channel $touched_channel channel $channel" crosstalk_pct]
     }
@@ -216,6 +228,38 @@ proc quasi_diff::chain_hand::check {noise_log touch_log tau_log loop_log} {
                 outside 1/$crosstalk_ratio to $crosstalk_ratio"
         }
     }
+
+    # order of the magnitudes
+    set measured {}
+    set hands {}
+    set held 0
+    set pairs 0
+    foreach channel $order_channels {
+        lappend measured [format %.4g [expr {abs([dict get $crosstalk_pct $channel])}]]
+        lappend hands [format %.4g [expr {abs(100 * [crosstalk [expr {$channel - $touched_channel}] $x])}]]
+    }
+    foreach channel [lrange $order_channels 0 end-1] next [lrange $order_channels 1 end] {
+        incr pairs
+        set near [dict get $crosstalk_pct $channel]
+        set far [dict get $crosstalk_pct $next]
+        set rise [expr {[crosstalk [expr {$next - $touched_channel}] $x] / [crosstalk [expr {$channel - $touched_channel}] $x]}]
+        if {$rise >= $order_margin} {
+            set sense larger
+            set kept [expr {$near * $far > 0 && abs($far) > abs($near)}]
+        } elseif {$rise <= 1.0 / $order_margin} {
+            set sense smaller
+            set kept [expr {$near * $far > 0 && abs($far) < abs($near)}]
+        } else {
+            continue
+        }
+        incr held
+        if {!$kept} {
+            lappend faults [format "crosstalk to channel %d (%.4g %%) is not %s in magnitude than that to channel %d\
+                (%.4g %%) with the same sign, although the hand value changes by %.3f times" $next $far $sense $channel $near $rise]
+        }
+    }
+    lappend lines [format "crosstalk magnitude to channels %d to %d: %s %%, hand %s %%, order held at %d of %d neighbours" \
+        [lindex $order_channels 0] [lindex $order_channels end] [join $measured] [join $hands] $held $pairs]
 
     lappend lines [format "integrate loop phase margin %.1f deg" $pm_deg]
     set summary [join $lines \n]

@@ -50,8 +50,11 @@ proc noise_text {{suppression_db {}}} {
 }
 
 # ratios holds multiples of the hand crosstalk for the touch on channel 8
-proc touch_text {{ratios {}}} {
-    set lines [list [figure edge_to_sample_ns [expr {$::x * $::tau_ns}]] [figure cf_code 4] \
+proc touch_text {{ratios {}} {x {}}} {
+    if {$x eq {}} {
+        set x $::x
+    }
+    set lines [list [figure edge_to_sample_ns [expr {$x * $::tau_ns}]] [figure cf_code 4] \
         [figure cf_error_pct -0.19]]
     foreach subframe {1 2} victims {{1 8 14} {14 7 1}} {
         lappend lines [figure reference_mv 27]
@@ -71,7 +74,7 @@ proc touch_text {{ratios {}}} {
                 }
                 set n [expr {abs($channel - $victim)}]
                 lappend lines "subframe $subframe touch on channel $victim channel $channel" \
-                    [figure crosstalk_pct [expr {100 * $ratio * [quasi_diff::chain_hand::crosstalk $n $::x]}]]
+                    [figure crosstalk_pct [expr {100 * $ratio * [quasi_diff::chain_hand::crosstalk $n $x]}]]
             }
         }
     }
@@ -98,8 +101,8 @@ proc noise_verdict {suppression_db} {
     verdict [write suppression.log [noise_text $suppression_db]] $::touch $::tau $::loop
 }
 
-proc touch_verdict {ratios} {
-    verdict $::noise [write touch_ratios.log [touch_text $ratios]] $::tau $::loop
+proc touch_verdict {ratios {x {}}} {
+    verdict $::noise [write touch_ratios.log [touch_text $ratios $x]] $::tau $::loop
 }
 
 proc noise_edited {expression replacement} {
@@ -126,17 +129,19 @@ set fixtures [file join $root tests cases chain_hand]
 test chain-hand-0.1 {the committed tt runs of the lumped panel are within the hand check's limits} -body {
     set summary [quasi_diff::chain_hand::check {*}[lmap name {noise touch tau loop} {file join $fixtures ${name}_tt_lumped.txt}]]
     llength [split $summary \n]
-} -result 5
+} -result 6
 
 test chain-hand-1.1 {a chain on the closed form passes} -body {
     string range [verdict $noise $touch $tau $loop] 0 1
 } -result ok
 
-test chain-hand-1.2 {the summary has the four comparisons and the phase margin} -body {
+test chain-hand-1.2 {the summary has the four comparisons, the order and the phase margin} -body {
     set lines [split [quasi_diff::chain_hand::check $noise $touch $tau $loop] \n]
     list [llength $lines] [string match {suppression of channel 8:*n 8} [lindex $lines 0]] \
-        [string match {crosstalk to channel 13:*n 5} [lindex $lines 3]] [lindex $lines 4]
-} -result {5 1 1 {integrate loop phase margin 102.0 deg}}
+        [string match {crosstalk to channel 13:*n 5} [lindex $lines 3]] \
+        [string match {crosstalk magnitude to channels 9 to 14: *order held at 5 of 5 neighbours} [lindex $lines 4]] \
+        [lindex $lines 5]
+} -result {6 1 1 1 {integrate loop phase margin 102.0 deg}}
 
 test chain-hand-1.3 {plot prefixes, a comma in the heading and spacing around = are accepted} -body {
     set prefixed [write prefixed.log [string map {"suppression_db =" "lin1.suppression_db="} [noise_text]]]
@@ -171,21 +176,21 @@ test chain-hand-2.3 {the failure names the suppression and keeps the summary} -b
     noise_verdict [expr {$hand_db + 2.5}]
 } -match glob -result "fail: suppression of channel 8:*crosstalk to channel 13:*phase margin*\nsuppression of channel 8 is 2.50 dB from the hand value, more than 2.0 dB"
 
-test chain-hand-3.1 {a crosstalk ratio just inside 1.7 and 1/1.7 passes} -body {
-    list [string range [touch_verdict {12 1.69}] 0 1] [string range [touch_verdict {12 0.592}] 0 1]
+test chain-hand-3.1 {a crosstalk ratio just inside 1.1 and 1/1.1 passes} -body {
+    list [string range [touch_verdict {12 1.099}] 0 1] [string range [touch_verdict {12 0.9092}] 0 1]
 } -result {ok ok}
 
-test chain-hand-3.2 {a crosstalk ratio just past 1.7 and 1/1.7 fails} -body {
-    list [string range [touch_verdict {12 1.71}] 0 3] [string range [touch_verdict {12 0.587}] 0 3]
+test chain-hand-3.2 {a crosstalk ratio just past 1.1 and 1/1.1 fails} -body {
+    list [string range [touch_verdict {12 1.101}] 0 3] [string range [touch_verdict {12 0.9090}] 0 3]
 } -result {fail fail}
 
 test chain-hand-3.3 {a failing channel ahead of two passing ones fails} -body {
-    touch_verdict {11 2.0}
-} -match glob -result "fail: *\ncrosstalk to channel 11 is 2.000 times the hand value, outside 1/1.7 to 1.7"
+    touch_verdict {11 1.2}
+} -match glob -result "fail: *\ncrosstalk to channel 11 is 1.200 times the hand value, outside 1/1.1 to 1.1"
 
 test chain-hand-3.4 {a failing channel after two passing ones fails} -body {
-    touch_verdict {13 0.5}
-} -match glob -result "fail: *\ncrosstalk to channel 13 is 0.500 times the hand value, outside 1/1.7 to 1.7"
+    touch_verdict {13 0.85}
+} -match glob -result "fail: *\ncrosstalk to channel 13 is 0.850 times the hand value, outside 1/1.1 to 1.1"
 
 test chain-hand-3.5 {a crosstalk of the wrong sign fails} -body {
     touch_verdict {11 -1.0}
@@ -194,6 +199,46 @@ test chain-hand-3.5 {a crosstalk of the wrong sign fails} -body {
 test chain-hand-3.6 {a tau twice too long is caught} -body {
     string range [verdict $noise $touch [tau_of slow 800] $loop] 0 3
 } -result fail
+
+test chain-hand-3.7 {a lower magnitude after a rising hand value fails, a higher one passes} -body {
+    list [touch_verdict {14 0.70}] [string range [touch_verdict {14 0.76}] 0 1] \
+        [string range [touch_verdict {9 4.1}] 0 3] [string range [touch_verdict {9 3.9}] 0 1]
+} -match glob -result "{fail: *\ncrosstalk to channel 14 (-* %) is not larger in magnitude than that to channel 13 (-* %)\
+    with the same sign, although the hand value changes by 1.333 times} ok fail ok"
+
+test chain-hand-3.8 {the order is held where the hand value rises by 1.05 times or more} -body {
+    list [string range [touch_verdict {14 0.9} 6.31] 0 3] [touch_verdict {14 0.9} 6.29]
+} -match glob -result {fail {ok: *order held at 4 of 5 neighbours*}}
+
+test chain-hand-3.9 {the order is held where the hand value falls by 1.05 times or more} -body {
+    list [touch_verdict {14 1.1} 5.70] [touch_verdict {14 1.1} 5.73] [touch_verdict {} 5.70]
+} -match glob -result "{fail: *\ncrosstalk to channel 14 (-* %) is not smaller in magnitude than that to channel 13*changes by 0.950 times}\
+    {ok: *order held at 4 of 5 neighbours*} {ok: *order held at 5 of 5 neighbours*}"
+
+test chain-hand-3.10 {a crosstalk of the wrong sign on an unbounded channel fails the order} -body {
+    touch_verdict {10 -1.0}
+} -match glob -result "fail: *\ncrosstalk to channel 10 (* %) is not larger*\ncrosstalk to channel 11 (* %) is not larger*"
+
+# deliberate test bug: the committed touch run with the crosstalk of channels
+# 12 and 13 swapped. the copy carries no marker line, because the parser
+# rejects any line it does not know.
+test chain-hand-3.11 {the committed runs with channels 12 and 13 swapped fail} -body {
+    set channel [open [file join $fixtures touch_tt_lumped.txt] r]
+    set text [read $channel]
+    close $channel
+    set pattern {(subframe 1 touch on channel 8 channel 12\ncrosstalk_pct = )(\S+)(\nsubframe 1 touch on channel 8 channel 13\ncrosstalk_pct = )(\S+)}
+    if {![regsub -- $pattern $text {\1\4\3\2} text]} {
+        error "no crosstalk of channels 12 and 13 in the committed touch run"
+    }
+    set swapped [write touch_deliberate_bug_swapped.txt $text]
+    set logs [lmap name {noise touch tau loop} {file join $fixtures ${name}_tt_lumped.txt}]
+    verdict [lindex $logs 0] $swapped [lindex $logs 2] [lindex $logs 3]
+} -match glob -result [join {
+    {fail: *}
+    {crosstalk to channel 12 is 1.317 times the hand value, outside 1/1.1 to 1.1}
+    {crosstalk to channel 13 is 0.784 times the hand value, outside 1/1.1 to 1.1}
+    {crosstalk to channel 13 (-11.26 %) is not larger in magnitude than that to channel 12 (-14.42 %)*}
+} \n]
 
 test chain-hand-4.1 {a missing log fails in each of the four places} -body {
     set absent [file join $scratch absent.log]
@@ -234,6 +279,11 @@ test chain-hand-4.8 {a missing channel 8 suppression fails} -body {
 test chain-hand-4.9 {a missing channel 11 crosstalk fails} -body {
     touch_edited {subframe 1 touch on channel 8 channel 11\ncrosstalk_pct = \S+\n} {}
 } -match glob -result {fail: no heading 'subframe 1 touch on channel 8 channel 11'*}
+
+test chain-hand-4.9a {a missing channel 9 or 14 crosstalk fails} -body {
+    list [touch_edited {subframe 1 touch on channel 8 channel 9\ncrosstalk_pct = \S+\n} {}] \
+        [touch_edited {subframe 1 touch on channel 8 channel 14\ncrosstalk_pct = \S+\n} {}]
+} -match glob -result {{fail: no heading 'subframe 1 touch on channel 8 channel 9'*} {fail: no heading 'subframe 1 touch on channel 8 channel 14'*}}
 
 test chain-hand-4.10 {a tau of zero or below fails} -body {
     list [verdict $noise $touch [tau_of zero 0] $loop] [verdict $noise $touch [tau_of negative -400] $loop]
