@@ -237,9 +237,12 @@ margin there is 91.1 degrees.
 Figure                      Bench      Hand       Limit
 =========================== ========== ========== ===================
 suppression, channel 8      9.06 dB    9.14 dB    within 2 dB
-crosstalk, n = 3            -7.05 %    -6.68 %    within 1.7 times
-crosstalk, n = 4            -11.26 %   -10.95 %   within 1.7 times
-crosstalk, n = 5            -14.42 %   -14.36 %   within 1.7 times
+crosstalk, n = 1            -1.11 %    -0.93 %    order only
+crosstalk, n = 2            -3.33 %    -3.05 %    order only
+crosstalk, n = 3            -7.05 %    -6.68 %    within 1.1 times
+crosstalk, n = 4            -11.26 %   -10.95 %   within 1.1 times
+crosstalk, n = 5            -14.42 %   -14.36 %   within 1.1 times
+crosstalk, n = 6            -15.16 %   -15.70 %   order only
 =========================== ========== ========== ===================
 
 The suppression hand value is 20 log10(P(1, x)/P(8, x)), with P the
@@ -247,6 +250,18 @@ regularised lower incomplete gamma function and x the time from the middle
 of the step's edge at the reset opening to the sample, over tau (x = 6.65).
 The crosstalk hand value is (x^n/n!) e^-x / (1 - e^-x), with x counted from
 the middle of the TX edge (x = 6.56).
+
+The crosstalk of n = 3 to 5 meets the hand value within 6 % (ratios 1.056,
+1.029 and 1.004), so it is held within 1.1 times. Nearer and farther, the
+ratios are 1.196 (n = 1), 1.090 (n = 2) and 0.966 (n = 6), and those
+channels are held to the order of the hand values only. The hand value
+changes by x/(n + 1) from one channel to the next, so it rises up to
+n = 6 here. Wherever that factor is 1.05 or more (or 1/1.05 or less), the
+magnitudes of the two neighbours must rise (or fall) in the same way with
+the same sign. All five neighbour pairs of n = 1 to 6 are held on the
+committed runs. With the crosstalk of channels 12 and 13 swapped, the
+ratios become 1.317 and 0.784 and the order falls from n = 4 to 5, which
+fails.
 
 Operating point and step control
 --------------------------------

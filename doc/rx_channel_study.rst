@@ -306,6 +306,50 @@ The integrate loop is close to single-pole at every corner, so the window is
 the single-pole one of about 1.33, and a loop shaped to 75 degrees is out of
 reach with the phase-margin row at unity gain.
 
+Hand check of the offset trim
+-----------------------------
+
+Command: ``tclsh checks/offset_hand.tcl`` on the run logs of the 40 tt
+samples, which ``make test`` runs after ``signoff run
+signoff/rx_channel.toml``. ``tests/offset_hand.test`` runs it on the samples
+of ``signoff sim signoff/rx_channel.toml offset --corner tt --schematic`` at
+commit ebc0216, committed in ``tests/cases/offset_hand`` (see its README).
+Besides the magnitudes, the offset bench prints the offsets at code 8 and at
+the kept code with their sign (``untrimmed_signed_mv`` and
+``trimmed_signed_mv``). The hand value of the trimmed offset is the
+untrimmed offset less one printed LSB for each code above 8, or plus one for
+each code below. The printed LSB is the mean of the two steps around the
+bisection's code, which is the kept code when the trimmed offset is at or
+above zero and the code below it otherwise. Samples at code 8 are not
+judged.
+
+============================ ============== ============ =========== ===========
+Sample                       LSB from steps Step taken   Bound (LSB) Worst at tt
+============================ ============== ============ =========== ===========
+two or more codes from 8     around the     every step   0.55        0.502
+                             kept code      from 8
+code 9, trimmed at or above  8-9, 9-10      8-9          0.20        0.050
+code 9, trimmed below zero   7-8, 8-9       8-9          0.40        0.098
+code 7, trimmed at or above  6-7, 7-8       7-8          0.40        0.125
+code 7, trimmed below zero   5-6, 6-7       7-8          0.55        0.410
+============================ ============== ============ =========== ===========
+
+The bounds follow the mismatch of the trim mirror's branches. ``signoff sim
+benches/study/study.toml trim_codes --corner tt --schematic --samples 40``
+prints the offset at each of the 16 codes in the same samples. In units of
+the mean step, the step from 8 to 9, which switches the LSB branch alone,
+has a sigma of 3.4 %, and the step from 7 to 8, which switches every bit,
+has 14.3 % (0.524 to 1.368). Replayed on the swept samples, the miss one
+code from 8 has a sigma of 0.043, 0.085, 0.085 and 0.156 LSB in the four
+cases of the table, in that order, and reaches 0.100, 0.320, 0.320 and
+0.502 LSB. A doubled LSB puts a sample one code from 8 about 0.5 of its
+doubled LSB from the hand value. It is caught at code 9 and at code 7 above
+zero, but at code 7 below zero only when the step from 7 to 8 falls short of
+the printed LSB by more than a tenth of it, because that step is not part of
+the LSB there. A doubled LSB in tt sample 15 (code 7, below zero) lies 0.465
+LSB from the hand value and passes, which the tests keep as a listed miss.
+A code written mirrored about 8 fails in every case.
+
 Hand check of tau
 -----------------
 

@@ -39,7 +39,7 @@ make lvs-klayout
 
 `make lvs-klayout` builds first, then runs the kit's deck (`run_lvs.py`, flat mode) on each of these cells, two at a time, through `tclsh checks/klayout_lvs.tcl run`. Each cell has its own run folder `build/lvs_klayout/<cell>/`, which also keeps the deck's output in `run_lvs.out`. A cell passes only when the deck exits 0 and states that the netlists match. Any other outcome prints the reason, and for a mismatch the unmatched devices and nets read from the deck's database by `checks/lvsdb.py`. signoff's own LVS runs Magic and netgen instead (see `signoff/pending`).
 
-`make test` builds first, then runs the unit tests (`tclsh tests/all.tcl`, then `python3 -m pytest tests`), the guard-ring check on every built cell (`checks/rings.py`, where a capacitor array must hold MIM and no diffusion and needs no ring), the check of matched surroundings on every mirror and pair case (`checks/surroundings.py`: every active gate has a gate on both sides at one spacing, equal diffusion around it, the same area of each metal layer over it and, for PMOS, an equal distance to the NWell edge, 1 um or more counting as far, and the dummy gates that the case asks for), the check of gate centroids on the same cases (`checks/centroid.py`: the area-weighted gate centroid of every mirror output, and of a pair's device B, lies within a quarter unit pitch of its input's, or device A's, along the rows and within the mean row pitch across them, one database unit in a cell of one row), the kit's LVS deck as in `make lvs-klayout`, `signoff run signoff/primitives.toml` and `signoff run signoff/rx_channel.toml`, compares the group capacitances of the slice's CF array (`cap5_cf_dense`) and of the earlier `cap5_cf` at tt with a hand calculation (`tclsh checks/cap_hand.tcl`, unit count times the kit's 1.5 fF/um2 and 0.04 fF/um of edge, within 3 %), compares the trimmed offset of every tt Monte Carlo sample whose code lies two or more steps from 8 with the untrimmed offset less one printed LSB for each step (`tclsh checks/offset_hand.tcl`, within 0.55 of the sample's printed LSB, whatever the number of steps), and prints `signoff/pending`. The wall time of each sign-off run is printed after its output. `make clean` removes `build/`.
+`make test` builds first, then runs the unit tests (`tclsh tests/all.tcl`, then `python3 -m pytest tests`), the guard-ring check on every built cell (`checks/rings.py`, where a capacitor array must hold MIM and no diffusion and needs no ring), the check of matched surroundings on every mirror and pair case (`checks/surroundings.py`: every active gate has a gate on both sides at one spacing, equal diffusion around it, the same area of each metal layer over it and, for PMOS, an equal distance to the NWell edge, 1 um or more counting as far, and the dummy gates that the case asks for), the check of gate centroids on the same cases (`checks/centroid.py`: the area-weighted gate centroid of every mirror output, and of a pair's device B, lies within a quarter unit pitch of its input's, or device A's, along the rows and within the mean row pitch across them, one database unit in a cell of one row), the kit's LVS deck as in `make lvs-klayout`, `signoff run signoff/primitives.toml` and `signoff run signoff/rx_channel.toml`, compares the group capacitances of the slice's CF array (`cap5_cf_dense`) and of the earlier `cap5_cf` at tt with a hand calculation (`tclsh checks/cap_hand.tcl`, unit count times the kit's 1.5 fF/um2 and 0.04 fF/um of edge, within 3 %), compares the signed trimmed offset of every tt Monte Carlo sample whose code is not 8 with the signed untrimmed offset less one printed LSB for each code above 8 (`tclsh checks/offset_hand.tcl`, within 0.55 of the sample's printed LSB two or more codes from 8, and within 0.20 to 0.55 LSB one code from 8, as the steps that make the LSB allow), and prints `signoff/pending`. The wall time of each sign-off run is printed after its output. `make clean` removes `build/`.
 
 The ring check judges a ringless gate only inside its fixture. The fixture must hold exactly one closed ptap loop around every device, with a VSS label on the loop's Metal1, and the bare gate passes only when its fixture is checked in the same run and passes. The surroundings check takes the dummies of each case from `quasi_diff::params` and `quasi_diff::unit_grid`. Every active row must hold exactly `-dummies` dummy gates at each end, beyond any filler units that the unit grid places there, the cell must hold two full dummy rows when the resolved dummyrows is 1 and none otherwise, and its total of dummy gates must be the case's. The check reports a transmission gate or fixture given to it by name as n/a, because it holds no matched group. A mirror or pair given by name is compared with the case of `--cases` that names its cell. A cell that no case names is judged on its geometry and fails, because its dummy count cannot be compared. The centroid check names the nets by the port labels in the GDS and fails a mirror whose diode-connected net is not labelled IN, or whose other drain nets are not each labelled OUTk.
 
@@ -49,7 +49,7 @@ The ring check judges a ringless gate only inside its fixture. The fixture must 
 
 The slice is drawn in xschem from the library's symbols (`xschem/rx_channel.sch`, `xschem/rx_amp.sch`) and a few transistor-level cells of its own (`qd_inv`, `qd_nor2`, `qd_nor3`). A library symbol is a primitive whose instance names its cell (`cell=qd_pair_n_w8_l10_f4_abab_rows2_d1_dr0`), and that cell must be a size case of `tests/cases/primitives.tcl`. After the size cases, `make` writes `build/netlist/rx_amp.spice` and `build/netlist/rx_channel.spice`, each holding the drawn levels followed by the netlist of every size case that they name, so the slice is simulated with exactly the cells that the primitives sign off.
 
-The benches of the slice are `benches/ac.sp`, `dc.sp`, `offset.sp`, `stab.sp` and `mux.sp`. The reference panel is `benches/panel.sp`, with one line for the single-slice benches and fourteen coupled lines for the chain. The chain benches `benches/noise.sp` and `benches/touch.sp` include `benches/chain.sp`, which holds the scan timing (reset 1.5 us, integration T of 2.6 us, 20 ns non-overlaps), fourteen slices in both subframes and a calibration fixture on which `cal/cf.ngspice` runs the CF search of the calibration, so that every chain run is made at the code found for its own netlist and corner. `tclsh checks/chain_hand.tcl` compares the chain's suppression and crosstalk on a lumped panel with the closed form of a chain of single-pole loops (within 2 dB and a factor of 1.7), on the committed runs of `tests/cases/chain_hand`, which `tests/chain_hand.test` checks. The offset bench sources the trim search `cal/trim.ngspice`. `tclsh cal/calibrate.tcl -netlist FILE -corner NAME` runs the same search on any netlist at a corner of `signoff/rx_channel.limits.toml` or `doc/crossings.toml` and writes the OFS and CFT codes with the charge-gain error left (`build/cal/<corner>/codes.toml`). `benches/study/` holds the decks of the schematic study and the chain study's configuration (`benches/study/chain.toml`), which are not signed off. The measured CI times are in `doc/ci_times.rst`.
+The benches of the slice are `benches/ac.sp`, `dc.sp`, `offset.sp`, `stab.sp` and `mux.sp`. The reference panel is `benches/panel.sp`, with one line for the single-slice benches and fourteen coupled lines for the chain. The chain benches `benches/noise.sp` and `benches/touch.sp` include `benches/chain.sp`, which holds the scan timing (reset 1.5 us, integration T of 2.6 us, 20 ns non-overlaps), fourteen slices in both subframes and a calibration fixture on which `cal/cf.ngspice` runs the CF search of the calibration, so that every chain run is made at the code found for its own netlist and corner. `tclsh checks/chain_hand.tcl` compares the chain's suppression and crosstalk on a lumped panel with the closed form of a chain of single-pole loops (within 2 dB, a factor of 1.1 for three to five channels from the touch, and the order of the closed form over one to six channels), on the committed runs of `tests/cases/chain_hand`, which `tests/chain_hand.test` checks. The offset bench sources the trim search `cal/trim.ngspice`. `tclsh cal/calibrate.tcl -netlist FILE -corner NAME` runs the same search on any netlist at a corner of `signoff/rx_channel.limits.toml` or `doc/crossings.toml` and writes the OFS and CFT codes with the charge-gain error left (`build/cal/<corner>/codes.toml`). `benches/study/` holds the decks of the schematic study and the chain study's configuration (`benches/study/chain.toml`), which are not signed off. The measured CI times are in `doc/ci_times.rst`.
 
 ## Sign-off
 
