@@ -289,6 +289,11 @@ test chain-hand-4.10 {a tau of zero or below fails} -body {
     list [verdict $noise $touch [tau_of zero 0] $loop] [verdict $noise $touch [tau_of negative -400] $loop]
 } -match glob -result {{fail: tau_ns 0* is not positive} {fail: tau_ns -4* is not positive}}
 
+test chain-hand-4.10a {a landing or edge time of zero fails} -body {
+    list [noise_edited {landing_to_sample_ns = \S+} {landing_to_sample_ns = 0}] \
+        [touch_edited {edge_to_sample_ns = \S+} {edge_to_sample_ns = 0}]
+} -match glob -result {{fail: landing_to_sample_ns 0 is not positive} {fail: edge_to_sample_ns 0 is not positive}}
+
 test chain-hand-4.11 {a loop log without the integrate phase margin fails} -body {
     verdict $noise $touch $tau [write nopm.log "integrate_crossover = 2.1e+06\n"]
 } -match glob -result {fail: no integrate_pm_deg line in *}

@@ -277,6 +277,22 @@ test offset-hand-2.5 {no log at all fails} -body {
     verdict {}
 } -result {fail: no run logs given}
 
+test offset-hand-2.5a {codes 0 and 15 are judged, -1, 16 and 5.5 are refused} -body {
+    set far [file join $cases far.txt]
+    lmap {code untrimmed} {0 -3.6 15 3.15 -1 -4.05 16 3.6 5.5 -1.125} {
+        set result [verdict [list $far [sample code_$code $untrimmed 0 $code 0.45]]]
+        expr {[string match {fail: *is not a trim code of 0 to 15} $result] ? "refused" : [lindex [split $result :] 0]}
+    }
+} -result {ok ok refused refused refused}
+
+test offset-hand-2.5b {an lsb of zero or below is refused, a small positive one is read} -body {
+    set far [file join $cases far.txt]
+    lmap lsb {1e-6 0 -0.4} {
+        set result [verdict [list $far [sample lsb_$lsb 0.2 0.2 8 $lsb]]]
+        expr {[string match {fail: *is not positive} $result] ? "refused" : [lindex [split $result :] 0]}
+    }
+} -result {ok refused refused}
+
 test offset-hand-2.6 {a log of the bench before the signed figures fails} -body {
     verdict [list [write unsigned "untrimmed_mv = 1.3839\ntrimmed_mv = 0.0519\ncode = 5\nlsb_mv = 0.444"]]
 } -match glob -result {fail: *0 lines of untrimmed_signed_mv, expected one}
