@@ -2,7 +2,7 @@ Channel slice schematic study
 =============================
 
 The slice ``rx_channel`` was simulated on its schematic netlist at the three
-locked corners and at the six crossings of the operating range, before any
+locked corners and at the crossings of the operating range, before any
 layout of it exists. Every figure below was printed by the command named with
 its table. ``signoff sim`` ran with ``--schematic`` throughout. The runs were
 made at commit 27550fb, except the stab and loop runs, which were made at
@@ -58,16 +58,16 @@ primitives.
      - 4 um by 8 um transmission gates
      - ``tgate_mux``
 
-The figures of this report were made with the arrays and switches above. The slice now
-uses 8.79 um units with the same capacitance per trim step to within 3.5 %: the Miller
-capacitor as 17 fixed units and 1, 2 and 4 switched (``cap4_cc_dense``), CF and CC as 18
-fixed units, trims of 1, 2 and 4 and CC of 5 (``cap5_cf_dense``), the reset-only branch as
-4 units of 25.5 um without a dummy ring (``cap1_reset_bare``), and the switches without
-rings of their own (``tgate_reset_bare``, ``tgate_mux_bare``). With them,
-``signoff run signoff/rx_channel.toml`` at commit 7a11845 met every single-slice and
-chain row on the schematic at the three corners (phase margin 65.1 deg and unity-gain
-frequency 6.25 MHz at ff_hot, reset peaking 0.397 dB at ss_cold). The crossings of this
-report were not rerun.
+The figures of this report were made with the arrays and switches above,
+except those of the sections Corners and crossings, CF calibration and Shield
+load on OUT and the crossings of Offset trim, which were rerun on the slice as
+it is now. The slice now uses units of 8.79 by 9.16 um (122.2 fF) with the
+capacitance of the earlier trim step to within 1 %: the Miller capacitor as 17
+fixed units and 1, 2 and 4 switched (``cap4_cc_dense``), CF and CC as 18 fixed
+units, trims of 1, 2 and 4 and CC of 5 (``cap5_cf_dense``), the reset-only
+branch as 4 units of 25.5 um without a dummy ring (``cap1_reset_bare``), and
+the switches without rings of their own (``tgate_reset_bare``,
+``tgate_mux_bare``). Every bench carries 0.5 pF of shield load on OUT.
 
 The output device's width sets its gate at the load's diode voltage at the
 design currents, so the offset at code 8 is 0.07 to 0.12 mV at the three
@@ -92,40 +92,43 @@ Corners and crossings
 
 The crossings are the corners of ``doc/crossings_rx_channel.toml``. Commands:
 ``signoff sim doc/crossings_rx_channel.toml BENCH --schematic`` for BENCH ac,
-dc, stab and mux.
+dc, stab and mux, at commit 2dd4574 with the shield's load on OUT (ac and
+stab) and at f038fca (dc and mux, and all four benches at the crossings).
 
 =========== ======= ====== ====== ====== ===== ===== ======= ====== ===== =====
 Corner      Process VDD    Temp   Pass.  Gain  UGF   PM      IQ     Tail  Mux
                            (degC)        (dB)  (MHz) (deg)   (uA)   (%)   (kOhm)
 =========== ======= ====== ====== ====== ===== ===== ======= ====== ===== =====
-tt          tt      1.20   27     typ    72.20 6.53  70.0    34.01  1.02  0.56
-ss_cold     ss      1.14   -40    wcs    72.37 7.30  67.3    26.41  2.05  1.57
-ff_hot      ff      1.26   85     bcs    72.12 6.07  66.7    40.49  0.85  0.25
-ss_hot      ss      1.14   85     wcs    70.01 6.14  73.0    40.20  1.73  0.89
-ff_cold_low ff      1.14   -40    bcs    72.65 6.92  65.1    26.76  0.20  0.45
-sf          sf      1.20   27     typ    72.38 6.43  70.8    33.94  1.36  0.50
-fs          fs      1.20   27     typ    71.97 6.63  69.2    34.07  0.72  0.61
-tt_wcs      tt      1.20   27     wcs    72.20 7.13  69.6    34.01  1.02  0.56
-tt_bcs      tt      1.20   27     bcs    72.20 6.31  66.5    34.01  1.02  0.56
+tt          tt      1.20   27     typ    72.20 6.20  69.1    34.01  1.02  0.56
+ss_cold     ss      1.14   -40    wcs    72.37 6.83  67.6    26.41  2.05  1.57
+ff_hot      ff      1.26   85     bcs    72.12 5.83  65.3    40.49  0.85  0.25
+ss_hot      ss      1.14   85     wcs    70.01 5.80  72.6    40.20  1.73  0.89
+ff_cold_low ff      1.14   -40    bcs    72.65 6.61  63.8    26.76  0.20  0.45
+ff_hot_low  ff      1.14   85     bcs    70.27 5.80  65.0    40.46  0.88  0.33
+sf          sf      1.20   27     typ    72.38 6.12  69.9    33.94  1.36  0.50
+fs          fs      1.20   27     typ    71.97 6.29  68.4    34.07  0.72  0.61
+tt_wcs      tt      1.20   27     wcs    72.20 6.66  69.9    34.01  1.02  0.56
+tt_bcs      tt      1.20   27     bcs    72.20 6.05  65.1    34.01  1.02  0.56
 =========== ======= ====== ====== ====== ===== ===== ======= ====== ===== =====
 
 =========== ================== ====================== ============== =================
 Corner      Reset peaking (dB) Integrate peaking (dB) OUT-VREF (mV)  gbw_mhz (MHz)
 =========== ================== ====================== ============== =================
-tt          0.034              0.004                  -0.09          4.49
-ss_cold     0.384              0.004                  -0.12          4.22
-ff_hot      0.028              0.009                  -0.08          4.76
-ss_hot      0.021              0.007                  -0.09          3.78
-ff_cold_low 0.106              0.004                  -0.12          5.33
-sf          0.021              0.004                  -0.09          4.45
-fs          0.046              0.004                  -0.09          4.52
-tt_wcs      0.000              0.005                  -0.09          4.09
-tt_bcs      0.136              0.004                  -0.09          4.97
+tt          0.041              0.004                  -0.09          4.44
+ss_cold     0.402              0.004                  -0.12          4.18
+ff_hot      0.035              0.009                  -0.08          4.72
+ss_hot      0.027              0.007                  -0.09          3.74
+ff_cold_low 0.118              0.004                  -0.12          5.28
+ff_hot_low  0.055              0.010                  -0.10          4.70
+sf          0.027              0.004                  -0.09          4.41
+fs          0.054              0.004                  -0.09          4.48
+tt_wcs      0.000              0.005                  -0.09          4.05
+tt_bcs      0.149              0.004                  -0.09          4.92
 =========== ================== ====================== ============== =================
 
 Every row is met at every corner and crossing, so no crossing becomes a corner
 of the configuration. The narrowest margin is the gain at ss_hot, 70.01 dB
-against 70 dB. With the earlier 10 kOhm in the reset-only Miller branch the
+against 70 dB, and the next is 70.27 dB at ff, 1.14 V, 85 degC. With the earlier 10 kOhm in the reset-only Miller branch the
 reset peaking at ss_cold read 0.995 dB, so that resistor was raised to
 27 kOhm, which gave 0.38 dB. With the bias units of 2 um by 30 um that were
 tried first, the gain was about 1 dB higher, but their copy was 1.58 % off
@@ -171,7 +174,15 @@ ss_cold     0.007 to 1.338   0.001 to 0.166 4 to 11    0.263 to 0.369
 ff_hot      0.026 to 1.440   0.006 to 0.280 6 to 10    0.532 to 0.703
 ss_hot      0.009 to 1.464   0.003 to 0.268 5 to 10    0.473 to 0.668
 ff_cold_low 0.004 to 1.321   0.004 to 0.157 4 to 10    0.274 to 0.390
+ff_hot_low  0.004 to 1.464   0.004 to 0.270 5 to 10    0.515 to 0.685
+sf          0.010 to 1.389   0.010 to 0.218 5 to 10    0.387 to 0.498
+fs          0.006 to 1.366   0.002 to 0.205 5 to 10    0.386 to 0.565
+tt_wcs      0.009 to 1.377   0.006 to 0.212 5 to 10    0.387 to 0.500
+tt_bcs      0.009 to 1.377   0.006 to 0.212 5 to 10    0.387 to 0.500
 =========== ================ ============== ========== ==============
+
+The rows from ss_hot down were rerun at commit f038fca, where ss_hot and
+ff_cold_low gave the figures of the first run.
 
 The trimmed offset meets 0.4 mV in every sample. The untrimmed stretch row
 (0.4 mV) is missed, with sigma of 0.29 to 0.33 mV over the samples. Without
@@ -191,25 +202,28 @@ CF calibration
 --------------
 
 Command: ``tclsh cal/calibrate.tcl -netlist build/netlist/rx_channel.spice
--corner X -dir build/cal/X``.
+-corner X -dir build/cal/X`` at commit f038fca, with the shield's load on OUT.
 
 =========== ======== ================ ================ ========
 Corner      CFT code cf_error_pct (%) Offset at 8 (mV) LSB (mV)
 =========== ======== ================ ================ ========
-tt          4        -0.19            0.09             0.44
-ss_cold     2        -0.01            0.12             0.31
-ff_hot      6        1.45             0.07             0.58
-ss_hot      2        -0.07            0.09             0.54
-ff_cold_low 6        1.50             0.11             0.33
-sf          4        -0.19            0.09             0.44
-fs          4        -0.19            0.09             0.44
-tt_wcs      2        -0.04            0.09             0.44
-tt_bcs      6        1.47             0.09             0.44
+tt          4        -1.11            0.09             0.44
+ss_cold     2        -0.98            0.12             0.31
+ff_hot      6        0.57             0.07             0.58
+ss_hot      2        -1.04            0.09             0.54
+ff_cold_low 6        0.62             0.11             0.33
+ff_hot_low  6        0.56             0.10             0.56
+sf          4        -1.11            0.09             0.44
+fs          4        -1.11            0.09             0.44
+tt_wcs      2        -1.00            0.09             0.44
+tt_bcs      6        0.59             0.09             0.44
 =========== ======== ================ ================ ========
 
 The offset at code 8 is the systematic part, with no mismatch. The trim
 range covers the cap_cmim spread with codes 2 to 6 of 0 to 7, and the
-charge-gain error left is at most 1.5 %, under half of an LSB of 4.5 %.
+charge-gain error left is at most 1.11 %, a quarter of an LSB of 4.5 %. The
+report "Fourteen-slice chain study" (CF trim range) gives the codes before
+the units were lengthened and the room left for the extraction.
 
 Closed-loop time constant
 -------------------------
@@ -363,6 +377,44 @@ ugf of 6.528 MHz gives 282.6 ns, a ratio of 1.49, because the nulling
 resistor's zero lifts the crossing, so the ugf is not used for the gate. On
 the full panel line tau is 549.5 ns, so the line's resistance adds about
 127 ns at tt.
+
+Shield load on OUT
+------------------
+
+The Metal4 shield under the arrays couples 0.40 to 0.51 pF from the bottom
+plates on OUT to VSS (review case F5), so every schematic bench of the slice
+carries 0.5 pF from OUT to ground until the extraction holds it. Command:
+``signoff sim doc/crossings_rx_channel.toml ac stab --corner X --schematic``,
+at commit c479225 without the load, at 6bb12cb with it, and at 2dd4574 with
+the load and the CF and Miller units of 8.79 by 9.16 um.
+
+=========== ============= ============= ============= ======== ===========
+Corner      PM (deg) and UGF (MHz)                     Reset    Integrate
+            No load       0.5 pF        0.5 pF, 9.16   peaking  peaking
+                                        um units       (dB)     (dB)
+=========== ============= ============= ============= ======== ===========
+tt          68.4  6.70    67.1  6.41    69.1  6.20     0.041    0.004
+ss_cold     65.7  7.47    65.6  7.04    67.6  6.83     0.402    0.004
+ff_hot      65.1  6.25    63.3  6.04    65.3  5.83     0.035    0.009
+ss_hot                                  72.6  5.80     0.027    0.007
+ff_cold_low 63.5  7.10    61.9  6.82    63.8  6.61     0.118    0.004
+ff_hot_low                              65.0  5.80     0.055    0.010
+sf                                      69.9  6.12     0.027    0.004
+fs                                      68.4  6.29     0.054    0.004
+tt_wcs                                  69.9  6.66     0.000    0.005
+tt_bcs                                  65.1  6.05     0.149    0.004
+=========== ============= ============= ============= ======== ===========
+
+The load cost 1.3 to 1.8 degrees at the fast corners and 0.1 degree at
+ss_cold, and left 61.9 degrees at ff_cold_low. That is under 62 degrees, the
+margin kept before the layout adds its own load, so the amplifier was
+rebalanced. The Miller capacitor was raised 4.2 % by taking the CF array's
+lengthened unit (8.79 by 9.16 um, 17 fixed units and 1, 2 and 4 switched), so
+the unity-gain frequency falls about 4 % and the phase margin is at least
+63.8 degrees at every corner and crossing. The lowest unity-gain frequency is
+5.80 MHz (ss_hot and ff, 1.14 V, 85 degC), against the 5 MHz row. A larger
+nulling resistor was not tried. The Miller array measures 75.2 x 54.0 um. The
+peaking columns are those of the run at 2dd4574.
 
 Planted faults on the schematic
 -------------------------------
