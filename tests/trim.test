@@ -198,7 +198,7 @@ test calibrate-4.1 {a missing netlist} -body {
 
 test calibrate-4.2 {an unknown corner} -body {
     refusal [list -netlist [netlist known {}] -corner tt_hot -dir [file join $scratch refused]]
-} -match glob -result {1 {calibrate FAIL: unknown corner 'tt_hot'; known: ff_cold_low ff_hot ff_hot_low fs sf ss_cold ss_hot tt tt_bcs tt_wcs*}}
+} -match glob -result {1 {calibrate FAIL: unknown corner 'tt_hot'; known: ff_cold_low ff_hot ff_hot_low ff_hot_wcs fs sf ss_cold ss_cold_bcs ss_hot tt tt_bcs tt_wcs*}}
 
 test calibrate-4.3 {no corner option} -body {
     refusal [list -netlist [netlist known {}]]
