@@ -279,9 +279,9 @@ dummy units beside the wire are shortened so that it keeps 0.6 um from their MIM
 and 1.64 um from their TopMetal1. An east or west exit therefore needs units at least
 6.1 um long in an array with a ring.
 
-Metal5 next to a plate more than 10 um long must keep 0.6 um (M5.f), so units of the
-slice are 8.79 um square (a 9.99 um plate) and keep 0.24 um spacing, while larger units
-keep 0.6 um.
+Metal5 next to a plate wider than 10 um in both directions must keep 0.6 um (M5.f), so
+the units of the slice are 8.79 um wide (a 9.99 um plate) and 9.16 um long, and keep
+0.24 um spacing, while larger units keep 0.6 um.
 
 The dummy ring is one narrow unit (2.1 um) beside every outer row and column, at the
 spacing of the array. The plates of the west, north and east dummies merge into Metal5
@@ -424,7 +424,7 @@ cannot fill is refused. A pair needs an even number of units a side in each ABBA
 whole number in each ABAB row. The symbols carry the row count as ``ROWS``, which changes
 no device of the schematic. The cell name holds every parameter, for example
 ``qd_mirror_n_w2_l10_f2_r1x2_rows4_d1_dr0``, ``qd_ring_ptap_0_0_60_40_w0p5`` or
-``qd_caparray_w8p79_l8p79_k18x1x2x4x5_ring1_tn_bw`` (ring, top plate north, buses west).
+``qd_caparray_w8p79_l9p16_k18x1x2x4x5_ring1_tn_bw`` (ring, top plate north, buses west).
 
 The schematics draw one kit device per unit with ``ng`` equal to the finger count and
 leave the dummies out. A capacitor array's arity schematic (``cap1``, ``cap4`` or ``cap5``, and
@@ -663,6 +663,13 @@ The same runs at commit d04cc53, with the mirrors in their centre-column placeme
 both rows at every crossing. The worst mirror_ratio was 0.078 % (ss, 85 degC), 0.250 %
 (ff, -40 degC), 0.114 % (sf), 0.256 % (fs) and 0.154 % with either set of passives, and
 the worst pair_offset 0.042 mV.
+
+Three crossings were added at commit 00dc0cd: ff at 1.14 V and 85 degC, and the
+passives against the transistors (ss at 1.14 V and -40 degC with bcs passives, ff at
+1.26 V and 85 degC with wcs passives). The mirror and pair benches met both rows there,
+with a worst mirror_ratio of 0.660 %, 0.090 % and 0.660 % and a worst pair_offset of
+0.042 mV (``signoff sim doc/crossings.toml mirror pair --corner
+ff_hot_low,ss_cold_bcs,ff_hot_wcs``, at the tree of that commit).
 
 The wcs and bcs passives give the same figures. The cells hold no resistor or capacitor
 device, and the extracted wire resistance and capacitance do not follow the passive corner.

@@ -47,6 +47,18 @@ proc quasi_diff::place_cap {name w l x y} {
     }
 }
 
+# Metal5 space between plates of internal size x by y, widened only where a
+# plate is wider than 10 um in both directions
+proc quasi_diff::plate_space {x y} {
+    variable plate_margin
+    variable metal5_space
+    variable wide_space
+    variable wide_plate
+    set plate_x [expr {$x + 2 * $plate_margin}]
+    set plate_y [expr {$y + 2 * $plate_margin}]
+    return [expr {min($plate_x, $plate_y) > $wide_plate ? $wide_space : $metal5_space}]
+}
+
 # width of one group's bottom-plate bus, from the kit's 1.5 fF/um2 and
 # 0.04 fF/um of edge
 proc quasi_diff::bus_width {units w l} {
@@ -65,9 +77,6 @@ proc quasi_diff::bus_width {units w l} {
 proc quasi_diff::caparray {args} {
     variable plate_margin
     variable top_inset
-    variable metal5_space
-    variable wide_space
-    variable wide_plate
     variable track_width
     variable track_space
     variable bridge_width
@@ -97,7 +106,7 @@ proc quasi_diff::caparray {args} {
     set unit_y [internal $l]
     set plate_x [expr {$unit_x + 2 * $plate_margin}]
     set plate_y [expr {$unit_y + 2 * $plate_margin}]
-    set row_gap [expr {min($plate_x, $plate_y) > $wide_plate ? $wide_space : $metal5_space}]
+    set row_gap [plate_space $unit_x $unit_y]
     set pitch_y [expr {$plate_y + $row_gap}]
     set inset [expr {$plate_margin + $top_inset}]
     set half_strap [expr {$strap / 2}]

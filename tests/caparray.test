@@ -3,6 +3,7 @@ namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root lib params.tcl]
+source [file join $root lib caparray.tcl]
 
 proc rejects {arguments} {
     if {![catch {quasi_diff::params caparray $arguments} message]} {
@@ -198,5 +199,14 @@ test cap-kit {a kit other than ihp-sg13g2 fails} -body {
 test cap-garbled-size {a size off the grid or not a number fails} -body {
     list [rejects {-w 4.001 -l 4 -weights 1}] [rejects {-w three -l 4 -weights 1}]
 } -result {{w 4.001 um is off the kit's 0.005 um grid} {w must be a number in um, got 'three'}}
+
+# internal units of 5 nm; the plate is the unit and 0.6 um on each side
+test cap-plate-space-narrow {a plate 9.99 um wide keeps 0.24 um beside it however long it is, in both orders} -body {
+    list [quasi_diff::plate_space 1758 1832] [quasi_diff::plate_space 1832 1758] [quasi_diff::plate_space 1758 5000]
+} -result {48 48 48}
+
+test cap-plate-space-limit {a 10 um square plate keeps 0.24 um and one 5 nm wider both ways 0.6 um} -body {
+    list [quasi_diff::plate_space 1760 1760] [quasi_diff::plate_space 1761 1761] [quasi_diff::plate_space 1760 5000] [quasi_diff::plate_space 5000 1761]
+} -result {48 120 48 120}
 
 cleanupTests
