@@ -124,7 +124,7 @@ C {lab_pin.sym} 780 -560 0 0 {name=l82 sig_type=std_logic lab=RST}
 C {lab_pin.sym} 820 -560 0 1 {name=l83 sig_type=std_logic lab=RSTB}
 C {lab_pin.sym} 780 -440 0 0 {name=l84 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 820 -440 0 1 {name=l85 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/rppd.sym} 1000 -500 0 0 {name=RZR w=0.5e-6 l=52e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 -500 0 0 {name=RZR w=0.5e-6 l=80e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 -530 0 0 {name=l86 sig_type=std_logic lab=XR}
 C {lab_pin.sym} 1000 -470 0 0 {name=l87 sig_type=std_logic lab=ZR}
 C {cap1_bare.sym} 1200 -500 0 0 {name=xcr cell=qd_caparray_w25p5_l25p5_k4_ring0_tw_bw}
