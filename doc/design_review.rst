@@ -353,10 +353,11 @@ rows are held on the schematic until the layout exists.
    * - W3
      - A 1 um by 2 um reset switch peaked up to 10.7 dB in reset.
      - The reset switch is 8 um by 16 um, and a 3.9 pF Miller branch with a
-       27 kOhm rppd and its own 8 um by 16 um switch is closed while RST is
+       41 kOhm rppd and its own 8 um by 16 um switch is closed while RST is
        high. With 10 kOhm the branch left 0.995 dB at ss_cold at VREF =
-       0.65 V, so its resistor was raised. Row ``reset_peaking`` of the stab
-       bench.
+       0.65 V, and with 27 kOhm 0.925 dB at the crossing of ss transistors
+       with bcs passives, so its resistor was raised twice. Row
+       ``reset_peaking`` of the stab bench.
      - exists on the schematic
    * - W4
      - 3 to 5 mV of systematic offset in each slice moved OUT of channels 8

@@ -44,7 +44,7 @@ primitives.
        (2.5 pF) at mid code, with a 14 kOhm rppd
      - ``cap4_cc``
    * - Reset-only Miller branch
-     - 26 units of 10 um (3.9 pF) with a 27 kOhm rppd and an 8 um by 16 um
+     - 26 units of 10 um (3.9 pF) with a 41 kOhm rppd and an 8 um by 16 um
        switch, closed while RST is high
      - ``cap1_reset``, ``tgate_reset``
    * - CF and CC
@@ -92,8 +92,10 @@ Corners and crossings
 
 The crossings are the corners of ``doc/crossings_rx_channel.toml``. Commands:
 ``signoff sim doc/crossings_rx_channel.toml BENCH --schematic`` for BENCH ac,
-dc, stab and mux, at commit 2dd4574 with the shield's load on OUT (ac and
-stab) and at f038fca (dc and mux, and all four benches at the crossings).
+dc, stab and mux, at commit 2dd4574 with the shield's load on OUT (ac), at
+f038fca (dc and mux, and ac at the crossings), at 0ead97b (the two crossings
+of the passives against the transistors) and with the reset-only branch's
+41 kOhm resistor at a84a166 (stab).
 
 =========== ======= ====== ====== ====== ===== ===== ======= ====== ===== =====
 Corner      Process VDD    Temp   Pass.  Gain  UGF   PM      IQ     Tail  Mux
@@ -109,28 +111,38 @@ sf          sf      1.20   27     typ    72.38 6.12  69.9    33.94  1.36  0.50
 fs          fs      1.20   27     typ    71.97 6.29  68.4    34.07  0.72  0.61
 tt_wcs      tt      1.20   27     wcs    72.20 6.66  69.9    34.01  1.02  0.56
 tt_bcs      tt      1.20   27     bcs    72.20 6.05  65.1    34.01  1.02  0.56
+ss_cold_bcs ss      1.14   -40    bcs    72.37 6.21  63.2    26.41  2.05  1.57
+ff_hot_wcs  ff      1.26   85     wcs    72.12 6.39  70.6    40.49  0.85  0.25
 =========== ======= ====== ====== ====== ===== ===== ======= ====== ===== =====
 
 =========== ================== ====================== ============== =================
 Corner      Reset peaking (dB) Integrate peaking (dB) OUT-VREF (mV)  gbw_mhz (MHz)
 =========== ================== ====================== ============== =================
-tt          0.041              0.004                  -0.09          4.44
-ss_cold     0.402              0.004                  -0.12          4.18
-ff_hot      0.035              0.009                  -0.08          4.72
-ss_hot      0.027              0.007                  -0.09          3.74
-ff_cold_low 0.118              0.004                  -0.12          5.28
-ff_hot_low  0.055              0.010                  -0.10          4.70
-sf          0.027              0.004                  -0.09          4.41
-fs          0.054              0.004                  -0.09          4.48
+tt          0.000              0.004                  -0.09          4.44
+ss_cold     0.170              0.004                  -0.12          4.18
+ff_hot      0.000              0.009                  -0.08          4.72
+ss_hot      0.000              0.007                  -0.09          3.74
+ff_cold_low 0.008              0.004                  -0.12          5.28
+ff_hot_low  0.000              0.010                  -0.10          4.70
+sf          0.000              0.004                  -0.09          4.41
+fs          0.000              0.004                  -0.09          4.48
 tt_wcs      0.000              0.005                  -0.09          4.05
-tt_bcs      0.149              0.004                  -0.09          4.92
+tt_bcs      0.018              0.004                  -0.09          4.92
+ss_cold_bcs 0.631              0.004                  -0.12          5.07
+ff_hot_wcs  0.000              0.009                  -0.08          3.88
 =========== ================== ====================== ============== =================
 
 Every row is met at every corner and crossing, so no crossing becomes a corner
 of the configuration. The narrowest margin is the gain at ss_hot, 70.01 dB
-against 70 dB, and the next is 70.27 dB at ff, 1.14 V, 85 degC. With the earlier 10 kOhm in the reset-only Miller branch the
-reset peaking at ss_cold read 0.995 dB, so that resistor was raised to
-27 kOhm, which gave 0.38 dB. With the bias units of 2 um by 30 um that were
+against 70 dB, and the next is 70.27 dB at ff, 1.14 V, 85 degC. With the
+earlier 10 kOhm in the reset-only Miller branch the reset peaking at ss_cold
+read 0.995 dB, so that resistor was raised to
+27 kOhm, which gave 0.38 dB. The crossing of ss transistors with bcs passives
+(ss_cold_bcs) then read 0.925 dB, so the resistor was raised again to
+41 kOhm (0.5 um by 80 um), which gave 0.631 dB there and 0.170 dB at ss_cold,
+and raised the reset loop's crossover at ss_cold from 1.39 to 1.66 MHz and its
+phase margin from 89.6 to 94.1 degrees (``signoff sim benches/study/study.toml
+loop``). A 33 kOhm resistor gave 0.777 dB. With the bias units of 2 um by 30 um that were
 tried first, the gain was about 1 dB higher, but their copy was 1.58 % off
 at ff_hot, which the primitives' mirror_ratio row refuses. VREF was lowered
 from 0.68 to 0.65 V to win back 0.4 to 0.5 dB.
