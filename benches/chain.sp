@@ -1,4 +1,4 @@
-* fourteen slices on the reference panel, with the calibration fixture
+* two chains of fourteen slices on the reference panel, with the calibration fixture
 .include panel.sp
 .param vref=0.65
 .param ibias_scale=1
@@ -12,8 +12,11 @@
 
 * step control: samples are breakpoints of the decks' marker sources, so a
 * step limit of 100 ns between them keeps every sample within 0.01 dB of a
-* 5 ns limit (report "Fourteen-slice chain study")
+* 5 ns limit (report "Fourteen-slice chain study"). reltol is set in the
+* control sections, from this parameter, for the study of the step control.
 .param t_max=100n
+.param reltol=1e-3
+.csparam reltol={reltol}
 .options klu
 
 * 100 GOhm from every node to ground, about 6.5 pA at VREF. Without a shunt
@@ -32,6 +35,12 @@
 .nodeset v(out1)={vref} v(out2)={vref} v(out3)={vref} v(out4)={vref} v(out5)={vref}
 + v(out6)={vref} v(out7)={vref} v(out8)={vref} v(out9)={vref} v(out10)={vref}
 + v(out11)={vref} v(out12)={vref} v(out13)={vref} v(out14)={vref}
+.nodeset v(rrx1)={vref} v(rrx2)={vref} v(rrx3)={vref} v(rrx4)={vref} v(rrx5)={vref}
++ v(rrx6)={vref} v(rrx7)={vref} v(rrx8)={vref} v(rrx9)={vref} v(rrx10)={vref}
++ v(rrx11)={vref} v(rrx12)={vref} v(rrx13)={vref} v(rrx14)={vref}
+.nodeset v(rout1)={vref} v(rout2)={vref} v(rout3)={vref} v(rout4)={vref} v(rout5)={vref}
++ v(rout6)={vref} v(rout7)={vref} v(rout8)={vref} v(rout9)={vref} v(rout10)={vref}
++ v(rout11)={vref} v(rout12)={vref} v(rout13)={vref} v(rout14)={vref}
 .nodeset v(cal_rx)={vref} v(cal_out)={vref}
 
 * a cycle is the reset, the two non-overlaps, the window of windows times T
@@ -41,24 +50,10 @@
 .param t_edge={t_reset + 2*t_nov}
 .param period={t_reset + 3*t_nov + t_open}
 
-* supplies, and the bias reference of each slice
+* supplies, and the bias reference of the calibration fixture
 Vdd vdd 0 {vdd}
 Vref vref 0 {vref}
 Vibias ibias_supply 0 {vdd}
-Bibias1 ibias_supply ibias1 I={ibias_scale*1u*(temper + 273.15)/300.15}
-Bibias2 ibias_supply ibias2 I={ibias_scale*1u*(temper + 273.15)/300.15}
-Bibias3 ibias_supply ibias3 I={ibias_scale*1u*(temper + 273.15)/300.15}
-Bibias4 ibias_supply ibias4 I={ibias_scale*1u*(temper + 273.15)/300.15}
-Bibias5 ibias_supply ibias5 I={ibias_scale*1u*(temper + 273.15)/300.15}
-Bibias6 ibias_supply ibias6 I={ibias_scale*1u*(temper + 273.15)/300.15}
-Bibias7 ibias_supply ibias7 I={ibias_scale*1u*(temper + 273.15)/300.15}
-Bibias8 ibias_supply ibias8 I={ibias_scale*1u*(temper + 273.15)/300.15}
-Bibias9 ibias_supply ibias9 I={ibias_scale*1u*(temper + 273.15)/300.15}
-Bibias10 ibias_supply ibias10 I={ibias_scale*1u*(temper + 273.15)/300.15}
-Bibias11 ibias_supply ibias11 I={ibias_scale*1u*(temper + 273.15)/300.15}
-Bibias12 ibias_supply ibias12 I={ibias_scale*1u*(temper + 273.15)/300.15}
-Bibias13 ibias_supply ibias13 I={ibias_scale*1u*(temper + 273.15)/300.15}
-Bibias14 ibias_supply ibias14 I={ibias_scale*1u*(temper + 273.15)/300.15}
 Bibiascal ibias_supply ibiascal I={ibias_scale*1u*(temper + 273.15)/300.15}
 
 * trim codes, the same for every slice
@@ -81,7 +76,28 @@ Etxb txb 0 vdd tx 1
 Eleft sel_left 0 gate 0 {2 - subframe}
 Eright sel_right 0 gate 0 {subframe - 1}
 
-* the chain; RXL of channel 1 and RXR of channel 14 are never selected
+* shield of each slice's capacitor arrays, until the extraction holds it
+.param shield_load=0.5p
+
+* fourteen slices, each with its own bias reference and shield; RXL of
+* channel 1 and RXR of channel 14 are never selected
+.subckt chain RX1 RX2 RX3 RX4 RX5 RX6 RX7 RX8 RX9 RX10 RX11 RX12 RX13 RX14
++ OUT1 OUT2 OUT3 OUT4 OUT5 OUT6 OUT7 OUT8 OUT9 OUT10 OUT11 OUT12 OUT13 OUT14
++ VDD VREF IBIAS_SUPPLY TXB RST SEL_LEFT SEL_RIGHT OFS3 OFS2 OFS1 OFS0 CFT2 CFT1 CFT0
+Bibias1 ibias_supply ibias1 I={ibias_scale*1u*(temper + 273.15)/300.15}
+Bibias2 ibias_supply ibias2 I={ibias_scale*1u*(temper + 273.15)/300.15}
+Bibias3 ibias_supply ibias3 I={ibias_scale*1u*(temper + 273.15)/300.15}
+Bibias4 ibias_supply ibias4 I={ibias_scale*1u*(temper + 273.15)/300.15}
+Bibias5 ibias_supply ibias5 I={ibias_scale*1u*(temper + 273.15)/300.15}
+Bibias6 ibias_supply ibias6 I={ibias_scale*1u*(temper + 273.15)/300.15}
+Bibias7 ibias_supply ibias7 I={ibias_scale*1u*(temper + 273.15)/300.15}
+Bibias8 ibias_supply ibias8 I={ibias_scale*1u*(temper + 273.15)/300.15}
+Bibias9 ibias_supply ibias9 I={ibias_scale*1u*(temper + 273.15)/300.15}
+Bibias10 ibias_supply ibias10 I={ibias_scale*1u*(temper + 273.15)/300.15}
+Bibias11 ibias_supply ibias11 I={ibias_scale*1u*(temper + 273.15)/300.15}
+Bibias12 ibias_supply ibias12 I={ibias_scale*1u*(temper + 273.15)/300.15}
+Bibias13 ibias_supply ibias13 I={ibias_scale*1u*(temper + 273.15)/300.15}
+Bibias14 ibias_supply ibias14 I={ibias_scale*1u*(temper + 273.15)/300.15}
 X1 vdd 0 ibias1 vref rx1 vref rx2 out1 txb rst sel_right 0 ofs3 ofs2 ofs1 ofs0 cft2 cft1 cft0 rx_channel
 X2 vdd 0 ibias2 vref rx2 rx1 rx3 out2 txb rst sel_right sel_left ofs3 ofs2 ofs1 ofs0 cft2 cft1 cft0 rx_channel
 X3 vdd 0 ibias3 vref rx3 rx2 rx4 out3 txb rst sel_right sel_left ofs3 ofs2 ofs1 ofs0 cft2 cft1 cft0 rx_channel
@@ -96,9 +112,6 @@ X11 vdd 0 ibias11 vref rx11 rx10 rx12 out11 txb rst sel_right sel_left ofs3 ofs2
 X12 vdd 0 ibias12 vref rx12 rx11 rx13 out12 txb rst sel_right sel_left ofs3 ofs2 ofs1 ofs0 cft2 cft1 cft0 rx_channel
 X13 vdd 0 ibias13 vref rx13 rx12 rx14 out13 txb rst sel_right sel_left ofs3 ofs2 ofs1 ofs0 cft2 cft1 cft0 rx_channel
 X14 vdd 0 ibias14 vref rx14 rx13 vref out14 txb rst 0 sel_left ofs3 ofs2 ofs1 ofs0 cft2 cft1 cft0 rx_channel
-
-* shield of each slice's capacitor arrays, until the extraction holds it
-.param shield_load=0.5p
 Cshield1 out1 0 {shield_load}
 Cshield2 out2 0 {shield_load}
 Cshield3 out3 0 {shield_load}
@@ -113,6 +126,17 @@ Cshield11 out11 0 {shield_load}
 Cshield12 out12 0 {shield_load}
 Cshield13 out13 0 {shield_load}
 Cshield14 out14 0 {shield_load}
+.ends
+
+* the measured chain and its reference, each on a panel of the deck's own.
+* The figures are differences of the two, taken on the same time points, so
+* that both see the same breakpoints and steps at every switching edge.
+xchain rx1 rx2 rx3 rx4 rx5 rx6 rx7 rx8 rx9 rx10 rx11 rx12 rx13 rx14
++ out1 out2 out3 out4 out5 out6 out7 out8 out9 out10 out11 out12 out13 out14
++ vdd vref ibias_supply txb rst sel_left sel_right ofs3 ofs2 ofs1 ofs0 cft2 cft1 cft0 chain
+xreference rrx1 rrx2 rrx3 rrx4 rrx5 rrx6 rrx7 rrx8 rrx9 rrx10 rrx11 rrx12 rrx13 rrx14
++ rout1 rout2 rout3 rout4 rout5 rout6 rout7 rout8 rout9 rout10 rout11 rout12 rout13 rout14
++ vdd vref ibias_supply txb rst sel_left sel_right ofs3 ofs2 ofs1 ofs0 cft2 cft1 cft0 chain
 
 * calibration fixture, as cal/calibrate.tcl builds it for the CF search: the
 * test capacitor from an ac source to RX, a 1 GH dc path across CF, and the

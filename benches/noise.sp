@@ -16,21 +16,26 @@ quasi-diff fourteen-slice chain, common-electrode steps over the scan period
 
 * the step read by sample m (1 to K) lands (m - 1)/K of a period after its
 * cycle's reset opening, moved a period earlier where that is not before the
-* sample; signs alternate, and sample 0 sees no step
-.func ce_shift(m) {(m - 1)*period/k_cycles - period*min(floor((m - 1)*period/k_cycles/(2*t_nov + t_int)), 1)}
-.func ce_landing(m) {m*period + t_reset + ce_shift(m)}
-.func ce_parity(m) {m - 2*floor(m/2)}
-.func ce_ramp(x) {min(max(x/ce_edge, 0), 1)}
-.func ce_wave(m, t) {ce_step*(ce_parity(m - 1) + (ce_parity(m) - ce_parity(m - 1))*ce_ramp(t - ce_landing(m)))}
-Bce ce 0 V = ce_wave(min(max(floor((time - t_first)/period) + 1, 1), k_cycles), time)
+* sample; signs alternate, and sample 0 sees no step. The control section
+* writes the corners of the K steps into the PWL of Vce, so that each is a
+* breakpoint.
+.csparam t_reset={t_reset}
+.csparam t_window={2*t_nov + t_int}
+.csparam ce_step={ce_step}
+.csparam ce_edge={ce_edge}
+Vce ce 0 pwl(0 0 1 0)
 
 * a breakpoint at every sample
 Vmark mark 0 pulse(0 {vdd} {t_first} 1n 1n {period/2} {period})
 
-* tx held, so that only the common-electrode steps move the chain
+* tx held, so that only the common-electrode steps move the measured chain;
+* the reference chain's common electrode stays at its level before the first
+* step
 Vtx tx 0 0
 xpanel rx1 rx2 rx3 rx4 rx5 rx6 rx7 rx8 rx9 rx10 rx11 rx12 rx13 rx14
 + tx tx tx tx tx tx tx tx tx tx tx tx tx tx tx ce 0 panel
+xreference_panel rrx1 rrx2 rrx3 rrx4 rrx5 rrx6 rrx7 rrx8 rrx9 rrx10 rrx11 rrx12 rrx13 rrx14
++ tx tx tx tx tx tx tx tx tx tx tx tx tx tx tx 0 0 panel
 
 .control
 set num_threads=1
@@ -47,14 +52,42 @@ source $ROOT/cal/cf.ngspice
 * from the middle of the edge of the step that lands at the reset opening
 print landing_to_sample_ns
 
-* the subframe counter lives in the const plot, which every plot sees
+* the subframe counter and the steps live in the const plot, which every
+* plot sees
 save out1 out2 out3 out4 out5 out6 out7 out8 out9 out10 out11 out12 out13 out14
++ rout1 rout2 rout3 rout4 rout5 rout6 rout7 rout8 rout9 rout10 rout11 rout12 rout13 rout14
 setplot const
+
+* corners of the common-electrode steps, as time and level pairs
+let ce_points = vector(4*k_cycles + 4)
+let ce_points[0] = 0
+let ce_points[1] = 0
+let m = 1
+while m le k_cycles
+  let shift = (m - 1)*period/k_cycles
+  if shift ge t_window
+    let shift = shift - period
+  end
+  let landing = m*period + t_reset + shift
+  let before = ce_step*(m - 1 - 2*floor((m - 1)/2))
+  let after = ce_step*(m - 2*floor(m/2))
+  let ce_points[4*m - 2] = landing
+  let ce_points[4*m - 1] = before
+  let ce_points[4*m] = landing + ce_edge
+  let ce_points[4*m + 1] = after
+  let m = m + 1
+end
+let ce_points[4*k_cycles + 2] = t_stop + period
+let ce_points[4*k_cycles + 3] = ce_points[4*k_cycles + 1]
+
 let finished = 0
 let subframe = 1
 while subframe le 2
   alterparam subframe = $&subframe
   reset
+  option reltol = $&reltol
+  alter @vce[pwl] = ce_points
+
   * a failed operating point or step ends the analysis early without an
   * error, and a missing vector fails the comparison
   let const.finished = 0
@@ -74,12 +107,13 @@ while subframe le 2
     quit 1
   end
 
-  * error of each sample against sample 0, per channel
+  * error of each sample against sample 0, per channel, of the measured chain
+  * less its reference in the same cycle
   let worst = vector(14)
   let rms = vector(14)
   let channel = 1
   while channel le 14
-    let wave = v(out$&channel)
+    let wave = v(out$&channel) - v(rout$&channel)
     let errors = vector(k_cycles)
     let cycle = 1
     while cycle le k_cycles

@@ -1,7 +1,6 @@
 quasi-diff fourteen-slice chain, single touches in segments separated by resets
 .param windows=4
 .include chain.sp
-.param touch=0
 .param tx_edge=10n
 .param t_step=5n
 
@@ -18,24 +17,27 @@ quasi-diff fourteen-slice chain, single touches in segments separated by resets
 Vtx tx 0 pulse(0 {vdd} {t_edge} {tx_edge} {tx_edge} {period + t_nov - t_edge - tx_edge} {period})
 .func segment(t) {floor((t - t_reset/2)/period)}
 
-* the first subframe touches channels 1, 8 and 14 in segments 0, 1 and 2,
-* the second channels 14, 7 and 1; a touched line's TXU holds still
+* on the measured chain's panel the first subframe touches channels 1, 8 and
+* 14 in segments 0, 1 and 2, the second channels 14, 7 and 1; a touched
+* line's TXU holds still
 .param segment1={2*(subframe - 1)}
 .param segment7={2*subframe - 3}
 .param segment8={3 - 2*subframe}
 .param segment14={2*(2 - subframe)}
-Btxu1 txu1 0 V = v(tx)*(1 - touch*(abs(segment(time) - segment1) < 0.5))
-Btxu7 txu7 0 V = v(tx)*(1 - touch*(abs(segment(time) - segment7) < 0.5))
-Btxu8 txu8 0 V = v(tx)*(1 - touch*(abs(segment(time) - segment8) < 0.5))
-Btxu14 txu14 0 V = v(tx)*(1 - touch*(abs(segment(time) - segment14) < 0.5))
+Btxu1 txu1 0 V = v(tx)*(1 - (abs(segment(time) - segment1) < 0.5))
+Btxu7 txu7 0 V = v(tx)*(1 - (abs(segment(time) - segment7) < 0.5))
+Btxu8 txu8 0 V = v(tx)*(1 - (abs(segment(time) - segment8) < 0.5))
+Btxu14 txu14 0 V = v(tx)*(1 - (abs(segment(time) - segment14) < 0.5))
 
 * a breakpoint at both samples of every segment
 Vmark mark 0 pulse(0 {vdd} {t_edge + t_int} 1n 1n {3*t_int - 2n} {period})
 
-* common electrode quiet
+* common electrode quiet; the reference chain's panel is never touched
 Vce ce 0 0
 xpanel rx1 rx2 rx3 rx4 rx5 rx6 rx7 rx8 rx9 rx10 rx11 rx12 rx13 rx14
 + txu1 tx tx tx tx tx txu7 txu8 tx tx tx tx tx txu14 tx ce 0 panel
+xreference_panel rrx1 rrx2 rrx3 rrx4 rrx5 rrx6 rrx7 rrx8 rrx9 rrx10 rrx11 rrx12 rrx13 rrx14
++ tx tx tx tx tx tx tx tx tx tx tx tx tx tx tx ce 0 panel
 
 .control
 set num_threads=1
@@ -47,61 +49,50 @@ source $ROOT/cal/cf.ngspice
 * from the middle of the tx edge
 print edge_to_sample_ns
 
-* outputs at T and 4T of each segment, without and with the touches; run
-* state lives in the const plot, which every plot sees
+* touch signals at T and 4T of each segment, the measured chain less its
+* reference; run state lives in the const plot, which every plot sees
 save out1 out2 out3 out4 out5 out6 out7 out8 out9 out10 out11 out12 out13 out14
++ rout1 rout2 rout3 rout4 rout5 rout6 rout7 rout8 rout9 rout10 rout11 rout12 rout13 rout14
 setplot const
 let finished = 0
-let untouched = vector(84)
-let touched = vector(84)
-let touching = 0
+let signal = vector(42)
+let signal_settled = vector(42)
 let subframe = 1
 while subframe le 2
-  let const.touching = 0
-  while touching le 1
-    alterparam subframe = $&subframe
-    alterparam touch = $&touching
-    reset
-    * a failed operating point or step ends the analysis early without an
-    * error, and a missing vector fails the comparison
-    let const.finished = 0
-    setplot new
-    tran $&t_step $&t_stop 0 $&t_max
-    if length(time) gt 1 & time[length(time) - 1] ge t_stop - t_step
-      let const.finished = 1
-    end
-    if finished eq 0
-      echo Error: the transient did not reach its end
-      quit 1
-    end
-    linearize
-    let index = floor((t_sample + period*vector(3))/t_step + 0.5)
-    let settled = floor((t_settled + period*vector(3))/t_step + 0.5)
-    if abs(time[settled[2]] - t_settled - 2*period) gt 1e-12
-      echo Error: the sample times are not on the $&t_step grid
-      quit 1
-    end
-    let slot = 0
-    while slot lt 42
-      let channel = 1 + slot - 14*floor(slot/14)
-      let wave = v(out$&channel)
-      let sample = wave[index[floor(slot/14)]]
-      let final = wave[settled[floor(slot/14)]]
-      if touching eq 0
-        let const.untouched[slot] = sample
-        let const.untouched[slot + 42] = final
-      else
-        let const.touched[slot] = sample
-        let const.touched[slot + 42] = final
-      end
-      let slot = slot + 1
-    end
-    let const.touching = touching + 1
+  alterparam subframe = $&subframe
+  reset
+  option reltol = $&reltol
+
+  * a failed operating point or step ends the analysis early without an
+  * error, and a missing vector fails the comparison
+  let const.finished = 0
+  setplot new
+  tran $&t_step $&t_stop 0 $&t_max
+  if length(time) gt 1 & time[length(time) - 1] ge t_stop - t_step
+    let const.finished = 1
+  end
+  if finished eq 0
+    echo Error: the transient did not reach its end
+    quit 1
+  end
+  linearize
+  let index = floor((t_sample + period*vector(3))/t_step + 0.5)
+  let settled = floor((t_settled + period*vector(3))/t_step + 0.5)
+  if abs(time[settled[2]] - t_settled - 2*period) gt 1e-12
+    echo Error: the sample times are not on the $&t_step grid
+    quit 1
   end
 
-  * touch signals at T and 4T, slot 14 s + channel - 1 of segment s
-  let signal = touched[0,41] - untouched[0,41]
-  let signal_settled = touched[42,83] - untouched[42,83]
+  * slot 14 s + channel - 1 of segment s
+  let slot = 0
+  while slot lt 42
+    let channel = 1 + slot - 14*floor(slot/14)
+    let wave = v(out$&channel) - v(rout$&channel)
+    let const.signal[slot] = wave[index[floor(slot/14)]]
+    let const.signal_settled[slot] = wave[settled[floor(slot/14)]]
+    let slot = slot + 1
+  end
+
   let conventional = 1 + 13*(subframe - 1)
   let nearest = 8 - (subframe - 1)
   let farthest = 14 - 13*(subframe - 1)

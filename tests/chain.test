@@ -192,6 +192,12 @@ proc noise_errors {design subframe channel} {
     }
 }
 
+# the reference chain drifts from cycle to cycle, and the measured chain
+# carries the same drift with the errors on top
+proc noise_drift {channel cycle} {
+    expr {1e-3*(1 + $cycle)*sin(0.9*$channel + 0.4*$cycle)}
+}
+
 proc noise_outputs {design} {
     set timing [timing_of $::short 1]
     set first [expr {[dict get $timing t_edge] + [dict get $timing t_int]}]
@@ -199,15 +205,17 @@ proc noise_outputs {design} {
     set lines {}
     for {set channel 1} {$channel <= 14} {incr channel} {
         set base [expr {0.6 + 2e-3*$channel}]
+        set reference [lmap k {0 1 2 3 4 5 6 7 8} {expr {$base + [noise_drift $channel $k]}}]
         set terms {}
         foreach subframe {1 2} {
-            set values [list $base]
-            foreach error [noise_errors $design $subframe $channel] {
-                lappend values [expr {$base + $error}]
+            set values [list [lindex $reference 0]]
+            foreach error [noise_errors $design $subframe $channel] level [lrange $reference 1 end] {
+                lappend values [expr {$level + $error}]
             }
             lappend terms [pwl $times $values [dict get $timing t_nov]]
         }
-        lappend lines "Bout$channel out$channel 0 V = (2 - subframe)*[lindex $terms 0]" \
+        lappend lines "Brout$channel rout$channel 0 V = [pwl $times $reference [dict get $timing t_nov]]" \
+            "Bout$channel out$channel 0 V = (2 - subframe)*[lindex $terms 0]" \
             "+ + (subframe - 1)*[lindex $terms 1]"
     }
     return [join $lines \n]\n
@@ -329,22 +337,38 @@ test noise-2.3 {a noise transient that ends early stops the run before any figur
     list $status [errors_of $output] [llength [values $output suppression_db]]
 } -result {1 {{Error: the transient did not reach its end}} 0}
 
-# common electrode of the noise deck, with the committed scan timing of
-# benches/chain.sp. The Bce line reads time from a swept source, so that its
-# waveform is evaluated exactly on the 5 ns grid and a period past the run.
+# common electrode of the noise deck over the first subframe's transient, with
+# the committed scan timing of benches/chain.sp, at every time point that
+# ngspice took
 
 proc ce_wave {} {
-    set deck [slurp [file join $::root benches noise.sp]]
-    regexp -line {^Bce .*$} $deck line
-    regexp {\n\.control\n.*\.endc\n} $deck control
-    set sweep [join {"" "Vclock clock 0 0" .control "set num_threads=1" "let sweep_end = t_stop + period"
-        {dc Vclock 0 $&sweep_end 5n} "wrdata ce.txt v(ce)" .endc ""} \n]
-    set edits [list $line [string map {time v(clock)} $line] $control $sweep]
-    set path [prepare ce_wave noise {} $::committed $edits]
-    succeed $path
-    lmap line [split [string trim [slurp [file join [file dirname $path] ce.txt]]] \n] {
+    set folder [file join $::scratch ce_wave]
+    if {![file isdirectory $folder]} {
+        set edits [list " rout13 rout14\n" " rout13 rout14 ce\n" \
+            {tran $&t_step $&t_stop 0 $&t_max} "tran \$&t_step \$&t_stop 0 \$&t_max\n  wrdata ce.txt v(ce)\n  quit 0"]
+        succeed [prepare ce_wave noise [noise_outputs {}] $::committed $edits]
+    }
+    lmap line [split [string trim [slurp [file join $folder ce.txt]]] \n] {
         lrange $line 0 1
     }
+}
+
+# corners of the steps, from the timing of benches/chain.sp and the landing
+# rule of benches/noise.sp
+proc ce_corners {} {
+    set timing [timing_of $::committed 1]
+    dict with timing {}
+    set edge [spice_value [dict get [params [file join $::root benches noise.sp]] ce_edge]]
+    set corners {}
+    for {set m 1} {$m <= 8} {incr m} {
+        set shift [expr {($m - 1)*$period/8}]
+        if {$shift >= 2*$t_nov + $t_int} {
+            set shift [expr {$shift - $period}]
+        }
+        set landing [expr {$m*$period + $t_reset + $shift}]
+        lappend corners $landing [expr {$landing + $edge}]
+    }
+    return $corners
 }
 
 # every change of level, as its start, end and the levels before and after
@@ -387,6 +411,24 @@ test ce-3.1 {eight alternating 0.1 V steps of 20 ns, one between each pair of sa
     }]
     list [llength $found] $sizes $opening $edges $placed
 } -result {8 {0.100 -0.100 0.100 -0.100 0.100 -0.100 0.100 -0.100} 1 20.000 {1 1 1 1 1 1 1 1}}
+
+test ce-3.2 {every corner of a common-electrode step is a time point of the transient} -body {
+    set times [lmap point [ce_wave] {lindex $point 0}]
+    set missed {}
+    foreach corner [ce_corners] {
+        set nearest [tcl::mathfunc::min {*}[lmap time $times {expr {abs($time - $corner)}}]]
+        if {$nearest > 1e-15} {
+            lappend missed [format "%.6g s, nearest point %.3g s away" $corner $nearest]
+        }
+    }
+    list [llength [ce_corners]] $missed
+} -result {16 {}}
+
+test ce-3.3 {the reference chain's panel sits on ground, not on the stepped common electrode} -body {
+    set deck [string map [list \n+ {}] [slurp [file join $root benches noise.sp]]]
+    regexp -line {^xreference_panel .*$} $deck line
+    lrange $line end-2 end
+} -result {0 0 panel}
 
 # touch: touch signals at T and 4T by subframe, segment and channel
 
@@ -434,8 +476,8 @@ proc touch_outputs {design} {
             }
             lappend terms [pwl $times $values $hold]
         }
-        lappend lines "Bout$channel out$channel 0 V = (1 - touch)*[pwl $times $untouched $hold]" \
-            "+ + touch*(2 - subframe)*[lindex $terms 0]" "+ + touch*(subframe - 1)*[lindex $terms 1]"
+        lappend lines "Brout$channel rout$channel 0 V = [pwl $times $untouched $hold]" \
+            "Bout$channel out$channel 0 V = (2 - subframe)*[lindex $terms 0]" "+ + (subframe - 1)*[lindex $terms 1]"
     }
     return [join $lines \n]\n
 }
@@ -524,8 +566,7 @@ test touch-4.7 {a touch transient that ends early stops the run before any figur
     list $status [errors_of $output] [llength [values $output settling_pct]]
 } -result {1 {{Error: the transient did not reach its end}} 0}
 
-# TXU of the touch deck over a transient of each subframe, without and with
-# the touches
+# TXU of the touch deck's measured panel over the transient of each subframe
 
 proc txu_runs {} {
     set folder [file join $::scratch txu]
@@ -536,10 +577,8 @@ proc txu_runs {} {
     regexp {\n\.control\n.*\.endc\n} $deck control
     set lines {.control set num_threads=1}
     foreach subframe {1 2} {
-        foreach touch {0 1} {
-            lappend lines "alterparam subframe = $subframe" "alterparam touch = $touch" reset \
-                "tran 5n \$&t_stop 0 5n" "wrdata txu_${subframe}_$touch.txt v(tx) v(txu1) v(txu7) v(txu8) v(txu14)"
-        }
+        lappend lines "alterparam subframe = $subframe" reset \
+            "tran 5n \$&t_stop 0 5n" "wrdata txu_$subframe.txt v(tx) v(txu1) v(txu7) v(txu8) v(txu14)"
     }
     lappend lines .endc
     set path [prepare txu touch {} {} [list $control \n[join $lines \n]\n]]
@@ -582,21 +621,23 @@ proc holds {path} {
 }
 
 test txu-5.1 {touches of the first subframe hold TXU1, TXU8 and TXU14 in segments 0, 1 and 2} -body {
-    holds [file join [txu_runs] txu_1_1.txt]
+    holds [file join [txu_runs] txu_1.txt]
 } -result {1 0 7 {} 8 1 14 2}
 
 test txu-5.2 {touches of the second subframe hold TXU14, TXU7 and TXU1 in segments 0, 1 and 2} -body {
-    holds [file join [txu_runs] txu_2_1.txt]
+    holds [file join [txu_runs] txu_2.txt]
 } -result {1 2 7 1 8 {} 14 0}
 
-test txu-5.3 {without a touch every TXU follows TX} -body {
-    list [holds [file join [txu_runs] txu_1_0.txt]] [holds [file join [txu_runs] txu_2_0.txt]]
-} -result {{1 {} 7 {} 8 {} 14 {}} {1 {} 7 {} 8 {} 14 {}}}
+test txu-5.3 {the reference chain's panel has every TXU on TX} -body {
+    set deck [string map [list \n+ {}] [slurp [file join $root benches touch.sp]]]
+    regexp -line {^xreference_panel .*$} $deck line
+    list [lsort -unique [lrange $line 15 29]] [lrange $line end-2 end]
+} -result {tx {ce 0 panel}}
 
 test txu-5.4 {every segment has a TX pulse} -body {
     set timing [timing_of $short 4]
     set high {}
-    foreach line [split [string trim [slurp [file join [txu_runs] txu_1_0.txt]]] \n] {
+    foreach line [split [string trim [slurp [file join [txu_runs] txu_1.txt]]] \n] {
         lassign $line time tx
         if {$tx > 1.1} {
             lappend high [expr {int(floor(($time - [dict get $timing t_reset]/2)/[dict get $timing period]))}]
@@ -686,6 +727,52 @@ test panel-8.4 {a line is 8 kOhm from pad to far end, and TX couples in at the f
     set output [succeed $deck]
     lmap figure {line_kohm far_pf pad_pf} {format %.3f [lindex [values $output $figure] 0]}
 } -result {8.000 0.600 0.000}
+
+# both chains of a deck, and the transients that hold them
+
+test chain-10.1 {benches/chain.sp places the fourteen-slice chain twice, measured and reference} -body {
+    set text [string map [list \n+ {}] [slurp [file join $root benches chain.sp]]]
+    regexp {\n\.subckt chain ([^\n]*)\n(.*?)\n\.ends} $text -> ports body
+    set slices [llength [regexp -all -inline -line {^X\d+ .* rx_channel$} $body]]
+    set placed [lmap line [regexp -all -inline -line {^x\S+ .* chain$} $text] {
+        list [lindex $line 0] [lindex $line 1] [lindex $line 14] [lindex $line 15] [lindex $line 28]
+    }]
+    list [llength $ports] $slices $placed
+} -result {42 14 {{xchain rx1 rx14 out1 out14} {xreference rrx1 rrx14 rout1 rout14}}}
+
+proc transients {bench} {
+    set deck [slurp [file join $::root benches $bench.sp]]
+    regexp {\n\.control\n(.*)\.endc\n} $deck -> control
+    set loop [string range $control [string first "while subframe le 2" $control] end]
+    list [llength [regexp -all -inline -line {^\s*tran } $control]] \
+        [llength [regexp -all -inline -line {^\s*tran } $loop]] \
+        [regexp -all -inline -line {let wave = .*$} $control]
+}
+
+test chain-10.2 {each chain deck runs one transient a subframe, and reads the measured chain less its reference} -body {
+    list [transients touch] [transients noise]
+} -result {{1 1 {{let wave = v(out$&channel) - v(rout$&channel)}}} {1 1 {{let wave = v(out$&channel) - v(rout$&channel)}}}}
+
+# reltol is a parameter for the study of the step control; 1e-3 is ngspice's
+# own default. The stand-in's outputs are sources, so an RC on the marker
+# gives the step control something to follow.
+proc time_points {bench reltol} {
+    set edits [list {.param t_step=5n} ".param t_step=5n\n.param reltol=$reltol\nRprobe mark probe 10k\nCprobe probe 0 10p" \
+        {tran $&t_step $&t_stop 0 $&t_max} "tran \$&t_step \$&t_stop 0 \$&t_max\n  let points = length(time)\n  print points\n  quit 0"]
+    set outputs [expr {$bench eq "noise" ? [noise_outputs {}] : [touch_outputs {}]}]
+    set output [succeed [prepare ${bench}_reltol_$reltol $bench $outputs {} $edits]]
+    expr {int([lindex [values $output points] 0])}
+}
+
+test chain-10.3 {the reltol parameter reaches the transient of both decks} -body {
+    lmap bench {touch noise} {
+        expr {[time_points $bench 1e-6] > [time_points $bench 1e-3]}
+    }
+} -result {1 1}
+
+test chain-10.4 {the committed reltol is ngspice's default} -body {
+    dict get [params [file join $root benches chain.sp]] reltol
+} -result 1e-3
 
 # the case of a set line is lowered for the name after $ and for the value,
 # so a path with capitals is lost either way

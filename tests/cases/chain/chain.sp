@@ -1,7 +1,8 @@
 * stand-in for benches/chain.sp, with the chain's parameters and the
 * calibration fixture around the behavioural rx_channel. tests/chain.test
-* writes the scan timing to timing.sp and the sources of OUT1 to OUT14 to
-* outputs.sp beside this file.
+* writes the scan timing to timing.sp and the sources of OUT1 to OUT14 and
+* of ROUT1 to ROUT14, the reference chain's outputs, to outputs.sp beside
+* this file.
 .param vdd=1.2
 .param vref=0.65
 .param ibias_scale=1
@@ -9,6 +10,8 @@
 .param ofs=8
 .param subframe=1
 .include timing.sp
+.param reltol=1e-3
+.csparam reltol={reltol}
 
 .param t_open={windows*t_int}
 .param t_edge={t_reset + 2*t_nov}
