@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# tclsh benches/study/steps.tcl run OUT ?-cores LIST? ?-before?
+# tclsh benches/study/steps.tcl run OUT ?-cores LIST? ?-corners NAMES? ?-before?
 # tclsh benches/study/steps.tcl report OUT
 package require Tcl 8.6
 
@@ -185,11 +185,14 @@ proc ::quasi_diff::steps::report {out} {
 # one signoff sim a corner for the t_max sweep and one for reltol, each with
 # an output folder of its own; the before column runs the decks of an older
 # commit at 100 and 50 ns only
-proc ::quasi_diff::steps::run {out cores before} {
+proc ::quasi_diff::steps::run {out cores chosen before} {
     variable config
     variable corners
     file mkdir $out
     foreach {corner at} $corners {
+        if {$chosen ne {} && $corner ni $chosen} {
+            continue
+        }
         set common [list signoff sim $config touch noise --corner $corner --schematic -j 2]
         foreach value $at {
             lappend common --at $value
@@ -213,23 +216,21 @@ proc ::quasi_diff::steps::run {out cores before} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    set usage "usage: tclsh benches/study/steps.tcl run OUT ?-cores LIST? ?-before? | report OUT"
+    set usage "usage: tclsh benches/study/steps.tcl run OUT ?-cores LIST? ?-corners NAMES? ?-before? | report OUT"
     lassign $argv action out
-    set options [dict create -cores 4,5 -before 0]
-    foreach {name value} [lrange $argv 2 end] {
+    set options [dict create -cores 4,5 -corners {} -before 0]
+    set words [lrange $argv 2 end]
+    while {[llength $words]} {
+        set words [lassign $words name]
         if {$name eq "-before"} {
             dict set options -before 1
-            if {$value ne {}} {
-                puts stderr $usage
-                exit 2
-            }
-            continue
-        }
-        if {![dict exists $options $name]} {
+        } elseif {$name in {-cores -corners} && [llength $words]} {
+            set words [lassign $words value]
+            dict set options $name $value
+        } else {
             puts stderr $usage
             exit 2
         }
-        dict set options $name $value
     }
     if {$action ni {run report} || $out eq {}} {
         puts stderr $usage
@@ -238,7 +239,8 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     set ::env(PDK) ihp-sg13g2
     if {[catch {
         if {$action eq "run"} {
-            ::quasi_diff::steps::run $out [dict get $options -cores] [dict get $options -before]
+            ::quasi_diff::steps::run $out [dict get $options -cores] [split [dict get $options -corners] ,] \
+                [dict get $options -before]
         }
         ::quasi_diff::steps::report $out
     } result]} {
