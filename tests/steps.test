@@ -70,9 +70,9 @@ proc runs {name rows} {
 
 proc both_corners {tt_settling tt_suppression} {
     list \
-        ff_hot t_max ff_hot_vdd_1.14_t_max_100n 0 0 300 \
-        ff_hot t_max ff_hot_vdd_1.14_t_max_50n 0.01 0.005 310 \
-        ff_hot reltol ff_hot_vdd_1.14_t_max_100n_reltol_0.0001 0.02 0.002 400 \
+        ff_hot t_max ff_hot_t_max_100n_vdd_1.14 0 0 300 \
+        ff_hot t_max ff_hot_t_max_50n_vdd_1.14 0.01 0.005 310 \
+        ff_hot reltol ff_hot_reltol_0.0001_t_max_100n_vdd_1.14 0.02 0.002 400 \
         tt t_max tt_t_max_100n 0 0 320 \
         tt t_max tt_t_max_25n $tt_settling $tt_suppression 500
 }

@@ -60,9 +60,10 @@ proc ::quasi_diff::steps::slurp {path} {
     return $text
 }
 
-# the run folder of a bench at one setting, from the folders of every
-# command of the corner; exactly one must match
-proc ::quasi_diff::steps::run_folder {out corner bench t_max reltol} {
+# run folders of a bench at one setting, from the folders of every command
+# of the corner; signoff names a folder by the corner and the sorted --at
+# values (tt_reltol_0.0001_t_max_100n)
+proc ::quasi_diff::steps::matches {out corner bench t_max reltol} {
     set found {}
     foreach folder [glob -nocomplain -types d [file join $out $corner.* spec $bench *]] {
         set name [file tail $folder]
@@ -74,6 +75,12 @@ proc ::quasi_diff::steps::run_folder {out corner bench t_max reltol} {
         }
         lappend found $folder
     }
+    return $found
+}
+
+# exactly one must match
+proc ::quasi_diff::steps::run_folder {out corner bench t_max reltol} {
+    set found [matches $out $corner $bench $t_max $reltol]
     if {[llength $found] != 1} {
         error "[llength $found] runs of $bench for $corner at t_max $t_max, reltol '$reltol' in $out, one expected"
     }
@@ -111,8 +118,7 @@ proc ::quasi_diff::steps::collect {out} {
             error "no runs of $corner in $out"
         }
         foreach {label t_max reltol} $settings {
-            set pattern [expr {$reltol eq {} ? "*_t_max_$t_max" : "*_reltol_$reltol*"}]
-            if {![llength [glob -nocomplain -types d [file join $out $corner.* spec touch $pattern]]]} {
+            if {![llength [matches $out $corner touch $t_max $reltol]]} {
                 continue
             }
             set row [dict create corner $corner setting $label]
