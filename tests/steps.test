@@ -164,5 +164,32 @@ test report-4.1 {the report exits 1 on a miss and 0 without} -body {
         [::quasi_diff::steps::report [runs report_miss [both_corners 0.2 0.001]]]
 } -output * -match glob -result {0 1}
 
+# a stand-in for signoff sim that writes one run folder as signoff names it
+set fake [file join $root tests steps_fake.tcl]
+
+test jobs-5.1 {one run a bench, corner and setting, each on one core} -body {
+    set jobs [::quasi_diff::steps::jobs OUT {} 0]
+    list [expr {[llength $jobs]/2}] [lsort -unique [lmap {folder command} $jobs {lindex $command [lsearch $command -j]+1}]] \
+        [lmap {folder command} [lrange $jobs 0 3] {list [file tail $folder] [lrange $command 3 end]}]
+} -result {16 1 {{ff_hot.noise_100n {noise --corner ff_hot --schematic -j 1 --at vdd=1.14 --at t_max=100n}} {ff_hot.touch_100n {touch --corner ff_hot --schematic -j 1 --at vdd=1.14 --at t_max=100n}}}}
+
+test jobs-5.2 {the before column takes 100 and 50 ns only} -body {
+    lmap {folder command} [::quasi_diff::steps::jobs OUT tt 1] {file tail $folder}
+} -result {tt.noise_100n tt.touch_100n tt.noise_50n tt.touch_50n}
+
+test jobs-5.3 {the reltol setting passes 1e-4 and has a folder of its own} -body {
+    set jobs [::quasi_diff::steps::jobs OUT tt 0]
+    lmap {folder command} [lrange $jobs end-3 end] {list [file tail $folder] [lrange $command end-3 end]}
+} -result {{tt.noise_100n_reltol {--at t_max=100n --at reltol=0.0001}} {tt.touch_100n_reltol {--at t_max=100n --at reltol=0.0001}}}
+
+test run-5.4 {every job of the stand-in runs, and the report reads all eight settings} -body {
+    set ::quasi_diff::steps::signoff [list [info nameofexecutable] $fake]
+    set out [file join $scratch fake_runs]
+    ::quasi_diff::steps::run $out 0,0 {} 0
+    set ::quasi_diff::steps::signoff signoff
+    set rows [::quasi_diff::steps::collect $out]
+    list [llength [glob -directory $out *.out]] [lmap row $rows {list [dict get $row corner] [dict get $row setting]}]
+} -output * -match glob -result {16 {{ff_hot {100 ns}} {ff_hot {50 ns}} {ff_hot {25 ns}} {ff_hot {100 ns, reltol 1e-4}} {tt {100 ns}} {tt {50 ns}} {tt {25 ns}} {tt {100 ns, reltol 1e-4}}}}
+
 file delete -force $scratch
 cleanupTests

@@ -5,6 +5,7 @@ package require Tcl 8.6
 
 namespace eval ::quasi_diff::steps {
     variable config benches/study/chain.toml
+    variable signoff signoff
 
     # corner, and the --at of its operating point
     variable corners {ff_hot {vdd=1.14} tt {}}
@@ -188,37 +189,84 @@ proc ::quasi_diff::steps::report {out} {
     expr {[llength $misses] > 0}
 }
 
-# one signoff sim a corner for the t_max sweep and one for reltol, each with
-# an output folder of its own; the before column runs the decks of an older
+# one signoff sim a bench, corner and setting, each with an output folder of
+# its own, one run a core; the before column runs the decks of an older
 # commit at 100 and 50 ns only
-proc ::quasi_diff::steps::run {out cores chosen before} {
+proc ::quasi_diff::steps::jobs {out chosen before} {
     variable config
     variable corners
-    file mkdir $out
+    variable settings
+    variable signoff
+    set found {}
     foreach {corner at} $corners {
         if {$chosen ne {} && $corner ni $chosen} {
             continue
         }
-        set common [list signoff sim $config touch noise --corner $corner --schematic -j 2]
-        foreach value $at {
-            lappend common --at $value
-        }
-        set sweep [expr {$before ? "100n,50n" : "100n,50n,25n"}]
-        set commands [list t_max [concat $common --at t_max=$sweep]]
-        if {!$before} {
-            lappend commands reltol [concat $common --at t_max=100n --at reltol=1e-4]
-        }
-        foreach {suffix command} $commands {
-            set folder [file join $out $corner.$suffix]
-            puts "[clock format [clock seconds] -gmt 1 -format %H:%M:%S] $command --out $folder"
-            if {[catch {exec taskset -c $cores {*}$command --out $folder >@ stdout 2>@ stderr} message options]} {
-                if {[lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS"} {
-                    return -options $options $message
+        foreach {label t_max reltol} $settings {
+            if {$before && ($reltol ne {} || $t_max eq "25n")} {
+                continue
+            }
+            foreach bench {noise touch} {
+                set command [list {*}$signoff sim $config $bench --corner $corner --schematic -j 1]
+                foreach value $at {
+                    lappend command --at $value
                 }
-                puts "signoff sim exited with [lindex [dict get $options -errorcode] 2]"
+                lappend command --at t_max=$t_max
+                set name $corner.${bench}_$t_max
+                if {$reltol ne {}} {
+                    lappend command --at reltol=[expr {$reltol}]
+                    append name _reltol
+                }
+                lappend found [file join $out $name] $command
             }
         }
     }
+    return $found
+}
+
+proc ::quasi_diff::steps::run {out cores chosen before} {
+    variable queue [jobs $out $chosen $before]
+    variable running 0
+    file mkdir $out
+    foreach core [split $cores ,] {
+        start $core
+    }
+    while {$running} {
+        vwait ::quasi_diff::steps::running
+    }
+}
+
+proc ::quasi_diff::steps::start {core} {
+    variable queue
+    variable running
+    if {![llength $queue]} {
+        return
+    }
+    set queue [lassign $queue folder command]
+    puts "[clock format [clock seconds] -gmt 1 -format %H:%M:%S] core $core: $command --out $folder"
+    set pipe [open |[list taskset -c $core {*}$command --out $folder 2>@1] r]
+    set log [open $folder.out w]
+    fconfigure $pipe -blocking 0
+    fileevent $pipe readable [list ::quasi_diff::steps::drain $pipe $log $core $folder]
+    incr running
+}
+
+proc ::quasi_diff::steps::drain {pipe log core folder} {
+    variable running
+    puts -nonewline $log [read $pipe]
+    if {![eof $pipe]} {
+        return
+    }
+    fconfigure $pipe -blocking 1
+    set status 0
+    if {[catch {close $pipe} message options]} {
+        set code [dict get $options -errorcode]
+        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : $message}]
+    }
+    close $log
+    puts "[clock format [clock seconds] -gmt 1 -format %H:%M:%S] core $core: $folder exited with $status"
+    start $core
+    incr running -1
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
