@@ -97,14 +97,23 @@ proc ::quasi_diff::steps::deck_vdd {folder} {
     lindex $values end
 }
 
-# seconds from the deck's writing to the log's last line
+# seconds from the log's creation, when ngspice starts, to its last line.
+# signoff writes every deck of one command at its start, so the deck's time
+# stands in only where the file system keeps no creation time.
 proc ::quasi_diff::steps::wall_time {folder} {
     foreach name {run.sp run.log} {
         if {![file exists [file join $folder $name]]} {
             error "no $name in $folder"
         }
     }
-    expr {[file mtime [file join $folder run.log]] - [file mtime [file join $folder run.sp]]}
+    set log [file join $folder run.log]
+    set end [file mtime $log]
+    set start [file mtime [file join $folder run.sp]]
+    if {![catch {exec stat -c %W $log} born] && [string is integer -strict $born]
+            && $born > 0 && $born >= $start && $born <= $end} {
+        set start $born
+    }
+    expr {$end - $start}
 }
 
 # one row a corner and setting: figures, supply and wall times, for the
