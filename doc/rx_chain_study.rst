@@ -254,10 +254,10 @@ Operating point and step control
 The fifteen slices' operating point failed in gmin and source stepping in
 three runs of the study (ss_cold with the fixture's reset closed, the lumped
 panel at tt, and the tt_wcs crossing). The fixture now keeps its reset open
-throughout, ``benches/chain.sp`` puts 1 TOhm from every node to ground and
+throughout, ``benches/chain.sp`` puts 100 GOhm from every node to ground and
 starts every line and output at VREF with a node guess, and each bench stops
 with an error when a transient ends early. A failed run had read as a
-suppression of 0 dB before that guard. The shunt draws about 0.65 pA at
+suppression of 0 dB before that guard. The shunt draws about 6.5 pA at
 VREF, against tens of pA of gate leakage.
 
 The samples are breakpoints of marker sources, and the step is limited to
@@ -265,6 +265,109 @@ The samples are breakpoints of marker sources, and the step is limited to
 least suppression was 4.5981 dB with this limit and 4.6002 dB with a 5 ns
 limit, and the conventional error 185.62 and 185.75 mV, while the run took
 91 s against 278 s on one thread. The KLU solver is used.
+
+Every figure of the chain benches is a difference of two waveforms. The
+touch bench of commit 6bb12cb and earlier took the touch signal from two
+transients, one without and one with the touches. At ff, 1.14 V, 85 degC
+with bcs parasitics, the project's issue measured its settling at commit
+0cf32c7 as 0.42 % with the 100 ns limit, 1.55 % with 50 ns, 0.43 % with
+25 ns and 0.62 % with reltol 1e-4 at 100 ns. At the reset opening of the
+50 ns run the touched transient took a step that ended 0.2 ns before the
+breakpoint and the untouched one did not, so channel 8's touch signal was
+0.62 mV high at 13.6 us and 0.42 mV high at T. The noise bench read each error as a sample of one cycle
+less sample 0 of the first cycle, and drew the common-electrode steps with a
+B source, which gives ngspice no breakpoint at the ramp corners.
+
+``benches/chain.sp`` therefore holds the fourteen slices as one subcircuit,
+placed twice: the measured chain on the lines RX1 to RX14 and the reference
+chain on RRX1 to RRX14 (outputs OUT and ROUT), each on a panel of the deck's
+own, with one calibration fixture for both. Both chains are integrated on
+the same time points and see the same breakpoints, so every figure is read
+from the measured chain less the reference chain at the same instant.
+
+* The touch bench runs one transient a subframe. The measured panel carries
+  the touches, and every TXU of the reference panel is on TX.
+* The noise bench keeps the reference panel's common electrode on ground.
+  The error of sample m is the measured less the reference output at sample
+  m, less the same difference at sample 0. The control section writes the
+  corners of the K steps from ``k_cycles`` into the PWL of ``Vce``, so every
+  ramp corner is a breakpoint.
+* ``reltol`` is a parameter of ``benches/chain.sp`` (1e-3, ngspice's own
+  default), which the control sections set after every reset, so a run can
+  take ``--at reltol=1e-4``.
+
+Command: ``tclsh benches/study/steps.tcl run DIR`` from the repository
+root. It runs ``signoff sim benches/study/chain.toml BENCH --schematic -j 1``
+for each bench at ff_hot with ``--at vdd=1.14`` and at tt, with
+``--at t_max=`` 100n, 50n and 25n and with ``--at t_max=100n --at
+reltol=1e-4``, one run on each core of ``-cores`` (4,5 by default), and
+prints the table below with the spread of each figure at each corner. The
+supply column is the last ``.param vdd`` that signoff wrote into each deck.
+With ``-before``, run from a checkout of an older commit, it takes 100 and
+50 ns only. The runs of the new benches were made at commit 8e658be (the
+benches are those of 3adb6ce), those of the earlier benches at commit
+6bb12cb. Settling is the worst of the six touched channels, match the worst
+of the four, suppression the least of the fourteen valid channels. Times
+are the wall time of each run on one core.
+
+============================== ====== ========= ========= ============ ====== ======
+Corner, step control           VDD    Settling  Match     Suppression  Touch  Noise
+                               (V)    (%)       (dB)      (dB)         (s)    (s)
+============================== ====== ========= ========= ============ ====== ======
+ff_hot, 100 ns                 1.14   0.416     0.0092    10.1581      473    622
+ff_hot, 50 ns                  1.14   0.424     0.0091    10.1486      528    700
+ff_hot, 25 ns                  1.14   0.426     0.0091    10.1461      659    744
+ff_hot, 100 ns, reltol 1e-4    1.14   0.415     0.0093    10.1586      564    828
+tt, 100 ns                     1.2    0.340     0.0086    9.1187       432    526
+tt, 50 ns                      1.2    0.348     0.0083    9.1094       496    584
+tt, 25 ns                      1.2    0.350     0.0082    9.1069       623    712
+tt, 100 ns, reltol 1e-4        1.2    0.339     0.0085    9.1184       543    704
+ff_hot, 100 ns, before         1.14   0.414     0.0092    10.1593      349    344
+ff_hot, 50 ns, before          1.14   0.424     0.0091    10.1466      379    354
+tt, 100 ns, before             1.2    0.340     0.0086    9.1186       298    217
+tt, 50 ns, before              1.2    0.348     0.0083    9.1067       336    241
+============================== ====== ========= ========= ============ ====== ======
+
+The required spreads over the settings of one corner are 0.05 points of
+settling and 0.01 dB of match and suppression. The script reported these:
+
+=============== ========== ========= ============
+Spread          Settling   Match     Suppression
+                (points)   (dB)      (dB)
+=============== ========== ========= ============
+ff_hot          0.011      0.0002    0.0125
+tt              0.011      0.0004    0.0117
+ff_hot, before  0.010      0.0001    0.0127
+tt, before      0.008      0.0003    0.0118
+=============== ========== ========= ============
+
+With both chains in one transient the touch figures lie within the required
+spreads at both corners. At ff_hot and 1.14 V the worst settling lies
+between 0.415 and 0.426 % over the four settings, and the worst match moves
+by under 0.001 dB at either corner. The earlier bench read 0.414 and
+0.424 % at this point at commit 6bb12cb, so the 1.55 % that the issue
+measured with 50 ns at commit 0cf32c7 did not recur there, and its spread
+was the same as the new bench's.
+
+The least suppression (channel 8 in the first subframe, channel 7 in the
+second) misses the 0.01 dB requirement at both corners by about 0.002 dB. It falls
+from 10.158 dB at 100 ns to 10.149 and 10.146 dB at 50 and 25 ns at ff_hot,
+and from 9.119 to 9.109 and 9.107 dB at tt, while reltol 1e-4 moves it by
+under 0.001 dB. Each halving of the step limit takes about a quarter of the
+remaining change, as the discretization of the transient between
+breakpoints does, and the earlier bench moved by the same amount at tt
+(9.119 and 9.107 dB). The reference chain and the breakpoints at the ramp
+corners do not remove this error, and ngspice's error estimate does not see
+it at either reltol, because the steps stay at the limit. With 50 ns the
+suppression lies within 0.003 dB of the 25 ns figure at both corners.
+
+The two chains and the fixture make every operating point twice as large.
+An operating point of an op-only copy of the touch deck took 21 to 25 s of
+analysis time at tt,
+and each bench computes six of them (four in the CF search and one for
+each subframe's transient), so the touch bench takes about 1.5 times and
+the noise bench, whose transients are now twice as large as well, about 2.5
+times as long as before.
 
 Not run
 -------
