@@ -1,6 +1,12 @@
 quasi-diff fourteen-slice chain, common-electrode steps over the scan period
 .param windows=1
 .include chain.sp
+
+* the valid channels' errors are small residues of a slow decay, whose
+* discretisation at 100 ns steps moved the least suppression by 0.012 dB
+* against 25 ns (report "Fourteen-slice chain study"), so this deck halves
+* the chain's limit
+.param t_max=50n
 .param k_cycles=8
 .param ce_step=0.1 ce_edge=20n
 .param t_step=5n
@@ -16,13 +22,14 @@ quasi-diff fourteen-slice chain, common-electrode steps over the scan period
 
 * the step read by sample m (1 to K) lands (m - 1)/K of a period after its
 * cycle's reset opening, moved a period earlier where that is not before the
-* sample; signs alternate, and sample 0 sees no step
-.func ce_shift(m) {(m - 1)*period/k_cycles - period*min(floor((m - 1)*period/k_cycles/(2*t_nov + t_int)), 1)}
-.func ce_landing(m) {m*period + t_reset + ce_shift(m)}
-.func ce_parity(m) {m - 2*floor(m/2)}
-.func ce_ramp(x) {min(max(x/ce_edge, 0), 1)}
-.func ce_wave(m, t) {ce_step*(ce_parity(m - 1) + (ce_parity(m) - ce_parity(m - 1))*ce_ramp(t - ce_landing(m)))}
-Bce ce 0 V = ce_wave(min(max(floor((time - t_first)/period) + 1, 1), k_cycles), time)
+* sample; signs alternate, and sample 0 sees no step. The control section
+* writes the corners of the K steps into the PWL of Vce, so that each is a
+* breakpoint.
+.csparam t_reset={t_reset}
+.csparam t_window={2*t_nov + t_int}
+.csparam ce_step={ce_step}
+.csparam ce_edge={ce_edge}
+Vce ce 0 pwl(0 0 1 0)
 
 * a breakpoint at every sample
 Vmark mark 0 pulse(0 {vdd} {t_first} 1n 1n {period/2} {period})
@@ -47,14 +54,41 @@ source $ROOT/cal/cf.ngspice
 * from the middle of the edge of the step that lands at the reset opening
 print landing_to_sample_ns
 
-* the subframe counter lives in the const plot, which every plot sees
+* the subframe counter and the steps live in the const plot, which every
+* plot sees
 save out1 out2 out3 out4 out5 out6 out7 out8 out9 out10 out11 out12 out13 out14
 setplot const
+
+* corners of the common-electrode steps, as time and level pairs
+let ce_points = vector(4*k_cycles + 4)
+let ce_points[0] = 0
+let ce_points[1] = 0
+let m = 1
+while m le k_cycles
+  let shift = (m - 1)*period/k_cycles
+  if shift ge t_window
+    let shift = shift - period
+  end
+  let landing = m*period + t_reset + shift
+  let before = ce_step*(m - 1 - 2*floor((m - 1)/2))
+  let after = ce_step*(m - 2*floor(m/2))
+  let ce_points[4*m - 2] = landing
+  let ce_points[4*m - 1] = before
+  let ce_points[4*m] = landing + ce_edge
+  let ce_points[4*m + 1] = after
+  let m = m + 1
+end
+let ce_points[4*k_cycles + 2] = t_stop + period
+let ce_points[4*k_cycles + 3] = ce_points[4*k_cycles + 1]
+
 let finished = 0
 let subframe = 1
 while subframe le 2
   alterparam subframe = $&subframe
   reset
+  option reltol = $&reltol
+  alter @vce[pwl] = ce_points
+
   * a failed operating point or step ends the analysis early without an
   * error, and a missing vector fails the comparison
   let const.finished = 0

@@ -1,6 +1,7 @@
 * stand-in for benches/chain.sp, with the chain's parameters and the
 * calibration fixture around the behavioural rx_channel. tests/chain.test
-* writes the scan timing to timing.sp and the sources of OUT1 to OUT14 to
+* writes the scan timing to timing.sp and the sources of OUT1 to OUT14, and
+* for the touch deck of ROUT1 to ROUT14, the reference chain's outputs, to
 * outputs.sp beside this file.
 .param vdd=1.2
 .param vref=0.65
@@ -9,6 +10,8 @@
 .param ofs=8
 .param subframe=1
 .include timing.sp
+.param reltol=1e-3
+.csparam reltol={reltol}
 
 .param t_open={windows*t_int}
 .param t_edge={t_reset + 2*t_nov}
@@ -41,6 +44,41 @@ Lcal cal_out cal_rx 1G
 Xcal vdd 0 ibiascal vref cal_rx vref vref cal_out 0 0 0 0 ofs3 ofs2 ofs1 ofs0 cft2 cft1 cft0 rx_channel
 
 .include outputs.sp
+
+* the chain's ports only, for the touch deck's reference chain, whose outputs
+* outputs.sp drives
+.subckt chain RX1 RX2 RX3 RX4 RX5 RX6 RX7 RX8 RX9 RX10 RX11 RX12 RX13 RX14
++ OUT1 OUT2 OUT3 OUT4 OUT5 OUT6 OUT7 OUT8 OUT9 OUT10 OUT11 OUT12 OUT13 OUT14
++ VDD VREF IBIAS_SUPPLY TXB RST SEL_LEFT SEL_RIGHT OFS3 OFS2 OFS1 OFS0 CFT2 CFT1 CFT0
+Rrx1 RX1 0 1meg
+Rrx2 RX2 0 1meg
+Rrx3 RX3 0 1meg
+Rrx4 RX4 0 1meg
+Rrx5 RX5 0 1meg
+Rrx6 RX6 0 1meg
+Rrx7 RX7 0 1meg
+Rrx8 RX8 0 1meg
+Rrx9 RX9 0 1meg
+Rrx10 RX10 0 1meg
+Rrx11 RX11 0 1meg
+Rrx12 RX12 0 1meg
+Rrx13 RX13 0 1meg
+Rrx14 RX14 0 1meg
+Rout1 OUT1 0 1meg
+Rout2 OUT2 0 1meg
+Rout3 OUT3 0 1meg
+Rout4 OUT4 0 1meg
+Rout5 OUT5 0 1meg
+Rout6 OUT6 0 1meg
+Rout7 OUT7 0 1meg
+Rout8 OUT8 0 1meg
+Rout9 OUT9 0 1meg
+Rout10 OUT10 0 1meg
+Rout11 OUT11 0 1meg
+Rout12 OUT12 0 1meg
+Rout13 OUT13 0 1meg
+Rout14 OUT14 0 1meg
+.ends
 
 * the panel's ports only, each with a path to ground
 .subckt panel RX1 RX2 RX3 RX4 RX5 RX6 RX7 RX8 RX9 RX10 RX11 RX12 RX13 RX14
