@@ -10,10 +10,10 @@
 * non-overlap from the reset opening to the mux and from the mux to the tx edge
 .param t_reset=1.5u t_int=2.6u t_nov=20n
 
-* step control: samples are breakpoints of the decks' marker sources, so a
-* step limit of 100 ns between them keeps every sample within 0.01 dB of a
-* 5 ns limit (report "Fourteen-slice chain study"). reltol is set in the
-* control sections, from this parameter, for the study of the step control.
+* step control: samples are breakpoints of the decks' marker sources, and
+* steps are limited to t_max between them (report "Fourteen-slice chain
+* study"). reltol is set in the control sections, from this parameter, for
+* the study of the step control.
 .param t_max=100n
 .param reltol=1e-3
 .csparam reltol={reltol}

@@ -6,11 +6,12 @@ on the reference panel of fourteen RX lines, in both subframes of the scan.
 The study measured the window of integration times between the settling and
 suppression rows at each locked corner, chose the scan timing, and ran the
 two chain benches at that timing at the locked corners, at the ends of the
-IBIAS tolerance and at the crossings of the operating range. Every command
-below is ``signoff sim`` with ``--schematic``. The window runs were made at
-commit 421818f, with the scan timing of the table below apart from T, the
-runs at T = 2.6 us at commits 43cdf1b to 453e890. The changes between these
-commits do not move the circuit (see Operating point and step control).
+IBIAS tolerance and at the crossings of the operating range. Every
+simulation below ran on the schematic. The window runs were made at commit
+421818f, with the scan timing of the table below apart from T, and the runs
+at T = 2.6 us at commit 31d7f79, after the CF units, the Miller units, the
+shield's load and the step control of the chain benches changed (sections CF
+trim range and Operating point and step control).
 
 Reference panel
 ---------------
@@ -68,7 +69,8 @@ Chain benches
 -------------
 
 Both benches include ``benches/chain.sp``, which holds the scan timing, the
-fourteen slices and a calibration fixture. The fixture is the circuit of
+fourteen slices as one subcircuit, each slice's 0.5 pF of shield load on OUT,
+and a calibration fixture. The fixture is the circuit of
 ``cal/calibrate.tcl`` (a 0.6 pF test capacitor into RX and a 1 GH path across
 CF), and ``cal/cf.ngspice`` runs the calibration's CF search on it with the
 search of ``cal/trim.ngspice``. The code found is applied to every slice, so
@@ -80,12 +82,15 @@ with TX held. Sample 0 sees no step. The step read by sample m lands
 (m - 1)/K of a period after the reset opening of its cycle, or a period
 earlier where that would not be before the sample, so the first lands exactly
 at the reset opening and the others are spread evenly over the period. Steps
-alternate in sign. The deck refuses K under eight.
+alternate in sign. The control section writes the corners of the K steps
+into a PWL source, so that each corner is a breakpoint. The deck refuses K
+under eight.
 
-``benches/touch.sp`` runs each subframe twice, without a touch and with one
-touch in each of three segments (conventional, nearest and farthest valid
+``benches/touch.sp`` runs each subframe as one transient of two chains on
+panels of their own, an untouched reference chain and a chain with one touch
+in each of three segments (conventional, nearest and farthest valid
 channel), the reset held open for 4T in each segment. The touch signal is the
-difference of the two runs.
+difference of the two chains' outputs at the same time points.
 
 CF trim range
 -------------
@@ -199,45 +204,46 @@ schematic study"), and no further remedy was needed.
 Figures at T = 2.6 us
 ---------------------
 
-Commands: ``signoff sim signoff/rx_channel.toml noise touch`` for the locked
-corners and the IBIAS rows, with ``--at k_cycles=32`` for the 32 landing
-times, and ``signoff sim benches/study/chain.toml noise touch --corner ...``
-for the crossings. Suppression is the least of the fourteen valid channels,
-settling the worst of the six touched channels, match the worst of the four.
+Commands: ``signoff run signoff/rx_channel.toml`` for the locked corners and
+the IBIAS rows, and ``signoff sim benches/study/chain.toml noise touch
+--corner ...`` for the crossings, both at commit 31d7f79 (the CF and Miller
+units of 8.79 by 9.16 um, the shield's load on OUT, the touch bench with its
+reference chain and the noise bench at 50 ns). Suppression and its RMS (over
+the eight landings) are the least of the fourteen valid channels, settling
+the worst of the six touched channels, match the worst of the four.
 
-=============== ==== ========== ============ ============ ========== ========
-Corner          CFT  cf_error   Suppression  RMS, K = 32  Settling   Match
-                     (%)        (dB)         (dB)         (%)        (dB)
-=============== ==== ========== ============ ============ ========== ========
-tt              4    -0.19      9.04         14.99        0.34       0.008
-ss_cold         2    -0.01      8.35         14.26        0.31       0.010
-ff_hot          6    1.45       9.98         16.31        0.42       0.015
-ss_cold, 1.05   2    -0.01      7.76         13.54
-ff_hot, 0.95    6    1.45                                 0.48       0.011
-ss_hot          2    -0.07      10.60        15.59 (K 8)  0.51       0.009
-ff_cold_low     6    1.50       7.72         12.59 (K 8)  0.22       0.008
-sf              4    -0.19      9.20         14.06 (K 8)  0.37       0.009
-fs              4    -0.19      8.88         13.79 (K 8)  0.32       0.008
-tt_wcs          2    -0.04      8.96         13.82 (K 8)  0.34       0.007
-tt_bcs          6    1.47       9.09         14.01 (K 8)  0.33       0.009
-=============== ==== ========== ============ ============ ========== ========
+=============== ==== ========== ============ ========== ========== ========
+Corner          CFT  cf_error   Suppression  RMS        Settling   Match
+                     (%)        (dB)         (dB)       (%)        (dB)
+=============== ==== ========== ============ ========== ========== ========
+tt              4    -1.11      9.08         14.00      0.34       0.008
+ss_cold         2    -0.98      8.39         13.26      0.30       0.007
+ff_hot          6    0.57       10.03        15.01      0.41       0.009
+ss_cold, 1.05   2    -0.98      7.79
+ff_hot, 0.95    6    0.57                               0.48       0.010
+ss_hot          2    -1.03      10.67        15.65      0.52       0.009
+ff_cold_low     6    0.62       7.75         12.62      0.22       0.007
+ff_hot_low      6    0.56       10.13        15.12      0.42       0.009
+sf              4    -1.11      9.24         14.17      0.36       0.008
+fs              4    -1.11      8.93         13.84      0.32       0.008
+tt_wcs          2    -1.00      9.00         13.90      0.35       0.008
+tt_bcs          6    0.59       9.13         14.07      0.33       0.008
+ss_cold_bcs     6    0.62       8.50         13.42      0.27       0.008
+ff_hot_wcs      2    -1.03      9.89         14.82      0.43       0.009
+=============== ==== ========== ============ ========== ========== ========
 
-With 32 landing times the least suppression is 9.08, 8.39 and 10.03 dB at
-tt, ss_cold and ff_hot, within 0.05 dB of the eight-landing figures, so the
-landing at the reset opening is the worst one with either count. The RMS
-stretch row (13.1 dB) is met at the locked corners, with 32 landings and
-with the eight of the sign-off run (13.18 dB at ss_cold, ``.ci/run`` at
-commit 453e890, whose binding figures equal those of the table within
-0.01 dB). Every binding row is met
-at every corner and crossing, both IBIAS rows at their corners, and the
-stretch row at every crossing but ff_cold_low (12.59 dB over eight
-landings). The tt_wcs crossing first failed its operating point, which led
-to the node guess described below, and its figures come from the rerun
-at commit 453e890.
+Every binding row is met at every corner and crossing, and both IBIAS rows
+at their corners. The RMS stretch row (13.1 dB) is met everywhere but at
+ff_cold_low (12.62 dB). The earlier runs at commits 43cdf1b to 453e890, with
+square units and without the shield's load, read within 0.1 dB and
+0.02 points of these figures at the corners that both hold. With 32 landing
+times, at those commits, the least suppression was within 0.05 dB of the
+eight-landing figure, so the landing at the reset opening is the worst one
+with either count.
 
-The conventional channel's largest error is 185 to 190 mV for the 0.1 V step,
+The conventional channel's largest error is 184 to 188 mV for the 0.1 V step,
 against 0.1 V times CD over CF (188 mV), and the conventional channel's touch
-signal is 25.6 to 28.8 mV, against 0.06 pF times VDD over CF (25.7 to
+signal is 25.4 to 28.5 mV, against 0.06 pF times VDD over CF (25.7 to
 28.4 mV at the target CF of 2.66 pF, before the CF error that the trim
 leaves).
 
@@ -328,113 +334,93 @@ suppression of 0 dB before that guard. The shunt draws about 6.5 pA at
 VREF, against tens of pA of gate leakage.
 
 The samples are breakpoints of marker sources, and the step is limited to
-100 ns between them. At commit 421818f (tt, T = 3.4 us, first subframe) the
+100 ns between them in the touch bench and 50 ns in the noise bench. At commit 421818f (tt, T = 3.4 us, first subframe) the
 least suppression was 4.5981 dB with this limit and 4.6002 dB with a 5 ns
 limit, and the conventional error 185.62 and 185.75 mV, while the run took
 91 s against 278 s on one thread. The KLU solver is used.
 
-Every figure of the chain benches is a difference of two waveforms. The
-touch bench of commit 6bb12cb and earlier took the touch signal from two
-transients, one without and one with the touches. At ff, 1.14 V, 85 degC
-with bcs parasitics, the project's issue measured its settling at commit
-0cf32c7 as 0.42 % with the 100 ns limit, 1.55 % with 50 ns, 0.43 % with
-25 ns and 0.62 % with reltol 1e-4 at 100 ns. At the reset opening of the
-50 ns run the touched transient took a step that ended 0.2 ns before the
-breakpoint and the untouched one did not, so channel 8's touch signal was
-0.62 mV high at 13.6 us and 0.42 mV high at T. The noise bench read each error as a sample of one cycle
-less sample 0 of the first cycle, and drew the common-electrode steps with a
-B source, which gives ngspice no breakpoint at the ramp corners.
+Every touch figure is a difference of two waveforms. The touch bench of
+commit 6bb12cb and earlier took the touch signal from two transients, one
+without and one with the touches. At ff, 1.14 V, 85 degC with bcs
+parasitics, the project's issue measured its settling at commit 0cf32c7 as
+0.42 % with the 100 ns limit, 1.55 % with 50 ns, 0.43 % with 25 ns and
+0.62 % with reltol 1e-4 at 100 ns. At the reset opening of the 50 ns run the
+touched transient took a step that ended 0.2 ns before the breakpoint and the
+untouched one did not, so channel 8's touch signal was 0.62 mV high at
+13.6 us and 0.42 mV high at T. The noise bench drew the common-electrode
+steps with a B source, which gives ngspice no breakpoint at the ramp corners.
 
-``benches/chain.sp`` therefore holds the fourteen slices as one subcircuit,
-placed twice: the measured chain on the lines RX1 to RX14 and the reference
-chain on RRX1 to RRX14 (outputs OUT and ROUT), each on a panel of the deck's
-own, with one calibration fixture for both. Both chains are integrated on
-the same time points and see the same breakpoints, so every figure is read
-from the measured chain less the reference chain at the same instant.
+The touch bench therefore places an untouched reference chain on a panel of
+its own beside the touched chain, and takes every touch signal from the two
+chains' outputs at the same time points, so both see the same breakpoints
+and the same steps at every switching edge. The noise bench writes the
+corners of its K steps into a PWL source from ``k_cycles``, so every ramp
+corner is a breakpoint, and limits its steps to 50 ns. ``reltol`` is a
+parameter of ``benches/chain.sp`` (1e-3, ngspice's own default), which the
+control sections set after every reset, so a run can take ``--at
+reltol=1e-4``.
 
-* The touch bench runs one transient a subframe. The measured panel carries
-  the touches, and every TXU of the reference panel is on TX.
-* The noise bench keeps the reference panel's common electrode on ground.
-  The error of sample m is the measured less the reference output at sample
-  m, less the same difference at sample 0. The control section writes the
-  corners of the K steps from ``k_cycles`` into the PWL of ``Vce``, so every
-  ramp corner is a breakpoint.
-* ``reltol`` is a parameter of ``benches/chain.sp`` (1e-3, ngspice's own
-  default), which the control sections set after every reset, so a run can
-  take ``--at reltol=1e-4``.
-
-Command: ``tclsh benches/study/steps.tcl run DIR`` from the repository
-root. It runs ``signoff sim benches/study/chain.toml BENCH --schematic -j 1``
-for each bench at ff_hot with ``--at vdd=1.14`` and at tt, with
-``--at t_max=`` 100n, 50n and 25n and with ``--at t_max=100n --at
-reltol=1e-4``, one run on each core of ``-cores`` (4,5 by default), and
-prints the table below with the spread of each figure at each corner. The
-supply column is the last ``.param vdd`` that signoff wrote into each deck.
-With ``-before``, run from a checkout of an older commit, it takes 100 and
-50 ns only. The runs of the new benches were made at commit 8e658be (the
-benches are those of 3adb6ce), those of the earlier benches at commit
-6bb12cb. Settling is the worst of the six touched channels, match the worst
-of the four, suppression the least of the fourteen valid channels. Times
-are the wall time of each run on one core.
+Command: ``tclsh benches/study/steps.tcl run DIR -cores 2,3,4,5,6,7`` from
+the repository root, at commit 31d7f79. It runs ``signoff sim
+benches/study/chain.toml BENCH --schematic -j 1`` for each bench at ff_hot
+with ``--at vdd=1.14`` and at tt, with ``--at t_max=`` 100n, 50n and 25n and
+with ``--at t_max=100n --at reltol=1e-4``, one run on each core, and
+``report DIR`` prints the table with the spread of each figure at each
+corner. The rows marked 50 ns, reltol 1e-4 are the same command with
+``--at t_max=50n``, run for the noise bench alone. The rows marked before
+are the earlier benches at commit 6bb12cb, with the square CF units. Settling
+is the worst of the six touched channels, match the worst of the four,
+suppression the least of the fourteen valid channels. Times are the wall time
+of each run on one core.
 
 ============================== ====== ========= ========= ============ ====== ======
 Corner, step control           VDD    Settling  Match     Suppression  Touch  Noise
                                (V)    (%)       (dB)      (dB)         (s)    (s)
 ============================== ====== ========= ========= ============ ====== ======
-ff_hot, 100 ns                 1.14   0.416     0.0092    10.1581      473    622
-ff_hot, 50 ns                  1.14   0.424     0.0091    10.1486      528    700
-ff_hot, 25 ns                  1.14   0.426     0.0091    10.1461      659    744
-ff_hot, 100 ns, reltol 1e-4    1.14   0.415     0.0093    10.1586      564    828
-tt, 100 ns                     1.2    0.340     0.0086    9.1187       432    526
-tt, 50 ns                      1.2    0.348     0.0083    9.1094       496    584
-tt, 25 ns                      1.2    0.350     0.0082    9.1069       623    712
-tt, 100 ns, reltol 1e-4        1.2    0.339     0.0085    9.1184       543    704
+ff_hot, 100 ns                 1.14   0.416     0.0089    10.1391      388    257
+ff_hot, 50 ns                  1.14   0.424     0.0088    10.1301      426    280
+ff_hot, 25 ns                  1.14   0.426     0.0088    10.1282      505    330
+ff_hot, 100 ns, reltol 1e-4    1.14   0.416     0.0090    10.1394      452    359
+ff_hot, 50 ns, reltol 1e-4     1.14                       10.1300
+tt, 100 ns                     1.2    0.341     0.0080    9.0913       340    213
+tt, 50 ns                      1.2    0.350     0.0078    9.0829       392    242
+tt, 25 ns                      1.2    0.352     0.0078    9.0805       478    289
+tt, 100 ns, reltol 1e-4        1.2    0.342     0.0080    9.0931       445    341
+tt, 50 ns, reltol 1e-4         1.2                        9.0846
 ff_hot, 100 ns, before         1.14   0.414     0.0092    10.1593      349    344
 ff_hot, 50 ns, before          1.14   0.424     0.0091    10.1466      379    354
 tt, 100 ns, before             1.2    0.340     0.0086    9.1186       298    217
 tt, 50 ns, before              1.2    0.348     0.0083    9.1067       336    241
 ============================== ====== ========= ========= ============ ====== ======
 
-The required spreads over the settings of one corner are 0.05 points of
-settling and 0.01 dB of match and suppression. The script reported these:
+The touch figures lie within the required spreads at both corners: the
+worst settling within 0.011 points over the four settings (0.05 asked) and
+the worst match within 0.0003 dB (0.01 asked). The earlier bench read 0.414
+and 0.424 % at the ff point at commit 6bb12cb, so the 1.55 % that the issue
+measured with 50 ns at commit 0cf32c7 did not recur there. The reference
+chain takes that chance out of the figure rather than a fault that this
+commit showed.
 
-=============== ========== ========= ============
-Spread          Settling   Match     Suppression
-                (points)   (dB)      (dB)
-=============== ========== ========= ============
-ff_hot          0.011      0.0002    0.0125
-tt              0.011      0.0004    0.0117
-ff_hot, before  0.010      0.0001    0.0127
-tt, before      0.008      0.0003    0.0118
-=============== ========== ========= ============
+The least suppression misses the 0.01 dB spread wherever a setting has the
+100 ns limit. It falls from 10.139 dB at 100 ns to 10.130 and 10.128 dB at
+50 and 25 ns at ff_hot (a spread of 0.011 dB), and from 9.091 to 9.083 and
+9.081 dB at tt (0.013 dB with the reltol run), while reltol 1e-4 moves it by
+under 0.002 dB. Each halving of the limit takes about a quarter of the
+remaining change, as the discretisation of the decay between breakpoints
+does, and the earlier bench moved by the same amount. The breakpoints at the
+ramp corners do not remove it, and ngspice's error estimate does not see it
+at either reltol, because the steps stay at the limit. A noise bench with a
+reference chain of its own (a quiet common electrode, each error read as the
+difference of the chains) was run at commit 8e658be and gave the same
+spreads (0.0125 and 0.0117 dB) in 2.5 times the time, so it was not kept.
+The noise bench therefore limits its steps to 50 ns, where the suppression
+lies within 0.005 dB of the 25 ns figure and of the reltol 1e-4 run at both
+corners, for about 10 % more time than at 100 ns. The listed miss is the
+100 ns setting of the noise bench.
 
-With both chains in one transient the touch figures lie within the required
-spreads at both corners. At ff_hot and 1.14 V the worst settling lies
-between 0.415 and 0.426 % over the four settings, and the worst match moves
-by under 0.001 dB at either corner. The earlier bench read 0.414 and
-0.424 % at this point at commit 6bb12cb, so the 1.55 % that the issue
-measured with 50 ns at commit 0cf32c7 did not recur there, and its spread
-was the same as the new bench's.
-
-The least suppression (channel 8 in the first subframe, channel 7 in the
-second) misses the 0.01 dB requirement at both corners by about 0.002 dB. It falls
-from 10.158 dB at 100 ns to 10.149 and 10.146 dB at 50 and 25 ns at ff_hot,
-and from 9.119 to 9.109 and 9.107 dB at tt, while reltol 1e-4 moves it by
-under 0.001 dB. Each halving of the step limit takes about a quarter of the
-remaining change, as the discretization of the transient between
-breakpoints does, and the earlier bench moved by the same amount at tt
-(9.119 and 9.107 dB). The reference chain and the breakpoints at the ramp
-corners do not remove this error, and ngspice's error estimate does not see
-it at either reltol, because the steps stay at the limit. With 50 ns the
-suppression lies within 0.003 dB of the 25 ns figure at both corners.
-
-The two chains and the fixture make every operating point twice as large.
-An operating point of an op-only copy of the touch deck took 21 to 25 s of
-analysis time at tt,
-and each bench computes six of them (four in the CF search and one for
-each subframe's transient), so the touch bench takes about 1.5 times and
-the noise bench, whose transients are now twice as large as well, about 2.5
-times as long as before.
+The touch bench's two chains make its operating points twice as large. Its
+time at tt rose from 298 to 340 s on one core, 7 % above the 318 s of
+``doc/ci_times.rst``, and the noise bench at 50 ns takes 242 s against 239 s.
 
 Not run
 -------
