@@ -128,7 +128,11 @@ point-symmetric grid holds at most two groups of odd count, and the trims of
 1.79 to 6.15. Its plate (9.99 by 10.36 um) stays narrower than the 10 um at
 which M5.f asks for 0.6 um of Metal5 spacing, so the array keeps the 0.24 um
 spacing and measures 78.2 x 65.3 um. The Miller array takes the same unit
-(report "Channel slice schematic study", section Shield load on OUT).
+(report "Channel slice schematic study", section Shield load on OUT). By
+hand, 2.66 pF over the unit's 122.2 fF (1.5 fF/um2 of area and 0.04 fF/um of
+edge, 1.1 and 0.9 times that with wcs and bcs capacitors) is 19.79, 21.77
+and 24.18 units, positions 1.79, 3.77 and 6.18 against the 1.80, 3.76 and
+6.14 that the calibration found at ss_cold, tt and ff_hot.
 
 Extraction only adds capacitance across CF, so it moves every position down.
 The estimate is the extracted array's own share from the primitives' sign-off
