@@ -469,9 +469,10 @@ for the layouts of ``rx_amp`` and ``rx_channel``.
        load of OUT and costs about 2 degrees of phase margin at ff_cold_low.
      - Every schematic bench of the slice (ac, dc, offset, stab, mux, the
        chain benches for each slice and their calibration fixture,
-       ``cal/calibrate.tcl`` and the study decks) carries 0.5 pF from OUT to
-       ground until the extraction holds the shield. TXB is driven by a
-       source in every bench, so its 26 fF changes nothing there. With the
+       ``cal/calibrate.tcl`` and the gm, tau and trim-code study decks)
+       carries 0.5 pF from OUT to ground until the extraction holds the
+       shield. TXB is driven by a source in every bench, so its 26 fF
+       changes nothing there. With the
        load the phase margin fell to 61.9 degrees at ff_cold_low, under the
        62 degrees kept before the layout adds its own load, so the Miller
        units were lengthened with the CF units to 8.79 by 9.16 um, which

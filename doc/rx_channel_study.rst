@@ -415,6 +415,8 @@ sf                                      69.9  6.12     0.027    0.004
 fs                                      68.4  6.29     0.054    0.004
 tt_wcs                                  69.9  6.66     0.000    0.005
 tt_bcs                                  65.1  6.05     0.149    0.004
+ss_cold_bcs                             63.2  6.21     0.925    0.004
+ff_hot_wcs                              70.6  6.39     0.000    0.009
 =========== ============= ============= ============= ======== ===========
 
 The load cost 1.3 to 1.8 degrees at the fast corners and 0.1 degree at
@@ -423,10 +425,13 @@ margin kept before the layout adds its own load, so the amplifier was
 rebalanced. The Miller capacitor was raised 4.2 % by taking the CF array's
 lengthened unit (8.79 by 9.16 um, 17 fixed units and 1, 2 and 4 switched), so
 the unity-gain frequency falls about 4 % and the phase margin is at least
-63.8 degrees at every corner and crossing. The lowest unity-gain frequency is
+63.2 degrees at every corner and crossing (63.8 at ff_cold_low, 63.2 at
+ss_cold_bcs). The lowest unity-gain frequency is
 5.80 MHz (ss_hot and ff, 1.14 V, 85 degC), against the 5 MHz row. A larger
 nulling resistor was not tried. The Miller array measures 75.2 x 54.0 um. The
-peaking columns are those of the run at 2dd4574.
+peaking columns are those of the runs at 2dd4574 and, for the last two rows,
+0ead97b, with the reset-only branch's earlier 27 kOhm resistor (section
+Corners and crossings).
 
 Planted faults on the schematic
 -------------------------------

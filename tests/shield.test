@@ -80,7 +80,7 @@ proc deck {name} {
 
 test shield-1.1 {every slice bench loads each output with the shield} -body {
     set result {}
-    foreach name {ac.sp dc.sp offset.sp stab.sp mux.sp chain.sp study/gm.sp study/tau.sp} {
+    foreach name {ac.sp dc.sp offset.sp stab.sp mux.sp chain.sp study/gm.sp study/tau.sp study/trim_codes.sp} {
         lassign [unshielded [deck $name] $shield] count missing
         if {!$count || [llength $missing]} {
             lappend result $name $count $missing
