@@ -368,6 +368,12 @@ rows are held on the schematic until the layout exists.
        offset at tt. The offset bench prints the offset at code 8 over 40
        samples at the three corners.
      - exists on the schematic
+   * - P1
+     - A constant 1 uA IBIAS gave ugf 4.29 MHz (ff_hot), phase margin 59.5
+       degrees and suppression 6.21 dB (ss_cold) in the issue's runs, not
+       rerun here.
+     - The README states the PTAT reference and its tolerance.
+     - README, section Channel slice
 
 Review of the layout change
 ---------------------------
