@@ -369,10 +369,10 @@ rows are held on the schematic until the layout exists.
        samples at the three corners.
      - exists on the schematic
    * - P1
-     - A constant 1 uA IBIAS gave ugf 4.29 MHz (ff_hot), phase margin 59.5
-       degrees and suppression 6.21 dB (ss_cold) in the issue's runs, not
-       rerun here.
-     - The README states the PTAT reference and its tolerance.
+     - A constant 1 uA IBIAS fails the ugf row at ff_hot and the
+       phase-margin and suppression rows at ss_cold.
+     - The README states the PTAT reference, its tolerance and the rows a
+       reference 5 % off fails.
      - README, section Channel slice
 
 Review of the layout change

@@ -85,7 +85,9 @@ At 27 degC the slice draws 34.0 uA including IBIAS. The design currents are
 1 uA of reference, 9 uA of tail, 22 uA of second stage, 1 uA of trim feed and
 16 trim units of 29 nA at code 8, 33.5 uA in all, and the rest is the excess
 of the copies at their drain voltages. The budget of 35 uA at 27 degC holds, and at ff_hot the dc bench
-reads 40.5 uA against 42 uA.
+reads 40.5 uA against 42 uA. The architecture's budget with the reference 5 %
+high, 33.5 uA at 27 degC, does not hold: the slice draws 42.46 uA at ff_hot
+with that reference (section Reference tolerance).
 
 Corners and crossings
 ---------------------
@@ -146,6 +148,71 @@ loop``). A 33 kOhm resistor gave 0.777 dB. With the bias units of 2 um by 30 um 
 tried first, the gain was about 1 dB higher, but their copy was 1.58 % off
 at ff_hot, which the primitives' mirror_ratio row refuses. VREF was lowered
 from 0.68 to 0.65 V to win back 0.4 to 0.5 dB.
+
+Reference tolerance
+-------------------
+
+IBIAS may lie 5 % off its nominal value from chip to chip. Commands, at commit
+a0046be: ``signoff sim signoff/rx_channel.toml BENCH --corner
+tt,ss_cold,ff_hot --schematic --at ibias_scale=S`` and ``signoff sim
+doc/crossings_rx_channel.toml BENCH --corner X --schematic --at
+ibias_scale=S`` for BENCH ac, dc, stab and mux at the nine crossings, with S
+0.95 and 1.05, and the offset bench at the three locked corners. The last
+line of the table's head is the scale of IBIAS.
+
+=========== ===== ===== ===== ====== ===== ===== ===== ======
+Corner      Gain  UGF   PM    IQ     Gain  UGF   PM    IQ
+            (dB)  (MHz) (deg) (uA)   (dB)  (MHz) (deg) (uA)
+            0.95  0.95  0.95  0.95   1.05  1.05  1.05  1.05
+=========== ===== ===== ===== ====== ===== ===== ===== ======
+tt          72.29 5.74  70.2  32.35  72.11 6.70  67.6  35.67
+ss_cold     72.48 6.23  70.2  25.12  72.27 7.50  64.3  27.70
+ff_hot      72.21 5.48  65.7  38.52  72.04 6.20  64.8  42.46
+ss_hot      70.10 5.31  74.2  38.23  69.91 6.34  70.4  42.17
+ff_cold_low 72.77 6.18  64.5  25.46  72.53 7.05  62.9  28.06
+ff_hot_low  70.37 5.45  65.3  38.49  70.17 6.17  64.4  42.42
+sf          72.48 5.67  70.9  32.28  72.29 6.61  68.5  35.60
+fs          72.07 5.82  69.6  32.41  71.88 6.80  66.8  35.73
+tt_wcs      72.29 6.05  72.3  32.35  72.11 7.33  66.8  35.67
+tt_bcs      72.29 5.68  65.5  32.35  72.11 6.44  64.5  35.67
+ss_cold_bcs 72.48 5.83  63.8  25.12  72.27 6.61  62.4  27.70
+ff_hot_wcs  72.21 5.80  72.9  38.52  72.03 7.05  67.5  42.46
+=========== ===== ===== ===== ====== ===== ===== ===== ======
+
+With the reference 5 % high the quiescent current misses its row at ff_hot
+(42.46 uA against 42 uA) and at three crossings (ff_hot_wcs 42.46, ff_hot_low
+42.42 and ss_hot 42.17 uA), and the gain at ss_hot reads 69.91 dB against
+70 dB. Every other single-slice row is met at both ends at every corner and
+crossing: reset peaking at most 0.64 dB, integrate peaking 0.010 dB, tail error
+2.12 %, mux on-resistance 1.57 kOhm and, at the locked corners over 40
+samples, trimmed offset 0.287 mV. By hand, every current of the slice is a
+copy of IBIAS, so 1.05 times the nominal 40.49 uA at ff_hot gives 42.51 uA,
+0.1 % above the simulated 42.46 uA.
+
+The rows ``iq_ibias_high`` and ``ugf_ibias_low`` of ``signoff/rx_channel.toml``
+hold the two locked cases at ff_hot, where the current is highest and the
+unity-gain frequency lowest. On the schematic the unity-gain frequency with the
+reference 5 % low is met (5.48 MHz). With every primitive of the netlist
+replaced by the netlist that the primitives' sign-off extracts from its layout
+(``build/signoff/primitives/netlists``, the bare switches by their fixtures'),
+in a copy of the build tree made at a0046be for this run and not kept, the ac
+bench read 5.17 MHz at ff_hot at the nominal reference and 4.89 MHz at 0.95,
+under the row, with phase margin 63.8 and 63.9 degrees, and the dc bench
+42.46 uA at 1.05. The extracted cells lower the unity-gain frequency by about
+11 %, more than the reference tolerance does. At the crossings the same copy
+read 5.07 MHz at ss_hot at the nominal reference and 4.70 MHz at 0.95, and at
+0.95 also 4.87 MHz at ff_hot_low (ac bench at ss_hot, ff_hot_low, tt_bcs and
+sf only; tt_bcs and sf stayed at 5.03 MHz or more). On the schematic too the
+lowest unity-gain frequency with the reference 5 % low lies at the ss_hot
+crossing (5.31 MHz), not at a locked corner.
+
+The circuit has not been changed for these misses. In a copy of the netlist
+with one unit fewer in the output stage's current source (21 of 22) and the
+output device narrowed to 71.04 um to keep its gate at the load's diode
+voltage, the current at ff_hot with 1.05 read 41.20 uA, and the phase margin
+62.0 degrees at worst (ss_cold_bcs), but the gain at ss_hot stayed at
+69.92 dB. The misses are open in ``signoff/pending`` (``iq_ibias_high``,
+``ugf_ibias_low`` and ``quasi_diff:study:ibias_crossings``).
 
 Output swing and VREF
 ---------------------
