@@ -86,8 +86,9 @@ At 27 degC the slice draws 34.0 uA including IBIAS. The design currents are
 16 trim units of 29 nA at code 8, 33.5 uA in all, and the rest is the excess
 of the copies at their drain voltages. The budget of 35 uA at 27 degC holds, and at ff_hot the dc bench
 reads 40.5 uA against 42 uA. The architecture's budget with the reference 5 %
-high, 33.5 uA at 27 degC, does not hold: the slice draws 42.46 uA at ff_hot
-with that reference (section Reference tolerance).
+high, 33.5 uA at 27 degC, does not hold: the slice draws 34.0 uA at tt with
+the nominal reference, and 42.46 uA at ff_hot with the reference 5 % high
+(section Reference tolerance).
 
 Corners and crossings
 ---------------------

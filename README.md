@@ -49,7 +49,7 @@ The ring check judges a ringless gate only inside its fixture. The fixture must 
 
 The slice is drawn in xschem from the library's symbols (`xschem/rx_channel.sch`, `xschem/rx_amp.sch`) and a few transistor-level cells of its own (`qd_inv`, `qd_nor2`, `qd_nor3`). A library symbol is a primitive whose instance names its cell (`cell=qd_pair_n_w8_l10_f4_abab_rows2_d1_dr0`), and that cell must be a size case of `tests/cases/primitives.tcl`. After the size cases, `make` writes `build/netlist/rx_amp.spice` and `build/netlist/rx_channel.spice`, each holding the drawn levels followed by the netlist of every size case that they name, so the slice is simulated with exactly the cells that the primitives sign off.
 
-IBIAS takes a reference current of 1 uA at 27 degC, proportional to absolute temperature (0.777 uA at -40 degC, 1.193 uA at 85 degC) and within +/-5 % from chip to chip, which the slice sinks from a source on VDD. Every figure of the slice is made with this reference at its nominal value, except those of the rows that name a scale of IBIAS in `signoff/rx_channel.toml`. The chain's settling row at ff_hot also holds with the reference 5 % low, and its suppression row at ss_cold with it 5 % high, but the slice does not yet serve the whole tolerance: a reference 5 % high fails the quiescent-current row at ff_hot, and one 5 % low fails the unity-gain frequency row at ff_hot with the primitives extracted. Both cases are rows of the configuration (`iq_ibias_high`, `ugf_ibias_low`), open in `signoff/pending` with their figures. The report "Channel slice schematic study", section Reference tolerance, gives the single-slice figures at both ends of the tolerance at every corner and crossing; there a reference 5 % high also takes the dc gain at the ss_hot crossing under its row. With a constant 1 uA the slice fails the unity-gain frequency row at ff_hot and the phase margin and suppression rows at ss_cold (the project's design review, finding P1).
+IBIAS takes a reference current of 1 uA at 27 degC, proportional to absolute temperature (0.777 uA at -40 degC, 1.193 uA at 85 degC) and within +/-5 % from chip to chip, which the slice sinks from a source on VDD. Every figure of the slice is made with this reference at its nominal value, except those of the rows that name a scale of IBIAS in `signoff/rx_channel.toml` and of the report section named below. The chain's settling row at ff_hot also holds with the reference 5 % low, and its suppression row at ss_cold with it 5 % high, but the slice does not yet serve the whole tolerance: a reference 5 % high fails the quiescent-current row at ff_hot, and one 5 % low fails the unity-gain frequency row at ff_hot with the primitives extracted. Both cases are rows of the configuration (`iq_ibias_high`, `ugf_ibias_low`), open in `signoff/pending` with their figures. The report "Channel slice schematic study", section Reference tolerance, gives the single-slice figures at both ends of the tolerance at every corner and crossing; there a reference 5 % high also takes the dc gain at the ss_hot crossing under its row. With a constant 1 uA the slice fails the unity-gain frequency row at ff_hot and the phase margin and suppression rows at ss_cold (the project's design review, finding P1).
 
 The benches of the slice are `benches/ac.sp`, `dc.sp`, `offset.sp`, `stab.sp` and `mux.sp`. Every bench of the slice, the calibration and the study decks that hold the slice load OUT with 0.5 pF to ground, the coupling of the arrays' bottom plates to their Metal4 shield, until the slice's extraction holds it (`tests/shield.test`). The reference panel is `benches/panel.sp`, with one line for the single-slice benches and fourteen coupled lines for the chain. The chain benches `benches/noise.sp` and `benches/touch.sp` include `benches/chain.sp`, which holds the scan timing (reset 1.5 us, integration T of 2.6 us, 20 ns non-overlaps), fourteen slices in both subframes and a calibration fixture on which `cal/cf.ngspice` runs the CF search of the calibration, so that every chain run is made at the code found for its own netlist and corner. The touch bench places the touched chain and an untouched reference chain on panels of their own in one transient and reads every touch signal from their difference, so that both are integrated on the same time points. The noise bench draws the common-electrode steps as a PWL source, so that every corner of a step is a breakpoint. `tclsh benches/study/steps.tcl run DIR` runs both benches at ff_hot (1.14 V) and tt with step limits of 25, 50 and 100 ns and with reltol 1e-4, and `report DIR` prints the spread of each figure over these settings. `tclsh checks/chain_hand.tcl` compares the chain's suppression and crosstalk on a lumped panel with the closed form of a chain of single-pole loops (within 2 dB, a factor of 1.1 for three to five channels from the touch, and the order of the closed form over one to six channels), on the committed runs of `tests/cases/chain_hand`, which `tests/chain_hand.test` checks. The offset bench sources the trim search `cal/trim.ngspice`. `tclsh cal/calibrate.tcl -netlist FILE -corner NAME` runs the same search on any netlist at a corner of `signoff/rx_channel.limits.toml` or `doc/crossings.toml` and writes the OFS and CFT codes with the charge-gain error left (`build/cal/<corner>/codes.toml`). `benches/study/` holds the decks of the schematic study and the chain study's configuration (`benches/study/chain.toml`), which are not signed off. The measured CI times are in `doc/ci_times.rst`.
 
